@@ -1,0 +1,35 @@
+# sensorpatch_lna
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+ALPHA ?= 1.5
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+include rtl/logic.mk
+
+.PHONY: all sim size test unit layout model datasheet clean
+
+all: logic
+
+# typical-corner record of the whole circuit: power-up, calibration, -40 dBm tone
+sim: logic
+	$(SIGNOFF) sim signoff/lna.toml sim --corner tt --samples 0
+	@mkdir -p build/sim
+	cp build/signoff/lna.sim.sim/spec/sim/tt/sim.png build/sim/sim.png
+	@echo "outputs and code: build/sim/sim.png"
+
+# closed-form gain and input impedance beside the simulated values
+size:
+	$(PYTHON) tools/size.py --alpha $(ALPHA)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit logic-check
+	$(SIGNOFF) run signoff/lna.toml
+
+layout model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* replica bias for the dfb core and the trim dac
+.subckt bias_gen vdd vss iref vb_cg vb_cs vb_load vb_dac
+
+* junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
+
+* reference mirror, nmos near weak inversion so that the load replica sink needs under 0.1 V
+xmn0 iref iref vss vss sg13_lv_nmos w=35u l=1u ng=7 ad=6.65p as=6.65p pd=37.66u ps=37.66u
+xmn1 vp iref vss vss sg13_lv_nmos w=35u l=1u ng=7 ad=6.65p as=6.65p pd=37.66u ps=37.66u
+xmp0 vp vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
+
+* cg gate: one long pmos feeds a 1/32 replica of m1 over 32 times r5, 72 uA
+xmp1 vb_cg vp vdd vdd sg13_lv_pmos w=38.4u l=1u ng=8 ad=7.296p as=7.296p pd=41.44u ps=41.44u
+xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xr5r s1r vss vss rppd w=0.5u l=13.2u b=0
+
+* cs gate: one finger of m2 as a diode, 78 uA
+xmp2 vb_cs vp vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4 ad=3.762p as=3.762p pd=21.32u ps=21.32u
+xm2r vb_cs vb_cs vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+
+* load gate: one finger of m3 in triode under a pmos level shift, 144 uA
+* vsg of m3 is its vsd plus vsg of mld, so the loads keep gm/gds near vsd/vov(mld) over corners
+xm3r xl vb_load vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=1 ad=0.36p as=0.36p pd=2.26u ps=2.26u
+xmld vb_load vb_load xl xl sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.14p as=1.14p pd=6.76u ps=6.76u
+* wide sink for a low vdsat, since vb_load sits near 0.13 V
+xmn2 vb_load iref vss vss sg13_lv_nmos w=100.8u l=1u ng=20 ad=19.15p as=19.15p pd=108.4u ps=108.4u
+
+* dac gate: pmos diode at seven dac units, 50 uA
+xmn3 vb_dac iref vss vss sg13_lv_nmos w=35u l=1u ng=7 ad=6.65p as=6.65p pd=37.66u ps=37.66u
+xmpd vb_dac vb_dac vdd vdd sg13_lv_pmos w=28u l=1u ng=7 ad=5.32p as=5.32p pd=30.66u ps=30.66u
+
+* decoupling of the gate lines
+xcd1 vb_cs vss cap_cmim w=20u l=20u
+xcd2 vb_load vss cap_cmim w=20u l=20u
+xcd3 vb_dac vdd cap_cmim w=20u l=20u
+
+* estimated wire loads
+xw1 vp vss cparasitic c=10f
+xw2 vb_cg vss cparasitic c=20f
+xw3 vb_cs vss cparasitic c=20f
+xw4 vb_load vss cparasitic c=20f
+xw5 vb_dac vss cparasitic c=20f
+.ends bias_gen
