@@ -61,13 +61,15 @@ meas tran m4_ids find @n.xmid.xcore.xm4.nsg13_lv_pmos[ids] at=2.1u
 let offset_00000_mv = (off_lo-off_lo_n)*1000
 let offset_10000_mv = (off_mid-off_mid_n)*1000
 let offset_11111_mv = (off_hi-off_hi_n)*1000
-let trim_range_mv = (off_hi-off_hi_n-off_lo+off_lo_n)*1000
+let trim_range_mv = (off_lo-off_lo_n-off_hi+off_hi_n)*1000
+let reach_low_mv = offset_00000_mv
+let reach_high_mv = -offset_11111_mv
 let rfin_v = vrfin
 let m1_margin_v = abs(m1_vds)-abs(m1_vdss)
 let feed_margin_v = abs(feed_vds)-abs(feed_vdss)
 let k3 = m3_gm/m3_gds
 let k4 = m4_gm/m4_gds
 let i4_over_i3 = m4_ids/m3_ids
-print offset_00000_mv offset_10000_mv offset_11111_mv trim_range_mv rfin_v m1_margin_v feed_margin_v k3 k4 i4_over_i3
+print offset_00000_mv offset_10000_mv offset_11111_mv trim_range_mv reach_low_mv reach_high_mv rfin_v m1_margin_v feed_margin_v k3 k4 i4_over_i3
 .endc
 .end

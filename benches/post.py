@@ -118,6 +118,7 @@ def whole_circuit(name):
     code = sum(int(data[f"v(trim{bit})"][-1] > half) << bit for bit in range(5))
     figures = {
         "settle_ns": settle * 1e9,
+        "first_strobe_ns": (first_strobe - ramp_end) * 1e9,
         "cal_cycles": timedomain.cycle_count(t, data["v(clk)"], release, done, half),
         "offset_before_mv": abs(before) * 1e3,
         "offset_after_mv": abs(after) * 1e3,
@@ -159,7 +160,7 @@ def plot(data, half, path):
 
 def startup():
     figures = whole_circuit("startup.dat")
-    for name in ("settle_ns", "cal_cycles", "offset_before_mv", "offset_after_mv", "offset_before_signed_mv",
+    for name in ("settle_ns", "first_strobe_ns", "cal_cycles", "offset_before_mv", "offset_after_mv", "offset_before_signed_mv",
                  "offset_after_signed_mv", "tone_gain_db", "code"):
         show(name, figures[name])
 

@@ -20,7 +20,7 @@ xm2r vb_cs vb_cs vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.3
 * load gate: one finger of m3 in triode under a pmos level shift, 144 uA
 * vsg of m3 is its vsd plus vsg of mld, so the loads keep gm/gds near vsd/vov(mld) over corners
 xm3r xl vb_load vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=1 ad=0.36p as=0.36p pd=2.26u ps=2.26u
-xmld vb_load vb_load xl xl sg13_lv_pmos w=4u l=0.5u ng=2 ad=1.14p as=1.14p pd=6.76u ps=6.76u
+xmld vb_load vb_load xl xl sg13_lv_pmos w=3.8u l=0.5u ng=2 ad=0.722p as=0.722p pd=4.56u ps=4.56u
 * wide sink for a low vdsat, since vb_load sits near 0.13 V
 xmn2 vb_load iref vss vss sg13_lv_nmos w=100.8u l=1u ng=20 ad=19.15p as=19.15p pd=108.4u ps=108.4u
 
