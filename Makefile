@@ -7,25 +7,33 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include rtl/logic.mk
 
-.PHONY: all sim size test unit layout model datasheet clean
+.PHONY: all deps sim size test unit layout model datasheet clean
 
 all: logic
 
+# python packages that the measurement code and its tests import
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	@mkdir -p build
+	@touch $@
+
 # typical-corner record of the whole circuit: power-up, calibration, -40 dBm tone
-sim: logic
+sim: deps logic
 	$(SIGNOFF) sim signoff/lna.toml sim --corner tt --samples 0
 	@mkdir -p build/sim
 	cp build/signoff/lna.sim.sim/spec/sim/tt/sim.png build/sim/sim.png
 	@echo "outputs and code: build/sim/sim.png"
 
 # closed-form gain and input impedance beside the simulated values
-size:
+size: deps
 	$(PYTHON) tools/size.py --alpha $(ALPHA)
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: unit logic-check
+test: unit logic logic-check
 	$(SIGNOFF) run signoff/lna.toml
 
 layout model datasheet:

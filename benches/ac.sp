@@ -8,7 +8,7 @@ ac: gain, s11 and bandwidth at mid code
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 * code 10000 on the rails, comparator clock held low
-xlna vdd 0 rfin outp outn iref clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
+xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
 rclk clk_cmp 0 100
 
 * 50 ohm port with an off-chip dc block

@@ -39,14 +39,14 @@ wrdata {table} {vectors}
 .end
 """
 
-LOOP = """xcore vdd 0 rfin outp outn vb_cg vb_cs vb_load loop_test dfb_core_open
+LOOP = """xcore vdd 0 rfin outp outn vb_cg vb_cs vb_load 0 loop_test dfb_core_open
 vtest loop_test 0 dc 0 ac 1
 vsrc src 0 dc 0
 rs src in 50
 cblock in rfin 1n
 """
 
-ADMITTANCE = """xcore vdd 0 rfin outp outn vb_cg vb_cs vb_load dfb_core
+ADMITTANCE = """xcore vdd 0 rfin outp outn vb_cg vb_cs vb_load 0 dfb_core
 iin 0 rfin dc 0 ac 1
 """
 

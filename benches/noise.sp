@@ -7,7 +7,7 @@ noise: noise figure at 900 MHz at mid code
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xlna vdd 0 rfin outp outn iref clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
+xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
 rclk clk_cmp 0 100
 
 * the port resistor stays at 290 K at every corner, so nf keeps its standard definition

@@ -1,5 +1,5 @@
 * double-feedback cg-cs balun core
-.subckt dfb_core vdd vss rfin outp outn vb_cg vb_cs vb_load
+.subckt dfb_core vdd vss rfin outp outn vb_cg vb_cs vb_load dfb_hold
 
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
@@ -27,6 +27,11 @@ xcc3 outn g3 cap_cmim w=26u l=26u
 xrb3 vb_load g3 vss rppd w=0.5u l=40u b=0
 xcc4 outp g4 cap_cmim w=26u l=26u
 xrb4 vb_load g4 vss rppd w=0.5u l=40u b=0
+
+* while dfb_hold is high the load gates sit at vb_load, so the supply ramp cannot start the
+* relaxation oscillation that the capacitively cross-coupled loads allow; 4u passes 1 pF in 0.5 ns
+xs3 g3 dfb_hold vb_load vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u
+xs4 g4 dfb_hold vb_load vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u
 
 * cg gate decoupling, 4 pF
 xcdec vb_cg vss cap_cmim w=52u l=52u

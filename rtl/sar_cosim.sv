@@ -2,10 +2,10 @@
 
 // d_cosim vectors, first node = most significant bit:
 //   din  = {rst_n, cmp, clk}
-//   dout = {strobe, cal_done, trim[4:0]}
+//   dout = {dfb_hold, strobe, cal_done, trim[4:0]}
 module sar_cosim (
   input  logic [2:0] din,
-  output logic [6:0] dout
+  output logic [7:0] dout
 );
 
   sar_search u_search (
@@ -14,7 +14,8 @@ module sar_cosim (
     .cmp      (din[1]),
     .trim     (dout[4:0]),
     .cal_done (dout[5]),
-    .strobe   (dout[6])
+    .strobe   (dout[6]),
+    .dfb_hold (dout[7])
   );
 
 endmodule

@@ -1,16 +1,21 @@
-module sar_search #(parameter int WAIT_CYCLES = 24) (
+module sar_search #(parameter int WAIT_CYCLES = 24, parameter int HOLD_CYCLES = 8) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
   output logic [4:0] trim,
   output logic       cal_done,
-  output logic       strobe
+  output logic       strobe,
+  output logic       dfb_hold
 );
 
   localparam int WAIT_WIDTH = WAIT_CYCLES > 1 ? $clog2(WAIT_CYCLES) : 1;
 
   if (WAIT_CYCLES < 1) begin : check_wait
     $error("sar_search needs WAIT_CYCLES of at least 1");
+  end
+
+  if (HOLD_CYCLES < 1 || HOLD_CYCLES >= WAIT_CYCLES) begin : check_hold
+    $error("sar_search needs HOLD_CYCLES from 1 to WAIT_CYCLES - 1");
   end
 
   logic                  reset_meta;
@@ -31,6 +36,8 @@ module sar_search #(parameter int WAIT_CYCLES = 24) (
     end
   end
 
+  // The double feedback of the core stays held for HOLD_CYCLES of the wait, so the
+  // bias settles before the loads are cross-coupled.
   // wait, then four cycles per bit: set, settle, settle, strobe
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
@@ -40,6 +47,7 @@ module sar_search #(parameter int WAIT_CYCLES = 24) (
       pointer    <= 5'b10000;
       trim       <= 5'b10000;
       cal_done   <= 1'b0;
+      dfb_hold   <= 1'b1;
     end else if (searching) begin
       phase <= phase + 2'd1;
       if (phase == 2'd3) begin
@@ -51,6 +59,8 @@ module sar_search #(parameter int WAIT_CYCLES = 24) (
         end
       end
     end else if (!cal_done) begin
+      if (wait_count == WAIT_WIDTH'(HOLD_CYCLES - 1))
+        dfb_hold <= 1'b0;
       if (wait_count == WAIT_WIDTH'(WAIT_CYCLES - 1))
         searching <= 1'b1;
       else

@@ -37,7 +37,7 @@ DECK = """size: operating point and low-frequency response at mid code
 .option num_threads=1 reltol=1e-4
 vdd vdd 0 {{vdd}}
 iref vdd iref 50u
-xlna vdd 0 rfin outp outn iref clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
+xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
 rclk clk_cmp 0 100
 vsrc src 0 dc 0 ac 1
 rs src in 50

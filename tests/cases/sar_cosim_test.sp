@@ -17,7 +17,7 @@ rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 2u 0 2.0005u {vdd})
 rrst rst_src rst_n 100
 
-xlogic vdd 0 clk rst_n cmp trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cal_done strobe cal_logic
+xlogic vdd 0 clk rst_n cmp trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cal_done strobe dfb_hold cal_logic
 
 * Test stand-in for the LNA and comparator, not part of the IP: cmp is 1
 * while the code is at most target, so the balance flips between target and
@@ -40,9 +40,10 @@ xw_trim2 trim2 0 cparasitic c=20f
 xw_trim1 trim1 0 cparasitic c=20f
 xw_trim0 trim0 0 cparasitic c=20f
 xw_done cal_done 0 cparasitic c=5f
+xw_hold dfb_hold 0 cparasitic c=10f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(target) v(clk) v(rst_n) v(cmp) v(strobe) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim4_b) v(trim3_b) v(trim2_b) v(trim1_b) v(trim0_b)
+.save v(vdd) v(target) v(clk) v(rst_n) v(cmp) v(strobe) v(cal_done) v(dfb_hold) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(trim4_b) v(trim3_b) v(trim2_b) v(trim1_b) v(trim0_b)
 
 .control
 set num_threads=1
@@ -89,6 +90,13 @@ foreach name cal_done strobe
   meas tran early find v($name) at=1.9u
   let undefined = undefined + (early lt 0) + (early gt 0.1 * supply)
 end
+
+* the feedback hold is up in reset and down from edge 10 after the release (2.46 us)
+let hold_early = -1
+let hold_late = -1
+meas tran hold_early find v(dfb_hold) at=1.9u
+meas tran hold_late find v(dfb_hold) at=2.5u
+let undefined = undefined + (hold_early lt 0.9 * supply) + (hold_late gt 0.1 * supply)
 
 if (found eq code) and (edge eq 46) and (complements eq 0) and (reset_code eq 16) and (undefined eq 0)
   echo "pass: target $&code, code $&found, cal_done at edge $&edge"
