@@ -11,10 +11,14 @@ iref0 vdd iref0 50u
 iref1 vdd iref1 50u
 iref2 vdd iref2 50u
 
+* double feedback held until the bias has settled, as the calibration logic does
+vhold hold_src 0 pwl(0 0 1n {vdd} 800n {vdd} 800.5n 0)
+rhold hold_src hold 1k
+
 * three copies, one a code
-xlo vdd 0 rfin0 outp0 outn0 iref0 0 clk0 cmp0 0 0 0 0 0 vdd vdd vdd vdd vdd lna_analog
-xmid vdd 0 rfin1 outp1 outn1 iref1 0 clk1 cmp1 vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
-xhi vdd 0 rfin2 outp2 outn2 iref2 0 clk2 cmp2 vdd vdd vdd vdd vdd 0 0 0 0 0 lna_analog
+xlo vdd 0 rfin0 outp0 outn0 iref0 hold clk0 cmp0 0 0 0 0 0 vdd vdd vdd vdd vdd lna_analog
+xmid vdd 0 rfin1 outp1 outn1 iref1 hold clk1 cmp1 vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
+xhi vdd 0 rfin2 outp2 outn2 iref2 hold clk2 cmp2 vdd vdd vdd vdd vdd 0 0 0 0 0 lna_analog
 rclk0 clk0 0 100
 rclk1 clk1 0 100
 rclk2 clk2 0 100

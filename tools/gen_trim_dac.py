@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 UNIT = """.subckt trim_dac_unit vdd vb_dac dn dp outp outn
-* 6u/1u source, 10.7 uA, for a vdsat under 0.1 V, since only about 0.2 V is left above the outputs
-xms s vb_dac vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=1.14p as=1.14p pd=6.38u ps=6.38u
+* 7.5u/1u source, 13.4 uA, for a vdsat under 0.1 V, since only about 0.2 V is left above the outputs
+xms s vb_dac vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 ad=1.425p as=1.425p pd=7.88u ps=7.88u
 * steering pair: dn low sends the unit to outn, dp low sends it to outp
 xmn outn dn s vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 xmp outp dp s vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
@@ -14,8 +14,8 @@ xw s vdd cparasitic c=1f
 .ends trim_dac_unit
 
 .subckt trim_dac_half vdd vss vb_dac outn
-* half unit: 3u source always into outn, so the truncating search ends within half a step
-xms s vb_dac vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=0.57p as=0.57p pd=3.38u ps=3.38u
+* half unit: 3.75u source always into outn, so the truncating search ends within half a step
+xms s vb_dac vdd vdd sg13_lv_pmos w=3.75u l=1u ng=1 ad=0.7125p as=0.7125p pd=4.13u ps=4.13u
 xmn outn vss s vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 .ends trim_dac_half
 """
