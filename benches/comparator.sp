@@ -10,13 +10,14 @@ balance comparator offset, slow ramp up and down
 .param vcm={vdd-0.15}
 .param span=8m
 .param rate=4k
-.param tstart=300n
+.param tstart=307.5n
 .param tramp={2*span/rate}
 
 Vdd vdd 0 {vdd}
 
 * inputs through the source impedance of the core
-* the ramp moves 0.2 mV per clock cycle, and averaging the rising and falling trips cancels the filter lag
+* the ramp moves 0.2 mV per clock cycle, and the mean of the rising and falling trips cancels the filter lag
+* it turns a quarter cycle before a clock edge, so the two trips sample grids half a step apart and the mean is within 0.05 mV
 Vinp srcp 0 PWL(0 {vcm-span/2} {tstart} {vcm-span/2} {tstart+tramp} {vcm+span/2} {tstart+2*tramp} {vcm-span/2})
 Vinn srcn 0 PWL(0 {vcm+span/2} {tstart} {vcm+span/2} {tstart+tramp} {vcm-span/2} {tstart+2*tramp} {vcm+span/2})
 Rsp srcp inp 200
@@ -34,7 +35,6 @@ Xcload cmp 0 cap_cmim w=11.5u l=11.5u
 .tran 0.2n {tstart+2*tramp}
 
 .control
-set num_threads=1
 save v(inp) v(inn) v(cmp) v(vdd)
 run
 set wr_vecnames

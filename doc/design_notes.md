@@ -19,16 +19,19 @@ I(M2) came out at 3.73 mA against 3.1 mA. The cause is channel-length modulation
 ### The load replica sink left saturation
 With an L = 2 um mirror the sink under vb_load (0.13 V to 0.18 V) was in triode, so the replica carried less than its share and gm/gds of the loads rose to 0.84. The NMOS mirrors now run near weak inversion (35 um per 50 uA at L = 1 um), so the sink needs under 0.1 V. At ss_cold (1.08 V) vb_load still reaches 0.06 V and k rises to about 0.8, which is the root of the slow-corner failures below.
 
+### Bias replicas set the offset before trim
+In the first whole run the 20 mismatch samples of the startup bench gave offsets before trim from -41 to +20 mV, and sample 6 ended at code 0 with 13.5 mV left, over the 12 mV limit. The single-finger M2 replica sets vb_cs, and its threshold mismatch (about 4 mV) reaches outn through gm2 without degeneration. The M2 replica now has eight fingers and the M1 replica two, and the trim unit went from 10.7 uA to 13.4 uA. The next run gave at most 5.0 mV after trim over the same 20 samples.
+
+### Gain at ff_cold
+With gm/gds of the loads at 0.48 the gain at ff_cold was 15.56 dB (ac bench), under the 16 dB row, and the planted coupling fault could not be caught there. The loads keep gm/gds near Vsd/Vov of the level shift, and at ff the stronger loads settle at a lower Vsd. The level-shift device went from 3.8 um to 4.8 um, which gives gm/gds 0.56 at tt and 0.52 at ff_cold and a gain of 17.7 dB and 17.3 dB. The plan's limit of 0.5 is kept as a row of the project's own and is listed in signoff/pending.
+
 ### The feed of the CG gate was in triode
 The op bench gave Vsd - Vsdsat of -11 mV for the long PMOS that feeds vb_cg. The PMOS mirror was at 50 uA in 20 um by 2 um. It now uses L = 1 um at twice the width, which gives +61 mV at tt.
 
 ### Power-up started a relaxation oscillation
-The first op transient took 4 min 50 s, because both outputs swung rail to rail at about 25 MHz after the supply ramp and never stopped. The two triode loads, coupled through Cc3 and Cc4, form an astable multivibrator. The small-signal loop gain was only 0.11 (loop bench), but when one output rises by its own Vsd and that step reaches the other load's gate, that load cannot carry its current once gm/gds is above about 0.4, its output collapses, and the swing regenerates. Hand analysis gives the condition Vov > 3.4 Vsd. Three changes were made:
-- gm/gds of the loads held near 0.48 by a smaller level-shift device (3.8 um);
-- vb_load decoupled to vss instead of vdd, so the loads start fully on and the ramp reaches the outputs as common mode;
-- the op bench started from the same transient.
+The first op transient took 4 min 50 s, because both outputs swung rail to rail at about 25 MHz after the supply ramp and never stopped. The two triode loads, coupled through Cc3 and Cc4, form an astable multivibrator. The small-signal loop gain was only 0.11 (loop bench), but when one output rises by its own Vsd and that step reaches the other load's gate, that load cannot carry its current once gm/gds is above about 0.4. Its output then collapses and the swing regenerates. Hand analysis gives the condition Vov > 3.4 Vsd for a load to survive the step. A lower gm/gds (0.36) stopped it at tt but left 15 dB of gain, and moving vb_load's decoupling to vss only shortened it. In the startup bench the oscillation still ran through the supply ramp at tt and never stopped at ss_cold, where gm/gds reaches 1.2.
 
-At tt the start-up now shows a few cycles that die out within 0.8 us (startup bench PNG), and the op transient takes 10 s. At ss_cold and ss_hot the oscillation is still sustained in a 1 us ramp test, because k reaches 0.8 there. This is open for the corner work, and the affected rows are in signoff/pending.
+The fix holds the double feedback off until the bias has settled. Two NMOS switches in dfb_core tie the load gates to vb_load while dfb_hold is high. The search drives dfb_hold high in reset and releases it after 8 of its 24 wait cycles, so the loads are coupled only once the operating point is reached, which is a stable point at every corner (loop gain at most 0.64). The startup bench now shows no oscillation at any corner (doc/startup_tt.png), and the op bench holds the feedback the same way for 800 ns. The limit cycle itself still exists beside the operating point, which is listed as large_signal_stability in signoff/pending.
 
 ### Capacitive attenuation of the coupling cut the bandwidth
 A 1 pF capacitor from each load gate to vdd halves the coupled step and would allow a larger gm/gds. The series pair of Cc and that capacitor put 0.5 pF on each output, and the bandwidth fell to 1.0 GHz. It was removed.
@@ -41,13 +44,15 @@ The plan's budgets were checked against the circuit. Where the circuit disagrees
 
 | Item | Plan | First cut (tt, schematic) | Reason |
 |---|---|---|---|
-| I1, I2 | 2.0 mA, 3.0 mA | 2.6 mA, 4.0 mA | gain at k under 0.5 needs the higher gm |
-| gm1 + gmb1, gm2 | 26 mS, 39 mS | 35 mS, 53 mS | as above |
-| CG sink | MOS or rppd | rppd, 148 ohm | F - 1 share 0.33 against 0.7 for a MOS sink at 0.38 V |
-| Gain at tt | 20 to 22 dB | 16.9 dB (ac) | k at most 0.5 and a 1.2 V supply limit Vsd to 0.22 V |
+| I1, I2 | 2.0 mA, 3.0 mA | 2.5 mA, 3.9 mA | gain at gm/gds near 0.5 needs the higher gm |
+| gm1 + gmb1, gm2 | 26 mS, 39 mS | 35 mS, 53 mS (make size) | as above |
+| CG sink | MOS or rppd | rppd, 148 ohm | F - 1 share 0.33 against about 0.7 for a MOS sink at 0.39 V |
+| Load gm/gds | at most 0.5 | 0.56 | gain at ff_cold |
+| Gain at tt | 20 to 22 dB | 17.7 dB (ac) | gm/gds near 0.5 and a 1.2 V supply limit Vsd to about 0.22 V |
 | Noise factor F - 1 at tt | 1.05 | 3.7 (NF 6.7 dB) | triode load noise near 3 gds |
-| Trim unit | from the DC resistance | 10.7 uA, 2.0 mV a step, 63 mV span | op bench, codes 00000 and 11111 |
-| Power | 6.6 mW | 8.4 mW (sim bench) | higher core currents |
+| Trim unit | from the DC resistance | 13.4 uA, 2.7 mV a step, 84 mV span | op bench, codes 00000 and 11111 |
+| Bias, comparator and logic | 0.5 mA | 1.0 mA (sim bench supply current less I1 and I2) | larger replicas against offset |
+| Power | 6.6 mW | 8.8 mW (sim bench) | higher core and bias currents |
 
 ## Calibration logic
 
@@ -58,9 +63,9 @@ Icarus runs once per process. After `alterparam` and `reset` ngspice reports tha
 With `delay=10p` on the d_cosim model, Icarus reported an output scheduled with an impossible delay at 10 ps. The delay is 100 ps, which stands for a clock-to-output time. The bridges use 10 ps (ADC) and 20 ps edges (DAC), set explicitly.
 
 ### Wait before the first decision
-With eight wait cycles and rst_n released as vdd passes 1.08 V, the first strobe came 0.68 us after the release, inside the 1000 ns that the startup_settle row allows for bias settling. At tt the search still ended on the same code (startup bench with an 8-cycle build, run once by hand, code 11, 0.69 mV after trim), because the core had settled in 0.58 us. The logic now waits 24 cycles, so the search takes 46 cycles from release against 48, and the startup bench releases rst_n at 1.08 V. The project row first_strobe_after_settle holds the first strobe at least 1000 ns after the ramp.
+With eight wait cycles and rst_n released as vdd passes 1.08 V, the first strobe came 0.65 us after the release (0.60 us after the end of the ramp), inside the 1000 ns that the startup_settle row allows for bias settling. At tt the search still ended on the same code (startup bench with an 8-cycle build, run once by hand, code 11, 0.69 mV after trim), because the core had settled in 0.58 us. The logic now waits 24 cycles, so the search takes 46 cycles from release against 48, and the startup bench releases rst_n at 1.08 V. The project row first_strobe_after_settle holds the first strobe at least 1000 ns after the ramp.
 
 ## Benches
 
 ### Tone measurement needs fine steps in the burst only
-A global maximum step fine enough for a 900 MHz tone (under 55 ps) would make the whole start-up record slow. The decks place breakpoints every 46.3 ps during the burst alone, with a pulse source that drives only a resistor, and a 2 ns maximum step elsewhere. The startup run takes about 2 min at tt and the sim run about 4 min.
+A global maximum step fine enough for a 900 MHz tone (under 55 ps) would make the whole start-up record slow. The decks place breakpoints every 46.3 ps during the burst alone, with a pulse source that drives only a resistor, and a 2 ns maximum step elsewhere. In the whole sign-off run a startup run took 75 to 82 s and the sim run 275 s.
