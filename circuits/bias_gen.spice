@@ -8,10 +8,10 @@ xmn0 iref iref vss vss sg13_lv_nmos w=35u l=1u ng=7 ad=6.65p as=6.65p pd=37.66u 
 xmn1 vp iref vss vss sg13_lv_nmos w=35u l=1u ng=7 ad=6.65p as=6.65p pd=37.66u ps=37.66u
 xmp0 vp vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
-* cg gate: one long pmos feeds a 1/16 replica of m1 (two fingers, against mismatch) over 16 times r5
-xmp1 vb_cg vp vdd vdd sg13_lv_pmos w=107u l=1u ng=21 ad=20.33p as=20.33p pd=115u ps=115u
+* cg gate: one long pmos feeds a 1/24 replica of m1 (two fingers, against mismatch) over 24 times r5
+xmp1 vb_cg vp vdd vdd sg13_lv_pmos w=76u l=1u ng=16 ad=14.44p as=14.44p pd=82.08u ps=82.08u
 xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
-xr5r s1r vss vss rppd w=1.25u l=11u b=0
+xr5r s1r vss vss rppd w=0.833u l=11u b=0
 
 * cs gate: eight fingers of m2 as a diode, since its mismatch reaches outn through gm2
 xmp2 vb_cs vp vdd vdd sg13_lv_pmos w=162u l=1u ng=33 ad=30.78p as=30.78p pd=174.5u ps=174.5u
@@ -20,7 +20,7 @@ xm2r vb_cs vb_cs vss vss sg13_lv_nmos w=40u l=0.15u ng=8 ad=7.6p as=7.6p pd=43.0
 * load gate: one finger of m3 in triode under a pmos level shift, 144 uA
 * vsg of m3 is its vsd plus vsg of mld, so the loads keep gm/gds near vsd/vov(mld) over corners
 xm3r xl vb_load vdd vdd sg13_lv_pmos w=1.875u l=0.13u ng=1 ad=0.36p as=0.36p pd=2.26u ps=2.26u
-xmld vb_load vb_load xl xl sg13_lv_pmos w=4.8u l=0.5u ng=2 ad=0.912p as=0.912p pd=5.56u ps=5.56u
+xmld vb_load vb_load xl xl sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=0.76p pd=4.76u ps=4.76u
 * wide sink for a low vdsat, since vb_load sits near 0.13 V
 xmn2 vb_load iref vss vss sg13_lv_nmos w=100.8u l=1u ng=20 ad=19.15p as=19.15p pd=108.4u ps=108.4u
 
