@@ -23,7 +23,7 @@ DECK = """loop gain and input admittance
 vdd vdd 0 {{vdd}}
 iref vdd iref 50u
 xbias vdd 0 iref vb_cg vb_cs vb_load vb_dac bias_gen
-xdac vdd 0 vb_dac vdd 0 0 0 0 0 vdd vdd vdd vdd outp outn trim_dac
+xdac vdd 0 vb_dac vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 outp outn trim_dac
 xcmp vdd 0 outp outn clk_cmp cmp balance_comparator
 rclk clk_cmp 0 100
 xcl1 outp 0 cap_cmim w=11.55u l=11.55u
@@ -43,7 +43,7 @@ LOOP = """xcore vdd 0 rfin outp outn vb_cg vb_cs vb_load 0 loop_test dfb_core_op
 vtest loop_test 0 dc 0 ac 1
 vsrc src 0 dc 0
 rs src in 50
-cblock in rfin 1n
+cblock in rfin 100p
 """
 
 ADMITTANCE = """xcore vdd 0 rfin outp outn vb_cg vb_cs vb_load 0 dfb_core

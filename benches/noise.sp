@@ -7,13 +7,13 @@ noise: noise figure at 900 MHz at mid code
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
+xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 lna_analog
 rclk clk_cmp 0 100
 
 * the port resistor stays at 290 K at every corner, so nf keeps its standard definition
 vsrc src 0 dc 0 ac 1
 rs src in 50 temp=16.85
-cblock in rfin 1n
+cblock in rfin 100p
 
 xcl1 outp 0 cap_cmim w=11.55u l=11.55u
 xcl2 outn 0 cap_cmim w=11.55u l=11.55u

@@ -16,20 +16,20 @@ vhold hold_src 0 pwl(0 0 1n {vdd} 800n {vdd} 800.5n 0)
 rhold hold_src hold 1k
 
 * three copies, one a code
-xlo vdd 0 rfin0 outp0 outn0 iref0 hold clk0 cmp0 0 0 0 0 0 vdd vdd vdd vdd vdd lna_analog
-xmid vdd 0 rfin1 outp1 outn1 iref1 hold clk1 cmp1 vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
-xhi vdd 0 rfin2 outp2 outn2 iref2 hold clk2 cmp2 vdd vdd vdd vdd vdd 0 0 0 0 0 lna_analog
+xlo vdd 0 rfin0 outp0 outn0 iref0 hold clk0 cmp0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 lna_analog
+xmid vdd 0 rfin1 outp1 outn1 iref1 hold clk1 cmp1 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 lna_analog
+xhi vdd 0 rfin2 outp2 outn2 iref2 hold clk2 cmp2 vdd vdd vdd vdd vdd 0 0 0 0 0 vdd 0 lna_analog
 rclk0 clk0 0 100
 rclk1 clk1 0 100
 rclk2 clk2 0 100
 
 * 50 ohm ports through the dc block, mixer loads
 rs0 rfin0 in0 50
-cblock0 in0 0 1n
+cblock0 in0 0 100p
 rs1 rfin1 in1 50
-cblock1 in1 0 1n
+cblock1 in1 0 100p
 rs2 rfin2 in2 50
-cblock2 in2 0 1n
+cblock2 in2 0 100p
 xcl0p outp0 0 cap_cmim w=11.55u l=11.55u
 xcl0n outn0 0 cap_cmim w=11.55u l=11.55u
 xcl1p outp1 0 cap_cmim w=11.55u l=11.55u

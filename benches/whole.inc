@@ -14,12 +14,12 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.5n 0.5n 24.5n 50n)
 rclk clk_src clk 100
 
-* -40 dBm tone at 900 MHz from a 50 ohm port with an off-chip dc block (emf 6.32 mV peak)
+* -40 dBm tone at 900 MHz from a 50 ohm port with a 100 pF off-chip dc block (emf 6.32 mV peak)
 * the second source ends the burst after a whole number of periods
 vtone src mid sin(0 6.3246m 900meg {t_tone} 0 0)
 vstop mid 0 sin(0 6.3246m 900meg {t_tone+t_burst} 0 180)
 rs src in 50
-cblock in rfin 1n
+cblock in rfin 100p
 
 * step clamp: breakpoints every 46.3 ps during the burst only, so the tone has 24 points a period
 vgrid grid 0 pulse(0 1 {t_tone} 1p 1p 21.1p 46.3p {floor(t_burst/46.3p)})

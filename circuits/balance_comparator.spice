@@ -26,7 +26,7 @@ Xlnp outp outn dp vss sg13_lv_nmos w=6u l=1u ng=2 ad=1.74p as=1.74p pd=12.58u ps
 Xlnn outn outp dn vss sg13_lv_nmos w=6u l=1u ng=2 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 Xlpp outp outn vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; late in the decision, small share of offset
 Xlpn outn outp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-Xrsp outp clki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; precharge
+Xrsp outp clki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; precharge well inside the 25 ns reset
 Xrsn outn clki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Xrdp dp clki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Xrdn dn clki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -46,7 +46,7 @@ Xdpn setp outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1
 Xdpp setp outp outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 Xdnn setn outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 Xdnp setn outn outp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-Xisn sb setp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+Xisn sb setp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; one nand input
 Xisp sb setp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Xirn rb setn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 Xirp rb setn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -56,7 +56,7 @@ Xwsb sb vss cparasitic c=1f
 Xwrb rb vss cparasitic c=1f
 
 * nand set-reset latch, set (cmp high) by sb low
-Xsq1 q sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+Xsq1 q sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; small, only holds the decision
 Xsq2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Xsq3 q sb sq vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 Xsq4 sq qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u

@@ -12,9 +12,9 @@ xr5 rfin vss vss rppd w=20u l=11u b=0
 * cs stage
 * 90 fingers of 5u at l=0.15u: gm2 near 53 mS at 3.9 mA, gds2 near a sixth of gds4 for a low supply slope
 xm2 outn g2 vss vss sg13_lv_nmos w=450u l=0.15u ng=90 ad=85.5p as=85.5p pd=484.2u ps=484.2u
-* cin and rg2: 4 pF against the 1.9 pF of the m2 gate, so the gate sees 0.7 of rfin; high-pass corner 2 MHz
+* cin and rg2: 4 pF against the 1.9 pF of the m2 gate, so the gate sees 0.7 of rfin; 10 kohm for a 60 ns settling constant
 xcin rfin g2 cap_cmim w=52u l=52u
-xrg2 vb_cs g2 vss rppd w=0.5u l=40u b=0
+xrg2 vb_cs g2 vss rppd w=0.5u l=20u b=0
 
 * triode loads, fingers of 1.875u so that the bias replica is one finger
 * m3 with vsd near 0.22 V and gm/gds near 0.5 at tt

@@ -5,14 +5,13 @@
 .include balance_comparator.spice
 
 * analog part, also used alone by the small-signal benches with the code tied to the rails
-.subckt lna_analog vdd vss rfin outp outn iref dfb_hold clk_cmp cmp d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b
+.subckt lna_analog vdd vss rfin outp outn iref dfb_hold clk_cmp cmp d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b centre centre_b
 xbias vdd vss iref vb_cg vb_cs vb_load vb_dac bias_gen
 xcore vdd vss rfin outp outn vb_cg vb_cs vb_load dfb_hold dfb_core
-xdac vdd vss vb_dac d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b outp outn trim_dac
+xdac vdd vss vb_dac d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b centre centre_b outp outn trim_dac
 xcmp vdd vss outp outn clk_cmp cmp balance_comparator
 .ends lna_analog
 
-* calibration logic: sar_search run by Icarus through d_cosim, kit cells at its boundary
 * calibration search in Icarus through d_cosim, kit cells at every boundary
 
 .subckt cal_logic vdd vss clk rst_n cmp trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cal_done strobe dfb_hold
@@ -30,12 +29,10 @@ aadc [clk_buf rst_buf cmp_buf] [clk_d rst_d cmp_d] cal_logic_adc
 asearch [rst_d cmp_d clk_d] [hold_d strobe_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal_logic_search
 adac [hold_d strobe_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] [hold_a strobe_a done_a trim4_a trim3_a trim2_a trim1_a trim0_a] cal_logic_dac
 
-* The dac bridge outputs are ideal sources, so each drives one kit cell input
-* and nothing else.
-* The search needs build/logic/sar_cosim.vvp (make logic). Without it Icarus
-* only logs that it cannot open the file and the outputs stay low. Icarus also
-* runs once per ngspice process, so after a reset the logic is dead: a deck
-* runs one transient with it.
+* the dac bridge outputs are ideal sources, so each drives one kit cell input and nothing else.
+* the search needs build/logic/sar_cosim.vvp (make logic); without it Icarus only logs that it
+* cannot open the file and the outputs stay low. Icarus runs once per ngspice process, so a deck
+* runs one transient with the logic.
 .model cal_logic_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model cal_logic_search d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/logic/sar_cosim.vvp"]
 .model cal_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p
@@ -61,8 +58,12 @@ xinv_trim0 trim0_b trim0 vdd vss sg13g2_inv_1
 
 * whole circuit: analog part and the calibration logic
 .subckt lna_top vdd vss rfin outp outn iref clk rst_n cal_done trim4 trim3 trim2 trim1 trim0
-xana vdd vss rfin outp outn iref dfb_hold clk_cmp cmp trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b lna_analog
+xana vdd vss rfin outp outn iref dfb_hold clk_cmp cmp trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cal_done done_b lna_analog
 xlogic vdd vss clk rst_n cmp trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cal_done strobe dfb_hold cal_logic
+
+* half unit steered to outn once the search is done
+xinv_done done_b cal_done vdd vss sg13g2_inv_1
+xw2 done_b vss cparasitic c=5f
 
 * comparator clock: the high phase of clk while strobe is up, strobe moves on falling edges only
 xbuf_clk clk_buf clk vdd vss sg13g2_buf_1

@@ -30,7 +30,7 @@ logic-synth: $(LOGIC_SOURCES)
 	yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $(LOGIC_SOURCES); synth -top sar_search; \
 	select -assert-none t:\$$_DLATCH_* t:\$$_DLATCHSR_* t:\$$_SR_*; check -assert; stat"
 
-# One search per ngspice process: libvvp cannot start a second simulation
+# one search per ngspice process: libvvp cannot start a second simulation
 # in the same process, so alterparam and reset would leave the logic dead.
 logic-cosim: $(LOGIC_BUILD)/sar_cosim.vvp tests/cases/sar_cosim_test.sp circuits/lna_top.spice
 	@test -n "$$PDK_ROOT" || { echo "logic-cosim: PDK_ROOT is not set" >&2; exit 1; }

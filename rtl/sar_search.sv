@@ -36,9 +36,8 @@ module sar_search #(parameter int WAIT_CYCLES = 24, parameter int HOLD_CYCLES = 
     end
   end
 
-  // The double feedback of the core stays held for HOLD_CYCLES of the wait, so the
-  // bias settles before the loads are cross-coupled.
   // wait, then four cycles per bit: set, settle, settle, strobe
+  // dfb_hold stays up for the first HOLD_CYCLES of the wait, so the bias settles before the loads are cross-coupled
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
       wait_count <= '0;
@@ -68,9 +67,8 @@ module sar_search #(parameter int WAIT_CYCLES = 24, parameter int HOLD_CYCLES = 
     end
   end
 
-  // The comparator clock is clk AND strobe, so strobe moves on the falling
-  // edge only: high from the middle of the second settle cycle to the middle
-  // of the strobe cycle.
+  // the comparator clock is clk AND strobe, so strobe moves on falling edges only,
+  // high from the middle of the second settle cycle to the middle of the strobe cycle
   always_ff @(negedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n)
       strobe <= 1'b0;

@@ -4,7 +4,8 @@
 The closed forms are equations (5) and (6) of "Double feedback technique for reduction of noise LNA with gain
 enhancement" (K. Raju, R. Sireesha, K. Vijay Kumar), section III, with gmCG = gm1 + gmb1, g1 = gds1 + gds3 and
 g2 = gds2 + gds4. The alpha column applies the paper's sizing rule, gm2 = alpha gmCG and gds4 = alpha gds3, to the
-same operating point.
+same operating point. The divided column scales gm2, gm3 and gm4 by the simulated ratios of their gate voltage to
+the voltage that drives it through its coupling capacitor.
 """
 
 import argparse
@@ -37,11 +38,11 @@ DECK = """size: operating point and low-frequency response at mid code
 .option num_threads=1 reltol=1e-4
 vdd vdd 0 {{vdd}}
 iref vdd iref 50u
-xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd lna_analog
+xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 lna_analog
 rclk clk_cmp 0 100
 vsrc src 0 dc 0 ac 1
 rs src in 50
-cblock in rfin 1n
+cblock in rfin 100p
 xcl1 outp 0 cap_cmim w=11.55u l=11.55u
 xcl2 outn 0 cap_cmim w=11.55u l=11.55u
 .control
@@ -51,7 +52,7 @@ print v(rfin) > rfin.txt
 ac lin 1 {f_low} {f_low}
 set wr_vecnames
 set wr_singlescale
-wrdata size_ac.dat v(src) v(in) v(rfin) v(outp) v(outn)
+wrdata size_ac.dat v(src) v(in) v(rfin) v(outp) v(outn) v(xlna.xcore.g2) v(xlna.xcore.g3) v(xlna.xcore.g4)
 .endc
 .end
 """
@@ -106,6 +107,14 @@ def main():
     gain_alpha, impedance_alpha = closed_form(**scaled)
     sink = point["v_rfin"] / point["m1_ids"]
 
+    # the equations take every gate at its full drive; the coupling capacitors divide against the gate capacitance
+    dividers = {"cs gate": abs(response["v(xlna.xcore.g2)"][0] / response["v(rfin)"][0]),
+                "m3 gate": abs(response["v(xlna.xcore.g3)"][0] / response["v(outn)"][0]),
+                "m4 gate": abs(response["v(xlna.xcore.g4)"][0] / response["v(outp)"][0])}
+    divided = dict(terms, gm2=terms["gm2"] * dividers["cs gate"], gm3=terms["gm3"] * dividers["m3 gate"],
+                   gm4=terms["gm4"] * dividers["m4 gate"])
+    gain_divided, impedance_divided = closed_form(**divided)
+
     diff = response["v(outp)"][0] - response["v(outn)"][0]
     current = (response["v(src)"][0] - response["v(in)"][0]) / 50
     simulated_gain = abs(diff / response["v(rfin)"][0])
@@ -120,12 +129,13 @@ def main():
     print(f"design ratios: gm2/gmCG {point['m2_gm'] / gm_cg:.3f}, gds4/gds3 {point['m4_gds'] / point['m3_gds']:.3f}, "
           f"alpha {options.alpha:g}")
     print(f"cg sink resistance {sink:.1f} ohm")
-    print(f"{'':34}{'equation':>12}{'alpha rule':>12}{'simulated':>12}")
+    print("coupling dividers at " + f"{F_LOW / 1e6:g} MHz: " + ", ".join(f"{name} {value:.3f}" for name, value in dividers.items()))
+    print(f"{'':34}{'equation':>12}{'alpha rule':>12}{'divided':>12}{'simulated':>12}")
     print(f"{'differential gain (dB)':34}{20 * math.log10(abs(gain)):12.2f}{20 * math.log10(abs(gain_alpha)):12.2f}"
-          f"{20 * math.log10(simulated_gain):12.2f}")
-    print(f"{'input impedance, core (ohm)':34}{impedance:12.1f}{impedance_alpha:12.1f}{'':>12}")
+          f"{20 * math.log10(abs(gain_divided)):12.2f}{20 * math.log10(simulated_gain):12.2f}")
+    print(f"{'input impedance, core (ohm)':34}{impedance:12.1f}{impedance_alpha:12.1f}{impedance_divided:12.1f}{'':>12}")
     print(f"{'input impedance, with sink (ohm)':34}{parallel(impedance, sink):12.1f}"
-          f"{parallel(impedance_alpha, sink):12.1f}{simulated_impedance:12.1f}")
+          f"{parallel(impedance_alpha, sink):12.1f}{parallel(impedance_divided, sink):12.1f}{simulated_impedance:12.1f}")
     print(f"simulated values are the real part at {F_LOW / 1e6:g} MHz")
 
 

@@ -19,7 +19,7 @@ rrst rst_src rst_n 100
 
 xlogic vdd 0 clk rst_n cmp trim4 trim3 trim2 trim1 trim0 trim4_b trim3_b trim2_b trim1_b trim0_b cal_done strobe dfb_hold cal_logic
 
-* Test stand-in for the LNA and comparator, not part of the IP: cmp is 1
+* test stand-in for the LNA and comparator, not part of the IP: cmp is 1
 * while the code is at most target, so the balance flips between target and
 * target + 1. A flip-flop clocked by clk AND strobe holds the sign as the
 * comparator's latch would.

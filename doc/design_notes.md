@@ -5,7 +5,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 ## Core and bias
 
 ### The 50 ohm port drew the CG bias current
-The first AC deck tied the 50 ohm source straight to rfin, so 4 mA of the CG current flowed through the port to ground at DC and both loads left triode. The cause is that rfin sits at the CG source voltage (0.35 V). Every bench now feeds rfin through an off-chip 1 nF DC block. Its 0.4 ohm at 400 MHz does not move S11, and it charges in about 100 ns at power-up.
+The first AC deck tied the 50 ohm source straight to rfin, so 4 mA of the CG current flowed through the port to ground at DC and both loads left triode. The cause is that rfin sits at the CG source voltage (0.35 V). Every bench now feeds rfin through an off-chip DC block, first 1 nF and now 100 pF (see the settling note below). Its 4 ohm at 400 MHz barely moves S11.
 
 ### Loads sized with ideal biases left triode
 The first sizes put M3 and M4 in saturation (gm/gds of 1.5 to 3) as soon as their gates were driven from a fixed voltage. The gain peaked at 28 dB and S11 rose above -6 dB. A load's gm/gds in triode is close to Vsd/(Vov - Vsd), so it must be set by a replica that tracks Vov, not by width alone. The loads are now driven from a triode replica (one finger of M3 under a PMOS level shift), which holds gm/gds near 0.5.
@@ -22,8 +22,14 @@ With an L = 2 um mirror the sink under vb_load (0.13 V to 0.18 V) was in triode,
 ### Bias replicas set the offset before trim
 In the first whole run the 20 mismatch samples of the startup bench gave offsets before trim from -41 to +20 mV, and sample 6 ended at code 0 with 13.5 mV left, over the 12 mV limit. The single-finger M2 replica sets vb_cs, and its threshold mismatch (about 4 mV) reaches outn through gm2 without degeneration. The M2 replica now has eight fingers and the M1 replica two, and the trim unit went from 10.7 uA to 13.4 uA. The next run gave at most 5.0 mV after trim over the same 20 samples.
 
+### The CS gate saw half of rfin
+`make size` gave 21.6 dB from equation (5) against 18.8 dB simulated at 100 MHz. A probe of the size deck showed v(g2)/v(rfin) of 0.52: the 2 pF input coupling capacitor divided against the 1.9 pF of the 450 um CS device, Miller part included, so gm2 worked at half its value. Cin is now 4 pF, which gives 0.72, 0.9 dB more gain and 0.2 dB less NF at tt. The capacitance at rfin rises to about 1.3 pF, and S11 at ss_hot fell from -6.4 dB to -6.2 dB, a row that already fails there. make size now prints the closed form with the simulated gate dividers beside the plain one (19.3 dB against 18.6 dB simulated).
+
+### Settling slowed by the larger input coupling
+With Cin at 4 pF, the 20 kohm gate resistor of M2 gave a 118 ns time constant, and the startup bench's settle figure reached 1028 ns at ss_cold and 1073 ns at ss_hot against the 1000 ns row. The 1 nF DC block of the bench added an 85 ns constant at rfin. The gate resistor is now 10 kohm (high-pass corner 2.7 MHz) and the bench's DC block 100 pF, which gave 472 ns at ss_hot.
+
 ### Gain at ff_cold
-With gm/gds of the loads at 0.48 the gain at ff_cold was 15.56 dB (ac bench), under the 16 dB row, and the planted coupling fault could not be caught there. The loads keep gm/gds near Vsd/Vov of the level shift, and at ff the stronger loads settle at a lower Vsd. The level-shift device went from 3.8 um to 4.8 um, which gives gm/gds 0.56 at tt and 0.52 at ff_cold and a gain of 17.7 dB and 17.3 dB. The plan's limit of 0.5 is kept as a row of the project's own and is listed in signoff/pending.
+With gm/gds of the loads at 0.48 the gain at ff_cold was 15.56 dB (ac bench), under the 16 dB row, and the planted coupling fault could not be caught there. The loads keep gm/gds near Vsd/Vov of the level shift, and at ff the stronger loads settle at a lower Vsd. The level-shift device went from 3.8 um to 4.8 um, which gives gm/gds 0.56 at tt and 0.52 at ff_cold and a gain of 17.7 dB and 17.3 dB. Once the 4 pF input coupling (below) had raised the gain, the level-shift device went back to 4.0 um, so gm/gds is 0.49 at tt and 0.41 to 0.44 at ff_cold, within the plan's limit of 0.5, with 16.8 dB at ff_cold.
 
 ### The feed of the CG gate was in triode
 The op bench gave Vsd - Vsdsat of -11 mV for the long PMOS that feeds vb_cg. The PMOS mirror was at 50 uA in 20 um by 2 um. It now uses L = 1 um at twice the width, which gives +61 mV at tt.
@@ -46,15 +52,18 @@ The plan's budgets were checked against the circuit. Where the circuit disagrees
 |---|---|---|---|
 | I1, I2 | 2.0 mA, 3.0 mA | 2.5 mA, 3.9 mA | gain at gm/gds near 0.5 needs the higher gm |
 | gm1 + gmb1, gm2 | 26 mS, 39 mS | 35 mS, 53 mS (make size) | as above |
-| CG sink | MOS or rppd | rppd, 148 ohm | F - 1 share 0.33 against about 0.7 for a MOS sink at 0.39 V |
-| Load gm/gds | at most 0.5 | 0.56 | gain at ff_cold |
-| Gain at tt | 20 to 22 dB | 17.7 dB (ac) | gm/gds near 0.5 and a 1.2 V supply limit Vsd to about 0.22 V |
-| Noise factor F - 1 at tt | 1.05 | 3.7 (NF 6.7 dB) | triode load noise near 3 gds |
-| Trim unit | from the DC resistance | 13.4 uA, 2.7 mV a step, 84 mV span | op bench, codes 00000 and 11111 |
+| CG sink | MOS or rppd | rppd, 146 ohm | F - 1 share 0.34 against about 0.7 for a MOS sink at 0.39 V |
+| Input capacitance | at most 1 pF | about 1.3 pF | 4 pF coupling to a 1.9 pF CS gate |
+| Gain at tt | 20 to 22 dB | 17.6 dB (ac) | gm/gds near 0.5 and a 1.2 V supply limit Vsd to about 0.22 V |
+| Noise factor F - 1 at tt | 1.05 | 3.5 (NF 6.5 dB) | triode load noise near 3 gds |
+| Trim unit | from the DC resistance | 15 uA, 2.7 mV a step at tt, 5 mV at ss_hot | op bench, codes 00000 and 11111; the ff_cold reach needs the larger unit |
 | Bias, comparator and logic | 0.5 mA | 1.0 mA (sim bench supply current less I1 and I2) | larger replicas against offset |
 | Power | 6.6 mW | 8.8 mW (sim bench) | higher core and bias currents |
 
 ## Calibration logic
+
+### A permanent half unit does not centre the search
+The plan put a permanent half unit into outn to centre the truncating search. In the startup bench at ss_hot the search ended on code 15 with +4.1 mV left, where code 16 gave -0.45 mV. The search keeps the largest code at which outp is still above outn, so the residual lies between 0 and one step whatever constant offset the half unit adds. The half unit is now steered by cal_done: into outp during the search and into outn once it is done, which moves the residual by half a step to within half a step of zero. The same run then ended at -0.44 mV.
 
 ### One search for each ngspice process
 Icarus runs once per process. After `alterparam` and `reset` ngspice reports that the VVP simulation has already run, and the logic outputs stay at 0. Every deck that holds cal_logic therefore runs one transient, and the logic test runs one ngspice process per target code.
@@ -64,6 +73,23 @@ With `delay=10p` on the d_cosim model, Icarus reported an output scheduled with 
 
 ### Wait before the first decision
 With eight wait cycles and rst_n released as vdd passes 1.08 V, the first strobe came 0.65 us after the release (0.60 us after the end of the ramp), inside the 1000 ns that the startup_settle row allows for bias settling. At tt the search still ended on the same code (startup bench with an 8-cycle build, run once by hand, code 11, 0.69 mV after trim), because the core had settled in 0.58 us. The logic now waits 24 cycles, so the search takes 46 cycles from release against 48, and the startup bench releases rst_n at 1.08 V. The project row first_strobe_after_settle holds the first strobe at least 1000 ns after the ramp.
+
+## Balance comparator
+
+### Decision stuck at 1
+A NAND input loads each StrongARM output by the latch's own state, which gave a systematic offset above 8 mV. An inverter stage now sits between each latch output and the NAND latch.
+
+### Glitches on close decisions
+While undecided, both StrongARM outputs sit at 0.44 V to 0.53 V, below any inverter threshold, so set and reset were asserted together. Each output is now detected against the other (the PMOS source of each detector sits on the opposite output).
+
+### Offset of the cross-coupled pair
+The first seeds gave 5.7 mV and more than 8 mV of offset. At this high input common mode the input pair falls into triode, and the offset of the cross-coupled NMOS reached the input at 1.46 times. A weak tail (0.5u/2u), 6u/1u cross-coupled NMOS and 50 fF on the pair's drains bring that factor to 0.30. The 30-sample sigma is 1.50 mV (comparator bench).
+
+### Filter rejection at ff_cold
+The 20 kohm filter gave 39.6 dB at 900 MHz at ff_cold, under the 40 dB of the plan. The resistor is now 26 kohm (26 ns with 1 pF).
+
+### Seeds in the comparator bench
+`setseed N` in a .control section does not fix the mismatch draw, because the draws are made when the netlist is read: the same deck gave 3.50 mV and then -1.30 mV. `.option seed=N`, which the sign-off tool writes for each sample, repeats exactly.
 
 ## Benches
 
