@@ -37,25 +37,25 @@ Schematic figures from the whole `signoff run signoff/lna.toml` of this revision
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Gain at 900 MHz (ac) | at least 16 dB | 17.72 | 22.40 | 22.12 | 17.33 | met |
-| Noise figure at 900 MHz (noise) | at most 4.5 dB | 6.70 | 5.68 | 6.75 | 6.52 | not met, pending |
-| Worst S11, 0.4 to 0.9 GHz (ac) | at most -8 dB | -9.90 | -7.60 | -6.40 | -9.05 | not met at ss, pending |
-| Upper -3 dB frequency (ac) | at least 1.2 GHz | 1.73 | 0.69 | 0.62 | 2.19 | not met at ss, pending |
-| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.16 | 0.56 | 0.64 | 0.15 | met |
-| Least input conductance (loop) | at least 0 mS | 29.4 | 12.7 | 4.8 | 35.7 | met |
-| Bias settling after the ramp (startup) | at most 1000 ns | 486 | 651 | 696 | 463 | met |
+| Gain at 900 MHz (ac) | at least 16 dB | 17.40 | 22.25 | 21.99 | 16.59 | met |
+| Noise figure at 900 MHz (noise) | at most 4.5 dB | 6.58 | 5.57 | 6.64 | 6.40 | not met, pending |
+| Worst S11, 0.4 to 0.9 GHz (ac) | at most -8 dB | -9.37 | -7.34 | -6.52 | -8.60 | not met at ss, pending |
+| Upper -3 dB frequency (ac) | at least 1.2 GHz | 1.74 | 0.70 | 0.62 | 2.30 | not met at ss, pending |
+| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.13 | 0.53 | 0.63 | 0.10 | met |
+| Least input conductance (loop) | at least 0 mS | 30.6 | 14.5 | 6.9 | 37.5 | met |
+| Bias settling after the ramp (startup) | at most 1000 ns | 459 | 475 | 473 | 462 | met |
 | Calibration cycles from reset release (startup) | at most 48 | 46 | 46 | 46 | 46 | met |
-| Offset after calibration (startup) | at most 12 mV | 0.15 | 3.27 | 1.05 | 0.22 | met |
-| Offset after calibration, 20 mismatch samples at tt | at most 12 mV | 5.03 worst | | | | met |
-| Offset before calibration, mid code (startup, stretch) | none | 0.15 | 12.6 | 3.76 | 7.31 | printed |
-| Tone gain after calibration (startup) | at least 16 dB | 17.72 | 22.18 | 22.06 | 17.44 | met |
-| Tone gain, full record (sim) | at least 16 dB | 17.72 | | | | met |
-| Supply power, reference included (sim) | at most 12 mW | 8.85 | | | | met |
-| Comparator offset sigma, 30 samples at tt | at most 3 mV | 1.51 | | | | met |
+| Offset after calibration (startup) | at most 12 mV | 0.25 | 0.35 | 1.63 | 0.36 | met |
+| Offset after calibration, 20 mismatch samples at tt | at most 12 mV | 4.67 worst | | | | met |
+| Offset before calibration, code 10000 (startup, stretch) | none | 4.43 | 6.40 | 4.23 | 9.93 | printed |
+| Tone gain after calibration (startup) | at least 16 dB | 17.44 | 22.15 | 21.98 | 16.70 | met |
+| Tone gain, full record (sim) | at least 16 dB | 17.44 | | | | met |
+| Supply power, reference included (sim) | at most 12 mW | 8.81 | | | | met |
+| Comparator offset sigma, 30 samples at tt | at most 3 mV | 1.50 | | | | met |
 | Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | | | | | not built, pending |
 | Logic bench, reset test, flow slack and violations | 0 | | | | | not built, pending |
 
-The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of GAIN_EQ dB from equation (5) against GAIN_SIM dB simulated at 100 MHz, and an input impedance of ZIN_EQ ohm (equation (6) in parallel with the 148 ohm sink) against ZIN_SIM ohm simulated.
+The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of 21.1 dB from equation (5), 19.2 dB once the simulated coupling dividers at the three driven gates are applied, against 18.5 dB simulated at 100 MHz; and an input impedance of 33.2 ohm (equation (6) in parallel with the 146 ohm sink) against 32.7 ohm simulated.
 
 ## Ports of lna_top
 

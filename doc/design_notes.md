@@ -29,7 +29,7 @@ In the first whole run the 20 mismatch samples of the startup bench gave offsets
 With Cin at 4 pF, the 20 kohm gate resistor of M2 gave a 118 ns time constant, and the startup bench's settle figure reached 1028 ns at ss_cold and 1073 ns at ss_hot against the 1000 ns row. The 1 nF DC block of the bench added an 85 ns constant at rfin. The gate resistor is now 10 kohm (high-pass corner 2.7 MHz) and the bench's DC block 100 pF, which gave 472 ns at ss_hot.
 
 ### Gain at ff_cold
-With gm/gds of the loads at 0.48 the gain at ff_cold was 15.56 dB (ac bench), under the 16 dB row, and the planted coupling fault could not be caught there. The loads keep gm/gds near Vsd/Vov of the level shift, and at ff the stronger loads settle at a lower Vsd. The level-shift device went from 3.8 um to 4.8 um, which gives gm/gds 0.56 at tt and 0.52 at ff_cold and a gain of 17.7 dB and 17.3 dB. Once the 4 pF input coupling (below) had raised the gain, the level-shift device went back to 4.0 um, so gm/gds is 0.49 at tt and 0.41 to 0.44 at ff_cold, within the plan's limit of 0.5, with 16.8 dB at ff_cold.
+With gm/gds of the loads at 0.48 the gain at ff_cold was 15.56 dB (ac bench), under the 16 dB row, and the planted coupling fault could not be caught there. The loads keep gm/gds near Vsd/Vov of the level shift, and at ff the stronger loads settle at a lower Vsd. The level-shift device went from 3.8 um to 4.8 um, which gives gm/gds 0.56 at tt and 0.52 at ff_cold and a gain of 17.7 dB and 17.3 dB. Once the 4 pF input coupling (above) had raised the gain, the level-shift device went back to 4.0 um, so gm/gds is 0.47 to 0.49 at tt and 0.41 to 0.44 at ff_cold, within the plan's limit of 0.5, with 16.6 dB at ff_cold in the last whole run.
 
 ### The feed of the CG gate was in triode
 The op bench gave Vsd - Vsdsat of -11 mV for the long PMOS that feeds vb_cg. The PMOS mirror was at 50 uA in 20 um by 2 um. It now uses L = 1 um at twice the width, which gives +61 mV at tt.
@@ -54,8 +54,8 @@ The plan's budgets were checked against the circuit. Where the circuit disagrees
 | gm1 + gmb1, gm2 | 26 mS, 39 mS | 35 mS, 53 mS (make size) | as above |
 | CG sink | MOS or rppd | rppd, 146 ohm | F - 1 share 0.34 against about 0.7 for a MOS sink at 0.39 V |
 | Input capacitance | at most 1 pF | about 1.3 pF | 4 pF coupling to a 1.9 pF CS gate |
-| Gain at tt | 20 to 22 dB | 17.6 dB (ac) | gm/gds near 0.5 and a 1.2 V supply limit Vsd to about 0.22 V |
-| Noise factor F - 1 at tt | 1.05 | 3.5 (NF 6.5 dB) | triode load noise near 3 gds |
+| Gain at tt | 20 to 22 dB | 17.4 dB (ac) | gm/gds near 0.5 and a 1.2 V supply limit Vsd to about 0.22 V |
+| Noise factor F - 1 at tt | 1.05 | 3.5 (NF 6.6 dB) | triode load noise near 3 gds |
 | Trim unit | from the DC resistance | 15 uA, 2.7 mV a step at tt, 5 mV at ss_hot | op bench, codes 00000 and 11111; the ff_cold reach needs the larger unit |
 | Bias, comparator and logic | 0.5 mA | 1.0 mA (sim bench supply current less I1 and I2) | larger replicas against offset |
 | Power | 6.6 mW | 8.8 mW (sim bench) | higher core and bias currents |
@@ -94,4 +94,4 @@ The 20 kohm filter gave 39.6 dB at 900 MHz at ff_cold, under the 40 dB of the pl
 ## Benches
 
 ### Tone measurement needs fine steps in the burst only
-A global maximum step fine enough for a 900 MHz tone (under 55 ps) would make the whole start-up record slow. The decks place breakpoints every 46.3 ps during the burst alone, with a pulse source that drives only a resistor, and a 2 ns maximum step elsewhere. In the whole sign-off run a startup run took 75 to 82 s and the sim run 275 s.
+A global maximum step fine enough for a 900 MHz tone (under 55 ps) would make the whole start-up record slow. The decks place breakpoints every 46.3 ps during the burst alone, with a pulse source that drives only a resistor, and a 2 ns maximum step elsewhere. In the whole sign-off run a startup run took 77 to 95 s and the sim run 248 s, each on one thread with eight runs side by side.
