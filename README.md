@@ -55,6 +55,8 @@ Schematic figures from the whole `signoff run signoff/lna.toml` of this revision
 | Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | | | | | not built, pending |
 | Logic bench, reset test, flow slack and violations | 0 | | | | | not built, pending |
 
+Two plots come from the same run: doc/ac_corners.png, the gain and S11 against frequency at the four corners (drawn by tools/plot_ac.py from the ac runs), and doc/startup_tt.png, the outputs, comparator clock, cmp, cal_done and trim code of the start-up record at tt (drawn by the startup bench's post script).
+
 The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of 21.1 dB from equation (5), 19.2 dB once the simulated coupling dividers at the three driven gates are applied, against 18.5 dB simulated at 100 MHz; and an input impedance of 33.2 ohm (equation (6) in parallel with the 146 ohm sink) against 32.7 ohm simulated.
 
 ## Ports of lna_top
