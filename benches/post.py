@@ -14,8 +14,13 @@ from measure import rf, timedomain, wrdata
 F_RF = 900e6
 
 
+def folder():
+    """The run folder of the deck, or the current one when a post script is run by hand."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
 def table(name, vectors):
-    data = wrdata.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+    data = wrdata.read(folder() / name)
     wrdata.require(data, vectors)
     return data
 
@@ -42,7 +47,7 @@ def noise():
     if not np.allclose(gain["frequency"].real, density["frequency"].real):
         raise SystemExit("noise: the gain and noise sweeps have different frequencies")
     show("nf_db", rf.noise_figure_db_from_density(density["frequency"].real, density["onoise_spectrum"].real, h_emf, F_RF))
-    for group, share in noise_shares(Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise_shares.txt").items():
+    for group, share in noise_shares(folder() / "noise_shares.txt").items():
         show(f"noise_share_{group}_pct", share)
 
 
@@ -128,7 +133,7 @@ def whole_circuit(name):
         "power_mw": power * 1e3,
         "code": code,
     }
-    plot(data, half, Path(os.environ.get("SIGNOFF_DIR", ".")) / name.replace(".dat", ".png"))
+    plot(data, half, folder() / name.replace(".dat", ".png"))
     return figures
 
 
