@@ -24,7 +24,7 @@ xmld vb_load vb_load xl xl sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=0.76p pd=4.
 * wide sink for a low vdsat, since vb_load sits near 0.13 V
 xmn2 vb_load iref vss vss sg13_lv_nmos w=100.8u l=1u ng=20 ad=19.15p as=19.15p pd=108.4u ps=108.4u
 
-* dac gate: pmos diode at seven dac units, 50 uA
+* dac gate: 28u pmos diode at 50 uA, so an 8.4u unit carries 15 uA
 xmn3 vb_dac iref vss vss sg13_lv_nmos w=35u l=1u ng=7 ad=6.65p as=6.65p pd=37.66u ps=37.66u
 xmpd vb_dac vb_dac vdd vdd sg13_lv_pmos w=28u l=1u ng=7 ad=5.32p as=5.32p pd=30.66u ps=30.66u
 

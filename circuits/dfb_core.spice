@@ -6,7 +6,7 @@
 * cg stage
 * 48 fingers of 5u: gm1 + gmb1 near 35 mS at 2.5 mA, gm/id near 14, source at 0.39 V
 xm1 outp vb_cg rfin vss sg13_lv_nmos w=240u l=0.13u ng=48 ad=45.6p as=45.6p pd=258.2u ps=258.2u
-* cg sink: rppd, 148 ohm, is quieter than a mos sink at this headroom (f - 1 contribution rs/r5 near 0.34)
+* cg sink: rppd, 146 ohm, is quieter than a mos sink at this headroom (f - 1 contribution rs/r5 near 0.34)
 xr5 rfin vss vss rppd w=20u l=11u b=0
 
 * cs stage
