@@ -6,9 +6,9 @@
 
 * analog part, also used alone by the small-signal benches with the code tied to the rails
 .subckt lna_analog vdd vss rfin outp outn iref dfb_hold clk_cmp cmp d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b centre centre_b
-xbias vdd vss iref vb_cg vb_cs vb_load vb_dac bias_gen
-xcore vdd vss rfin outp outn vb_cg vb_cs vb_load dfb_hold dfb_core
-xdac vdd vss vb_dac d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b centre centre_b outp outn trim_dac
+xbias vdd vss iref vb_cg vb_cs vb_casc vb3 vb4 vb_dac trim_in bias_gen
+xcore vdd vss rfin outp outn vb_cg vb_cs vb_casc vb3 vb4 dfb_hold dfb_core
+xdac vdd vss vb_dac d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b centre centre_b trim_in trim_dac
 xcmp vdd vss outp outn clk_cmp cmp balance_comparator
 .ends lna_analog
 
