@@ -1,4 +1,5 @@
 * whole circuit on transistors with its logic: supply ramp, reset release, calibration, 900 MHz tone
+.option num_threads=1
 .include ../circuits/lna_top.spice
 
 * supply ramp and the 50 uA reference
@@ -36,3 +37,13 @@ xct3 trim3 0 cap_cmim w=11.55u l=11.55u
 xct2 trim2 0 cap_cmim w=11.55u l=11.55u
 xct1 trim1 0 cap_cmim w=11.55u l=11.55u
 xct0 trim0 0 cap_cmim w=11.55u l=11.55u
+
+* record: the burst's step clamp is in the deck, so a 2 ns limit serves the rest
+.csparam t_stop={t_stop}
+.control
+save v(vdd) v(clk) v(rst_n) v(rfin) v(outp) v(outn) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xlna.strobe) v(xlna.cmp) v(xlna.clk_cmp) v(grid) i(vdd)
+tran 0.1n $&t_stop 0 2n
+set wr_vecnames
+set wr_singlescale
+wrdata $table v(vdd) v(clk) v(rst_n) v(rfin) v(outp) v(outn) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xlna.strobe) v(xlna.cmp) v(xlna.clk_cmp) v(grid) i(vdd)
+.endc
