@@ -36,7 +36,12 @@ unit: deps
 test: unit logic logic-check
 	$(SIGNOFF) run signoff/lna.toml
 
-layout model datasheet:
+# drawn core: dfb_core and trim_dac as leaf cells, sizes read from their netlists
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout.py
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

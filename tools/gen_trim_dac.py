@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out circuits/trim_dac.spice: 31 binary-weighted unit instances, a half unit and dummies."""
+"""Types out circuits/trim_dac.spice: 31 binary-weighted unit instances and a half unit."""
 
 import sys
 from pathlib import Path
@@ -11,7 +11,6 @@ xms s vb_dac vdd vdd sg13_lv_pmos w=2u l={length} ng=1 ad=0.38p as=0.38p pd=2.38
 * steering pair: d low sends the current into out, d_b low dumps it
 xmo out d s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.095p as=0.095p pd=0.88u ps=0.88u
 xmd vss d_b s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.095p as=0.095p pd=0.88u ps=0.88u
-xw s vdd cparasitic c=1f
 .ends {name}
 """
 
@@ -33,10 +32,7 @@ def netlist():
     lines += ["* half unit: in the replica during the search, dumped at cal_done, so the truncated residual",
               "* moves by half a step to within half a step of zero",
               "xhalf vdd vss vb_dac centre centre_b trim_in trim_dac_half", "",
-              "* dummies for the common-centroid array, switches off",
-              "xdummy0 vdd vss vb_dac vdd vdd trim_in trim_dac_unit",
-              "xdummy1 vdd vss vb_dac vdd vdd trim_in trim_dac_unit", "",
-              "* estimated wire loads", "xw1 trim_in vss cparasitic c=30f", "xw2 vb_dac vss cparasitic c=30f",
+              "* the drawn array's ring of dummy units has every terminal on vdd, so it has no instance here",
               ".ends trim_dac", ""]
     return "\n".join(lines)
 
