@@ -44,12 +44,4 @@ xcn outn vss cap_cmim w=16.3u l=16.3u
 xcdec vb_cg vss cap_cmim w=52u l=52u
 xcdc vb_casc vss cap_cmim w=30u l=30u
 
-* estimated wire loads, with the mim bottom plates on g2, g3 and g4
-xw1 outp vss cparasitic c=15f
-xw2 outn vss cparasitic c=15f
-xw3 rfin vss cparasitic c=30f
-xw4 g2 vss cparasitic c=150f
-xw5 g3 vss cparasitic c=25f
-xw6 g4 vss cparasitic c=25f
-xw7 d2 vss cparasitic c=20f
 .ends dfb_core

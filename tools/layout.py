@@ -86,7 +86,7 @@ def via(cell, lower, upper, x1, y1, x2, y2):
         if cut == "tv1":
             fill(cell, cut, x1, y1, x2, y2, 0.42, 0.42, 0.42)
         else:
-            fill(cell, cut, x1, y1, x2, y2, 0.19, 0.22, 0.05)
+            fill(cell, cut, x1, y1, x2, y2, 0.19, 0.29, 0.05)
 
 
 def tie(cell, x1, y1, x2, y2, substrate):
@@ -122,6 +122,122 @@ def shapes_of(cell, name, x=0.0, y=0.0):
     region = pya.Region(cell.begin_shapes_rec(layer(name))).merged()
     boxes = [polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each()]
     return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+def overlap(a, b):
+    return pya.DBox(max(a.left, b.left), max(a.bottom, b.bottom), min(a.right, b.right), min(a.top, b.top))
+
+
+def join(cell, lower, a, b):
+    """Cuts from metal lower to the one above it where the boxes a (lower) and b (upper) overlap."""
+    box = overlap(a, b)
+    if CUTS[lower] == "tv1":
+        fill(cell, "tv1", box.left, box.bottom, box.right, box.top, 0.42, 0.42, 0.42)
+    else:
+        fill(cell, CUTS[lower], box.left, box.bottom, box.right, box.top, 0.19, 0.29, 0.05)
+
+
+def wire(cell, metal, x1, y1, x2, y2):
+    rect(cell, metal, x1, y1, x2, y2)
+    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True):
+    """A MOS PCell with Metal2 straps: sources over one half of the fingers and drains over the other,
+    and a poly bar contacted at every finger on one side, with its own Metal2 strap."""
+    device = pcell(kind, w=values["w"], l=values["l"], ng=str(fingers))
+    place(cell, device, x, y)
+    active = shapes_of(device, "activ", x, y)[0]
+    strips = shapes_of(device, "m1", x, y)
+    gates = shapes_of(device, "poly", x, y)
+    width = active.height()
+    low, high = (y + 0.2, y + width / 2 - 0.2), (y + width / 2 + 0.2, y + width - 0.2)
+    straps = {}
+    for role, first in (("S", 0), ("D", 1)):
+        band = low if (role == "S") == source_low else high
+        chosen = strips[first::2]
+        for strip in chosen:
+            middle = strip.center().x
+            rect(cell, "m1", middle - 0.145, band[0], middle + 0.145, band[1])
+            fill(cell, "v1", middle - 0.145, band[0], middle + 0.145, band[1], 0.19, 0.22, 0.05)
+        straps[role] = wire(cell, "m2", chosen[0].center().x - 0.145, band[0], chosen[-1].center().x + 0.145, band[1])
+
+    edge, sign = (y + width, 1) if gate_side == "high" else (y, -1)
+    near, far = edge + sign * 0.23, edge + sign * 0.53
+    for gate in gates:
+        rect(cell, "poly", gate.left, edge + sign * 0.1, gate.right, near + sign * 0.05)
+        middle = gate.center().x
+        rect(cell, "cont", middle - 0.08, edge + sign * 0.3, middle + 0.08, edge + sign * 0.46)
+    rect(cell, "poly", gates[0].left - 0.1, near, gates[-1].right + 0.1, far)
+    left, right = gates[0].center().x - 0.13, gates[-1].center().x + 0.13
+    if right - left < 0.5:
+        left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+    rect(cell, "m1", left, edge + sign * 0.25, right, edge + sign * 0.51)
+    fill(cell, "v1", left + 0.015, min(edge + sign * 0.25, edge + sign * 0.51), right - 0.015,
+         max(edge + sign * 0.25, edge + sign * 0.51), 0.19, 0.22, 0.035)
+    straps["G"] = wire(cell, "m2", left, edge + sign * 0.2, right, edge + sign * 0.9)
+    straps["active"] = active
+    return straps
+
+
+def resistor(cell, x, y, values, turn=False):
+    """An rppd PCell; returns its two Metal1 ends, the lower (or left) one first."""
+    device = pcell("rppd", w=values["w"], l=values["l"])
+    if turn:
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))))
+        ends = [box.transformed(pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))) for box in shapes_of(device, "m1")]
+        return sorted(ends, key=lambda box: box.left)
+    place(cell, device, x, y)
+    return sorted(shapes_of(device, "m1", x, y), key=lambda box: box.bottom)
+
+
+MIM_MOST = 5625.0
+
+
+def capacitor_cell(name, width, length):
+    """A cmim with both plates brought out on Metal4 below its lower edge: the bottom plate on the left half,
+    the top plate through TopMetal1 and TopVia1 on the right half."""
+    cell = layout.create_cell(name)
+    device = pcell("cmim", w=f"{width:.6g}u", l=f"{length:.6g}u")
+    place(cell, device, 0, 0)
+    plate = shapes_of(device, "tm1")[0]
+    middle = grid(width / 2)
+    rect(cell, "m5", 0, -3.4, middle - 1.5, -0.5)
+    bottom = wire(cell, "m4", 0, -3.4, middle - 1.5, -1.0)
+    join(cell, "m4", bottom, pya.DBox(0, -3.4, middle - 1.5, -1.0))
+    rect(cell, "tm1", middle + 0.5, -3.6, plate.right, plate.bottom + 1.0)
+    pad = pya.DBox(middle + 0.9, -3.2, plate.right - 0.4, -1.6)
+    rect(cell, "m5", pad.left, pad.bottom, pad.right, pad.top)
+    join(cell, "m5", pad, pad)
+    top = wire(cell, "m4", pad.left, pad.bottom, pad.right, pad.top)
+    join(cell, "m4", top, pad)
+    return cell, {"top": top, "bottom": bottom}, pya.DBox(0, 0, width, length)
+
+
+def capacitor(parent, values, x, y, turn=0, mirror=False):
+    """Places a capacitor, split into equal parallel parts where one would pass the largest MIM area (MIM.g),
+    so that the lower left corner of its MIM lies at (x, y). The parts are stacked along the side that
+    carries the terminals. Returns the terminals of each part."""
+    width, length = um(values["w"]), um(values["l"])
+    parts = math.ceil(width * length / MIM_MOST - 1e-9)
+    part_width = round(width / parts, 2)
+    cell, ports, mim = capacitor_cell(f"cap_{part_width:g}x{length:g}", part_width, length)
+    rotation = pya.DTrans(turn, mirror, 0, 0)
+    found = []
+    offset = 0.0
+    for _ in range(parts):
+        box = rotation * mim
+        shift = pya.DVector(x - box.left, y - box.bottom)
+        if turn in (1, 3):
+            shift += pya.DVector(0, offset)
+            offset += box.height() + 2.0
+        else:
+            shift += pya.DVector(offset, 0)
+            offset += box.width() + 2.0
+        placing = pya.DTrans(shift) * rotation
+        parent.insert(pya.DCellInstArray(cell.cell_index(), placing))
+        found.append({key: placing * terminal for key, terminal in ports.items()})
+    return found
 
 
 # trim dac
@@ -273,10 +389,209 @@ def trim_dac(sizes):
     return top
 
 
+# dfb core
+
+def share(values, fingers):
+    """Sizes of a part of a multi-finger device, with the same finger width."""
+    return {"w": f"{um(values['w']) / int(values['ng']) * fingers:.6g}u", "l": values["l"]}
+
+
+def dfb_core(sizes):
+    devices = sizes["dfb_core"]
+    top = layout.create_cell("dfb_core")
+    cg, cs, cascode = devices["xm1"], devices["xm2"], devices["xm2c"]
+
+    # cg and cs interdigitated in one row, sources low, drains high
+    pairs = next(count for count in (6, 4, 3, 2, 1) if int(cg["ng"]) % (2 * count) == 0 == int(cs["ng"]) % (2 * count))
+    x, segments = 0.0, []
+    for _ in range(pairs):
+        for role, values, side in (("cg", cg, "high"), ("cs", cs, "low")):
+            fingers = int(values["ng"]) // pairs
+            straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side)
+            segments.append((role, straps))
+            x = straps["active"].right + 0.6
+    end = x - 0.6
+    width = segments[0][1]["active"].height()
+    bus = {"rfin": wire(top, "m3", -6, 0.2, end, 1.1), "vss": wire(top, "m3", -1, 1.4, 119.5, 2.3),
+           "outp": wire(top, "m3", 0, 2.7, end, 3.6), "d2": wire(top, "m3", 0, 3.9, end, 4.8)}
+    for role, straps in segments:
+        join(top, "m2", straps["S"], bus["rfin" if role == "cg" else "vss"])
+        join(top, "m2", straps["D"], bus["outp" if role == "cg" else "d2"])
+    gate_cg = wire(top, "m2", segments[0][1]["G"].left, width + 0.2, end + 1.5, width + 0.9)
+    gate_cs = wire(top, "m2", -8.5, -0.9, end, -0.2)
+
+    # cascode above the middle of the row, its source on a Metal3 plate down to the d2 bus
+    fingers = int(cascode["ng"])
+    probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
+    row = width + 2.5
+    straps = mos(top, "nmos", round((end - probe.width()) / 2, 2), row, cascode, fingers, "high")
+    plate = wire(top, "m3", straps["S"].left, 3.9, straps["S"].right, straps["S"].top)
+    join(top, "m2", straps["S"], plate)
+    bus["outn"] = wire(top, "m3", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
+    join(top, "m2", straps["D"], bus["outn"])
+    gate_casc = wire(top, "m2", straps["G"].left, straps["G"].bottom, 81.5, straps["G"].top)
+    cascode_box = straps["active"]
+
+    # substrate ties below and above the rows, joined to the vss bus by Metal4 straps
+    low = (-2.2, -1.6)
+    high = (gate_casc.top + 0.8, gate_casc.top + 1.4)
+    for band in (low, high):
+        tie(top, -2, band[0], 120.5, band[1], True)
+    for place_x in [3.0 + 9.5 * index for index in range(12)]:
+        if cascode_box.left - 1.5 < place_x < cascode_box.right + 1.5:
+            continue
+        strap = wire(top, "m4", place_x - 0.5, low[0], place_x + 0.5, high[1])
+        for band in (low, high):
+            via(top, "m1", "m4", place_x - 0.3, band[0], place_x + 0.3, band[1])
+        join(top, "m3", bus["vss"], strap)
+
+    # loads in one well, sources low on a vdd bus, drains high, each rppd beside its pmos
+    base = 19.5
+    load_cs = mos(top, "pmos", 63.5, base, devices["xm4"], int(devices["xm4"]["ng"]), "high")
+    load_cg = mos(top, "pmos", 68.5, base, devices["xm3"], int(devices["xm3"]["ng"]), "high")
+    rect(top, "nwell", 61.8, 16.3, 72.0, 26.5)
+    ring(top, 62.3, 16.8, 71.5, 26.0, 0.5, substrate=False)
+    supply = wire(top, "m3", 50.5, 19.7, 76.0, 21.3)
+    for load in (load_cs, load_cg):
+        join(top, "m2", load["S"], supply)
+    for left in (62.3, 71.0):
+        via(top, "m1", "m3", left, 19.8, left + 0.5, 21.2)
+    feed_cs = resistor(top, 51.5, 20.3, devices["xrp4"])
+    feed_cg = resistor(top, 73.5, 20.3, devices["xrp3"])
+    for low_end, _ in (feed_cs, feed_cg):
+        via(top, "m1", "m3", low_end.left, low_end.bottom, low_end.right, low_end.top)
+    drain_cs = wire(top, "m2", feed_cs[1].left, load_cs["D"].bottom, load_cs["D"].right, load_cs["D"].top)
+    join(top, "m1", feed_cs[1], drain_cs)
+    drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
+    join(top, "m1", feed_cg[1], drain_cg)
+    label(top, "m3", "vdd", 51.0, 20.5)
+
+    # outn: cascode drain bus up to the cs load, and on to cc3 and cn
+    trunk = wire(top, "m4", 64.2, bus["outn"].bottom, 65.7, drain_cs.top)
+    pad = wire(top, "m3", 64.2, drain_cs.bottom, 65.7, drain_cs.top)
+    join(top, "m2", drain_cs, pad)
+    join(top, "m3", pad, trunk)
+    join(top, "m3", bus["outn"], trunk)
+    riser = wire(top, "m4", 56.0, drain_cs.bottom, 57.0, 27.6)
+    pad = wire(top, "m3", 56.0, drain_cs.bottom, 57.0, drain_cs.top)
+    join(top, "m2", drain_cs, pad)
+    join(top, "m3", pad, riser)
+    across_n = wire(top, "m3", 56.0, 26.8, 102.0, 27.6)
+    join(top, "m3", across_n, riser)
+    label(top, "m3", "outn", 82.0, 27.2)
+
+    # outp: cg drain bus up to the cg load and cc4
+    trunk = wire(top, "m4", 70.5, bus["outp"].bottom, 71.5, 29.0)
+    join(top, "m3", bus["outp"], trunk)
+    pad = wire(top, "m3", 70.5, drain_cg.bottom, 71.5, drain_cg.top)
+    join(top, "m2", drain_cg, pad)
+    join(top, "m3", pad, trunk)
+    across_p = wire(top, "m3", 59.0, 28.2, 71.5, 29.0)
+    join(top, "m3", across_p, trunk)
+    label(top, "m3", "outp", 66.0, 28.6)
+
+    # cross-coupling capacitors and the outn pole capacitor above the loads
+    coupling_cs = capacitor(top, devices["xcc4"], 40.0, 34.0)[0]
+    coupling_cg = capacitor(top, devices["xcc3"], 69.0, 34.0)[0]
+    pole = capacitor(top, devices["xcn"], 98.0, 34.0, turn=2, mirror=True)[0]
+
+    # hold switches and gate bias resistors
+    hold_cs = mos(top, "nmos", 46.5, 20.5, devices["xs4"], 1, "low")
+    hold_cg = mos(top, "nmos", 48.8, 20.5, devices["xs3"], 1, "low", source_low=False)
+    wire(top, "m2", hold_cs["G"].left, hold_cs["G"].bottom, hold_cg["G"].right, hold_cg["G"].top)
+    label(top, "m2", "dfb_hold", hold_cs["G"].left + 0.2, hold_cs["G"].center().y)
+    bias_cg = resistor(top, 44.5, 16.0, devices["xrb3"], turn=True)
+    bias_cs = resistor(top, 44.5, 18.2, devices["xrb4"], turn=True)
+
+    # g4: cs load gate, hold switch drain, rb4 and the bottom plate of cc4
+    wire(top, "m2", 44.6, load_cs["G"].bottom, load_cs["G"].right, load_cs["G"].top)
+    wire(top, "m2", hold_cs["D"].left, hold_cs["D"].bottom, hold_cs["D"].right, load_cs["G"].top)
+    via(top, "m2", "m4", 44.6, load_cs["G"].bottom, 45.6, load_cs["G"].top)
+    end_box = bias_cs[1]
+    via(top, "m1", "m4", end_box.left, end_box.bottom - 0.05, 45.6, end_box.top + 0.05)
+    wire(top, "m4", 44.6, end_box.bottom - 0.05, 45.6, coupling_cs["bottom"].center().y)
+
+    # g3: cg load gate, hold switch drain, rb3 and the bottom plate of cc3
+    line = wire(top, "m3", 44.6, 16.0, 78.0, 16.6)
+    end_box = bias_cg[1]
+    via(top, "m1", "m3", end_box.left, line.bottom + 0.05, end_box.right + 0.3, line.top - 0.05)
+    drop = wire(top, "m3", hold_cg["D"].left, line.bottom, hold_cg["D"].right + 0.3, hold_cg["D"].top)
+    join(top, "m2", hold_cg["D"], drop)
+    wire(top, "m2", load_cg["G"].left, load_cg["G"].bottom, 78.0, load_cg["G"].top)
+    via(top, "m2", "m4", 77.0, load_cg["G"].bottom, 78.0, load_cg["G"].top)
+    join(top, "m3", line, wire(top, "m4", 77.0, line.bottom, 78.0, coupling_cg["bottom"].center().y))
+
+    # vb4 and vb3 from the far ends of the resistors to the switch sources
+    end_box = bias_cs[0]
+    via(top, "m1", "m3", 4.0, end_box.bottom - 0.05, 4.8, end_box.top + 0.05)
+    wire(top, "m3", 4.0, end_box.bottom - 0.05, 4.8, 21.7)
+    line = wire(top, "m3", 4.0, 20.9, hold_cs["S"].right, 21.7)
+    join(top, "m2", hold_cs["S"], line)
+    label(top, "m3", "vb4", 4.4, 21.3)
+    end_box = bias_cg[0]
+    via(top, "m1", "m3", 3.9, end_box.bottom - 0.05, 4.5, end_box.top + 0.05)
+    wire(top, "m3", 2.5, end_box.bottom - 0.05, 4.5, end_box.top + 0.05)
+    wire(top, "m3", 2.5, end_box.bottom - 0.05, 3.3, 23.8)
+    line = wire(top, "m3", 2.5, 23.0, hold_cg["S"].right, 23.8)
+    join(top, "m2", hold_cg["S"], line)
+    label(top, "m3", "vb3", 2.9, 23.4)
+
+    # outputs up to the top plates of cc4, cc3 and cn
+    riser = wire(top, "m4", 59.0, across_p.bottom, 60.0, coupling_cs["top"].center().y)
+    join(top, "m3", across_p, riser)
+    for terminal in (coupling_cg["top"], pole["top"]):
+        middle = grid(terminal.center().x)
+        riser = wire(top, "m4", middle - 0.5, across_n.bottom, middle + 0.5, terminal.center().y)
+        join(top, "m3", across_n, riser)
+
+    # vss column on the right: ties, vss bus and the pole capacitor bottom plate
+    column = wire(top, "m4", 118.0, low[0], 119.5, pole["bottom"].top)
+    for band in (low, high):
+        via(top, "m1", "m4", 118.1, band[0], 119.4, band[1])
+    join(top, "m3", bus["vss"], column)
+    wire(top, "m4", pole["bottom"].left, pole["bottom"].bottom, 119.5, pole["bottom"].top)
+    label(top, "m3", "vss", -0.5, 1.85)
+
+    # decoupling of vb_cg and vb_casc under the rows, bottom plates to the lower ties
+    decoupling = capacitor(top, devices["xcdec"], 20.0, -58.0, turn=2)[0]
+    cascode_decoupling = capacitor(top, devices["xcdc"], 76.0, -36.0, turn=2)[0]
+    for gate, x in ((gate_cg, 39.0), (gate_casc, 80.0)):
+        via(top, "m2", "m4", x, gate.bottom, x + 1.0, gate.top)
+    wire(top, "m4", 39.0, decoupling["top"].center().y, 40.0, gate_cg.top)
+    wire(top, "m4", 80.0, cascode_decoupling["top"].center().y, 81.0, gate_casc.top)
+    for terminal in (decoupling["bottom"], cascode_decoupling["bottom"]):
+        x = grid(terminal.left + 3.0)
+        via(top, "m1", "m4", x - 0.3, low[0], x + 0.3, low[1])
+        wire(top, "m4", x - 0.5, terminal.center().y, x + 0.5, low[1])
+    label(top, "m2", "vb_cg", end, gate_cg.center().y)
+    label(top, "m2", "vb_casc", 81.0, gate_casc.center().y)
+
+    # input: sink and cs gate resistor below, input capacitor to the left
+    sink = resistor(top, -6.0, -15.7, devices["xr5"])
+    via(top, "m1", "m3", sink[1].left, sink[1].bottom, -4.5, sink[1].top)
+    via(top, "m1", "m4", 2.6, sink[0].bottom, 3.4, sink[0].top)
+    wire(top, "m4", 2.5, sink[0].bottom, 3.5, low[0])
+    gate_feed = resistor(top, 12.0, -21.0, devices["xrg2"], turn=True)
+    via(top, "m1", "m3", gate_feed[1].left, gate_feed[1].bottom + 0.1, gate_feed[1].right + 0.5, gate_feed[1].top - 0.1)
+    label(top, "m3", "vb_cs", gate_feed[1].right + 0.2, gate_feed[1].center().y)
+    via(top, "m1", "m4", gate_feed[0].left, gate_feed[0].bottom + 0.1, gate_feed[0].right, gate_feed[0].top - 0.1)
+    halves = capacitor(top, devices["xcin"], -95.6, -41.8, turn=1)
+    via(top, "m2", "m4", -8.5, gate_cs.bottom, -7.0, gate_cs.top)
+    wire(top, "m4", -8.5, -26.0, -7.0, 19.9)
+    wire(top, "m3", -6.0, -4.6, -4.5, 31.6)
+    for half, (gate_y, input_y) in zip(halves, ((-26.0, -4.0), (15.0, 30.0))):
+        wire(top, "m4", half["bottom"].left, gate_y, -7.0, gate_y + 2.0)
+        stub = wire(top, "m3", half["top"].left, input_y, -4.5, input_y + 1.6)
+        join(top, "m3", stub, half["top"])
+    label(top, "m3", "rfin", -5.25, 10.0)
+    return top
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     dac = trim_dac(subcircuits("circuits/trim_dac.spice"))
     write(dac)
+    write(dfb_core(subcircuits("circuits/dfb_core.spice")))
 
 
 def write(cell):

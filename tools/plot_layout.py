@@ -1,0 +1,25 @@
+from pathlib import Path
+
+import pya
+
+source = globals().get("gds", "build/layout/dfb_core.gds")
+target = globals().get("png", "doc/layout_core.png")
+width = int(globals().get("pixels", "1400"))
+
+# drawn layers only, in the kit's colours
+SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (128, 0)}
+
+view = pya.LayoutView()
+view.load_layout(source, "sg13g2")
+view.load_layer_props(str(Path(pya.Technology.technology_by_name("sg13g2").base_path()) / "sg13g2.lyp"))
+properties = view.begin_layers()
+while not properties.at_end():
+    node = properties.current()
+    node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    properties.next()
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+view.save_image_with_options(target, width, round(width * box.height() / box.width()), 0, 0, 0, box, False)
