@@ -78,15 +78,12 @@ def fill(cell, name, x1, y1, x2, y2, size, space, margin):
 
 def via(cell, lower, upper, x1, y1, x2, y2):
     """Stacked cuts from metal lower to metal upper over a box, with the metals drawn over it."""
+    box = pya.DBox(x1, y1, x2, y2)
     first, last = METALS.index(lower), METALS.index(upper)
     for index in range(first, last + 1):
         rect(cell, METALS[index], x1, y1, x2, y2)
-    for index in range(first, last):
-        cut = CUTS[METALS[index]]
-        if cut == "tv1":
-            fill(cell, cut, x1, y1, x2, y2, 0.42, 0.42, 0.42)
-        else:
-            fill(cell, cut, x1, y1, x2, y2, 0.19, 0.29, 0.05)
+        if index < last:
+            join(cell, METALS[index], box, box)
 
 
 def tie(cell, x1, y1, x2, y2, substrate):
@@ -112,9 +109,8 @@ def pcell(name, **values):
     return variants[key]
 
 
-def place(parent, child, x, y, mirror=False):
-    turn = pya.DTrans.M90 if mirror else pya.DTrans.R0
-    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(turn, pya.DVector(x, y))))
+def place(parent, child, x, y):
+    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
 def shapes_of(cell, name, x=0.0, y=0.0):
@@ -257,26 +253,27 @@ def track_y(index):
     return 0.25 + TRACK_PITCH * index
 
 
-def dac_unit(name, source, switch, dummy):
+def dac_unit(name, devices, dummy):
     """One unit: the source above its steering pair, Metal1 stubs down through the row's track channel."""
     cell = layout.create_cell(name)
     bottom = track_y(len(DAC_TRACKS) - 1) + 0.95
-    lift = bottom + 1.7
-    bar = bottom + 0.8
+    reach = max(um(devices[name]["w"]) for name in ("xmo", "xmd"))
+    bar = bottom + reach + 0.3
+    lift = bar + 0.9
 
-    switch_cell = pcell("pmos", w=switch["w"], l=switch["l"], ng="1")
+    source = devices["xms"]
     source_cell = pcell("pmos", w=source["w"], l=source["l"], ng="1")
     source_width = shapes_of(source_cell, "activ")[0].height()
     source_length = shapes_of(source_cell, "activ")[0].width()
     right = max(5.4, source_length + 0.7)
     width = right + 0.6
     place(cell, source_cell, right - source_length, lift)
-    place(cell, switch_cell, 0.5, bottom)
-    place(cell, switch_cell, 2.3, bottom)
 
     stubs = {}
     pads = []
-    for x, gate_net, drain_net in ((0.5, "d", "out"), (2.3, "d_b", "vss")):
+    for x, switch, gate_net, drain_net in ((0.5, devices["xmo"], "d", "out"), (2.3, devices["xmd"], "d_b", "vss")):
+        switch_cell = pcell("pmos", w=switch["w"], l=switch["l"], ng="1")
+        place(cell, switch_cell, x, bottom)
         gate = shapes_of(switch_cell, "poly", x, bottom)[0]
         strip_source, strip_drain = shapes_of(switch_cell, "m1", x, bottom)
         centre = gate.center().x
@@ -336,9 +333,9 @@ def dac_unit(name, source, switch, dummy):
 
 def trim_dac(sizes):
     unit, half = sizes["trim_dac_unit"], sizes["trim_dac_half"]
-    cells = {"unit": dac_unit("trim_dac_unit", unit["xms"], unit["xmo"], False),
-             "half": dac_unit("trim_dac_half", half["xms"], half["xmo"], False),
-             "dummy": dac_unit("trim_dac_dummy", unit["xms"], unit["xmo"], True)}
+    cells = {"unit": dac_unit("trim_dac_unit", unit, False),
+             "half": dac_unit("trim_dac_half", half, False),
+             "dummy": dac_unit("trim_dac_dummy", unit, True)}
     width = max(entry[1] for entry in cells.values())
     height = max(entry[2] for entry in cells.values())
     rows, columns = len(DAC_MAP) + 2, len(DAC_MAP[0]) + 2
@@ -412,7 +409,7 @@ def dfb_core(sizes):
             x = straps["active"].right + 0.6
     end = x - 0.6
     width = segments[0][1]["active"].height()
-    bus = {"rfin": wire(top, "m3", -6, 0.2, end, 1.1), "vss": wire(top, "m3", -1, 1.4, 119.5, 2.3),
+    bus = {"rfin": wire(top, "m3", -6, 0.2, end, 1.1), "vss": wire(top, "m3", -1, 1.4, end, 2.3),
            "outp": wire(top, "m3", 0, 2.7, end, 3.6), "d2": wire(top, "m3", 0, 3.9, end, 4.8)}
     for role, straps in segments:
         join(top, "m2", straps["S"], bus["rfin" if role == "cg" else "vss"])
@@ -420,124 +417,136 @@ def dfb_core(sizes):
     gate_cg = wire(top, "m2", segments[0][1]["G"].left, width + 0.2, end + 1.5, width + 0.9)
     gate_cs = wire(top, "m2", -8.5, -0.9, end, -0.2)
 
-    # cascode above the middle of the row, its source on a Metal3 plate down to the d2 bus
+    # cascode above the middle of the row, its source on a Metal3 plate down to the d2 bus;
+    # the two gate buses go down to their decoupling capacitors on either side of it
     fingers = int(cascode["ng"])
     probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
     row = width + 2.5
-    straps = mos(top, "nmos", round((end - probe.width()) / 2, 2), row, cascode, fingers, "high")
+    left = round((end - probe.width()) / 2, 2)
+    rise_dec, rise_casc = min(39.0, grid(left - 3.4)), max(80.0, grid(left + probe.width() + 3.0))
+    straps = mos(top, "nmos", left, row, cascode, fingers, "high")
     plate = wire(top, "m3", straps["S"].left, 3.9, straps["S"].right, straps["S"].top)
     join(top, "m2", straps["S"], plate)
     bus["outn"] = wire(top, "m3", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
     join(top, "m2", straps["D"], bus["outn"])
-    gate_casc = wire(top, "m2", straps["G"].left, straps["G"].bottom, 81.5, straps["G"].top)
+    gate_casc = wire(top, "m2", straps["G"].left, straps["G"].bottom, rise_casc + 1.5, straps["G"].top)
     cascode_box = straps["active"]
 
-    # substrate ties below and above the rows, joined to the vss bus by Metal4 straps
     low = (-2.2, -1.6)
     high = (gate_casc.top + 0.8, gate_casc.top + 1.4)
-    for band in (low, high):
-        tie(top, -2, band[0], 120.5, band[1], True)
-    for place_x in [3.0 + 9.5 * index for index in range(12)]:
-        if cascode_box.left - 1.5 < place_x < cascode_box.right + 1.5:
-            continue
-        strap = wire(top, "m4", place_x - 0.5, low[0], place_x + 0.5, high[1])
-        for band in (low, high):
-            via(top, "m1", "m4", place_x - 0.3, band[0], place_x + 0.3, band[1])
-        join(top, "m3", bus["vss"], strap)
 
     # loads in one well, sources low on a vdd bus, drains high, each rppd beside its pmos
     base = 19.5
-    load_cs = mos(top, "pmos", 63.5, base, devices["xm4"], int(devices["xm4"]["ng"]), "high")
-    load_cg = mos(top, "pmos", 68.5, base, devices["xm3"], int(devices["xm3"]["ng"]), "high")
-    rect(top, "nwell", 61.8, 16.3, 72.0, 26.5)
-    ring(top, 62.3, 16.8, 71.5, 26.0, 0.5, substrate=False)
-    supply = wire(top, "m3", 50.5, 19.7, 76.0, 21.3)
+    load_cs = mos(top, "pmos", grid(cascode_box.right - 4.66), base, devices["xm4"], int(devices["xm4"]["ng"]), "high")
+    load_cg = mos(top, "pmos", grid(load_cs["active"].right + 2.14), base, devices["xm3"], int(devices["xm3"]["ng"]), "high")
+    well = pya.DBox(load_cs["active"].left - 1.7, 16.3, grid(load_cg["active"].right + 2.04), 26.5)
+    rect(top, "nwell", well.left, well.bottom, well.right, well.top)
+    ring(top, well.left + 0.5, well.bottom + 0.5, well.right - 0.5, well.top - 0.5, 0.5, substrate=False)
+    feed_cs = resistor(top, grid(well.left - 1.48 - um(devices["xrp4"]["w"])), 20.3, devices["xrp4"])
+    feed_cg = resistor(top, well.right + 1.5, 20.3, devices["xrp3"])
+    supply = wire(top, "m3", feed_cs[0].left - 1.0, 19.7, feed_cg[0].right + 1.0, 21.3)
     for load in (load_cs, load_cg):
         join(top, "m2", load["S"], supply)
-    for left in (62.3, 71.0):
+    for left in (well.left + 0.5, well.right - 1.0):
         via(top, "m1", "m3", left, 19.8, left + 0.5, 21.2)
-    feed_cs = resistor(top, 51.5, 20.3, devices["xrp4"])
-    feed_cg = resistor(top, 73.5, 20.3, devices["xrp3"])
     for low_end, _ in (feed_cs, feed_cg):
         via(top, "m1", "m3", low_end.left, low_end.bottom, low_end.right, low_end.top)
     drain_cs = wire(top, "m2", feed_cs[1].left, load_cs["D"].bottom, load_cs["D"].right, load_cs["D"].top)
     join(top, "m1", feed_cs[1], drain_cs)
     drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
     join(top, "m1", feed_cg[1], drain_cg)
-    label(top, "m3", "vdd", 51.0, 20.5)
+    label(top, "m3", "vdd", supply.left + 0.5, 20.5)
+
+    # cross-coupling capacitors and the outn pole capacitor above the loads
+    rise_cg = grid(feed_cg[0].right + 2.0)
+    anchor = feed_cs[0].left - 0.02
+    coupling_cs = capacitor(top, devices["xcc4"], anchor - 11.5, 34.0)[0]
+    coupling_cg = capacitor(top, devices["xcc3"], rise_cg - 8.0, 34.0)[0]
+    pole_x = coupling_cg["bottom"].left + um(devices["xcc3"]["w"]) + 3.0
+    pole = capacitor(top, devices["xcn"], pole_x, 34.0, turn=2, mirror=True)[0]
 
     # outn: cascode drain bus up to the cs load, and on to cc3 and cn
-    trunk = wire(top, "m4", 64.2, bus["outn"].bottom, 65.7, drain_cs.top)
-    pad = wire(top, "m3", 64.2, drain_cs.bottom, 65.7, drain_cs.top)
+    trunk = wire(top, "m4", load_cs["D"].left + 0.2, bus["outn"].bottom, load_cs["D"].left + 1.7, drain_cs.top)
+    pad = wire(top, "m3", trunk.left, drain_cs.bottom, trunk.right, drain_cs.top)
     join(top, "m2", drain_cs, pad)
     join(top, "m3", pad, trunk)
     join(top, "m3", bus["outn"], trunk)
-    riser = wire(top, "m4", 56.0, drain_cs.bottom, 57.0, 27.6)
-    pad = wire(top, "m3", 56.0, drain_cs.bottom, 57.0, drain_cs.top)
+    step = grid(feed_cs[1].left + 4.5)
+    riser = wire(top, "m4", step, drain_cs.bottom, step + 1.0, 27.6)
+    pad = wire(top, "m3", step, drain_cs.bottom, step + 1.0, drain_cs.top)
     join(top, "m2", drain_cs, pad)
     join(top, "m3", pad, riser)
-    across_n = wire(top, "m3", 56.0, 26.8, 102.0, 27.6)
+    across_n = wire(top, "m3", step, 26.8, grid(pole["top"].center().x) + 1.0, 27.6)
     join(top, "m3", across_n, riser)
-    label(top, "m3", "outn", 82.0, 27.2)
+    label(top, "m3", "outn", rise_cg + 5.0, 27.2)
 
     # outp: cg drain bus up to the cg load and cc4
-    trunk = wire(top, "m4", 70.5, bus["outp"].bottom, 71.5, 29.0)
+    trunk = wire(top, "m4", well.right - 1.5, bus["outp"].bottom, well.right - 0.5, 29.0)
     join(top, "m3", bus["outp"], trunk)
-    pad = wire(top, "m3", 70.5, drain_cg.bottom, 71.5, drain_cg.top)
+    pad = wire(top, "m3", trunk.left, drain_cg.bottom, trunk.right, drain_cg.top)
     join(top, "m2", drain_cg, pad)
     join(top, "m3", pad, trunk)
-    across_p = wire(top, "m3", 59.0, 28.2, 71.5, 29.0)
+    rise_cs = grid(coupling_cs["top"].center().x) - 0.5
+    across_p = wire(top, "m3", rise_cs, 28.2, trunk.right, 29.0)
     join(top, "m3", across_p, trunk)
-    label(top, "m3", "outp", 66.0, 28.6)
+    label(top, "m3", "outp", trunk.left - 3.0, 28.6)
 
-    # cross-coupling capacitors and the outn pole capacitor above the loads
-    coupling_cs = capacitor(top, devices["xcc4"], 40.0, 34.0)[0]
-    coupling_cg = capacitor(top, devices["xcc3"], 69.0, 34.0)[0]
-    pole = capacitor(top, devices["xcn"], 98.0, 34.0, turn=2, mirror=True)[0]
+    # Metal4 straps from the vss bus to the substrate ties below and above the rows
+    risers = (rise_dec + 0.5, rise_casc + 0.5, trunk.center().x)
+    for place_x in [3.0 + 9.5 * index for index in range(int((end - 4.0) / 9.5) + 1)]:
+        if cascode_box.left - 1.5 < place_x < cascode_box.right + 1.5 or min(abs(place_x - x) for x in risers) < 1.6:
+            continue
+        strap = wire(top, "m4", place_x - 0.5, low[0], place_x + 0.5, high[1])
+        for band in (low, high):
+            via(top, "m1", "m4", place_x - 0.3, band[0], place_x + 0.3, band[1])
+        join(top, "m3", bus["vss"], strap)
 
     # hold switches and gate bias resistors
-    hold_cs = mos(top, "nmos", 46.5, 20.5, devices["xs4"], 1, "low")
-    hold_cg = mos(top, "nmos", 48.8, 20.5, devices["xs3"], 1, "low", source_low=False)
+    hold_cs = mos(top, "nmos", anchor - 5.0, 20.5, devices["xs4"], 1, "low")
+    hold_cg = mos(top, "nmos", anchor - 2.7, 20.5, devices["xs3"], 1, "low", source_low=False)
     wire(top, "m2", hold_cs["G"].left, hold_cs["G"].bottom, hold_cg["G"].right, hold_cg["G"].top)
     label(top, "m2", "dfb_hold", hold_cs["G"].left + 0.2, hold_cs["G"].center().y)
-    bias_cg = resistor(top, 44.5, 16.0, devices["xrb3"], turn=True)
-    bias_cs = resistor(top, 44.5, 18.2, devices["xrb4"], turn=True)
+    bias_cg = resistor(top, anchor - 7.0, 16.0, devices["xrb3"], turn=True)
+    bias_cs = resistor(top, anchor - 7.0, 18.2, devices["xrb4"], turn=True)
+    rise_g4 = anchor - 6.9
 
     # g4: cs load gate, hold switch drain, rb4 and the bottom plate of cc4
-    wire(top, "m2", 44.6, load_cs["G"].bottom, load_cs["G"].right, load_cs["G"].top)
+    wire(top, "m2", rise_g4, load_cs["G"].bottom, load_cs["G"].right, load_cs["G"].top)
     wire(top, "m2", hold_cs["D"].left, hold_cs["D"].bottom, hold_cs["D"].right, load_cs["G"].top)
-    via(top, "m2", "m4", 44.6, load_cs["G"].bottom, 45.6, load_cs["G"].top)
+    via(top, "m2", "m4", rise_g4, load_cs["G"].bottom, rise_g4 + 1.0, load_cs["G"].top)
     end_box = bias_cs[1]
-    via(top, "m1", "m4", end_box.left, end_box.bottom - 0.05, 45.6, end_box.top + 0.05)
-    wire(top, "m4", 44.6, end_box.bottom - 0.05, 45.6, coupling_cs["bottom"].center().y)
+    via(top, "m1", "m4", end_box.left, end_box.bottom - 0.05, rise_g4 + 1.0, end_box.top + 0.05)
+    wire(top, "m4", rise_g4, end_box.bottom - 0.05, rise_g4 + 1.0, coupling_cs["bottom"].center().y)
 
     # g3: cg load gate, hold switch drain, rb3 and the bottom plate of cc3
-    line = wire(top, "m3", 44.6, 16.0, 78.0, 16.6)
+    line = wire(top, "m3", rise_g4, 16.0, rise_cg + 1.0, 16.6)
     end_box = bias_cg[1]
     via(top, "m1", "m3", end_box.left, line.bottom + 0.05, end_box.right + 0.3, line.top - 0.05)
     drop = wire(top, "m3", hold_cg["D"].left, line.bottom, hold_cg["D"].right + 0.3, hold_cg["D"].top)
     join(top, "m2", hold_cg["D"], drop)
-    wire(top, "m2", load_cg["G"].left, load_cg["G"].bottom, 78.0, load_cg["G"].top)
-    via(top, "m2", "m4", 77.0, load_cg["G"].bottom, 78.0, load_cg["G"].top)
-    join(top, "m3", line, wire(top, "m4", 77.0, line.bottom, 78.0, coupling_cg["bottom"].center().y))
+    wire(top, "m2", load_cg["G"].left, load_cg["G"].bottom, rise_cg + 1.0, load_cg["G"].top)
+    via(top, "m2", "m4", rise_cg, load_cg["G"].bottom, rise_cg + 1.0, load_cg["G"].top)
+    join(top, "m3", line, wire(top, "m4", rise_cg, line.bottom, rise_cg + 1.0, coupling_cg["bottom"].center().y))
 
     # vb4 and vb3 from the far ends of the resistors to the switch sources
     end_box = bias_cs[0]
-    via(top, "m1", "m3", 4.0, end_box.bottom - 0.05, 4.8, end_box.top + 0.05)
-    wire(top, "m3", 4.0, end_box.bottom - 0.05, 4.8, 21.7)
-    line = wire(top, "m3", 4.0, 20.9, hold_cs["S"].right, 21.7)
+    x = end_box.left - 0.07
+    via(top, "m1", "m3", x, end_box.bottom - 0.05, x + 0.8, end_box.top + 0.05)
+    wire(top, "m3", x, end_box.bottom - 0.05, x + 0.8, 21.7)
+    line = wire(top, "m3", x, 20.9, hold_cs["S"].right, 21.7)
     join(top, "m2", hold_cs["S"], line)
-    label(top, "m3", "vb4", 4.4, 21.3)
+    label(top, "m3", "vb4", x + 0.4, 21.3)
     end_box = bias_cg[0]
-    via(top, "m1", "m3", 3.9, end_box.bottom - 0.05, 4.5, end_box.top + 0.05)
-    wire(top, "m3", 2.5, end_box.bottom - 0.05, 4.5, end_box.top + 0.05)
-    wire(top, "m3", 2.5, end_box.bottom - 0.05, 3.3, 23.8)
-    line = wire(top, "m3", 2.5, 23.0, hold_cg["S"].right, 23.8)
+    x = min(end_box.left, bias_cs[0].left) - 1.57
+    via(top, "m1", "m3", end_box.left - 0.17, end_box.bottom - 0.05, end_box.left + 0.43, end_box.top + 0.05)
+    wire(top, "m3", x, end_box.bottom - 0.05, end_box.left + 0.43, end_box.top + 0.05)
+    wire(top, "m3", x, end_box.bottom - 0.05, x + 0.8, 23.8)
+    line = wire(top, "m3", x, 23.0, hold_cg["S"].right, 23.8)
     join(top, "m2", hold_cg["S"], line)
-    label(top, "m3", "vb3", 2.9, 23.4)
+    label(top, "m3", "vb3", x + 0.4, 23.4)
 
     # outputs up to the top plates of cc4, cc3 and cn
-    riser = wire(top, "m4", 59.0, across_p.bottom, 60.0, coupling_cs["top"].center().y)
+    riser = wire(top, "m4", rise_cs, across_p.bottom, rise_cs + 1.0, coupling_cs["top"].center().y)
     join(top, "m3", across_p, riser)
     for terminal in (coupling_cg["top"], pole["top"]):
         middle = grid(terminal.center().x)
@@ -545,26 +554,27 @@ def dfb_core(sizes):
         join(top, "m3", across_n, riser)
 
     # vss column on the right: ties, vss bus and the pole capacitor bottom plate
-    column = wire(top, "m4", 118.0, low[0], 119.5, pole["bottom"].top)
+    right = max(grid(end + 7.5), grid(pole["bottom"].right + 3.7))
     for band in (low, high):
-        via(top, "m1", "m4", 118.1, band[0], 119.4, band[1])
-    join(top, "m3", bus["vss"], column)
-    wire(top, "m4", pole["bottom"].left, pole["bottom"].bottom, 119.5, pole["bottom"].top)
+        tie(top, -2, band[0], right + 2.5, band[1], True)
+        via(top, "m1", "m4", right + 0.1, band[0], right + 1.4, band[1])
+    column = wire(top, "m4", right, low[0], right + 1.5, pole["bottom"].top)
+    join(top, "m3", wire(top, "m3", end, bus["vss"].bottom, right + 1.5, bus["vss"].top), column)
+    wire(top, "m4", pole["bottom"].left, pole["bottom"].bottom, right + 1.5, pole["bottom"].top)
     label(top, "m3", "vss", -0.5, 1.85)
 
     # decoupling of vb_cg and vb_casc under the rows, bottom plates to the lower ties
     decoupling = capacitor(top, devices["xcdec"], 20.0, -58.0, turn=2)[0]
     cascode_decoupling = capacitor(top, devices["xcdc"], 76.0, -36.0, turn=2)[0]
-    for gate, x in ((gate_cg, 39.0), (gate_casc, 80.0)):
+    for gate, x, terminal in ((gate_cg, rise_dec, decoupling["top"]), (gate_casc, rise_casc, cascode_decoupling["top"])):
         via(top, "m2", "m4", x, gate.bottom, x + 1.0, gate.top)
-    wire(top, "m4", 39.0, decoupling["top"].center().y, 40.0, gate_cg.top)
-    wire(top, "m4", 80.0, cascode_decoupling["top"].center().y, 81.0, gate_casc.top)
+        wire(top, "m4", x, terminal.center().y, x + 1.0, gate.top)
     for terminal in (decoupling["bottom"], cascode_decoupling["bottom"]):
         x = grid(terminal.left + 3.0)
         via(top, "m1", "m4", x - 0.3, low[0], x + 0.3, low[1])
         wire(top, "m4", x - 0.5, terminal.center().y, x + 0.5, low[1])
     label(top, "m2", "vb_cg", end, gate_cg.center().y)
-    label(top, "m2", "vb_casc", 81.0, gate_casc.center().y)
+    label(top, "m2", "vb_casc", gate_casc.right - 0.5, gate_casc.center().y)
 
     # input: sink and cs gate resistor below, input capacitor to the left
     sink = resistor(top, -6.0, -15.7, devices["xr5"])
@@ -575,14 +585,17 @@ def dfb_core(sizes):
     via(top, "m1", "m3", gate_feed[1].left, gate_feed[1].bottom + 0.1, gate_feed[1].right + 0.5, gate_feed[1].top - 0.1)
     label(top, "m3", "vb_cs", gate_feed[1].right + 0.2, gate_feed[1].center().y)
     via(top, "m1", "m4", gate_feed[0].left, gate_feed[0].bottom + 0.1, gate_feed[0].right, gate_feed[0].top - 0.1)
-    halves = capacitor(top, devices["xcin"], -95.6, -41.8, turn=1)
+    parts = capacitor(top, devices["xcin"], -14.0 - um(devices["xcin"]["l"]), -41.8, turn=1)
     via(top, "m2", "m4", -8.5, gate_cs.bottom, -7.0, gate_cs.top)
-    wire(top, "m4", -8.5, -26.0, -7.0, 19.9)
-    wire(top, "m3", -6.0, -4.6, -4.5, 31.6)
-    for half, (gate_y, input_y) in zip(halves, ((-26.0, -4.0), (15.0, 30.0))):
-        wire(top, "m4", half["bottom"].left, gate_y, -7.0, gate_y + 2.0)
-        stub = wire(top, "m3", half["top"].left, input_y, -4.5, input_y + 1.6)
-        join(top, "m3", stub, half["top"])
+    gates, inputs = [gate_feed[0].bottom, gate_cs.top], [sink[1].bottom, bus["rfin"].top]
+    for part in parts:
+        gate_y, input_y = grid(part["bottom"].center().y), grid(part["top"].center().y)
+        gates.append(wire(top, "m4", part["bottom"].left, gate_y - 1.0, -7.0, gate_y + 1.0).bottom)
+        stub = wire(top, "m3", part["top"].left, input_y - 0.8, -4.5, input_y + 0.8)
+        join(top, "m3", stub, part["top"])
+        inputs.append(stub.top)
+    wire(top, "m4", -8.5, min(gates), -7.0, max(gates) + 2.0)
+    wire(top, "m3", -6.0, min(inputs), -4.5, max(inputs))
     label(top, "m3", "rfin", -5.25, 10.0)
     return top
 
