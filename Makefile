@@ -36,10 +36,13 @@ unit: deps
 test: unit logic logic-check
 	$(SIGNOFF) run signoff/lna.toml
 
-# drawn core: dfb_core and trim_dac as leaf cells, sizes read from their netlists
+# drawn core: dfb_core and trim_dac as leaf cells, sizes read from their netlists.
+# The kit's PCell library writes files of fixed names into the temporary folder as it loads,
+# so each run gets a folder of its own, or parallel runs (the fault builds) break each other.
 layout:
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout.py
+	scratch=$$(mktemp -d) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$scratch \
+		klayout -zz -r tools/layout.py; status=$$?; rm -rf $$scratch; exit $$status
 
 model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
