@@ -187,7 +187,7 @@ def resistor(cell, x, y, values, turn=False):
     return sorted(shapes_of(device, "m1", x, y), key=lambda box: box.bottom)
 
 
-MIM_MOST = 5625.0
+LARGEST_MIM_UM2 = 5625.0
 
 
 def capacitor_cell(name, width, length):
@@ -215,7 +215,7 @@ def capacitor(parent, values, x, y, turn=0, mirror=False):
     so that the lower left corner of its MIM lies at (x, y). The parts are stacked along the side that
     carries the terminals. Returns the terminals of each part."""
     width, length = um(values["w"]), um(values["l"])
-    parts = math.ceil(width * length / MIM_MOST - 1e-9)
+    parts = math.ceil(width * length / LARGEST_MIM_UM2 - 1e-9)
     part_width = round(width / parts, 2)
     cell, ports, mim = capacitor_cell(f"cap_{part_width:g}x{length:g}", part_width, length)
     rotation = pya.DTrans(turn, mirror, 0, 0)
