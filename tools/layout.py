@@ -1,0 +1,616 @@
+import math
+import re
+from pathlib import Path
+
+import pya
+
+OUT = Path("build/layout")
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+variants = {}
+
+
+# netlist sizes
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnumk]?)", text.lower())
+    return float(match[1]) * scale.get(match[2], 1)
+
+
+def subcircuits(path):
+    found, current = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = found.setdefault(words[1], {})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current[words[0].lower()] = {"nodes": nodes[:-1], "model": nodes[-1], **values}
+    return found
+
+
+def um(text):
+    return number(text) * 1e6
+
+
+# drawing
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layout.layer(LAYERS[metal][0], 25)).insert(pya.DText(text, x, y))
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def fill(cell, name, x1, y1, x2, y2, size, space, margin):
+    """Cuts of one size, as many as fit in the box less the margin, centred."""
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y2 - y1 - 2 * margin + space) / pitch + 1e-6))
+    left = grid((x1 + x2 - columns * pitch + space) / 2)
+    bottom = grid((y1 + y2 - rows * pitch + space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            rect(cell, name, left + column * pitch, bottom + row * pitch, left + column * pitch + size, bottom + row * pitch + size)
+
+
+def via(cell, lower, upper, x1, y1, x2, y2):
+    """Stacked cuts from metal lower to metal upper over a box, with the metals drawn over it."""
+    box = pya.DBox(x1, y1, x2, y2)
+    first, last = METALS.index(lower), METALS.index(upper)
+    for index in range(first, last + 1):
+        rect(cell, METALS[index], x1, y1, x2, y2)
+        if index < last:
+            join(cell, METALS[index], box, box)
+
+
+def tie(cell, x1, y1, x2, y2, substrate):
+    """A tap: Activ with contacts and Metal1; pSD over it for the substrate, none for a well."""
+    rect(cell, "activ", x1, y1, x2, y2)
+    rect(cell, "m1", x1, y1, x2, y2)
+    fill(cell, "cont", x1, y1, x2, y2, 0.16, 0.2, 0.07)
+    if substrate:
+        rect(cell, "psd", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def ring(cell, x1, y1, x2, y2, width, substrate=True):
+    tie(cell, x1, y1, x2, y1 + width, substrate)
+    tie(cell, x1, y2 - width, x2, y2, substrate)
+    tie(cell, x1, y1 + width, x1 + width, y2 - width, substrate)
+    tie(cell, x2 - width, y1 + width, x2, y2 - width, substrate)
+
+
+def pcell(name, **values):
+    key = (name, tuple(sorted(values.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", values)
+    return variants[key]
+
+
+def place(parent, child, x, y):
+    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
+def shapes_of(cell, name, x=0.0, y=0.0):
+    """The merged shapes of a layer in a cell, sorted from left to right, moved by (x, y)."""
+    region = pya.Region(cell.begin_shapes_rec(layer(name))).merged()
+    boxes = [polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each()]
+    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+def overlap(a, b):
+    return pya.DBox(max(a.left, b.left), max(a.bottom, b.bottom), min(a.right, b.right), min(a.top, b.top))
+
+
+def join(cell, lower, a, b):
+    """Cuts from metal lower to the one above it where the boxes a (lower) and b (upper) overlap."""
+    box = overlap(a, b)
+    if CUTS[lower] == "tv1":
+        fill(cell, "tv1", box.left, box.bottom, box.right, box.top, 0.42, 0.42, 0.42)
+    else:
+        fill(cell, CUTS[lower], box.left, box.bottom, box.right, box.top, 0.19, 0.29, 0.05)
+
+
+def wire(cell, metal, x1, y1, x2, y2):
+    rect(cell, metal, x1, y1, x2, y2)
+    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True):
+    """A MOS PCell with Metal2 straps: sources over one half of the fingers and drains over the other,
+    and a poly bar contacted at every finger on one side, with its own Metal2 strap."""
+    device = pcell(kind, w=values["w"], l=values["l"], ng=str(fingers))
+    place(cell, device, x, y)
+    active = shapes_of(device, "activ", x, y)[0]
+    strips = shapes_of(device, "m1", x, y)
+    gates = shapes_of(device, "poly", x, y)
+    width = active.height()
+    low, high = (y + 0.2, y + width / 2 - 0.2), (y + width / 2 + 0.2, y + width - 0.2)
+    straps = {}
+    for role, first in (("S", 0), ("D", 1)):
+        band = low if (role == "S") == source_low else high
+        chosen = strips[first::2]
+        for strip in chosen:
+            middle = strip.center().x
+            rect(cell, "m1", middle - 0.145, band[0], middle + 0.145, band[1])
+            fill(cell, "v1", middle - 0.145, band[0], middle + 0.145, band[1], 0.19, 0.22, 0.05)
+        straps[role] = wire(cell, "m2", chosen[0].center().x - 0.145, band[0], chosen[-1].center().x + 0.145, band[1])
+
+    edge, sign = (y + width, 1) if gate_side == "high" else (y, -1)
+    near, far = edge + sign * 0.23, edge + sign * 0.53
+    for gate in gates:
+        rect(cell, "poly", gate.left, edge + sign * 0.1, gate.right, near + sign * 0.05)
+        middle = gate.center().x
+        rect(cell, "cont", middle - 0.08, edge + sign * 0.3, middle + 0.08, edge + sign * 0.46)
+    rect(cell, "poly", gates[0].left - 0.1, near, gates[-1].right + 0.1, far)
+    left, right = gates[0].center().x - 0.13, gates[-1].center().x + 0.13
+    if right - left < 0.5:
+        left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+    rect(cell, "m1", left, edge + sign * 0.25, right, edge + sign * 0.51)
+    fill(cell, "v1", left + 0.015, min(edge + sign * 0.25, edge + sign * 0.51), right - 0.015,
+         max(edge + sign * 0.25, edge + sign * 0.51), 0.19, 0.22, 0.035)
+    straps["G"] = wire(cell, "m2", left, edge + sign * 0.2, right, edge + sign * 0.9)
+    straps["active"] = active
+    return straps
+
+
+def resistor(cell, x, y, values, turn=False):
+    """An rppd PCell; returns its two Metal1 ends, the lower (or left) one first."""
+    device = pcell("rppd", w=values["w"], l=values["l"])
+    if turn:
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))))
+        ends = [box.transformed(pya.DTrans(pya.DTrans.R90, pya.DVector(x, y))) for box in shapes_of(device, "m1")]
+        return sorted(ends, key=lambda box: box.left)
+    place(cell, device, x, y)
+    return sorted(shapes_of(device, "m1", x, y), key=lambda box: box.bottom)
+
+
+LARGEST_MIM_UM2 = 5625.0
+
+
+def capacitor_cell(name, width, length):
+    """A cmim with both plates brought out on Metal4 below its lower edge: the bottom plate on the left half,
+    the top plate through TopMetal1 and TopVia1 on the right half."""
+    cell = layout.create_cell(name)
+    device = pcell("cmim", w=f"{width:.6g}u", l=f"{length:.6g}u")
+    place(cell, device, 0, 0)
+    plate = shapes_of(device, "tm1")[0]
+    middle = grid(width / 2)
+    rect(cell, "m5", 0, -3.4, middle - 1.5, -0.5)
+    bottom = wire(cell, "m4", 0, -3.4, middle - 1.5, -1.0)
+    join(cell, "m4", bottom, pya.DBox(0, -3.4, middle - 1.5, -1.0))
+    rect(cell, "tm1", middle + 0.5, -3.6, plate.right, plate.bottom + 1.0)
+    pad = pya.DBox(middle + 0.9, -3.2, plate.right - 0.4, -1.6)
+    rect(cell, "m5", pad.left, pad.bottom, pad.right, pad.top)
+    join(cell, "m5", pad, pad)
+    top = wire(cell, "m4", pad.left, pad.bottom, pad.right, pad.top)
+    join(cell, "m4", top, pad)
+    return cell, {"top": top, "bottom": bottom}, pya.DBox(0, 0, width, length)
+
+
+def capacitor(parent, values, x, y, turn=0, mirror=False):
+    """Places a capacitor, split into equal parallel parts where one would pass the largest MIM area (MIM.g),
+    so that the lower left corner of its MIM lies at (x, y). The parts are stacked along the side that
+    carries the terminals. Returns the terminals of each part."""
+    width, length = um(values["w"]), um(values["l"])
+    parts = math.ceil(width * length / LARGEST_MIM_UM2 - 1e-9)
+    part_width = round(width / parts, 2)
+    cell, ports, mim = capacitor_cell(f"cap_{part_width:g}x{length:g}", part_width, length)
+    rotation = pya.DTrans(turn, mirror, 0, 0)
+    found = []
+    offset = 0.0
+    for _ in range(parts):
+        box = rotation * mim
+        shift = pya.DVector(x - box.left, y - box.bottom)
+        if turn in (1, 3):
+            shift += pya.DVector(0, offset)
+            offset += box.height() + 2.0
+        else:
+            shift += pya.DVector(offset, 0)
+            offset += box.width() + 2.0
+        placing = pya.DTrans(shift) * rotation
+        parent.insert(pya.DCellInstArray(cell.cell_index(), placing))
+        found.append({key: placing * terminal for key, terminal in ports.items()})
+    return found
+
+
+# trim dac
+
+DAC_TRACKS = ["vss", "trim_in", "vb_dac", "d4", "d4_b", "d3", "d3_b", "d2", "d2_b", "d1", "d1_b", "d0", "d0_b", "centre", "centre_b"]
+TRACK_PITCH = 0.52
+
+# bit of each unit place, top row first; h is the half unit. Every bit with two or more units is
+# point-symmetric about the array centre, and bit 0 and the half unit sit diagonally beside it.
+DAC_MAP = ["43423434",
+           "44210344",
+           "443h1244",
+           "43432434"]
+
+
+def track_y(index):
+    return 0.25 + TRACK_PITCH * index
+
+
+def dac_unit(name, devices, dummy):
+    """One unit: the source above its steering pair, Metal1 stubs down through the row's track channel."""
+    cell = layout.create_cell(name)
+    bottom = track_y(len(DAC_TRACKS) - 1) + 0.95
+    reach = max(um(devices[name]["w"]) for name in ("xmo", "xmd"))
+    bar = bottom + reach + 0.3
+    lift = bar + 0.9
+
+    source = devices["xms"]
+    source_cell = pcell("pmos", w=source["w"], l=source["l"], ng="1")
+    source_width = shapes_of(source_cell, "activ")[0].height()
+    source_length = shapes_of(source_cell, "activ")[0].width()
+    right = max(5.4, source_length + 0.7)
+    width = right + 0.6
+    place(cell, source_cell, right - source_length, lift)
+
+    stubs = {}
+    pads = []
+    for x, switch, gate_net, drain_net in ((0.5, devices["xmo"], "d", "out"), (2.3, devices["xmd"], "d_b", "vss")):
+        switch_cell = pcell("pmos", w=switch["w"], l=switch["l"], ng="1")
+        place(cell, switch_cell, x, bottom)
+        gate = shapes_of(switch_cell, "poly", x, bottom)[0]
+        strip_source, strip_drain = shapes_of(switch_cell, "m1", x, bottom)
+        centre = gate.center().x
+        rect(cell, "poly", gate.left, bottom - 0.4, gate.right, bottom - 0.1)
+        rect(cell, "poly", centre - 0.15, bottom - 0.62, centre + 0.15, bottom - 0.32)
+        rect(cell, "cont", centre - 0.08, bottom - 0.55, centre + 0.08, bottom - 0.39)
+        rect(cell, "m1", centre - 0.12, bottom - 0.6, centre + 0.12, bottom - 0.34)
+        stubs[gate_net] = centre
+        column = grid(strip_drain.center().x + 0.44)
+        rect(cell, "m1", strip_drain.left, strip_drain.bottom, column + 0.12, strip_drain.top)
+        stubs[drain_net] = column
+        pads.append(strip_source)
+
+    # source gate contact, near the drain end so that one stub place serves every length
+    gate = shapes_of(source_cell, "poly", right - source_length, lift)[0]
+    strip_supply, strip_drain = shapes_of(source_cell, "m1", right - source_length, lift)
+    contact = grid(gate.right - 0.53)
+    rect(cell, "poly", gate.left, lift - 0.6, gate.right, lift - 0.1)
+    rect(cell, "cont", contact - 0.08, lift - 0.45, contact + 0.08, lift - 0.29)
+    rect(cell, "m1", contact - 0.13, lift - 0.5, contact + 0.13, lift - 0.24)
+    stubs["vb_dac"] = contact
+    pads.append(strip_drain)
+
+    # node s on a Metal2 bar over the pair
+    for strip in pads:
+        middle = strip.center().x
+        rect(cell, "m1", strip.left, min(strip.bottom, bar), strip.right, max(strip.top, bar + 0.3))
+        rect(cell, "m1", middle - 0.145, bar, middle + 0.145, bar + 0.3)
+        rect(cell, "v1", middle - 0.095, bar + 0.055, middle + 0.095, bar + 0.245)
+    rect(cell, "m2", pads[0].center().x - 0.145, bar, pads[-1].center().x + 0.145, bar + 0.3)
+
+    # well tap and supply rail
+    rail = lift + source_width + 0.7
+    rect(cell, "m1", strip_supply.left, strip_supply.top - 0.01, strip_supply.right, rail + 0.2)
+    rect(cell, "activ", 0, rail, width, rail + 0.4)
+    rect(cell, "m1", 0, rail - 0.05, width, rail + 0.45)
+    for index in range(int(width / 0.5)):
+        rect(cell, "cont", 0.17 + 0.5 * index, rail + 0.12, 0.33 + 0.5 * index, rail + 0.28)
+
+    if dummy:
+        # every terminal on vdd, so the extraction drops the unit
+        rect(cell, "m1", contact - 0.13, lift - 0.5, strip_drain.right, lift - 0.24)
+        rect(cell, "m1", strip_drain.center().x - 0.145, bar, strip_drain.center().x + 0.145, lift - 0.24)
+        rect(cell, "m1", strip_supply.left, bar, strip_supply.right, lift)
+        rect(cell, "m1", pads[1].center().x - 0.145, bar, strip_supply.right, bar + 0.3)
+        rect(cell, "m1", 0.1, bottom - 0.6, stubs["vss"] + 0.12, bottom - 0.34)
+        for net in ("out", "vss"):
+            rect(cell, "m1", stubs[net] - 0.12, bottom - 0.6, stubs[net] + 0.12, bottom)
+        rect(cell, "m1", 0.1, bottom - 0.6, 0.34, bar + 0.3)
+        rect(cell, "m1", 0.1, bar, pads[0].center().x + 0.145, bar + 0.3)
+    else:
+        for net, x in stubs.items():
+            top = {"vb_dac": lift - 0.24, "d": bottom - 0.34, "d_b": bottom - 0.34}.get(net, bottom)
+            rect(cell, "m1", x - 0.12, 0.1, x + 0.12, top)
+    return cell, width, rail + 0.7, stubs
+
+
+def trim_dac(sizes):
+    unit, half = sizes["trim_dac_unit"], sizes["trim_dac_half"]
+    cells = {"unit": dac_unit("trim_dac_unit", unit, False),
+             "half": dac_unit("trim_dac_half", half, False),
+             "dummy": dac_unit("trim_dac_dummy", unit, True)}
+    width = max(entry[1] for entry in cells.values())
+    height = max(entry[2] for entry in cells.values())
+    rows, columns = len(DAC_MAP) + 2, len(DAC_MAP[0]) + 2
+    assert sorted("".join(DAC_MAP)) == sorted("4" * 16 + "3" * 8 + "2" * 4 + "1" * 2 + "0h")
+    assert all(DAC_MAP[row][column] == DAC_MAP[-1 - row][-1 - column] or DAC_MAP[row][column] in "0h"
+               for row in range(len(DAC_MAP)) for column in range(len(DAC_MAP[0])))
+    top = layout.create_cell("trim_dac")
+
+    spines = {net: -1.0 - 0.6 * index for index, net in enumerate(DAC_TRACKS)}
+    for row in range(rows):
+        y = (rows - 1 - row) * height
+        for column in range(columns):
+            x = column * width
+            inner = 0 < row < rows - 1 and 0 < column < columns - 1
+            kind = DAC_MAP[row - 1][column - 1] if inner else "dummy"
+            cell, _, _, stubs = cells["half" if kind == "h" else "dummy" if kind == "dummy" else "unit"]
+            place(top, cell, x, y)
+            if kind == "dummy":
+                continue
+            gate = "centre" if kind == "h" else f"d{kind}"
+            for net, stub in stubs.items():
+                track = {"d": gate, "d_b": gate + "_b", "out": "trim_in"}.get(net, net)
+                middle = y + track_y(DAC_TRACKS.index(track))
+                rect(top, "v1", x + stub - 0.095, middle - 0.095, x + stub + 0.095, middle + 0.095)
+        if 0 < row < rows - 1:
+            for index, net in enumerate(DAC_TRACKS):
+                middle = y + track_y(index)
+                rect(top, "m2", spines[net] - 0.15, middle - 0.15, columns * width - 0.3, middle + 0.15)
+                rect(top, "v2", spines[net] - 0.095, middle - 0.095, spines[net] + 0.095, middle + 0.095)
+
+    # spines and ports
+    for index, net in enumerate(DAC_TRACKS):
+        start = -1.3 if net == "vss" else height + track_y(index) - 0.2
+        rect(top, "m3", spines[net] - 0.15, start, spines[net] + 0.15, rows * height + 1.0)
+        label(top, "m3", net, spines[net], rows * height + 0.8)
+    supply = columns * width + 0.5
+    for row in range(rows):
+        rail = (rows - row) * height - 0.75
+        rect(top, "m1", columns * width - 0.5, rail, supply + 1.0, rail + 0.5)
+    rect(top, "m1", supply, 0, supply + 1.0, rows * height)
+    label(top, "m1", "vdd", supply + 0.5, rows * height - 1.0)
+    rect(top, "nwell", -0.6, 0, supply + 1.5, rows * height + 0.3)
+
+    # substrate ring, tied to vss through the vss spine
+    left = spines[DAC_TRACKS[-1]] - 1.2
+    ring(top, left - 0.6, -1.6, supply + 3.1, rows * height + 2.1, 0.6)
+    via(top, "m1", "m3", spines["vss"] - 0.2, -1.5, spines["vss"] + 0.2, -1.1)
+    return top
+
+
+# dfb core
+
+def share(values, fingers):
+    """Sizes of a part of a multi-finger device, with the same finger width."""
+    return {"w": f"{um(values['w']) / int(values['ng']) * fingers:.6g}u", "l": values["l"]}
+
+
+def dfb_core(sizes):
+    devices = sizes["dfb_core"]
+    top = layout.create_cell("dfb_core")
+    cg, cs, cascode = devices["xm1"], devices["xm2"], devices["xm2c"]
+
+    # cg and cs interdigitated in one row, sources low, drains high
+    pairs = next(count for count in (6, 4, 3, 2, 1) if int(cg["ng"]) % (2 * count) == 0 == int(cs["ng"]) % (2 * count))
+    x, segments = 0.0, []
+    for _ in range(pairs):
+        for role, values, side in (("cg", cg, "high"), ("cs", cs, "low")):
+            fingers = int(values["ng"]) // pairs
+            straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side)
+            segments.append((role, straps))
+            x = straps["active"].right + 0.6
+    end = x - 0.6
+    width = segments[0][1]["active"].height()
+    bus = {"rfin": wire(top, "m3", -6, 0.2, end, 1.1), "vss": wire(top, "m3", -1, 1.4, end, 2.3),
+           "outp": wire(top, "m3", 0, 2.7, end, 3.6), "d2": wire(top, "m3", 0, 3.9, end, 4.8)}
+    for role, straps in segments:
+        join(top, "m2", straps["S"], bus["rfin" if role == "cg" else "vss"])
+        join(top, "m2", straps["D"], bus["outp" if role == "cg" else "d2"])
+    gate_cg = wire(top, "m2", segments[0][1]["G"].left, width + 0.2, end + 1.5, width + 0.9)
+    gate_cs = wire(top, "m2", -8.5, -0.9, end, -0.2)
+
+    # cascode above the middle of the row, its source on a Metal3 plate down to the d2 bus;
+    # the two gate buses go down to their decoupling capacitors on either side of it
+    fingers = int(cascode["ng"])
+    probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
+    row = width + 2.5
+    left = round((end - probe.width()) / 2, 2)
+    rise_dec, rise_casc = min(39.0, grid(left - 3.4)), max(80.0, grid(left + probe.width() + 3.0))
+    straps = mos(top, "nmos", left, row, cascode, fingers, "high")
+    plate = wire(top, "m3", straps["S"].left, 3.9, straps["S"].right, straps["S"].top)
+    join(top, "m2", straps["S"], plate)
+    bus["outn"] = wire(top, "m3", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
+    join(top, "m2", straps["D"], bus["outn"])
+    gate_casc = wire(top, "m2", straps["G"].left, straps["G"].bottom, rise_casc + 1.5, straps["G"].top)
+    cascode_box = straps["active"]
+
+    low = (-2.2, -1.6)
+    high = (gate_casc.top + 0.8, gate_casc.top + 1.4)
+
+    # loads in one well, sources low on a vdd bus, drains high, each rppd beside its pmos
+    base = 19.5
+    load_cs = mos(top, "pmos", grid(cascode_box.right - 4.66), base, devices["xm4"], int(devices["xm4"]["ng"]), "high")
+    load_cg = mos(top, "pmos", grid(load_cs["active"].right + 2.14), base, devices["xm3"], int(devices["xm3"]["ng"]), "high")
+    well = pya.DBox(load_cs["active"].left - 1.7, 16.3, grid(load_cg["active"].right + 2.04), 26.5)
+    rect(top, "nwell", well.left, well.bottom, well.right, well.top)
+    ring(top, well.left + 0.5, well.bottom + 0.5, well.right - 0.5, well.top - 0.5, 0.5, substrate=False)
+    feed_cs = resistor(top, grid(well.left - 1.48 - um(devices["xrp4"]["w"])), 20.3, devices["xrp4"])
+    feed_cg = resistor(top, well.right + 1.5, 20.3, devices["xrp3"])
+    supply = wire(top, "m3", feed_cs[0].left - 1.0, 19.7, feed_cg[0].right + 1.0, 21.3)
+    for load in (load_cs, load_cg):
+        join(top, "m2", load["S"], supply)
+    for left in (well.left + 0.5, well.right - 1.0):
+        via(top, "m1", "m3", left, 19.8, left + 0.5, 21.2)
+    for low_end, _ in (feed_cs, feed_cg):
+        via(top, "m1", "m3", low_end.left, low_end.bottom, low_end.right, low_end.top)
+    drain_cs = wire(top, "m2", feed_cs[1].left, load_cs["D"].bottom, load_cs["D"].right, load_cs["D"].top)
+    join(top, "m1", feed_cs[1], drain_cs)
+    drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
+    join(top, "m1", feed_cg[1], drain_cg)
+    label(top, "m3", "vdd", supply.left + 0.5, 20.5)
+
+    # cross-coupling capacitors and the outn pole capacitor above the loads
+    rise_cg = grid(feed_cg[0].right + 2.0)
+    anchor = feed_cs[0].left - 0.02
+    coupling_cs = capacitor(top, devices["xcc4"], anchor - 11.5, 34.0)[0]
+    coupling_cg = capacitor(top, devices["xcc3"], rise_cg - 8.0, 34.0)[0]
+    pole_x = coupling_cg["bottom"].left + um(devices["xcc3"]["w"]) + 3.0
+    pole = capacitor(top, devices["xcn"], pole_x, 34.0, turn=2, mirror=True)[0]
+
+    # outn: cascode drain bus up to the cs load, and on to cc3 and cn
+    trunk = wire(top, "m4", load_cs["D"].left + 0.2, bus["outn"].bottom, load_cs["D"].left + 1.7, drain_cs.top)
+    pad = wire(top, "m3", trunk.left, drain_cs.bottom, trunk.right, drain_cs.top)
+    join(top, "m2", drain_cs, pad)
+    join(top, "m3", pad, trunk)
+    join(top, "m3", bus["outn"], trunk)
+    step = grid(feed_cs[1].left + 4.5)
+    riser = wire(top, "m4", step, drain_cs.bottom, step + 1.0, 27.6)
+    pad = wire(top, "m3", step, drain_cs.bottom, step + 1.0, drain_cs.top)
+    join(top, "m2", drain_cs, pad)
+    join(top, "m3", pad, riser)
+    across_n = wire(top, "m3", step, 26.8, grid(pole["top"].center().x) + 1.0, 27.6)
+    join(top, "m3", across_n, riser)
+    label(top, "m3", "outn", rise_cg + 5.0, 27.2)
+
+    # outp: cg drain bus up to the cg load and cc4
+    trunk = wire(top, "m4", well.right - 1.5, bus["outp"].bottom, well.right - 0.5, 29.0)
+    join(top, "m3", bus["outp"], trunk)
+    pad = wire(top, "m3", trunk.left, drain_cg.bottom, trunk.right, drain_cg.top)
+    join(top, "m2", drain_cg, pad)
+    join(top, "m3", pad, trunk)
+    rise_cs = grid(coupling_cs["top"].center().x) - 0.5
+    across_p = wire(top, "m3", rise_cs, 28.2, trunk.right, 29.0)
+    join(top, "m3", across_p, trunk)
+    label(top, "m3", "outp", trunk.left - 3.0, 28.6)
+
+    # Metal4 straps from the vss bus to the substrate ties below and above the rows
+    risers = (rise_dec + 0.5, rise_casc + 0.5, trunk.center().x)
+    for place_x in [3.0 + 9.5 * index for index in range(int((end - 4.0) / 9.5) + 1)]:
+        if cascode_box.left - 1.5 < place_x < cascode_box.right + 1.5 or min(abs(place_x - x) for x in risers) < 1.6:
+            continue
+        strap = wire(top, "m4", place_x - 0.5, low[0], place_x + 0.5, high[1])
+        for band in (low, high):
+            via(top, "m1", "m4", place_x - 0.3, band[0], place_x + 0.3, band[1])
+        join(top, "m3", bus["vss"], strap)
+
+    # hold switches and gate bias resistors
+    hold_cs = mos(top, "nmos", anchor - 5.0, 20.5, devices["xs4"], 1, "low")
+    hold_cg = mos(top, "nmos", anchor - 2.7, 20.5, devices["xs3"], 1, "low", source_low=False)
+    wire(top, "m2", hold_cs["G"].left, hold_cs["G"].bottom, hold_cg["G"].right, hold_cg["G"].top)
+    label(top, "m2", "dfb_hold", hold_cs["G"].left + 0.2, hold_cs["G"].center().y)
+    bias_cg = resistor(top, anchor - 7.0, 16.0, devices["xrb3"], turn=True)
+    bias_cs = resistor(top, anchor - 7.0, 18.2, devices["xrb4"], turn=True)
+    rise_g4 = anchor - 6.9
+
+    # g4: cs load gate, hold switch drain, rb4 and the bottom plate of cc4
+    wire(top, "m2", rise_g4, load_cs["G"].bottom, load_cs["G"].right, load_cs["G"].top)
+    wire(top, "m2", hold_cs["D"].left, hold_cs["D"].bottom, hold_cs["D"].right, load_cs["G"].top)
+    via(top, "m2", "m4", rise_g4, load_cs["G"].bottom, rise_g4 + 1.0, load_cs["G"].top)
+    end_box = bias_cs[1]
+    via(top, "m1", "m4", end_box.left, end_box.bottom - 0.05, rise_g4 + 1.0, end_box.top + 0.05)
+    wire(top, "m4", rise_g4, end_box.bottom - 0.05, rise_g4 + 1.0, coupling_cs["bottom"].center().y)
+
+    # g3: cg load gate, hold switch drain, rb3 and the bottom plate of cc3
+    line = wire(top, "m3", rise_g4, 16.0, rise_cg + 1.0, 16.6)
+    end_box = bias_cg[1]
+    via(top, "m1", "m3", end_box.left, line.bottom + 0.05, end_box.right + 0.3, line.top - 0.05)
+    drop = wire(top, "m3", hold_cg["D"].left, line.bottom, hold_cg["D"].right + 0.3, hold_cg["D"].top)
+    join(top, "m2", hold_cg["D"], drop)
+    wire(top, "m2", load_cg["G"].left, load_cg["G"].bottom, rise_cg + 1.0, load_cg["G"].top)
+    via(top, "m2", "m4", rise_cg, load_cg["G"].bottom, rise_cg + 1.0, load_cg["G"].top)
+    join(top, "m3", line, wire(top, "m4", rise_cg, line.bottom, rise_cg + 1.0, coupling_cg["bottom"].center().y))
+
+    # vb4 and vb3 from the far ends of the resistors to the switch sources
+    end_box = bias_cs[0]
+    x = end_box.left - 0.07
+    via(top, "m1", "m3", x, end_box.bottom - 0.05, x + 0.8, end_box.top + 0.05)
+    wire(top, "m3", x, end_box.bottom - 0.05, x + 0.8, 21.7)
+    line = wire(top, "m3", x, 20.9, hold_cs["S"].right, 21.7)
+    join(top, "m2", hold_cs["S"], line)
+    label(top, "m3", "vb4", x + 0.4, 21.3)
+    end_box = bias_cg[0]
+    x = min(end_box.left, bias_cs[0].left) - 1.57
+    via(top, "m1", "m3", end_box.left - 0.17, end_box.bottom - 0.05, end_box.left + 0.43, end_box.top + 0.05)
+    wire(top, "m3", x, end_box.bottom - 0.05, end_box.left + 0.43, end_box.top + 0.05)
+    wire(top, "m3", x, end_box.bottom - 0.05, x + 0.8, 23.8)
+    line = wire(top, "m3", x, 23.0, hold_cg["S"].right, 23.8)
+    join(top, "m2", hold_cg["S"], line)
+    label(top, "m3", "vb3", x + 0.4, 23.4)
+
+    # outputs up to the top plates of cc4, cc3 and cn
+    riser = wire(top, "m4", rise_cs, across_p.bottom, rise_cs + 1.0, coupling_cs["top"].center().y)
+    join(top, "m3", across_p, riser)
+    for terminal in (coupling_cg["top"], pole["top"]):
+        middle = grid(terminal.center().x)
+        riser = wire(top, "m4", middle - 0.5, across_n.bottom, middle + 0.5, terminal.center().y)
+        join(top, "m3", across_n, riser)
+
+    # vss column on the right: ties, vss bus and the pole capacitor bottom plate
+    right = max(grid(end + 7.5), grid(pole["bottom"].right + 3.7))
+    for band in (low, high):
+        tie(top, -2, band[0], right + 2.5, band[1], True)
+        via(top, "m1", "m4", right + 0.1, band[0], right + 1.4, band[1])
+    column = wire(top, "m4", right, low[0], right + 1.5, pole["bottom"].top)
+    join(top, "m3", wire(top, "m3", end, bus["vss"].bottom, right + 1.5, bus["vss"].top), column)
+    wire(top, "m4", pole["bottom"].left, pole["bottom"].bottom, right + 1.5, pole["bottom"].top)
+    label(top, "m3", "vss", -0.5, 1.85)
+
+    # decoupling of vb_cg and vb_casc under the rows, bottom plates to the lower ties
+    decoupling = capacitor(top, devices["xcdec"], 20.0, -58.0, turn=2)[0]
+    cascode_decoupling = capacitor(top, devices["xcdc"], 76.0, -36.0, turn=2)[0]
+    for gate, x, terminal in ((gate_cg, rise_dec, decoupling["top"]), (gate_casc, rise_casc, cascode_decoupling["top"])):
+        via(top, "m2", "m4", x, gate.bottom, x + 1.0, gate.top)
+        wire(top, "m4", x, terminal.center().y, x + 1.0, gate.top)
+    for terminal in (decoupling["bottom"], cascode_decoupling["bottom"]):
+        x = grid(terminal.left + 3.0)
+        via(top, "m1", "m4", x - 0.3, low[0], x + 0.3, low[1])
+        wire(top, "m4", x - 0.5, terminal.center().y, x + 0.5, low[1])
+    label(top, "m2", "vb_cg", end, gate_cg.center().y)
+    label(top, "m2", "vb_casc", gate_casc.right - 0.5, gate_casc.center().y)
+
+    # input: sink and cs gate resistor below, input capacitor to the left
+    sink = resistor(top, -6.0, -15.7, devices["xr5"])
+    via(top, "m1", "m3", sink[1].left, sink[1].bottom, -4.5, sink[1].top)
+    via(top, "m1", "m4", 2.6, sink[0].bottom, 3.4, sink[0].top)
+    wire(top, "m4", 2.5, sink[0].bottom, 3.5, low[0])
+    gate_feed = resistor(top, 12.0, -21.0, devices["xrg2"], turn=True)
+    via(top, "m1", "m3", gate_feed[1].left, gate_feed[1].bottom + 0.1, gate_feed[1].right + 0.5, gate_feed[1].top - 0.1)
+    label(top, "m3", "vb_cs", gate_feed[1].right + 0.2, gate_feed[1].center().y)
+    via(top, "m1", "m4", gate_feed[0].left, gate_feed[0].bottom + 0.1, gate_feed[0].right, gate_feed[0].top - 0.1)
+    parts = capacitor(top, devices["xcin"], -14.0 - um(devices["xcin"]["l"]), -41.8, turn=1)
+    via(top, "m2", "m4", -8.5, gate_cs.bottom, -7.0, gate_cs.top)
+    gates, inputs = [gate_feed[0].bottom, gate_cs.top], [sink[1].bottom, bus["rfin"].top]
+    for part in parts:
+        gate_y, input_y = grid(part["bottom"].center().y), grid(part["top"].center().y)
+        gates.append(wire(top, "m4", part["bottom"].left, gate_y - 1.0, -7.0, gate_y + 1.0).bottom)
+        stub = wire(top, "m3", part["top"].left, input_y - 0.8, -4.5, input_y + 0.8)
+        join(top, "m3", stub, part["top"])
+        inputs.append(stub.top)
+    wire(top, "m4", -8.5, min(gates), -7.0, max(gates) + 2.0)
+    wire(top, "m3", -6.0, min(inputs), -4.5, max(inputs))
+    label(top, "m3", "rfin", -5.25, 10.0)
+    return top
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    dac = trim_dac(subcircuits("circuits/trim_dac.spice"))
+    write(dac)
+    write(dfb_core(subcircuits("circuits/dfb_core.spice")))
+
+
+def write(cell):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(str(OUT / f"{cell.name}.gds"), options)
+
+
+main()
