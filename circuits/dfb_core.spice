@@ -4,10 +4,11 @@
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
 * cg stage
-* 72 fingers of 5u at 1.1 mA: gm1 + gmb1 near 22 mS, source at 0.34 V
-xm1 outp vb_cg rfin vss sg13_lv_nmos w=360u l=0.13u ng=72 ad=68.4p as=68.4p pd=387.4u ps=387.4u
-* cg sink, 308 ohm: v(rfin) stays under 0.38 V at ss_cold, so the vb_cg feed keeps its headroom
-xr5 rfin vss vss rppd w=9.5u l=11u b=0
+* 36 fingers of 5u at 1.1 mA: gm1 + gmb1 near 20 mS; a wider m1 loads outp and rfin with more
+* drain and wiring capacitance than its gm is worth
+xm1 outp vb_cg rfin vss sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=34.2p pd=193.7u ps=193.7u
+* cg sink, 280 ohm: v(rfin) near 0.34 V at ss_cold, so vb_cg stays under 0.94 V and its feed keeps its headroom
+xr5 rfin vss vss rppd w=10.5u l=11u b=0
 
 * cs stage, cascoded so that the miller capacitance of m2 leaves the input
 * 120 fingers of 5u at 6 mA, gm2 near 78 mS
@@ -24,7 +25,7 @@ xrp3 vdd outp vss rppd w=1.5u l=2u b=0
 xm3 outp g3 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
 * outn: 68 ohm with m4 near 1.5 mA
 xrp4 vdd outn vss rppd w=8.82u l=2u b=0
-xm4 outn g4 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=5.7p pd=32.28u ps=32.28u
+xm4 outn g4 vdd vdd sg13_lv_pmos w=25u l=0.13u ng=5 ad=4.75p as=4.75p pd=26.9u ps=26.9u
 
 * cross coupling, 1 pF each; 21 kohm gate bias keeps the high-pass corner near 8 MHz
 xcc3 outn g3 cap_cmim w=26u l=26u
@@ -37,8 +38,8 @@ xrb4 vb4 g4 vss rppd w=0.5u l=40u b=0
 xs3 g3 dfb_hold vb3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u
 xs4 g4 dfb_hold vb4 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u
 
-* outn pole brought down to the outp pole, 0.4 pF, for antiphase outputs
-xcn outn vss cap_cmim w=16.3u l=16.3u
+* outn pole brought down towards the outp pole, 0.49 pF, for antiphase outputs
+xcn outn vss cap_cmim w=18u l=18u
 
 * gate decoupling of m1 and the cascode
 xcdec vb_cg vss cap_cmim w=52u l=52u

@@ -422,7 +422,9 @@ def dfb_core(sizes):
     fingers = int(cascode["ng"])
     probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
     row = width + 2.5
-    left = round((end - probe.width()) / 2, 2)
+    # centred over the row, but no further left than 42 um, so that the load group's bias lines
+    # to its left stay clear of the rfin riser
+    left = max(round((end - probe.width()) / 2, 2), 42.36)
     rise_dec, rise_casc = min(39.0, grid(left - 3.4)), max(80.0, grid(left + probe.width() + 3.0))
     straps = mos(top, "nmos", left, row, cascode, fingers, "high")
     plate = wire(top, "m3", straps["S"].left, 3.9, straps["S"].right, straps["S"].top)
