@@ -1,4 +1,4 @@
-noise: noise figure at 900 MHz at mid code
+noise: noise figure at 900 MHz at mid code, and the share of each device
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -10,23 +10,30 @@ iref vdd iref 50u
 xlna vdd 0 rfin outp outn iref 0 clk_cmp cmp vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 lna_analog
 rclk clk_cmp 0 100
 
-* the port resistor stays at 290 K at every corner, so nf keeps its standard definition
+* the port resistor is noiseless, and the post script adds its noise at 290 K, because ngspice 45
+* puts a resistor given temp=16.85 at 317 K and one without it at the corner temperature
 vsrc src 0 dc 0 ac 1
-rs src in 50 temp=16.85
+rs src in 50 noisy=0
 cblock in rfin 100p
 
 xcl1 outp 0 cap_cmim w=11.55u l=11.55u
 xcl2 outn 0 cap_cmim w=11.55u l=11.55u
-.option num_threads=1
+
+* klu gives wrong .noise results
+.option num_threads=1 sparse
 
 .control
 ac lin 3 800e6 1000e6
 set wr_vecnames
 set wr_singlescale
 wrdata noise_gain.dat v(src) v(outp) v(outn)
-noise v(outp,outn) vsrc lin 3 800e6 1000e6 1
-print all > noise_shares.txt
+noise v(outp,outn) vsrc lin 3 800e6 1000e6
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* one point, so that print writes every source's density as name = value
+noise v(outp,outn) vsrc lin 1 900e6 900e6 1
+setplot noise3
+print all > noise_shares.txt
 .endc
 .end

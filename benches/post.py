@@ -5,11 +5,14 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from measure import rf, timedomain, wrdata
+from measure import MeasureError, rf, timedomain, wrdata
+from measure import netlist as spice
+from measure import noise as noise_sources
 
 F_RF = 900e6
 
@@ -29,61 +32,51 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
-def ac():
-    data = table("ac.dat", ["frequency", "v(src)", "v(in)", "v(rfin)", "v(outp)", "v(outn)"])
-    freq = data["frequency"].real
-    diff = data["v(outp)"] - data["v(outn)"]
-    gain = diff / data["v(rfin)"]
-    show("gain_db", rf.gain_db(freq, gain, F_RF))
-    show("gain_emf_db", rf.gain_db(freq, diff / data["v(src)"], F_RF))
-    show("s11_max_db", rf.worst_db(freq, rf.s11_db(data["v(in)"], data["v(src)"]), 0.4e9, 0.9e9))
-    show("bw_ghz", rf.bandwidth_hz(freq, gain, 0.1e9, 1e9) / 1e9)
-
-
 def noise():
     gain = table("noise_gain.dat", ["frequency", "v(src)", "v(outp)", "v(outn)"])
     density = table("noise.dat", ["frequency", "onoise_spectrum"])
+    freq = gain["frequency"].real
     h_emf = (gain["v(outp)"] - gain["v(outn)"]) / gain["v(src)"]
-    if not np.allclose(gain["frequency"].real, density["frequency"].real):
+    if not np.allclose(freq, density["frequency"].real):
         raise SystemExit("noise: the gain and noise sweeps have different frequencies")
-    show("nf_db", rf.noise_figure_db_from_density(density["frequency"].real, density["onoise_spectrum"].real, h_emf, F_RF))
-    for group, share in noise_shares(folder() / "noise_shares.txt").items():
-        show(f"noise_share_{group}_pct", share)
+    show("nf_db", rf.noise_figure_db_quiet_port(freq, density["onoise_spectrum"].real, h_emf, F_RF))
+
+    values = noise_sources.read_print(folder() / "noise_shares.txt")
+    if "onoise_rs" in values:
+        raise MeasureError("the port resistor rs makes noise, so the figures would count it twice; give it noisy=0")
+    reference = noise_sources.port_noise_power(rf.at_frequency(freq, h_emf, F_RF))
+    shares = noise_sources.shares(values, device_group(), reference, F_RF)
+    show("noise_factor_minus_one", sum(shares.values()))
+    for group in NOISE_GROUPS:
+        show(f"noise_share_{group}", shares.get(group, 0.0))
 
 
-NOISE_GROUPS = {"m1": ".xcore.xm1.", "m2": ".xcore.xm2.", "m3": ".xcore.xm3.", "m4": ".xcore.xm4.", "r5": ".xcore.xr5.",
-                "core_rppd": ".xcore.xr", "dac": ".xdac.", "bias": ".xbias.", "source": "rs"}
+NOISE_GROUPS = ["m1", "m2", "m2c", "m3", "m4", "r5", "rp3", "rp4", "rg2", "rb", "bias", "dac", "comparator", "other"]
+BLOCK_GROUPS = {"bias_gen": "bias", "trim_dac": "dac", "balance_comparator": "comparator"}
+NOISE_INSTANCE = "xlna"
 
 
-def noise_shares(path):
-    """Output noise power over 800 to 1000 MHz by device group, in percent of the total."""
+def device_group():
+    """A function from an ngspice noise source to its group, from the netlist that was simulated."""
+    cells = Path(os.environ.get("SIGNOFF_NETLIST", folder() / "cells.spice"))
     try:
-        lines = path.read_text().splitlines()
+        core = spice.noise_groups(spice.subcircuit(cells.read_text(), "dfb_core"))
     except FileNotFoundError:
-        raise SystemExit(f"noise: {path} is missing") from None
-    powers, total = dict.fromkeys(NOISE_GROUPS, 0.0), None
-    for line in lines:
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        if not equals or not name.startswith("onoise_total"):
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise SystemExit(f"noise: unreadable line in {path}: {line}") from None
-        if name == "onoise_total":
-            total = number ** 2
-            continue
-        device = name.removeprefix("onoise_total_")
-        if device != "rs" and not device.endswith(("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")):
-            continue
-        for group, marker in NOISE_GROUPS.items():
-            if (device == marker) if group == "source" else marker in device:
-                powers[group] += number ** 2
-                break
-    if not total:
-        raise SystemExit(f"noise: no total output noise in {path}")
-    return {group: 100 * power / total for group, power in powers.items()}
+        raise SystemExit(f"noise: {cells} is missing") from None
+    analog = spice.subcircuit((ROOT / "circuits" / "lna_top.spice").read_text(), "lna_analog")
+    blocks = {spice.instance(analog, cell): group for cell, group in BLOCK_GROUPS.items()}
+    core_instance = spice.instance(analog, "dfb_core")
+
+    def group(source):
+        # sources are named type.instance.instance...device, so n.xlna.xcore.xm1.nsg13_lv_nmos
+        path = source.split(".")[1:]
+        if len(path) < 3 or path[0] != NOISE_INSTANCE:
+            return "other"
+        if path[1] == core_instance:
+            return core.get(path[2], "other")
+        return blocks.get(path[1], "other")
+
+    return group
 
 
 WHOLE = ["time", "v(vdd)", "v(clk)", "v(rst_n)", "v(rfin)", "v(outp)", "v(outn)", "v(cal_done)", "v(xlna.strobe)",
@@ -177,9 +170,65 @@ def sim():
         show(name, figures[name])
 
 
-BENCHES = {"ac": ac, "noise": noise, "startup": startup, "sim": sim}
+BURSTS = 8
+SUPPLY_STEPS = 2
+LEVEL_WINDOW = 40e-9
+OUTPUT_TOLERANCE = 2e-3
+DIFFERENCE_TOLERANCE = 1e-3
+TAIL = 100e-9
+HOLD = 50e-9
+LIMIT_CYCLE_SWING = 20e-3
+
+
+def overload_events(t, source, supply):
+    """(start, stop) of every burst and supply step, in time order."""
+    bursts = timedomain.active_windows(t, source, 1e-4, 5e-9)
+    nominal = float(supply[-1])
+    ramp_end = float(t[np.argmax(supply >= nominal * (1 - 1e-3))])
+    late = t >= ramp_end
+    steps = timedomain.active_windows(t[late], supply[late] - nominal, 1e-3 * nominal, 5e-9)
+    if len(bursts) != BURSTS or len(steps) != SUPPLY_STEPS:
+        raise MeasureError(f"found {len(bursts)} bursts and {len(steps)} supply steps, expected {BURSTS} and {SUPPLY_STEPS}")
+    return sorted(bursts + steps)
+
+
+def overload():
+    data = table("overload.dat", ["time", "v(vdd)", "v(src)", "v(outp)", "v(outn)"])
+    t = data["time"]
+    outputs = {"outp": data["v(outp)"], "outn": data["v(outn)"], "difference": data["v(outp)"] - data["v(outn)"]}
+    tolerances = {"outp": OUTPUT_TOLERANCE, "outn": OUTPUT_TOLERANCE, "difference": DIFFERENCE_TOLERANCE}
+    events = overload_events(t, data["v(src)"], data["v(vdd)"])
+
+    worst_recovery, worst_shift, unsettled = 0.0, 0.0, 0
+    for index, (start, stop) in enumerate(events):
+        following = events[index + 1][0] if index + 1 < len(events) else float(t[-1])
+        recovery = 0.0
+        for name, trace in outputs.items():
+            level = timedomain.average(t, trace, start - LEVEL_WINDOW, start)
+            recovery = max(recovery, timedomain.recovery_time(t, trace, level, tolerances[name], stop, following, HOLD))
+        shift = (timedomain.average(t, outputs["difference"], following - LEVEL_WINDOW, following)
+                 - timedomain.average(t, outputs["difference"], start - LEVEL_WINDOW, start))
+        # an output that has not settled 50 ns before the next event counts as the whole quiet time, which fails the row
+        shown = f"{recovery * 1e9:.1f} ns" if np.isfinite(recovery) else f"over {(following - stop) * 1e9:.0f} ns"
+        print(f"event {index + 1} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: recovery {shown}, offset shift {shift * 1e3:.3f} mV")
+        worst_recovery = max(worst_recovery, min(recovery, following - stop))
+        unsettled += int(not np.isfinite(recovery))
+        worst_shift = max(worst_shift, abs(shift))
+
+    swing = max(timedomain.peak_to_peak(t, outputs[name], t[-1] - TAIL, t[-1]) for name in ("outp", "outn"))
+    show("recovery_ns", worst_recovery * 1e9)
+    show("unsettled_events", unsettled)
+    show("offset_shift_mv", worst_shift * 1e3)
+    show("end_swing_mv", swing * 1e3)
+    show("limit_cycle", int(swing > LIMIT_CYCLE_SWING))
+
+
+BENCHES = {"noise": noise, "overload": overload, "startup": startup, "sim": sim}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}}")
-    BENCHES[sys.argv[1]]()
+    try:
+        BENCHES[sys.argv[1]]()
+    except MeasureError as error:
+        sys.exit(f"{sys.argv[1]}: {error}")

@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import numpy as np
@@ -61,6 +62,19 @@ def gain_db(freq, h, f0):
     return float(np.interp(math.log(f0), np.log(freq), magnitude_db))
 
 
+def imbalance_db(freq, v_plus, v_minus, f0):
+    """20 log10 |v_plus / v_minus| at f0."""
+    plus, minus = _pair(freq, v_plus, v_minus, f0)
+    return float(20 * math.log10(abs(plus) / abs(minus)))
+
+
+def phase_error_deg(freq, v_plus, v_minus, f0):
+    """Phase of v_plus / (-v_minus) at f0 in degrees, signed, within (-180, 180]."""
+    plus, minus = _pair(freq, v_plus, v_minus, f0)
+    angle = math.degrees(cmath.phase(plus / -minus))
+    return 180.0 if angle == -180.0 else angle
+
+
 def bandwidth_hz(freq, h, fmin, fmax):
     """Upper -3 dB frequency above the peak of |h| in [fmin, fmax]."""
     freq = _frequency(freq)
@@ -113,6 +127,35 @@ def noise_figure_db_from_density(freq, onoise_density, h_emf, f0, rs=50.0, t0=29
     if np.any(density < 0):
         raise MeasureError("onoise_density: negative values")
     return noise_figure_db(freq, density**2, h_emf, f0, rs=rs, t0=t0)
+
+
+def noise_figure_db_quiet_port(freq, onoise_density, h_emf, f0, rs=50.0, t0=290.0):
+    """Noise figure at f0 from ngspice's onoise_spectrum of a circuit whose port resistor is noiseless.
+
+    The port resistor's own noise at t0 is added as 4 k t0 rs times the EMF gain squared."""
+    freq = _frequency(freq)
+    density = vector("onoise_density", onoise_density)
+    if np.any(density < 0):
+        raise MeasureError("onoise_density: negative values")
+    transfer_db = _decibels("h_emf", h_emf, 20)
+    same_length(("freq", "onoise_density", "h_emf"), freq, density, transfer_db)
+    f0 = _point(freq, f0)
+    rs = positive("rs", rs)
+    t0 = positive("t0", t0)
+
+    scale = np.log(freq)
+    power = float(np.interp(math.log(f0), scale, density ** 2))
+    source = 4 * BOLTZMANN * t0 * rs * 10 ** (np.interp(math.log(f0), scale, transfer_db) / 10)
+    return 10 * math.log10(1 + power / source)
+
+
+def _pair(freq, v_plus, v_minus, f0):
+    plus = at_frequency(freq, vector("v_plus", v_plus, complex_ok=True), f0)
+    minus = at_frequency(freq, vector("v_minus", v_minus, complex_ok=True), f0)
+    for name, value in (("v_plus", plus), ("v_minus", minus)):
+        if value == 0:
+            raise MeasureError(f"{name}: zero at {f0} Hz")
+    return complex(plus), complex(minus)
 
 
 def _frequency(freq):

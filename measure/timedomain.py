@@ -85,6 +85,61 @@ def settle_time(t, v, final_value, tolerance, t_from):
     return float(span[last] + fraction * (span[last + 1] - span[last]) - t_from)
 
 
+def recovery_time(t, v, level, tolerance, t_from, t_to, hold=0.0):
+    """Time from t_from until v stays within level +- tolerance up to t_to.
+
+    It is inf where v does not stay inside for at least hold before t_to, since a trace that swings
+    through the band just at t_to has not recovered."""
+    time, values = _trace(t, v)
+    level = scalar("level", level)
+    tolerance = positive("tolerance", tolerance)
+    hold = scalar("hold", hold)
+    t_from, t_to = window("t_from", t_from, "t_to", t_to, time, "time")
+
+    within = (time > t_from) & (time < t_to)
+    span = np.concatenate(([t_from], time[within], [t_to]))
+    trace = np.concatenate(([np.interp(t_from, time, values)], values[within], [np.interp(t_to, time, values)]))
+    error = trace - level
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if last == len(trace) - 1:
+        return math.inf
+    bound = level + math.copysign(tolerance, error[last])
+    fraction = (bound - trace[last]) / (trace[last + 1] - trace[last])
+    recovery = float(span[last] + fraction * (span[last + 1] - span[last]) - t_from)
+    return recovery if t_to - t_from - recovery >= hold else math.inf
+
+
+def peak_to_peak(t, v, t_start, t_stop):
+    """Largest minus smallest value of v over [t_start, t_stop], ends interpolated."""
+    time, values = _trace(t, v)
+    t_start, t_stop = window("t_start", t_start, "t_stop", t_stop, time, "time")
+    within = (time > t_start) & (time < t_stop)
+    trace = np.concatenate(([np.interp(t_start, time, values)], values[within], [np.interp(t_stop, time, values)]))
+    return float(np.max(trace) - np.min(trace))
+
+
+def active_windows(t, v, threshold, gap):
+    """(start, stop) of the stretches where |v| exceeds threshold, joining those less than gap apart."""
+    time, values = _trace(t, v)
+    threshold = positive("threshold", threshold)
+    gap = positive("gap", gap)
+    active = np.flatnonzero(np.abs(values) > threshold)
+    if not active.size:
+        return []
+    windows = []
+    first = previous = active[0]
+    for index in active[1:]:
+        if index > previous + 1 and time[index] - time[previous] >= gap:
+            windows.append(_stretch(time, first, previous))
+            first = index
+        previous = index
+    windows.append(_stretch(time, first, previous))
+    return windows
+
+
 def average(t, v, t_start, t_stop):
     """Time-weighted mean of v over [t_start, t_stop] by the trapezoid rule."""
     time, values = _trace(t, v)
@@ -123,6 +178,13 @@ def tone_amplitude(t, v, freq, t_start, t_stop):
     design = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(phase)))
     (cosine, sine, _), *_ = np.linalg.lstsq(design, resampled, rcond=None)
     return float(math.hypot(cosine, sine))
+
+
+def _stretch(time, first, last):
+    # the quiet samples on either side bound the stretch
+    start = time[max(first - 1, 0)]
+    stop = time[min(last + 1, len(time) - 1)]
+    return float(start), float(stop)
 
 
 def _trace(t, v, name="v"):

@@ -261,3 +261,76 @@ def test_noise_figure_rejects(psd, h, f0, keywords, message):
 def test_density_rejects_negative_values():
     with pytest.raises(MeasureError, match="onoise_density: negative"):
         rf.noise_figure_db_from_density([8e8, 1e9], [1e-9, -1e-9], [1.0, 1.0], 9e8)
+
+
+# noise figure with a noiseless port resistor
+
+def test_quiet_port_noise_figure():
+    freq = np.array([8e8, 9e8, 1e9])
+    h = np.array([5.0, 4.0 - 3.0j, 5.0])
+    port = 4 * KT0 * 50 * 25
+    # device noise equal to the port's own gives F = 2, three times it F = 4
+    assert rf.noise_figure_db_quiet_port(freq, np.sqrt(np.full(3, port)), h, 9e8) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert rf.noise_figure_db_quiet_port(freq, np.sqrt(np.full(3, 3 * port)), h, 9e8) == pytest.approx(10 * math.log10(4), abs=1e-9)
+    assert rf.noise_figure_db_quiet_port(freq, np.zeros(3), h, 9e8) == 0.0
+
+
+def test_quiet_port_noise_figure_at_another_temperature():
+    freq = np.array([8e8, 1e9])
+    density = np.sqrt(np.full(2, 4 * KT0 * 50))
+    assert rf.noise_figure_db_quiet_port(freq, density, [1.0, 1.0], 9e8, t0=580.0) == pytest.approx(10 * math.log10(1.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("density, h, message", [
+    ([1e-9, -1e-9], [1.0, 1.0], "onoise_density: negative"),
+    ([1e-9, 1e-9], [1.0, 0.0], "h_emf: zero at index 1"),
+    ([1e-9, math.inf], [1.0, 1.0], "onoise_density: non-finite"),
+    ([1e-9, 1e-9, 1e-9], [1.0, 1.0], "differ in length"),
+])
+def test_quiet_port_noise_figure_rejects(density, h, message):
+    with pytest.raises(MeasureError, match=message):
+        rf.noise_figure_db_quiet_port([8e8, 1e9], density, h, 9e8)
+
+
+# balance of the outputs
+
+def test_imbalance_sign_and_size():
+    freq = np.array([8e8, 9e8, 1e9])
+    plus = np.full(3, 2.0 + 0j)
+    minus = np.full(3, -1.0 + 0j)
+    assert rf.imbalance_db(freq, plus, minus, 9e8) == pytest.approx(6.0206, abs=1e-4)
+    assert rf.imbalance_db(freq, minus, plus, 9e8) == pytest.approx(-6.0206, abs=1e-4)
+    assert rf.imbalance_db(freq, plus * 1j, minus, 9e8) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("degrees", [7.5, -7.5, 0.0, 170.0])
+def test_phase_error_is_signed_against_antiphase(degrees):
+    freq = np.array([8e8, 9e8, 1e9])
+    minus = np.full(3, -(0.3 - 0.4j))
+    plus = -minus * np.exp(1j * math.radians(degrees)) * 1.7
+    assert rf.phase_error_deg(freq, plus, minus, 9e8) == pytest.approx(degrees, abs=1e-9)
+
+
+def test_phase_error_of_outputs_in_phase_is_half_a_turn():
+    freq = np.array([8e8, 1e9])
+    assert rf.phase_error_deg(freq, [1.0 + 0j, 1.0], [1.0 + 0j, 1.0], 9e8) == 180.0
+
+
+def test_phase_of_a_delay_between_the_outputs():
+    freq = np.logspace(8, 10, 201)
+    delay = 20e-12
+    minus = -np.exp(-2j * math.pi * freq * 50e-12)
+    plus = np.exp(-2j * math.pi * freq * (50e-12 + delay))
+    assert rf.phase_error_deg(freq, plus, minus, 9e8) == pytest.approx(-360 * 9e8 * delay, abs=0.05)
+
+
+def test_balance_rejects():
+    freq = [8e8, 1e9]
+    with pytest.raises(MeasureError, match="v_minus: zero"):
+        rf.imbalance_db(freq, [1.0, 1.0], [0.0, 0.0], 9e8)
+    with pytest.raises(MeasureError, match="v_plus: zero"):
+        rf.phase_error_deg(freq, [0j, 0j], [1.0, 1.0], 9e8)
+    with pytest.raises(MeasureError, match="lies outside"):
+        rf.imbalance_db(freq, [1.0, 1.0], [1.0, 1.0], 2e9)
+    with pytest.raises(MeasureError, match="v_plus: non-finite"):
+        rf.imbalance_db(freq, [1.0, math.nan], [1.0, 1.0], 9e8)

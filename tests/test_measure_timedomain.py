@@ -308,3 +308,116 @@ def test_tone_amplitude_refuses_the_coarse_rc_table(cases):
     data = wrdata.read(cases / "rc_tran.txt")
     with pytest.raises(MeasureError, match="time step 1e-07 s is coarser"):
         timedomain.tone_amplitude(data["time"], data["v(src)"], 1e6, 0.0, 3.2e-6)
+
+
+# recovery after an event
+
+def decay(time, start, tau, step, level=0.6):
+    return level + np.where(time >= start, step * np.exp(-(time - start) / tau), 0.0)
+
+
+def test_recovery_of_an_exponential():
+    time = np.linspace(0, 1e-6, 20001)
+    trace = decay(time, 2e-7, 3e-8, 0.05)
+    expected = 3e-8 * math.log(0.05 / 2e-3)
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6) == pytest.approx(expected, rel=1e-3)
+    # a twice slower decay takes twice as long
+    slower = decay(time, 2e-7, 6e-8, 0.05)
+    assert timedomain.recovery_time(time, slower, 0.6, 2e-3, 2e-7, 1e-6) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_recovery_of_a_negative_step():
+    time = np.linspace(0, 1e-6, 20001)
+    trace = decay(time, 2e-7, 3e-8, -0.05)
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6) == pytest.approx(3e-8 * math.log(25), rel=1e-3)
+
+
+def test_recovery_takes_the_last_exit():
+    time = np.linspace(0, 1e-6, 10001)
+    trace = np.full_like(time, 0.6)
+    trace[(time > 3e-7) & (time < 3.1e-7)] = 0.61
+    trace[(time > 5e-7) & (time < 5.2e-7)] = 0.59
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6) == pytest.approx(3.2e-7, abs=2e-10)
+
+
+def test_recovery_window_ends_before_the_next_event():
+    time = np.linspace(0, 1e-6, 10001)
+    trace = decay(time, 2e-7, 3e-8, 0.05) + np.where(time > 6e-7, 0.05, 0.0)
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 5.5e-7) == pytest.approx(3e-8 * math.log(25), rel=1e-3)
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6) == math.inf
+
+
+def test_recovery_of_a_limit_cycle_is_infinite():
+    time = np.linspace(0, 1e-6, 10001)
+    trace = 0.6 + 0.1 * np.sin(2 * math.pi * 15e6 * time)
+    # it passes through the level just at the end of the window
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6) < 8e-7
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6, hold=5e-8) == math.inf
+    assert timedomain.recovery_time(time, np.roll(trace, 5000), 0.6, 2e-3, 2e-7, 1e-6, hold=5e-8) == math.inf
+
+
+def test_recovery_needs_its_hold():
+    time = np.linspace(0, 1e-6, 20001)
+    trace = decay(time, 2e-7, 3e-8, 0.05)
+    expected = 3e-8 * math.log(25)
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6, hold=8e-7 - expected - 1e-9) == pytest.approx(expected, rel=1e-3)
+    assert timedomain.recovery_time(time, trace, 0.6, 2e-3, 2e-7, 1e-6, hold=8e-7 - expected + 1e-9) == math.inf
+
+
+def test_recovery_already_settled():
+    time = np.linspace(0, 1e-6, 101)
+    assert timedomain.recovery_time(time, np.full(101, 0.601), 0.6, 2e-3, 1e-7, 1e-6) == 0.0
+
+
+@pytest.mark.parametrize("level, tolerance, t_from, t_to, message", [
+    (0.6, 0.0, 1e-7, 1e-6, "tolerance: must be positive"),
+    (0.6, 2e-3, 5e-7, 5e-7, "empty window"),
+    (0.6, 2e-3, 1e-7, 2e-6, "t_to=2e-06 lies outside"),
+    (math.nan, 2e-3, 1e-7, 1e-6, "level: non-finite"),
+])
+def test_recovery_rejects(level, tolerance, t_from, t_to, message):
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match=message):
+        timedomain.recovery_time(time, np.full(101, 0.6), level, tolerance, t_from, t_to)
+
+
+# peak to peak
+
+def test_peak_to_peak_of_a_sine():
+    time = np.linspace(0, 1e-6, 100001)
+    trace = 0.6 + 0.01 * np.sin(2 * math.pi * 15e6 * time)
+    assert timedomain.peak_to_peak(time, trace, 9e-7, 1e-6) == pytest.approx(0.02, rel=1e-4)
+    assert timedomain.peak_to_peak(time, trace, 0.0, 1e-8) == pytest.approx(0.01 * math.sin(2 * math.pi * 0.15), rel=1e-3)
+
+
+def test_peak_to_peak_sees_only_its_window():
+    time = np.linspace(0, 1e-6, 1001)
+    trace = np.where(time < 5e-7, 0.5, 0.6)
+    assert timedomain.peak_to_peak(time, trace, 6e-7, 1e-6) == 0.0
+    assert timedomain.peak_to_peak(time, trace, 4e-7, 1e-6) == pytest.approx(0.1)
+
+
+# event windows
+
+def test_active_windows_of_two_bursts():
+    time = np.linspace(0, 1e-6, 200001)
+    bursts = [(1e-7, 1.2e-7), (5e-7, 5.2e-7)]
+    signal = np.zeros_like(time)
+    for start, stop in bursts:
+        inside = (time >= start) & (time <= stop)
+        signal[inside] = 0.02 * np.sin(2 * math.pi * 9e8 * (time[inside] - start))
+    found = timedomain.active_windows(time, signal, 1e-4, 5e-9)
+    assert len(found) == 2
+    for (start, stop), (expected_start, expected_stop) in zip(found, bursts):
+        assert start == pytest.approx(expected_start, abs=2e-11)
+        assert stop == pytest.approx(expected_stop, abs=2e-11)
+
+
+def test_active_windows_of_a_step_and_none():
+    time = np.array([0.0, 1.0, 2.0, 2.5, 3.0, 4.0, 5.0])
+    values = np.array([0.0, 0.0, 0.06, 0.06, 0.06, 0.0, 0.0])
+    assert timedomain.active_windows(time, values, 1e-3, 0.5) == [(1.0, 4.0)]
+    assert timedomain.active_windows(time, -values, 1e-3, 0.5) == [(1.0, 4.0)]
+    assert timedomain.active_windows(time, np.zeros(7), 1e-3, 0.5) == []
+    with pytest.raises(MeasureError, match="threshold: must be positive"):
+        timedomain.active_windows(time, values, 0.0, 0.5)

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Small-signal figures of lna_analog at mid code, and the gain boost of its double feedback."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, ngspice, rf, wrdata
+from measure import netlist as spice
+
+F_RF = 900e6
+
+DECK = """ac: mid code, with and without the double feedback
+.include {header}
+.include {cells}
+{extra}
+vdd vdd 0 {{vdd}}
+
+* code 10000 on the rails, comparator clock held low
+iref vdd iref 50u
+xlna vdd 0 rfin outp outn iref 0 clk cmp vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 lna_analog
+rclk clk 0 100
+iref_cut vdd iref_cut 50u
+xcut vdd 0 rfin_cut outp_cut outn_cut iref_cut 0 clk_cut cmp_cut vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 lna_analog_cut
+rclk_cut clk_cut 0 100
+
+* 50 ohm ports with an off-chip dc block
+vsrc src 0 dc 0 ac 1
+rs src in 50
+cblock in rfin 100p
+vsrc_cut src_cut 0 dc 0 ac 1
+rs_cut src_cut in_cut 50
+cblock_cut in_cut rfin_cut 100p
+
+* mixer loads
+xcl1 outp 0 cap_cmim w=11.55u l=11.55u
+xcl2 outn 0 cap_cmim w=11.55u l=11.55u
+xcl1_cut outp_cut 0 cap_cmim w=11.55u l=11.55u
+xcl2_cut outn_cut 0 cap_cmim w=11.55u l=11.55u
+.option num_threads=1
+
+.control
+ac dec 100 1e8 1e10
+set wr_vecnames
+set wr_singlescale
+wrdata ac.dat v(src) v(in) v(rfin) v(outp) v(outn) v(rfin_cut) v(outp_cut) v(outn_cut)
+.endc
+.end
+"""
+
+VECTORS = ["frequency", "v(src)", "v(in)", "v(rfin)", "v(outp)", "v(outn)", "v(rfin_cut)", "v(outp_cut)", "v(outn_cut)"]
+
+
+def analog_variants(cells, top):
+    """lna_analog, and a copy around a dfb_core with the cross coupling cut.
+
+    The coupling elements end on vss there, so each load gate sits at its bias, and a copy of the
+    gate's branch hangs on the output that drove it, so that output keeps its loading."""
+    core = spice.subcircuit(cells, "dfb_core")
+    cut = spice.broken(core, {gate: "vss" for gate in spice.loads(core)}, "dfb_core_cut")
+    analog = spice.subcircuit(top, "lna_analog")
+    analog_cut = spice.swap_model(analog, "dfb_core", "dfb_core_cut", "lna_analog_cut")
+    return cut.text() + analog.text() + analog_cut.text()
+
+
+def figures(data):
+    freq = data["frequency"].real
+    diff = data["v(outp)"] - data["v(outn)"]
+    gain = diff / data["v(rfin)"]
+    gain_cut = (data["v(outp_cut)"] - data["v(outn_cut)"]) / data["v(rfin_cut)"]
+    gain_db = rf.gain_db(freq, gain, F_RF)
+    return {
+        "gain_db": gain_db,
+        "gain_emf_db": rf.gain_db(freq, diff / data["v(src)"], F_RF),
+        "s11_max_db": rf.worst_db(freq, rf.s11_db(data["v(in)"], data["v(src)"]), 0.4e9, 0.9e9),
+        "bw_ghz": rf.bandwidth_hz(freq, gain, 0.1e9, 1e9) / 1e9,
+        "dfb_boost_db": gain_db - rf.gain_db(freq, gain_cut, F_RF),
+        "imbalance_db": rf.imbalance_db(freq, data["v(outp)"], data["v(outn)"], F_RF),
+        "phase_error_deg": rf.phase_error_deg(freq, data["v(outp)"], data["v(outn)"], F_RF),
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    cells = Path(os.environ["SIGNOFF_NETLIST"])
+    extra = analog_variants(cells.read_text(), (ROOT / "circuits" / "lna_top.spice").read_text())
+    ngspice.run(folder, "ac", DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, extra=extra))
+    data = wrdata.read(folder / "ac.dat")
+    wrdata.require(data, VECTORS)
+    for name, value in figures(data).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"ac: {error}")
