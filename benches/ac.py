@@ -43,15 +43,19 @@ xcl2_cut outn_cut 0 cap_cmim w=11.55u l=11.55u
 .option num_threads=1
 
 .control
-ac dec 100 1e8 1e10
 set wr_vecnames
 set wr_singlescale
-wrdata ac.dat v(src) v(in) v(rfin) v(outp) v(outn) v(rfin_cut) v(outp_cut) v(outn_cut)
+ac dec 100 1e8 1e10
+wrdata ac.dat {vectors}
+
+* the band again on a grid that holds both of its edges
+ac lin 51 400e6 900e6
+wrdata band.dat {vectors}
 .endc
 .end
 """
 
-VECTORS = ["frequency", "v(src)", "v(in)", "v(rfin)", "v(outp)", "v(outn)", "v(rfin_cut)", "v(outp_cut)", "v(outn_cut)"]
+VECTORS = ["v(src)", "v(in)", "v(rfin)", "v(outp)", "v(outn)", "v(rfin_cut)", "v(outp_cut)", "v(outn_cut)"]
 
 
 def analog_variants(cells, top):
@@ -66,20 +70,22 @@ def analog_variants(cells, top):
     return cut.text() + analog.text() + analog_cut.text()
 
 
-def figures(data):
-    freq = data["frequency"].real
-    diff = data["v(outp)"] - data["v(outn)"]
-    gain = diff / data["v(rfin)"]
-    gain_cut = (data["v(outp_cut)"] - data["v(outn_cut)"]) / data["v(rfin_cut)"]
-    gain_db = rf.gain_db(freq, gain, F_RF)
+def figures(wide, band):
+    """Figures from the wide sweep and from the sweep of the band alone."""
+    wide_freq = wide["frequency"].real
+    wide_gain = (wide["v(outp)"] - wide["v(outn)"]) / wide["v(rfin)"]
+    freq = band["frequency"].real
+    diff = band["v(outp)"] - band["v(outn)"]
+    gain_db = rf.gain_db(freq, diff / band["v(rfin)"], F_RF)
+    gain_cut = (band["v(outp_cut)"] - band["v(outn_cut)"]) / band["v(rfin_cut)"]
     return {
         "gain_db": gain_db,
-        "gain_emf_db": rf.gain_db(freq, diff / data["v(src)"], F_RF),
-        "s11_max_db": rf.worst_db(freq, rf.s11_db(data["v(in)"], data["v(src)"]), 0.4e9, 0.9e9),
-        "bw_ghz": rf.bandwidth_hz(freq, gain, 0.1e9, 1e9) / 1e9,
+        "gain_emf_db": rf.gain_db(freq, diff / band["v(src)"], F_RF),
+        "s11_max_db": rf.worst_db(freq, rf.s11_db(band["v(in)"], band["v(src)"]), 0.4e9, 0.9e9),
+        "bw_ghz": rf.bandwidth_hz(wide_freq, wide_gain, 0.1e9, 1e9) / 1e9,
         "dfb_boost_db": gain_db - rf.gain_db(freq, gain_cut, F_RF),
-        "imbalance_db": rf.imbalance_db(freq, data["v(outp)"], data["v(outn)"], F_RF),
-        "phase_error_deg": rf.phase_error_deg(freq, data["v(outp)"], data["v(outn)"], F_RF),
+        "imbalance_db": rf.imbalance_db(freq, band["v(outp)"], band["v(outn)"], F_RF),
+        "phase_error_deg": rf.phase_error_deg(freq, band["v(outp)"], band["v(outn)"], F_RF),
     }
 
 
@@ -87,10 +93,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cells = Path(os.environ["SIGNOFF_NETLIST"])
     extra = analog_variants(cells.read_text(), (ROOT / "circuits" / "lna_top.spice").read_text())
-    ngspice.run(folder, "ac", DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, extra=extra))
-    data = wrdata.read(folder / "ac.dat")
-    wrdata.require(data, VECTORS)
-    for name, value in figures(data).items():
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, extra=extra, vectors=" ".join(VECTORS))
+    ngspice.run(folder, "ac", deck)
+    tables = []
+    for name in ("ac.dat", "band.dat"):
+        tables.append(wrdata.read(folder / name))
+        wrdata.require(tables[-1], ["frequency"] + VECTORS)
+    for name, value in figures(*tables).items():
         print(f"{name} = {value:.4g}")
 
 

@@ -43,8 +43,7 @@ def read_back(tmp_path, scale, vectors):
 
 # ac
 
-def ac_table(tmp_path, boost_db, order=1):
-    freq = np.logspace(8, 10, 201)
+def ac_table(tmp_path, boost_db, freq):
     pole = 1 / (1 + 1j * freq / 1.5e9)
     rfin = np.full(freq.size, 0.5 + 0j)
     # outp 1 dB above outn and 5 degrees ahead of antiphase
@@ -56,12 +55,16 @@ def ac_table(tmp_path, boost_db, order=1):
     return read_back(tmp_path, ("frequency", freq), vectors)
 
 
+def ac_tables(tmp_path, boost_db):
+    return ac_table(tmp_path, boost_db, np.logspace(8, 10, 201)), ac_table(tmp_path, boost_db, np.linspace(4e8, 9e8, 51))
+
+
 def test_ac_figures_of_a_known_response(tmp_path):
-    figures = ac.figures(ac_table(tmp_path, 2.0))
+    figures = ac.figures(*ac_tables(tmp_path, 2.0))
     pole = abs(1 / (1 + 1j * 0.6))
     diff = abs(4 * 10 ** (1 / 20) * np.exp(1j * math.radians(5)) + 4) * pole
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(diff / 0.5), abs=2e-3)
-    assert figures["gain_emf_db"] == pytest.approx(20 * math.log10(diff), abs=2e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(diff / 0.5), abs=1e-6)
+    assert figures["gain_emf_db"] == pytest.approx(20 * math.log10(diff), abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-9)
     assert figures["bw_ghz"] == pytest.approx(1.5, rel=0.01)
     assert figures["dfb_boost_db"] == pytest.approx(2.0, abs=1e-6)
@@ -70,7 +73,7 @@ def test_ac_figures_of_a_known_response(tmp_path):
 
 
 def test_ac_boost_sign(tmp_path):
-    assert ac.figures(ac_table(tmp_path, -1.5))["dfb_boost_db"] == pytest.approx(-1.5, abs=1e-6)
+    assert ac.figures(*ac_tables(tmp_path, -1.5))["dfb_boost_db"] == pytest.approx(-1.5, abs=1e-6)
 
 
 def test_ac_variants_of_both_netlists(cases):
