@@ -20,7 +20,7 @@ build/deps.stamp: requirements.txt
 	@touch $@
 
 # typical-corner record of the whole circuit: power-up, calibration, -40 dBm tone
-sim: deps logic
+sim: deps logic layout
 	$(SIGNOFF) sim signoff/lna.toml sim --corner tt --samples 0
 	@mkdir -p build/sim
 	cp build/signoff/lna.sim.sim/spec/sim/tt/sim.png build/sim/sim.png
@@ -33,7 +33,9 @@ size: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: unit logic logic-check
+test: unit logic logic-check layout
+	$(SIGNOFF) run signoff/trim_dac.toml
+	$(SIGNOFF) run signoff/dfb_core.toml
 	$(SIGNOFF) run signoff/lna.toml
 
 # drawn core: dfb_core and trim_dac as leaf cells, sizes read from their netlists.

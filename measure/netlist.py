@@ -150,15 +150,19 @@ def loads(core):
 
 
 def coupling(core, gate):
-    """The output that drives a load gate across the core, and the elements between them."""
-    own = loads(core).get(gate)
-    if own is None:
+    """The output whose MIM capacitor drives a load gate, and every element between the two.
+
+    Normally that is the opposite output; a core whose capacitor sits on the gate's own output is
+    still cut, so that a slip of that kind is measured rather than refused."""
+    if gate not in loads(core):
         raise MeasureError(f"{gate} is not the gate of a PMOS load")
-    source = OUTPUTS[1 - OUTPUTS.index(own)]
+    drivers = {output for output in OUTPUTS for item in core.elements
+               if item.model == "cap_cmim" and touches(item, {gate}) and touches(item, {output})}
+    if len(drivers) != 1:
+        raise MeasureError(f"expected one output coupled to the load gate {gate} by a MIM capacitor, found {sorted(drivers) or 'none'}")
+    source = drivers.pop()
     elements = [item for item in core.elements
                 if item.kind != "mos" and touches(item, {gate}) and touches(item, {source})]
-    if not elements:
-        raise MeasureError(f"no capacitor couples {source} to the load gate {gate}")
     return source, elements
 
 

@@ -76,13 +76,21 @@ def test_couplers_of_the_flat_core_include_wire_capacitance(cases):
     assert sorted(item.name for item in spice.coupling(core, "g4")[1]) == ["cw5", "x16"]
 
 
-def test_coupling_on_its_own_output_is_refused(cases):
+def test_coupling_on_its_own_output_is_cut_there(cases):
     text = (cases.parent.parent / SCHEMATIC).read_text().replace("xcc4 outp g4", "xcc4 outn g4")
     core = spice.subcircuit(text, "dfb_core")
-    with pytest.raises(MeasureError, match="no capacitor couples outp to the load gate g4"):
+    source, couplers = spice.coupling(core, "g4")
+    assert source == "outn"
+    assert [item.name for item in couplers] == ["xcc4"]
+    cut = spice.broken(core, {"g3": "vss", "g4": "vss"}, "cut")
+    assert {spice.base(node) for node in element(cut, "xcc4").nodes} == {"g4", "vss"}
+
+
+def test_gate_without_a_mim_coupler_is_refused(cases):
+    text = (cases.parent.parent / SCHEMATIC).read_text().replace("xcc4 outp g4", "xcc4 outp vss")
+    core = spice.subcircuit(text, "dfb_core")
+    with pytest.raises(MeasureError, match="expected one output coupled to the load gate g4"):
         spice.coupling(core, "g4")
-    with pytest.raises(MeasureError, match="no capacitor couples outp"):
-        spice.broken(core, {"g3": "vss", "g4": "vss"}, "cut")
 
 
 def test_core_without_a_load_is_refused(cases):
