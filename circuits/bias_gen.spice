@@ -3,19 +3,20 @@
 
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
-* nmos reference, wide-swing cascode: the drop on rbn sets the vds of the mirror devices
+* nmos reference: the drop on rbn holds every mirror device at the vds of mn0
 xrbn iref vng vss rppd w=0.5u l=4.13u b=0
 xmnc0 vng iref an0 vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 xmn0 an0 vng vss vss sg13_lv_nmos w=25u l=4u ng=10 ad=4.75p as=4.75p pd=28.8u ps=28.8u
 
-* pmos reference for the cascoded cs feed, 20 uA
+* pmos reference for the cs feed, 20 uA
 xmn1 an1 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
 xmnc1 vpc iref an1 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 xrbp vp vpc vss rppd w=0.5u l=13.84u b=0
 xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=15.2p pd=86.08u ps=86.08u
 xmp0 bp0 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
-* weak-inversion pmos reference for the feeds that sit close to vdd, 5 uA
+* weak-inversion pmos reference, 5 uA, for the two feeds that sit within 0.14 V of vdd at ss_cold
+* and so cannot be cascoded
 xmn2 an2 vng vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ad=0.475p as=0.475p pd=2.88u ps=2.88u
 xmnc2 vpw iref an2 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
 xmpw0 vpw vpw vdd vdd sg13_lv_pmos w=25u l=2u ng=5 ad=4.75p as=4.75p pd=26.9u ps=26.9u
@@ -26,7 +27,7 @@ xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=2.85p as=2.85p pd=16
 xr5ra s1r s1ra vss rppd w=0.786u l=11u b=0
 xr5rb s1ra vss vss rppd w=0.786u l=11u b=0
 
-* cascode gate: diode near the current density of m2c over 24 kohm, so d2 sits near 0.24 V
+* cascode gate: diode at 10 uA/um, under half the current density of m2c, over 27 kohm, d2 near 0.24 V
 xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=50u l=2u ng=10 ad=9.5p as=9.5p pd=53.8u ps=53.8u
 xmcb vb_casc vb_casc cb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 xrc cb vss vss rppd w=0.5u l=52u b=0
@@ -36,6 +37,8 @@ xmpcs bcs vp vdd vdd sg13_lv_pmos w=540u l=1u ng=108 ad=102.6p as=102.6p pd=581u
 xmpccs trim_in vpc bcs vdd sg13_lv_pmos w=1080u l=0.5u ng=216 ad=205.2p as=205.2p pd=1162u ps=1162u
 xm2cr trim_in vb_casc d2r vss sg13_lv_nmos w=12.5u l=0.13u ng=2 ad=2.375p as=2.375p pd=13.26u ps=13.26u
 xm2r d2r vgr vss vss sg13_lv_nmos w=30u l=0.15u ng=6 ad=5.7p as=5.7p pd=32.28u ps=32.28u
+* the replica gate lags trim_in by rgr cgr, which matches rg2 with cin and the gate of m2, so a dac
+* step overshoots on vb_cs and g2 settles in about 50 ns instead of 4 rg2 cin
 xrgr trim_in vgr vss rppd w=0.5u l=57.1u b=0
 xcgr vgr vss cap_cmim w=25.8u l=25.8u
 xrcs trim_in vb_cs vss rppd w=8u l=0.5u b=0
@@ -45,7 +48,8 @@ xmn3 an3 vng vss vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.95p as=0.95p pd=5.76u ps=5
 xmnc3 vref iref an3 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u
 xrref vdd vref vss rppd w=0.5u l=58.1u b=0
 
-* m3 replica, 1/24: the cg half-circuit with m1 and r5 copies gated by vb_cg, so it carries i1/24
+* m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
+* level of outp; the 0.3u width makes up the narrow-width gain of about 1.12 against 4u fingers
 xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ad=0.057p as=0.057p pd=0.68u ps=0.68u
 xrp3a vdd r3a vss rppd w=0.5u l=2.015u b=0
 xrp3b r3a r3b vss rppd w=0.5u l=2.015u b=0
@@ -59,14 +63,15 @@ xm1l r3 vb_cg s1l vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=2.85p as=2.85p pd=16.14
 xr5la s1l s1la vss rppd w=0.786u l=11u b=0
 xr5lb s1la vss vss rppd w=0.786u l=11u b=0
 
-* m4 replica, 1/80, fed 75 uA: i2 at mid code without the dac
+* m4 replica, 1/80, fed 75.6 uA: i2 at mid code over 80, without the dac, plus 0.8 % so that code
+* 10000 sits about a unit low and the reach to 00000 and to 11111 is balanced
 xm4r r4 vb4 vdd vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 ad=0.07125p as=0.07125p pd=0.755u ps=0.755u
 xrp4a vdd r4a vss rppd w=0.55125u l=2.02u b=0
 xrp4b r4a r4b vss rppd w=0.55125u l=2.02u b=0
 xrp4c r4b r4c vss rppd w=0.55125u l=2.02u b=0
 xrp4d r4c r4d vss rppd w=0.55125u l=2.02u b=0
 xrp4e r4d r4 vss rppd w=0.55125u l=2.02u b=0
-xmn4 an4 vng vss vss sg13_lv_nmos w=37.5u l=4u ng=15 ad=7.125p as=7.125p pd=43.2u ps=43.2u
+xmn4 an4 vng vss vss sg13_lv_nmos w=37.8u l=4u ng=15 ad=7.182p as=7.182p pd=43.5u ps=43.5u
 xmnc4 r4 iref an4 vss sg13_lv_nmos w=150u l=0.5u ng=30 ad=28.5p as=28.5p pd=161.4u ps=161.4u
 
 * load gate amplifiers
@@ -76,11 +81,11 @@ xa4 vdd vss vref r4 vb4 vng iref load_amp
 * dac gate: five units as a diode at 9 uA
 xmn5 an5 vng vss vss sg13_lv_nmos w=4.5u l=4u ng=2 ad=0.855p as=0.855p pd=5.26u ps=5.26u
 xmnc5 vb_dac iref an5 vss sg13_lv_nmos w=18u l=0.5u ng=4 ad=3.42p as=3.42p pd=19.52u ps=19.52u
-xmpd vb_dac vb_dac vdd vdd sg13_lv_pmos w=10u l=2u ng=5 ad=1.9p as=1.9p pd=11.9u ps=11.9u
+xmdac vb_dac vb_dac vdd vdd sg13_lv_pmos w=10u l=2u ng=5 ad=1.9p as=1.9p pd=11.9u ps=11.9u
 
 * decoupling
 xcd1 vb_cs vss cap_cmim w=20u l=20u
-xcd3 vb_dac vdd cap_cmim w=20u l=20u
+xcd2 vb_dac vdd cap_cmim w=20u l=20u
 
 * estimated wire loads
 xw1 vp vss cparasitic c=10f
@@ -94,9 +99,16 @@ xw8 trim_in vss cparasitic c=20f
 xw9 r3 vss cparasitic c=10f
 xw10 r4 vss cparasitic c=10f
 xw11 vref vss cparasitic c=20f
+xw12 vgr vss cparasitic c=10f
+xw13 vpc vss cparasitic c=10f
+xw14 vpw vss cparasitic c=10f
+xw15 vng vss cparasitic c=20f
+xw16 iref vss cparasitic c=20f
 .ends bias_gen
 
-* two-stage amplifier: nmos pair, pmos common-source output over a triode nmos pull-down
+* load-gate amplifier: nmos pair, then a pmos common-source output over an nmos pull-down gated
+* from the reference cascode bias; the pull-down enters triode at the slow corners, where vb3
+* and vb4 fall to about 0.15 V
 .subckt load_amp vdd vss inp inn out vng vnc
 xmt tail vng vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u
 xmi1 o1 inp tail vss sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
@@ -105,6 +117,7 @@ xml1 o1 o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=3.04p pd=17.52u ps
 xml2 v1 o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
 xmo out v1 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=9.12p as=9.12p pd=51.04u ps=51.04u
 xmpd out vnc vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+* miller compensation
 xcc v1 vz cap_cmim w=17.3u l=17.3u
 xrz vz out vss rppd w=0.5u l=38.7u b=0
 xw1 v1 vss cparasitic c=5f
