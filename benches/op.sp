@@ -62,9 +62,9 @@ save @n.xmid.xbias.xmn4.nsg13_lv_nmos[vds] @n.xmid.xbias.xmn4.nsg13_lv_nmos[vdss
 save @n.xmid.xbias.xmnc4.nsg13_lv_nmos[vds] @n.xmid.xbias.xmnc4.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xmn5.nsg13_lv_nmos[vds] @n.xmid.xbias.xmn5.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xmnc5.nsg13_lv_nmos[vds] @n.xmid.xbias.xmnc5.nsg13_lv_nmos[vdss]
-save @n.xmid.xbias.xm2r.nsg13_lv_nmos[vds] @n.xmid.xbias.xm2r.nsg13_lv_nmos[vdss]
-save @n.xmid.xbias.xm2cr.nsg13_lv_nmos[vds] @n.xmid.xbias.xm2cr.nsg13_lv_nmos[vdss]
-save @n.xmid.xbias.xm1l.nsg13_lv_nmos[vds] @n.xmid.xbias.xm1l.nsg13_lv_nmos[vdss]
+save @n.xmid.xbias.xm2r0.nsg13_lv_nmos[vds] @n.xmid.xbias.xm2r0.nsg13_lv_nmos[vdss]
+save @n.xmid.xbias.xm2cr0.nsg13_lv_nmos[vds] @n.xmid.xbias.xm2cr0.nsg13_lv_nmos[vdss]
+save @n.xmid.xbias.xm1l0.nsg13_lv_nmos[vds] @n.xmid.xbias.xm1l0.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xmp0.nsg13_lv_pmos[vds] @n.xmid.xbias.xmp0.nsg13_lv_pmos[vdss]
 save @n.xmid.xbias.xmpc0.nsg13_lv_pmos[vds] @n.xmid.xbias.xmpc0.nsg13_lv_pmos[vdss]
 save @n.xmid.xbias.xmpcs.nsg13_lv_pmos[vds] @n.xmid.xbias.xmpcs.nsg13_lv_pmos[vdss]
@@ -140,12 +140,12 @@ meas tran mn5_vds find @n.xmid.xbias.xmn5.nsg13_lv_nmos[vds] at=2.1u
 meas tran mn5_vdss find @n.xmid.xbias.xmn5.nsg13_lv_nmos[vdss] at=2.1u
 meas tran mnc5_vds find @n.xmid.xbias.xmnc5.nsg13_lv_nmos[vds] at=2.1u
 meas tran mnc5_vdss find @n.xmid.xbias.xmnc5.nsg13_lv_nmos[vdss] at=2.1u
-meas tran m2r_vds find @n.xmid.xbias.xm2r.nsg13_lv_nmos[vds] at=2.1u
-meas tran m2r_vdss find @n.xmid.xbias.xm2r.nsg13_lv_nmos[vdss] at=2.1u
-meas tran m2cr_vds find @n.xmid.xbias.xm2cr.nsg13_lv_nmos[vds] at=2.1u
-meas tran m2cr_vdss find @n.xmid.xbias.xm2cr.nsg13_lv_nmos[vdss] at=2.1u
-meas tran m1l_vds find @n.xmid.xbias.xm1l.nsg13_lv_nmos[vds] at=2.1u
-meas tran m1l_vdss find @n.xmid.xbias.xm1l.nsg13_lv_nmos[vdss] at=2.1u
+meas tran m2r_vds find @n.xmid.xbias.xm2r0.nsg13_lv_nmos[vds] at=2.1u
+meas tran m2r_vdss find @n.xmid.xbias.xm2r0.nsg13_lv_nmos[vdss] at=2.1u
+meas tran m2cr_vds find @n.xmid.xbias.xm2cr0.nsg13_lv_nmos[vds] at=2.1u
+meas tran m2cr_vdss find @n.xmid.xbias.xm2cr0.nsg13_lv_nmos[vdss] at=2.1u
+meas tran m1l_vds find @n.xmid.xbias.xm1l0.nsg13_lv_nmos[vds] at=2.1u
+meas tran m1l_vdss find @n.xmid.xbias.xm1l0.nsg13_lv_nmos[vdss] at=2.1u
 meas tran mp0_vds find @n.xmid.xbias.xmp0.nsg13_lv_pmos[vds] at=2.1u
 meas tran mp0_vdss find @n.xmid.xbias.xmp0.nsg13_lv_pmos[vdss] at=2.1u
 meas tran mpc0_vds find @n.xmid.xbias.xmpc0.nsg13_lv_pmos[vds] at=2.1u

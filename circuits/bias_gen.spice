@@ -32,11 +32,18 @@ xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=50u l=2u ng=10 ad=9.5p as=9.5p pd=53.8u
 xmcb vb_casc vb_casc cb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 xrc cb vss vss rppd w=0.5u l=52u b=0
 
-* cs gate: 1/20 replica of m2 with its cascode, fed 270 uA plus the trim dac
+* cs gate: 1/20 replica of m2 with its cascode, fed 270 uA plus the trim dac; the replicas are
+* single-finger instances because the kit draws one length error for each instance
 xmpcs bcs vp vdd vdd sg13_lv_pmos w=540u l=1u ng=108 ad=102.6p as=102.6p pd=581u ps=581u
 xmpccs trim_in vpc bcs vdd sg13_lv_pmos w=1080u l=0.5u ng=216 ad=205.2p as=205.2p pd=1162u ps=1162u
-xm2cr trim_in vb_casc d2r vss sg13_lv_nmos w=12.5u l=0.13u ng=2 ad=2.375p as=2.375p pd=13.26u ps=13.26u
-xm2r d2r vgr vss vss sg13_lv_nmos w=30u l=0.15u ng=6 ad=5.7p as=5.7p pd=32.28u ps=32.28u
+xm2cr0 trim_in vb_casc d2r vss sg13_lv_nmos w=6.25u l=0.13u ng=1 ad=1.188p as=1.188p pd=6.63u ps=6.63u
+xm2cr1 trim_in vb_casc d2r vss sg13_lv_nmos w=6.25u l=0.13u ng=1 ad=1.188p as=1.188p pd=6.63u ps=6.63u
+xm2r0 d2r vgr vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xm2r1 d2r vgr vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xm2r2 d2r vgr vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xm2r3 d2r vgr vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xm2r4 d2r vgr vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xm2r5 d2r vgr vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
 * the replica gate lags trim_in by rgr cgr, which matches rg2 with cin and the gate of m2, so a dac
 * step overshoots on vb_cs and g2 settles in about 50 ns instead of 4 rg2 cin
 xrgr trim_in vgr vss rppd w=0.5u l=57.1u b=0
@@ -59,7 +66,9 @@ xrp3e r3d r3e vss rppd w=0.5u l=2.015u b=0
 xrp3f r3e r3f vss rppd w=0.5u l=2.015u b=0
 xrp3g r3f r3g vss rppd w=0.5u l=2.015u b=0
 xrp3h r3g r3 vss rppd w=0.5u l=2.015u b=0
-xm1l r3 vb_cg s1l vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=2.85p as=2.85p pd=16.14u ps=16.14u
+xm1l0 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xm1l1 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+xm1l2 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
 xr5la s1l s1la vss rppd w=0.786u l=11u b=0
 xr5lb s1la vss vss rppd w=0.786u l=11u b=0
 
