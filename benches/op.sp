@@ -47,7 +47,8 @@ save @n.xmid.xcore.xm2c.nsg13_lv_nmos[vds] @n.xmid.xcore.xm2c.nsg13_lv_nmos[vdss
 save @n.xmid.xcore.xm3.nsg13_lv_pmos[gm] @n.xmid.xcore.xm3.nsg13_lv_pmos[gds] @n.xmid.xcore.xm3.nsg13_lv_pmos[ids]
 save @n.xmid.xcore.xm4.nsg13_lv_pmos[gm] @n.xmid.xcore.xm4.nsg13_lv_pmos[gds] @n.xmid.xcore.xm4.nsg13_lv_pmos[ids]
 
-* bias devices that must be saturated, the cg feed and the pull-downs of the load-gate amplifiers
+* bias devices that must be saturated (the first instance of each replica), the cg feed and the
+* pull-downs of the load-gate amplifiers
 save @n.xmid.xbias.xmpcg.nsg13_lv_pmos[vds] @n.xmid.xbias.xmpcg.nsg13_lv_pmos[vdss]
 save @n.xmid.xbias.xa3.xmpd.nsg13_lv_nmos[vds] @n.xmid.xbias.xa4.xmpd.nsg13_lv_nmos[vds]
 save @n.xmid.xbias.xmn0.nsg13_lv_nmos[vds] @n.xmid.xbias.xmn0.nsg13_lv_nmos[vdss]
@@ -71,9 +72,11 @@ save @n.xmid.xbias.xmpcs.nsg13_lv_pmos[vds] @n.xmid.xbias.xmpcs.nsg13_lv_pmos[vd
 save @n.xmid.xbias.xmpccs.nsg13_lv_pmos[vds] @n.xmid.xbias.xmpccs.nsg13_lv_pmos[vdss]
 save @n.xmid.xbias.xmpcc.nsg13_lv_pmos[vds] @n.xmid.xbias.xmpcc.nsg13_lv_pmos[vdss]
 save @n.xmid.xbias.xa3.xmt.nsg13_lv_nmos[vds] @n.xmid.xbias.xa3.xmt.nsg13_lv_nmos[vdss]
+save @n.xmid.xbias.xa3.xmtc.nsg13_lv_nmos[vds] @n.xmid.xbias.xa3.xmtc.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xa3.xmi1.nsg13_lv_nmos[vds] @n.xmid.xbias.xa3.xmi1.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xa3.xmi2.nsg13_lv_nmos[vds] @n.xmid.xbias.xa3.xmi2.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xa4.xmt.nsg13_lv_nmos[vds] @n.xmid.xbias.xa4.xmt.nsg13_lv_nmos[vdss]
+save @n.xmid.xbias.xa4.xmtc.nsg13_lv_nmos[vds] @n.xmid.xbias.xa4.xmtc.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xa4.xmi1.nsg13_lv_nmos[vds] @n.xmid.xbias.xa4.xmi1.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xa4.xmi2.nsg13_lv_nmos[vds] @n.xmid.xbias.xa4.xmi2.nsg13_lv_nmos[vdss]
 save @n.xmid.xbias.xa3.xml2.nsg13_lv_pmos[vds] @n.xmid.xbias.xa3.xml2.nsg13_lv_pmos[vdss]
@@ -158,12 +161,16 @@ meas tran mpcc_vds find @n.xmid.xbias.xmpcc.nsg13_lv_pmos[vds] at=2.1u
 meas tran mpcc_vdss find @n.xmid.xbias.xmpcc.nsg13_lv_pmos[vdss] at=2.1u
 meas tran a3_tail_vds find @n.xmid.xbias.xa3.xmt.nsg13_lv_nmos[vds] at=2.1u
 meas tran a3_tail_vdss find @n.xmid.xbias.xa3.xmt.nsg13_lv_nmos[vdss] at=2.1u
+meas tran a3_tail_casc_vds find @n.xmid.xbias.xa3.xmtc.nsg13_lv_nmos[vds] at=2.1u
+meas tran a3_tail_casc_vdss find @n.xmid.xbias.xa3.xmtc.nsg13_lv_nmos[vdss] at=2.1u
 meas tran a3_pair_p_vds find @n.xmid.xbias.xa3.xmi1.nsg13_lv_nmos[vds] at=2.1u
 meas tran a3_pair_p_vdss find @n.xmid.xbias.xa3.xmi1.nsg13_lv_nmos[vdss] at=2.1u
 meas tran a3_pair_n_vds find @n.xmid.xbias.xa3.xmi2.nsg13_lv_nmos[vds] at=2.1u
 meas tran a3_pair_n_vdss find @n.xmid.xbias.xa3.xmi2.nsg13_lv_nmos[vdss] at=2.1u
 meas tran a4_tail_vds find @n.xmid.xbias.xa4.xmt.nsg13_lv_nmos[vds] at=2.1u
 meas tran a4_tail_vdss find @n.xmid.xbias.xa4.xmt.nsg13_lv_nmos[vdss] at=2.1u
+meas tran a4_tail_casc_vds find @n.xmid.xbias.xa4.xmtc.nsg13_lv_nmos[vds] at=2.1u
+meas tran a4_tail_casc_vdss find @n.xmid.xbias.xa4.xmtc.nsg13_lv_nmos[vdss] at=2.1u
 meas tran a4_pair_p_vds find @n.xmid.xbias.xa4.xmi1.nsg13_lv_nmos[vds] at=2.1u
 meas tran a4_pair_p_vdss find @n.xmid.xbias.xa4.xmi1.nsg13_lv_nmos[vdss] at=2.1u
 meas tran a4_pair_n_vds find @n.xmid.xbias.xa4.xmi2.nsg13_lv_nmos[vds] at=2.1u
@@ -221,9 +228,11 @@ let mpcs_margin_v = abs(mpcs_vds)-abs(mpcs_vdss)
 let mpccs_margin_v = abs(mpccs_vds)-abs(mpccs_vdss)
 let mpcc_margin_v = abs(mpcc_vds)-abs(mpcc_vdss)
 let a3_tail_margin_v = abs(a3_tail_vds)-abs(a3_tail_vdss)
+let a3_tail_casc_margin_v = abs(a3_tail_casc_vds)-abs(a3_tail_casc_vdss)
 let a3_pair_p_margin_v = abs(a3_pair_p_vds)-abs(a3_pair_p_vdss)
 let a3_pair_n_margin_v = abs(a3_pair_n_vds)-abs(a3_pair_n_vdss)
 let a4_tail_margin_v = abs(a4_tail_vds)-abs(a4_tail_vdss)
+let a4_tail_casc_margin_v = abs(a4_tail_casc_vds)-abs(a4_tail_casc_vdss)
 let a4_pair_p_margin_v = abs(a4_pair_p_vds)-abs(a4_pair_p_vdss)
 let a4_pair_n_margin_v = abs(a4_pair_n_vds)-abs(a4_pair_n_vdss)
 let a3_load_margin_v = abs(a3_load_vds)-abs(a3_load_vdss)
@@ -236,7 +245,7 @@ let a4_out_vsd_v = abs(a4_out_vds)
 print offset_00000_mv offset_10000_mv offset_11111_mv trim_range_mv reach_low_mv reach_high_mv rfin_v
 print k3 k4 k3_alone k4_alone i4_over_i3 vb3_v vb4_v
 print m1_margin_v m2_margin_v m2c_margin_v feed_margin_v
-print mn0_margin_v mnc0_margin_v mn1_margin_v mnc1_margin_v mn2_margin_v mnc2_margin_v mn3_margin_v mnc3_margin_v mn4_margin_v mnc4_margin_v mn5_margin_v mnc5_margin_v m2r_margin_v m2cr_margin_v m1l_margin_v mp0_margin_v mpc0_margin_v mpcs_margin_v mpccs_margin_v mpcc_margin_v a3_tail_margin_v a3_pair_p_margin_v a3_pair_n_margin_v a4_tail_margin_v a4_pair_p_margin_v a4_pair_n_margin_v a3_load_margin_v a3_out_margin_v a4_load_margin_v a4_out_margin_v
+print mn0_margin_v mnc0_margin_v mn1_margin_v mnc1_margin_v mn2_margin_v mnc2_margin_v mn3_margin_v mnc3_margin_v mn4_margin_v mnc4_margin_v mn5_margin_v mnc5_margin_v m2r_margin_v m2cr_margin_v m1l_margin_v mp0_margin_v mpc0_margin_v mpcs_margin_v mpccs_margin_v mpcc_margin_v a3_tail_margin_v a3_tail_casc_margin_v a3_pair_p_margin_v a3_pair_n_margin_v a4_tail_margin_v a4_tail_casc_margin_v a4_pair_p_margin_v a4_pair_n_margin_v a3_load_margin_v a3_out_margin_v a4_load_margin_v a4_out_margin_v
 print a3_out_vsd_v a4_out_vsd_v a3_pulldown_vds_v a4_pulldown_vds_v
 .endc
 .end

@@ -15,8 +15,8 @@ xrbp vp vpc vss rppd w=0.5u l=13.84u b=0
 xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=15.2p pd=86.08u ps=86.08u
 xmp0 bp0 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
-* weak-inversion pmos reference, 5 uA, for the two feeds that sit within 0.14 V of vdd at ss_cold
-* and so cannot be cascoded
+* weak-inversion pmos reference, 5 uA, for the cg feed and the cascode-gate feed; they keep only
+* 0.17 V and 0.14 V at ss_cold, so they cannot be cascoded
 xmn2 an2 vng vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ad=0.475p as=0.475p pd=2.88u ps=2.88u
 xmnc2 vpw iref an2 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
 xmpw0 vpw vpw vdd vdd sg13_lv_pmos w=25u l=2u ng=5 ad=4.75p as=4.75p pd=26.9u ps=26.9u
@@ -119,7 +119,8 @@ xw16 iref vss cparasitic c=20f
 * from the reference cascode bias; the pull-down enters triode at the slow corners, where vb3
 * and vb4 fall to about 0.15 V
 .subckt load_amp vdd vss inp inn out vng vnc
-xmt tail vng vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u
+xmt at vng vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u
+xmtc tail vnc at vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
 xmi1 o1 inp tail vss sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
 xmi2 v1 inn tail vss sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
 xml1 o1 o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
