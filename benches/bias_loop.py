@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Load-gate loops of bias_gen: loop gain and phase margin, MSB settling of the CS gate, start-up.
+"""Load-gate loops of bias_gen with the core's load, MSB settling of the CS gate, start-up.
 
-Each loop is broken at the inverting input of its amplifier, a MOS gate, with an inductor that
-closes it at DC. A copy of the amplifier keeps its gate on the replica drain, so the loading is kept.
-The core, the DAC and the comparator are wired as in lna_analog, so vb3 and vb4 carry the core's load,
-with the hold switches closed and open.
+Each loop is broken at the inverting input of its amplifier, a MOS gate, by an inductor that closes
+it at DC, and a copy of the amplifier keeps its gate on the replica drain.
 """
 
 import os
@@ -46,7 +44,7 @@ xcl2{tag} outn{tag} 0 cap_cmim w=11.55u l=11.55u
 MID_CODE = "vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0"
 STEP_CODE = "d4 0 0 0 0 d4_b vdd vdd vdd vdd vdd 0"
 
-LOOPS = (("3", "r3", "vb3"), ("4", "r4", "vb4"))
+LOOPS = (("3", "r3"), ("4", "r4"))
 HOLDS = (("on", "vdd"), ("off", "0"))
 
 
@@ -89,7 +87,7 @@ def simulate(folder, name, title, body, control):
 def loop_gain(folder, netlist):
     """Open-loop response of each load loop, hold switches closed and open."""
     cells, body, vectors = [], [], []
-    for loop, replica, _ in LOOPS:
+    for loop, replica in LOOPS:
         name, text = open_bias(netlist, loop, replica)
         cells.append(text)
         for hold, level in HOLDS:
@@ -107,7 +105,7 @@ def loop_gain(folder, netlist):
     freq = data["frequency"].real
 
     figures = {}
-    for loop, replica, _ in LOOPS:
+    for loop, replica in LOOPS:
         margins, ugfs, gains = [], [], []
         for hold, _ in HOLDS:
             gain = -data[f"v(xbias_{loop}{hold}.{replica})"]
