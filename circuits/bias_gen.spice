@@ -21,20 +21,20 @@ xmn2 an2 vng vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ad=0.475p as=0.475p pd=2.88u 
 xmnc2 vpw iref an2 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
 xmpw0 vpw vpw vdd vdd sg13_lv_pmos w=25u l=2u ng=5 ad=4.75p as=4.75p pd=26.9u ps=26.9u
 
-* cg gate: 1/24 replica of m1 over 24 times r5
-xmpcg vb_cg vpw vdd vdd sg13_lv_pmos w=229.2u l=2u ng=46 ad=43.55p as=43.55p pd=246.7u ps=246.7u
-xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=2.85p as=2.85p pd=16.14u ps=16.14u
-xr5ra s1r s1ra vss rppd w=0.786u l=11u b=0
-xr5rb s1ra vss vss rppd w=0.786u l=11u b=0
+* cg gate: 1/18 replica of m1 over 18 times r5
+xmpcg vb_cg vpw vdd vdd sg13_lv_pmos w=305.6u l=2u ng=61 ad=58.06p as=58.06p pd=328.8u ps=328.8u
+xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+xr5ra s1r s1ra vss rppd w=1.1667u l=11u b=0
+xr5rb s1ra vss vss rppd w=1.1667u l=11u b=0
 
 * cascode gate: diode at 10 uA/um, under half the current density of m2c, over 27 kohm, d2 near 0.24 V
 xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=50u l=2u ng=10 ad=9.5p as=9.5p pd=53.8u ps=53.8u
 xmcb vb_casc vb_casc cb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 xrc cb vss vss rppd w=0.5u l=52u b=0
 
-* cs gate: 1/20 replica of m2 with its cascode, fed 270 uA plus the trim dac; the replicas are
+* cs gate: 1/20 replica of m2 with its cascode, fed 265 uA plus the trim dac; the replicas are
 * single-finger instances because the kit draws one length error for each instance
-xmpcs bcs vp vdd vdd sg13_lv_pmos w=540u l=1u ng=108 ad=102.6p as=102.6p pd=581u ps=581u
+xmpcs bcs vp vdd vdd sg13_lv_pmos w=530.7u l=1u ng=108 ad=100.8p as=100.8p pd=571.7u ps=571.7u
 xmpccs trim_in vpc bcs vdd sg13_lv_pmos w=1080u l=0.5u ng=216 ad=205.2p as=205.2p pd=1162u ps=1162u
 xm2cr0 trim_in vb_casc d2r vss sg13_lv_nmos w=6.25u l=0.13u ng=1 ad=1.188p as=1.188p pd=6.63u ps=6.63u
 xm2cr1 trim_in vb_casc d2r vss sg13_lv_nmos w=6.25u l=0.13u ng=1 ad=1.188p as=1.188p pd=6.63u ps=6.63u
@@ -55,40 +55,37 @@ xmn3 an3 vng vss vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.95p as=0.95p pd=5.76u ps=5
 xmnc3 vref iref an3 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u
 xrref vdd vref vss rppd w=0.5u l=58.1u b=0
 
-* m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
-* level of outp; the 0.3u width makes up the narrow-width gain of about 1.12 against 4u fingers
-xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ad=0.057p as=0.057p pd=0.68u ps=0.68u
+* m3 replica, 1/18, fed by copies of m1 and r5 on vb_cg, so it carries i1/18 with its drain at the
+* level of outp; the 0.4u width makes up the narrow-width gain of about 1.12 against 4u fingers
+xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 ad=0.076p as=0.076p pd=0.78u ps=0.78u
 xrp3a vdd r3a vss rppd w=0.5u l=2.015u b=0
 xrp3b r3a r3b vss rppd w=0.5u l=2.015u b=0
 xrp3c r3b r3c vss rppd w=0.5u l=2.015u b=0
 xrp3d r3c r3d vss rppd w=0.5u l=2.015u b=0
 xrp3e r3d r3e vss rppd w=0.5u l=2.015u b=0
-xrp3f r3e r3f vss rppd w=0.5u l=2.015u b=0
-xrp3g r3f r3g vss rppd w=0.5u l=2.015u b=0
-xrp3h r3g r3 vss rppd w=0.5u l=2.015u b=0
+xrp3f r3e r3 vss rppd w=0.5u l=2.015u b=0
 xm1l0 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
 xm1l1 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
-xm1l2 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
-xr5la s1l s1la vss rppd w=0.786u l=11u b=0
-xr5lb s1la vss vss rppd w=0.786u l=11u b=0
+xr5la s1l s1la vss rppd w=1.1667u l=11u b=0
+xr5lb s1la vss vss rppd w=1.1667u l=11u b=0
 
-* m4 replica, 1/80, fed 75.6 uA: i2 at mid code over 80, without the dac, plus 0.8 % so that code
-* 10000 sits about a unit low and the reach to 00000 and to 11111 is balanced
-xm4r r4 vb4 vdd vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 ad=0.07125p as=0.07125p pd=0.755u ps=0.755u
+* m4 replica, 1/80, fed 76.4 uA: i2 at mid code over 80, without the dac, plus 1.9 % so that code
+* 10000 sits near zero offset and the reach to 00000 and to 11111 is balanced
+xm4r r4 vb4 vdd vdd sg13_lv_pmos w=0.3125u l=0.13u ng=1 ad=0.0594p as=0.0594p pd=0.69u ps=0.69u
 xrp4a vdd r4a vss rppd w=0.55125u l=2.02u b=0
 xrp4b r4a r4b vss rppd w=0.55125u l=2.02u b=0
 xrp4c r4b r4c vss rppd w=0.55125u l=2.02u b=0
 xrp4d r4c r4d vss rppd w=0.55125u l=2.02u b=0
 xrp4e r4d r4 vss rppd w=0.55125u l=2.02u b=0
-xmn4 an4 vng vss vss sg13_lv_nmos w=37.8u l=4u ng=15 ad=7.182p as=7.182p pd=43.5u ps=43.5u
+xmn4 an4 vng vss vss sg13_lv_nmos w=38.2u l=4u ng=15 ad=7.258p as=7.258p pd=43.9u ps=43.9u
 xmnc4 r4 iref an4 vss sg13_lv_nmos w=150u l=0.5u ng=30 ad=28.5p as=28.5p pd=161.4u ps=161.4u
 
 * load gate amplifiers
 xa3 vdd vss vref r3 vb3 vng iref load_amp
 xa4 vdd vss vref r4 vb4 vng iref load_amp
 
-* dac gate: five units as a diode at 9 uA
-xmn5 an5 vng vss vss sg13_lv_nmos w=4.5u l=4u ng=2 ad=0.855p as=0.855p pd=5.26u ps=5.26u
+* dac gate: five units as a diode at 10.5 uA, so a unit carries 2.1 uA
+xmn5 an5 vng vss vss sg13_lv_nmos w=5.25u l=4u ng=2 ad=0.998p as=0.998p pd=6.01u ps=6.01u
 xmnc5 vb_dac iref an5 vss sg13_lv_nmos w=18u l=0.5u ng=4 ad=3.42p as=3.42p pd=19.52u ps=19.52u
 xmdac vb_dac vb_dac vdd vdd sg13_lv_pmos w=10u l=2u ng=5 ad=1.9p as=1.9p pd=11.9u ps=11.9u
 

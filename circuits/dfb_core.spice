@@ -38,8 +38,8 @@ xrb4 vb4 g4 vss rppd w=0.5u l=40u b=0
 xs3 g3 dfb_hold vb3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u
 xs4 g4 dfb_hold vb4 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.76p as=0.76p pd=4.38u ps=4.38u
 
-* outn pole brought down towards the outp pole, 0.49 pF, for antiphase outputs
-xcn outn vss cap_cmim w=18u l=18u
+* outn pole brought down towards the outp pole, 0.4 pF, for antiphase outputs
+xcn outn vss cap_cmim w=16.3u l=16.3u
 
 * gate decoupling of m1 and the cascode
 xcdec vb_cg vss cap_cmim w=52u l=52u

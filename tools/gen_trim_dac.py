@@ -15,7 +15,7 @@ xmd vss d_b s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.095p as=0.095p pd=0.88u 
 """
 
 UNIT = CELL.format(name="trim_dac_unit", length="2u",
-                   comment="2u/2u source, 1.8 uA, one twentieth of a cs-stage step through the replica mirror")
+                   comment="2u/2u source, 2.1 uA, one twentieth of a cs-stage step through the replica mirror")
 HALF = CELL.format(name="trim_dac_half", length="4u",
                    comment="same width at twice the length, so half the unit current with the same edges")
 

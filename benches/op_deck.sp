@@ -1,4 +1,4 @@
-op: operating point at codes 00000, 10000 and 11111, from a transient
+op: operating point at codes 00000, 10000 and 11111, from a transient (run by benches/op.py)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
