@@ -15,17 +15,18 @@ xrbp vp vpc vss rppd w=0.5u l=13.84u b=0
 xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=15.2p pd=86.08u ps=86.08u
 xmp0 bp0 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
-* weak-inversion pmos reference, 5 uA, for the cg feed and the cascode-gate feed; they keep only
-* 0.17 V and 0.14 V at ss_cold, so they cannot be cascoded
-xmn2 an2 vng vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ad=0.475p as=0.475p pd=2.88u ps=2.88u
-xmnc2 vpw iref an2 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
-xmpw0 vpw vpw vdd vdd sg13_lv_pmos w=25u l=2u ng=5 ad=4.75p as=4.75p pd=26.9u ps=26.9u
+* weak-inversion pmos reference, 20 uA, for the cg feed and the cascode-gate feed; they keep only
+* 0.17 V and 0.14 V at ss_cold, so they cannot be cascoded. At 5 uA its gate line took over 100 ns
+* to settle after a supply step, and the feeds moved vb_cg and vb_casc with it
+xmn2 an2 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
+xmnc2 vpw iref an2 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
+xmpw0 vpw vpw vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 
-* cg gate: 1/18 replica of m1 over 18 times r5
-xmpcg vb_cg vpw vdd vdd sg13_lv_pmos w=305.6u l=2u ng=61 ad=58.06p as=58.06p pd=328.8u ps=328.8u
-xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
-xr5ra s1r s1ra vss rppd w=1.1667u l=11u b=0
-xr5rb s1ra vss vss rppd w=1.1667u l=11u b=0
+* cg gate: 1/24 replica of m1, one 7.5u finger, over 24 times r5
+xmpcg vb_cg vpw vdd vdd sg13_lv_pmos w=229.2u l=2u ng=46 ad=43.55p as=43.55p pd=246.7u ps=246.7u
+xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=1.425p as=1.425p pd=7.88u ps=7.88u
+xr5ra s1r s1ra vss rppd w=0.875u l=11u b=0
+xr5rb s1ra vss vss rppd w=0.875u l=11u b=0
 
 * cascode gate: diode at 10 uA/um, under half the current density of m2c, over 27 kohm, d2 near 0.24 V
 xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=50u l=2u ng=10 ad=9.5p as=9.5p pd=53.8u ps=53.8u
@@ -55,19 +56,21 @@ xmn3 an3 vng vss vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.95p as=0.95p pd=5.76u ps=5
 xmnc3 vref iref an3 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u
 xrref vdd vref vss rppd w=0.5u l=58.1u b=0
 
-* m3 replica, 1/18, fed by copies of m1 and r5 on vb_cg, so it carries i1/18 with its drain at the
-* level of outp; the 0.4u width makes up the narrow-width gain of about 1.12 against 4u fingers
-xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 ad=0.076p as=0.076p pd=0.78u ps=0.78u
+* m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
+* level of outp; the r5 copies are 2.7 % long to make up for the single 7.5u finger of the m1 copy, and
+* the 0.3u width makes up the narrow-width gain of about 1.12 against 4u fingers
+xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ad=0.057p as=0.057p pd=0.68u ps=0.68u
 xrp3a vdd r3a vss rppd w=0.5u l=2.015u b=0
 xrp3b r3a r3b vss rppd w=0.5u l=2.015u b=0
 xrp3c r3b r3c vss rppd w=0.5u l=2.015u b=0
 xrp3d r3c r3d vss rppd w=0.5u l=2.015u b=0
 xrp3e r3d r3e vss rppd w=0.5u l=2.015u b=0
-xrp3f r3e r3 vss rppd w=0.5u l=2.015u b=0
-xm1l0 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
-xm1l1 r3 vb_cg s1l vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
-xr5la s1l s1la vss rppd w=1.1667u l=11u b=0
-xr5lb s1la vss vss rppd w=1.1667u l=11u b=0
+xrp3f r3e r3f vss rppd w=0.5u l=2.015u b=0
+xrp3g r3f r3g vss rppd w=0.5u l=2.015u b=0
+xrp3h r3g r3 vss rppd w=0.5u l=2.015u b=0
+xm1l0 r3 vb_cg s1l vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=1.425p as=1.425p pd=7.88u ps=7.88u
+xr5la s1l s1la vss rppd w=0.852u l=11u b=0
+xr5lb s1la vss vss rppd w=0.852u l=11u b=0
 
 * m4 replica, 1/80, fed 76.4 uA: i2 at mid code over 80, without the dac, plus 1.9 % so that code
 * 10000 sits near zero offset and the reach to 00000 and to 11111 is balanced
@@ -125,7 +128,7 @@ xml2 v1 o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=3.04p pd=17.52u ps
 xmo out v1 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=9.12p as=9.12p pd=51.04u ps=51.04u
 xmpd out vnc vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 * miller compensation
-xcc v1 vz cap_cmim w=17.3u l=17.3u
+xcc v1 vz cap_cmim w=14.1u l=14.1u
 xrz vz out vss rppd w=0.5u l=38.7u b=0
 xw1 v1 vss cparasitic c=5f
 .ends load_amp

@@ -6,6 +6,10 @@ enhancement" (K. Raju, R. Sireesha, K. Vijay Kumar), section III, with gmCG = gm
 g2 = gds2 + gds4. The alpha column applies the paper's sizing rule, gm2 = alpha gmCG and gds4 = alpha gds3, to the
 same operating point. The divided column scales gm2, gm3 and gm4 by the simulated ratios of their gate voltage to
 the voltage that drives it through its coupling capacitor.
+
+Each load of this core is a triode PMOS with an rppd across it, so gds3 and gds4 stand for the load's whole
+conductance (the PMOS and its rppd, the rppd's from its DC current and drop), and gds2 for the output conductance of
+the cascoded CS stage, gds2 gds2c / (gm2c + gmb2c).
 """
 
 import argparse
@@ -25,7 +29,8 @@ from measure import wrdata
 CORNERS = {"tt": ("tt", "typ", 1.20, 27), "ss_cold": ("ss", "wcs", 1.08, -20), "ss_hot": ("ss", "wcs", 1.08, 85),
            "ff_cold": ("ff", "bcs", 1.32, -20)}
 DEVICES = {"m1": "n.xlna.xcore.xm1.nsg13_lv_nmos", "m2": "n.xlna.xcore.xm2.nsg13_lv_nmos",
-           "m3": "n.xlna.xcore.xm3.nsg13_lv_pmos", "m4": "n.xlna.xcore.xm4.nsg13_lv_pmos"}
+           "m2c": "n.xlna.xcore.xm2c.nsg13_lv_nmos", "m3": "n.xlna.xcore.xm3.nsg13_lv_pmos",
+           "m4": "n.xlna.xcore.xm4.nsg13_lv_pmos"}
 F_LOW = 100e6
 
 DECK = """size: operating point and low-frequency response at mid code
@@ -49,6 +54,8 @@ xcl2 outn 0 cap_cmim w=11.55u l=11.55u
 op
 {prints}
 print v(rfin) > rfin.txt
+print v(outp) > outp.txt
+print v(outn) > outn.txt
 ac lin 1 {f_low} {f_low}
 set wr_vecnames
 set wr_singlescale
@@ -80,7 +87,9 @@ def simulate(corner, folder):
         return float(match[1])
 
     point = {f"{name}_{value}": number(f"{name}_{value}.txt") for name in DEVICES for value in ("ids", "gm", "gmb", "gds")}
-    point["v_rfin"] = number("rfin.txt")
+    for node in ("rfin", "outp", "outn"):
+        point[f"v_{node}"] = number(f"{node}.txt")
+    point["vdd"] = vdd
     return point, wrdata.read(folder / "size_ac.dat")
 
 
@@ -100,10 +109,13 @@ def main():
 
     point, response = simulate(options.corner, ROOT / "build" / "size" / options.corner)
     gm_cg = point["m1_gm"] + point["m1_gmb"]
+    g_rp3 = (abs(point["m1_ids"]) - abs(point["m3_ids"])) / (point["vdd"] - point["v_outp"])
+    g_rp4 = (abs(point["m2_ids"]) - abs(point["m4_ids"])) / (point["vdd"] - point["v_outn"])
+    g_cs = point["m2_gds"] * point["m2c_gds"] / (point["m2c_gm"] + point["m2c_gmb"])
     terms = dict(gm_cg=gm_cg, gm2=point["m2_gm"], gm3=point["m3_gm"], gm4=point["m4_gm"],
-                 gds1=point["m1_gds"], gds2=point["m2_gds"], gds3=point["m3_gds"], gds4=point["m4_gds"])
+                 gds1=point["m1_gds"], gds2=g_cs, gds3=point["m3_gds"] + g_rp3, gds4=point["m4_gds"] + g_rp4)
     gain, impedance = closed_form(**terms)
-    scaled = dict(terms, gm2=options.alpha * gm_cg, gds4=options.alpha * point["m3_gds"])
+    scaled = dict(terms, gm2=options.alpha * gm_cg, gds4=options.alpha * terms["gds3"])
     gain_alpha, impedance_alpha = closed_form(**scaled)
     sink = point["v_rfin"] / point["m1_ids"]
 
@@ -125,8 +137,9 @@ def main():
 
     print(f"operating point at {options.corner}, mid code (mS): gmCG {gm_cg * 1e3:.2f}, gm2 {point['m2_gm'] * 1e3:.2f}, "
           f"gm3 {point['m3_gm'] * 1e3:.2f}, gm4 {point['m4_gm'] * 1e3:.2f}, gds1 {point['m1_gds'] * 1e3:.2f}, "
-          f"gds2 {point['m2_gds'] * 1e3:.2f}, gds3 {point['m3_gds'] * 1e3:.2f}, gds4 {point['m4_gds'] * 1e3:.2f}")
-    print(f"design ratios: gm2/gmCG {point['m2_gm'] / gm_cg:.3f}, gds4/gds3 {point['m4_gds'] / point['m3_gds']:.3f}, "
+          f"cs stage {g_cs * 1e3:.3f}, gds3 {point['m3_gds'] * 1e3:.2f} + rp3 {g_rp3 * 1e3:.2f}, "
+          f"gds4 {point['m4_gds'] * 1e3:.2f} + rp4 {g_rp4 * 1e3:.2f}")
+    print(f"design ratios: gm2/gmCG {point['m2_gm'] / gm_cg:.3f}, load ratio {terms['gds4'] / terms['gds3']:.3f}, "
           f"alpha {options.alpha:g}")
     print(f"cg sink resistance {sink:.1f} ohm")
     print("coupling dividers at " + f"{F_LOW / 1e6:g} MHz: " + ", ".join(f"{name} {value:.3f}" for name, value in dividers.items()))
