@@ -63,8 +63,8 @@ def main():
     cells = Path(os.environ["SIGNOFF_NETLIST"])
     core = spice.subcircuit(cells.read_text(), "dfb_core")
     template = (ROOT / "benches" / "op_deck.sp").read_text()
-    # the models and the cells come from the sign-off header and netlist
-    body = [line for line in template.splitlines() if not line.startswith((".lib ", ".include "))]
+    # the models, the cells and the supply of the corner come from the sign-off header and netlist
+    body = [line for line in template.splitlines() if not line.startswith((".lib ", ".include ", ".param vdd="))]
     analog = spice.subcircuit((ROOT / "circuits" / "lna_top.spice").read_text(), "lna_analog")
     deck = "\n".join([body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {cells}", analog.text()] + body[1:])
     log = ngspice.run(folder, "op", expand(deck, fingers(core)))

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the first cut, with its cause and the fix. Figures name the run that gave them. Unless a note says otherwise, they are schematic figures at the typical corner, from `signoff sim signoff/lna.toml BENCH --corner tt`, or from the exploration decks that were run by hand and are not kept.
+Each entry is a design failure met while building the first cut or the revised core, with its cause and the fix. Figures name the run that gave them. Unless a note says otherwise, the first-cut figures are schematic figures at the typical corner, from `signoff sim signoff/lna.toml BENCH --corner tt`, or from exploration decks that were run by hand and are not kept. The revised-core figures come from `signoff sim signoff/lna.toml BENCH --corner CORNER` with the drawn leaves extracted, or, where a note says so, from exploration decks of the core with ideal bias sources, which are not kept.
 
 ## Core and bias
 
@@ -45,6 +45,43 @@ A 1 pF capacitor from each load gate to vdd halves the coupled step and would al
 ### Loads at L = 0.3 um
 Longer loads cut their flicker share at 900 MHz and gave NF 6.1 to 6.6 dB, but the larger gate capacitance seen through the coupling capacitors took the bandwidth down to 0.93 to 1.5 GHz. The loads stay at 0.13 um.
 
+## Revised core
+
+The revised core follows the plan's second budget: an rppd across each triode load, the CG at 1.1 mA, a cascoded CS stage at 6 mA, the trim DAC moved into the CS replica of the bias block, and load-gate biases from replica loops. The notes below are the failures met on the way, in the order they were met.
+
+### The feasibility point left the outputs 60 mV apart
+Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop, vdd less 0.30 V times the rppd corner factor, so each rppd carries the same current at every corner and the offset before trim is left to mismatch.
+
+### M3 could not carry its share at the slow corners
+With Rp3 at 1.5u/2u (about 390 ohm) the CG load PMOS must carry about 0.33 mA at every corner. At 3u/0.2u its gate had to go below 0 V at ss_cold and ss_hot in the ideal-bias exploration deck. It is 8u/0.2u now, and the bias loop puts its gate at 0.23 to 0.40 V over the corners (op bench).
+
+### Drawn wiring cut the bandwidth
+The first drawn core (M1 at 360 um) had 116 fF of wiring on outp and 139 fF on rfin against 15 fF and 30 fF estimated, about 53 fF of it between outp and rfin inside the 72 fingers of M1. In the exploration deck with those loads the bandwidth fell to 1.12 GHz at ss_cold and the phase error reached 11 degrees. M1 went to 180 um (36 fingers), M4 from 30 um to 25 um (less boost, so less droop from 100 MHz to 900 MHz), the sink to 280 ohm so that vb_cg stays near 0.94 V with the narrower M1, and Cn stayed at 0.4 pF. The extracted outp wiring is now 79 fF and the bandwidth 1.27 GHz at ss_cold (ac bench, extracted core).
+
+### A shorter CG and CS row shorted rfin to the load-gate biases
+With M1 at 36 fingers the layout script centred the cascode over a shorter row, which pulled the load group and its vb3 and vb4 lines onto the Metal3 rfin riser (LVS: ports rfin and vb3 shorted). The cascode now sits no further left than the load group allows.
+
+### The port resistor was not at 290 K
+The noise bench set the 50 ohm port resistor with temp=16.85. ngspice 45 treated it as 317 K, which overstated the noise figure by about 0.2 dB (3.09 against 2.89 dB at tt in the interim run). The port resistor is now noiseless and its 4kT0Rs is added in the post script.
+
+### The boost surgery refused the planted coupling fault
+The ac bench found the coupling capacitor of each load gate by looking for the opposite output. With Cc4 moved onto its own output (the planted fault) it found none and stopped, so the row would have failed as not measured, which catches nothing. The bench now cuts whichever output the MIM capacitor of a load gate sits on. The fault patch also changes the layout script, so the drawn core still matches its schematic and the extracted netlist carries the slip.
+
+### The input capacitor is larger than one MIM may be
+Cin (81.6 um square, 6659 um2) exceeds the kit's largest MIM (rule MIM.g, 5625 um2). The layout script draws it as two parallel halves, which LVS merges back to the schematic's area.
+
+### Trim reach at the corners
+With 1.8 uA units the reach from mid code to 00000 or 11111 was 29 mV at ss_cold and ff_cold against the plan's 30 mV (op bench, schematic). The unit is 2.1 uA now and the CS feed 265 uA, so I2 stays at 6 mA at mid code. The M4 replica is fed 1.9 % above I2/80, which puts code 10000 near zero offset, and the reach is 32 mV or more on either side at every corner (op bench, extracted core).
+
+### Recovery from a supply dip
+After a 5 % supply dip the outputs took 221 to 261 ns to settle within 2 mV at the slow corners (overload bench). A probe of the bias nodes showed vb_cg and vb_casc recovering with a 70 to 100 ns tail. Holding either in the probe deck removed the tail, and the source was the gate line of the weak-inversion PMOS reference that feeds both: at 5 uA its diode could not recharge the gates of the feeds quickly, and a 0.3 mV error there moved vb_cg by over 3 mV. The reference now runs at 20 uA, and the load-loop compensation went from 0.45 to 0.3 pF. Recovery is now 130 to 192 ns at every corner (overload bench, extracted core). A smaller compensation capacitor (0.2 pF) alone made ss_cold worse (242 ns) through ringing.
+
+### Bias legs without a cascode
+Every NMOS mirror output in bias_gen is cascoded, as is the PMOS feed of the CS replica. Two PMOS feeds sit too close to vdd for a cascode: the feed of the M1 replica (vb_cg near 0.87 V at ss_cold) and the feed of the cascode gate (vb_casc near 0.95 V). At ss_cold, 1.08 V, their Vsd - Vsdsat is 0.17 V and 0.14 V (op bench, extracted core), and the project rows op_feed_margin and op_bias_mpcc_margin hold them above zero at every corner. The pull-down NMOS of each load-gate amplifier is a gate-biased load that sits in triode by design, at 0.20 V (vb4) and 0.28 V (vb3) at ss_cold.
+
+### Start-up record on the extracted core
+The start-up deck takes about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. That is over the 3 minutes of the plan's CPU budget; the whole CI still fits in its 30 minutes on 8 cores (README).
+
 ## Budgets that the first cut moved
 The plan's budgets were checked against the circuit. Where the circuit disagrees, it is followed.
 
@@ -63,7 +100,7 @@ The plan's budgets were checked against the circuit. Where the circuit disagrees
 ## Calibration logic
 
 ### A permanent half unit does not centre the search
-The plan put a permanent half unit into outn to centre the truncating search. In the startup bench at ss_hot the search ended on code 15 with +4.1 mV left, where code 16 gave -0.45 mV. The search keeps the largest code at which outp is still above outn, so the residual lies between 0 and one step whatever constant offset the half unit adds. The half unit is now steered by cal_done: into outp during the search and into outn once it is done, which moves the residual by half a step to within half a step of zero. The same run then ended at -0.44 mV.
+The plan put a permanent half unit into outn to centre the truncating search. In the startup bench at ss_hot the search ended on code 15 with +4.1 mV left, where code 16 gave -0.45 mV. The search keeps the largest code at which outp is still above outn, so the residual lies between 0 and one step whatever constant offset the half unit adds. The half unit is now steered by cal_done: into outp during the search and into outn once it is done, which moves the residual by half a step to within half a step of zero. The same run then ended at -0.44 mV. In the revised core the DAC feeds the CS replica, so the half unit sits in the replica during the search and is dumped at cal_done, which raises outn by half a step.
 
 ### One search for each ngspice process
 Icarus runs once per process. After `alterparam` and `reset` ngspice reports that the VVP simulation has already run, and the logic outputs stay at 0. Every deck that holds cal_logic therefore runs one transient, and the logic test runs one ngspice process per target code.
