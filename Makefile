@@ -7,7 +7,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include rtl/logic.mk
 
-.PHONY: all deps sim size test unit layout model datasheet clean
+.PHONY: all deps sim size test unit layout crossings model datasheet clean
 
 all: logic
 
@@ -45,6 +45,14 @@ layout:
 	@mkdir -p build/layout
 	scratch=$$(mktemp -d) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$scratch \
 		klayout -zz -r tools/layout.py; status=$$?; rm -rf $$scratch; exit $$status
+
+# the corners between the sign-off corners, once each, outside CI; results in build/crossings/
+CROSSINGS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+crossings: deps logic layout
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml ac noise op loop bias_loop comparator --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner || exit 1; \
+	done
 
 model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 below are those of that review. S1 is a later case found the same way. Each row names the bench or run that now covers the finding and the figure that it gave. Figures are schematic, from the whole ``signoff run signoff/lna.toml`` of this revision, unless the row names another run.
+The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. Each row names the bench or run that now covers the finding and the figure that it gave.
+
+Figures come from the whole ``signoff run signoff/lna.toml`` of this revision at the four corners (tt, ss_cold, ss_hot, ff_cold). In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
 
 .. list-table::
    :header-rows: 1
@@ -14,68 +16,98 @@ The plan was reviewed before any design work, by reading it against the specific
      - Covered by
      - Figure
    * - R1
-     - Triode load noise and the sink noise exceed the plan's noise budget, so NF lands near 4 dB at tt and above 4.5 dB at ss_hot.
+     - Triode load noise and the sink noise exceed the noise budget, so NF lands near 4 dB at tt and above 4.5 dB at ss_hot.
      - blocks noise_figure
-     - gm1 + gmb1 and gm2 raised (35 mS and 53 mS), rppd sink chosen over a MOS sink. The finding held and was worse than stated, because PSP gives the short triode loads about 3 gds of noise.
-     - noise bench, shares of M2, M3, M4, R5, DAC and bias at every corner
-     - NF 6.58 dB at tt, 6.64 dB at ss_hot; shares at tt: M3 34 %, M4 16 %, M2 19 %, R5 9 %, DAC 7 %, source 24 %; at ss_hot M3 30 %, M4 14 %. Open, in signoff/pending.
+     - First cut: higher gm1 and gm2, rppd sink. It still gave 6.6 dB, because PSP gives the short triode loads about 3 gds of noise. Revised core: an rppd across each load carries most of its current, the CG runs at 1.1 mA, the CS is cascoded and the DAC left the outputs.
+     - noise bench, F-1 shares by device group at every corner
+     - NF 3.43 dB at tt, 3.68 dB at ss_hot, 2.68 to 3.23 dB elsewhere (extracted). F-1 at ss_hot 1.34: Rp3 0.29, M3 0.25, M2 0.24, R5 0.20, M1 0.14, Rp4 0.08, M4 0.07, Rg2 0.02, bias 0.02.
    * - R2
-     - The trim range was sized with the RF output resistance, while at DC the loop is open and the outputs sit near 80 ohm, so the range falls short.
+     - The trim range was sized with the RF output resistance, while at DC the loop is open and the outputs sit near 60 to 80 ohm, so the range falls short.
      - blocks offset_after_trim
-     - Each bit steers its units between outn and outp; the unit is 15 uA.
-     - op bench at codes 00000, 10000, 11111 at every corner
-     - Reach +45.1 and -39.4 mV at tt, least 26.1 mV (ff_cold, negative side); step 2.7 mV at tt and 5.0 mV at ss_hot, above the 3 mV of the plan.
+     - Unit sized from the DC resistance at the lowest corner; in the revised core the DAC feeds the CS replica, one 2.1 uA unit moving I2 by about 42 uA.
+     - op bench at codes 00000, 10000, 11111 at every corner; project rows op_trim_reach_low and op_trim_reach_high (at least 30 mV)
+     - Reach at least 36.8 mV up and 31.7 mV down (ff_cold); range 68.5 to 79.9 mV, so one step is 2.2 to 2.6 mV.
    * - R3
-     - Both loads share vb_load, so balance needs W4/W3 equal to I(M4)/I(M3); otherwise the outputs start 25 to 45 mV apart.
+     - Both loads share one gate bias, so balance needs W4/W3 equal to I(M4)/I(M3); otherwise the outputs start 25 to 45 mV apart.
      - blocks offset_after_trim
-     - W4/W3 = 1.5625, the current ratio at mid code.
-     - op bench I(M4)/I(M3) and the mid-code offset
-     - I(M4)/I(M3) 1.579 at tt (1.53 to 1.62 over corners); mid-code offset 3.0 mV at tt, -8.6 mV at ss_cold, 8.7 mV at ff_cold.
+     - Revised core: each load has its own gate bias from a replica loop that holds its drop at the same reference, so the ratio no longer sets the balance.
+     - op bench, offset at code 10000 (project row op_offset_mid, within 15 mV)
+     - -3.6 to +1.0 mV at the four corners.
    * - R4
      - vb_cg = V(rfin) + Vgs1 leaves no room for a cascoded feed at ss_cold, the sink leaves saturation and the CG current drops.
      - blocks gain, s11, noise, offset at ss_cold
-     - One long PMOS feeds the M1 replica; rppd sink at 0.39 V.
+     - One long weak-inversion PMOS feeds the M1 replica, not cascoded; 280 ohm sink.
      - op bench margins of M1 and of the feed at every corner
-     - M1 margin 0.29 V or more at every corner. The feed margin is +60 mV at tt but -41 mV at ss_cold and -61 mV at ss_hot. Open, in signoff/pending.
+     - M1 margin 0.28 V or more; feed margin 0.059 V at ss_cold, 0.25 V at tt.
    * - R5
      - Triode loads near gm/gds = 1 cancel the CG input conductance, S11 fails and rfin can get a right-half-plane pole.
      - blocks s11, stability
-     - Loads biased from a triode replica referenced to vdd.
-     - loop bench (min_input_conductance_ms), op bench gm/gds, make size
-     - Least input conductance 6.9 mS (ss_hot) and loop gain 0.63 at most, both met. gm/gds is 0.47 to 0.49 at tt and 1.15 at ss_hot, where S11 is -6.5 dB. Open, in signoff/pending.
+     - rppd across each load, so gm over the load's whole conductance stays low; loads biased from replicas referenced to vdd.
+     - loop bench (min_input_conductance_ms); op rows op_load_k3 and op_load_k4 (at most 0.45)
+     - Least input conductance 12.9 mS (ss_hot); k3 0.31 to 0.40, k4 0.27 to 0.32; worst S11 -9.5 dB (ss_hot).
    * - R6
-     - The CG current is fixed, so outp follows vdd while outn follows it only by gds4/(gds2 + gds4); the offset moves with the supply.
+     - The CG current is fixed, so outp follows vdd while outn follows it only in part; the offset moves with the supply.
      - blocks offset_after_trim at ss and ff
-     - Load gates referenced to vdd, CS bias from a replica, gds2 about a sixth of gds4.
-     - op bench mid-code offset, startup offset_before_mv at every corner
-     - Offset at code 10000 before trim 4.4 mV (tt), 6.4 mV (ss_cold), 4.2 mV (ss_hot), 9.9 mV (ff_cold); after trim at most 1.6 mV.
+     - Both loads held by loops to the same drop below vdd, so both outputs follow vdd.
+     - op bench mid-code offset, startup offset_before_mv at every corner, overload bench supply steps
+     - Offset before trim 1.2 to 2.3 mV at the four corners; offset shift after the 5 % supply steps at most 0.03 mV.
    * - R7
-     - Gain times bandwidth is about 2 gm1/(2 pi C), with 450 to 520 fF a side, so a high gain at the slow corner leaves too little bandwidth.
+     - Gain times bandwidth is about 2 gm1/(2 pi C), so a high gain at the slow corner leaves too little bandwidth.
      - blocks bandwidth at ss
-     - Gain kept moderate; the ac bench prints gain beside bandwidth.
+     - Gain held near 18 to 20 dB; M1 narrowed to 180 um and M4 to 25 um once the drawn wiring was known.
      - ac bench at every corner
-     - 17.4 dB and 1.74 GHz at tt, 22.0 dB and 0.62 GHz at ss_hot. Open at the slow corners, in signoff/pending.
+     - 19.7 dB and 1.28 GHz at ss_cold, 18.3 dB and 1.57 GHz at tt.
    * - R8
      - The search keeps a bit while outp is above outn, so it truncates and the residual lies between 0 and one step.
      - degrades offset margin
-     - A permanent half unit into outn. Simulation showed that a constant shift cannot centre a truncating search, so the half unit is now steered by cal_done, into outp during the search and into outn after it.
+     - A half unit steered by cal_done (see R12).
      - startup bench offset_after_mv; Icarus self-check, every target code
-     - After trim 0.25 mV at tt against a half step of 1.36 mV, 1.6 mV at ss_hot against 2.5 mV; 4.7 mV at most over 20 mismatch samples, comparator offset included.
+     - After trim at most 1.05 mV at the four corners and 4.0 mV over 20 mismatch samples.
    * - R9
      - With the latch clocked from clk and both signals through bridges, the logic reads the decision of the previous edge.
      - breaks calibration if missed
-     - The comparator is clocked by clk AND strobe, strobe moves on falling edges only, and the decision is read at the next rising edge; bridge delays are set explicitly.
-     - startup bench waveform (doc/startup_tt.png); Icarus self-check of strobe timing and of a latch-clocked balance model
-     - Code 17 at tt from five strobes; the self-check passes 652 checks.
+     - The comparator is clocked by clk AND strobe, strobe moves on falling edges only, and the decision is read at the next rising edge.
+     - startup bench waveform; Icarus self-check of strobe timing
+     - 46 cycles to cal_done and a final code within half a step at every corner; the self-check passes 652 checks.
    * - R10
      - A global step limit fine enough for the 900 MHz burst would make the start-up record too slow for CI.
      - breaks the CI time
      - Breakpoints every 46.3 ps during the burst only, 2 ns maximum step elsewhere.
      - run times of the whole sign-off run
-     - startup 77 to 95 s a run, sim 248 s, comparator 31 s a sample, op 8 s, ac, noise and loop under 3 s; the spec check took 498 s on 8 cores.
+     - A start-up run takes about 210 s on the extracted core (124 s with the schematic core), over the 3 minutes that the plan allowed; the whole CI time is in the README.
    * - S1
-     - rst_n may be released as the supply ramp ends, and with eight wait cycles the top bits are decided while the bias may still be settling (the settle row allows 1000 ns), and the search never repeats.
+     - rst_n may be released as the supply ramp ends, and with eight wait cycles the top bits are decided while the bias may still be settling.
      - can end outside the offset limit
-     - 24 wait cycles (46 cycles to cal_done against 48); rst_n is released no earlier than vdd reaching 1.08 V, and the startup bench releases it there. The double feedback is held for the first eight wait cycles.
+     - 24 wait cycles (46 cycles to cal_done against 48); rst_n is released no earlier than vdd reaching 1.08 V. The double feedback is held for the first eight wait cycles.
      - project row first_strobe_after_settle; startup bench at every corner
-     - First strobe 1400 ns after the ramp at every corner, bias settled by 475 ns at worst (ss_cold). With an 8-cycle build, run once by hand at tt, the first strobe came 0.60 us after the ramp and the search still ended on the same code.
+     - First strobe 1400 ns after the ramp, bias settled by 452 ns.
+   * - R11
+     - No noise margin at ss_hot once the gate stack, the load bias floor and a real Cin and Rg2 are counted: F-1 grows to about 1.6 there.
+     - blocks noise_figure at ss_hot
+     - F-1 budget of 1.3 at tt and 1.6 at ss_hot on the schematic; Cin 10 pF with Rg2 2.6 kohm counted; the bit settling is met by a matching lead on the CS replica gate instead of a smaller Rg2.
+     - noise bench at ss_hot with the real bias block, shares printed; bias_loop bench MSB settling
+     - F-1 1.31 at ss_hot on the schematic (3.63 dB), 1.34 extracted (3.68 dB), Rg2 share 0.02; MSB settling 80 to 89 ns against 150 ns.
+   * - R12
+     - The half unit moves the residual the wrong way if it joins the replica at cal_done; the comparator's share of the offset budget is 6 mV, not 4.5 mV.
+     - blocks offset_after_trim at the high-resistance corner
+     - The units enter the CS replica as the complement of the code, and the half unit sits in the replica during the search and is dumped at cal_done, so outn rises by half a step.
+     - startup offset_after_mv at every corner and over 20 mismatch samples; comparator bench sigma
+     - After trim 0.11 to 1.05 mV at the four corners against half a step of 1.1 to 1.3 mV; comparator sigma 1.50 mV.
+   * - R13
+     - CG gate stack at ss_cold: rfin near 0.46 V puts vb_cg near 1.02 V and the PMOS feed out of saturation.
+     - breaks op_feed_margin
+     - 280 ohm sink and a narrower M1, so V(rfin) is 0.31 V and vb_cg about 0.87 V at ss_cold; the feed runs in weak inversion.
+     - op bench at every corner, row op_feed_margin
+     - Feed Vsd - Vsdsat 0.059 V at ss_cold, 0.064 V at ss_hot.
+   * - R14
+     - Load gate bias near ground: a mirror sink cannot hold a replica gate near 0.1 V at ss_cold.
+     - breaks the k limit at ss_cold
+     - Each load gate comes from an amplifier whose output stage is a PMOS source over a triode NMOS pull-down, inside a replica loop; its stability is shown by the bias_loop bench.
+     - op bench (vb3, vb4, the output devices' margins, k with and without the rppd); bias_loop bench (phase margin, loop gain)
+     - vb4 0.080 V and vb3 0.19 V at ss_cold with the PMOS output 0.76 V above its Vsdsat; phase margin 65 to 73 degrees and DC loop gain at least 24.9 dB at every corner.
+   * - R15
+     - A strong input burst after calibration starts the relaxation oscillation of the cross-coupled loads at the slow corners.
+     - the receiver goes deaf until reset
+     - rppd across each load, so k with it is 0.27 to 0.40; bias reference fast enough to recover from a supply step.
+     - overload bench: bursts from -30 to 0 dBm at 0.4 and 0.9 GHz and 5 % supply steps, at every corner; rows overload_recovery and no_limit_cycle
+     - Recovery 129 to 191 ns against 200 ns, no limit cycle at any corner, offset shift at most 0.03 mV.

@@ -1,70 +1,87 @@
 # sensorpatch_lna
 
-sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier for the 400 to 900 MHz telemetry receiver of a wearable sensor patch, on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim), from one 1.08 to 1.32 V supply. A common-gate (CG) stage and a common-source (CS) stage share the single-ended 50 ohm input. Their PMOS loads sit in triode, and each load's gate is driven from the other stage's output through a cap_cmim coupling capacitor, biased through rppd. This double feedback raises the gain, while the channel noise of the CG device still appears in phase at both outputs and cancels differentially. Cancellation rests on balance, so at power-up a 5-bit successive-approximation search sets a PMOS current DAC until a StrongARM comparator sees the two output DC levels equal.
+sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier for the 400 to 900 MHz telemetry receiver of a wearable sensor patch, on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim), from one 1.08 to 1.32 V supply. A common-gate (CG) stage and a cascoded common-source (CS) stage share the single-ended 50 ohm input. Each output load is a triode PMOS with an rppd across it: the rppd carries most of the current and sets the output conductance, and the PMOS supplies the feedback transconductance. Each load's gate is driven from the other stage's output through a cap_cmim coupling capacitor, biased through rppd. This double feedback raises the gain, while the channel noise of the CG device still appears in phase at both outputs and cancels differentially. Cancellation rests on balance, so at power-up a 5-bit successive-approximation search sets a PMOS current DAC that trims the CS stage current through its replica in the bias block, until a StrongARM comparator sees the two output DC levels equal. No trim device sits on the RF outputs.
 
-The circuit is transistor level throughout: four analog blocks as hand-written SPICE subcircuits, the search in synthesisable SystemVerilog run by Icarus inside ngspice through d_cosim, and kit logic cells (sg13g2) at every boundary between them.
+The circuit is transistor level throughout: four analog blocks as hand-written SPICE subcircuits (the DAC typed out by a short script), the search in synthesisable SystemVerilog run by Icarus inside ngspice through d_cosim, and kit logic cells (sg13g2) at every boundary between them. The core and the DAC are drawn with the kit's PCells and are signed off from their extracted netlists.
 
 ## Block diagram
 
 ```
-                      vdd
-        +--------------+---------------------------+
-        |  M3 (CG load)            M4 (CS load)    |
-        |   gate <--Cc3-- outn      gate <--Cc4-- outp
-      outp (CG drain)            outn (CS drain) <---- trim_dac: 31 PMOS units and a half unit,
-        |                          |                   each bit steered to outn (1) or outp (0)
-        M1 CG (gate vb_cg)         M2 CS (gate via Cin, vb_cs)          ^ trim[4:0]
-        |                          |                                    |
- rfin --+--------------------------+                     cal_logic: sar_search (Icarus, d_cosim)
-        |                                                   ^ cmp       | dfb_hold, strobe
-        R5 (rppd sink)          balance_comparator: rppd/cmim filters, StrongARM, SR latch
-        |                          on outp and outn, clocked by clk AND strobe
-       vss         bias_gen: iref -> vb_cg, vb_cs, vb_load (triode replica), vb_dac
+              vdd
+   +-----------+-------------------------------+
+   | M3 (CG load) || Rp3     M4 (CS load) || Rp4
+   |  gate <--Cc3-- outn      gate <--Cc4-- outp
+ outp (CG drain)           outn (CS drain) -- Cn to vss
+   |                         |
+   M1 CG (gate vb_cg)        M2c cascode (gate vb_casc)
+   |                         M2 CS (gate via Cin and Rg2 from vb_cs)
+   |                         |
+ rfin ----+------------------+              cal_logic (SAR, 20 MHz) <-- cmp
+   |                                             | trim[4:0]
+   R5 sink (rppd)                                v
+   |                     trim_dac (PMOS units) --> CS replica in bias_gen --> vb_cs
+  vss        bias_gen: iref -> vb_cg (M1 replica), vb_casc, vb3 and vb4 (replica loops), vb_cs
+             balance_comparator: rppd/cmim filters on outp, outn -> StrongARM -> SR latch -> cmp
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| dfb_core | circuits/dfb_core.spice | M1 to M4, the rppd CG sink, Cin, Cc3 and Cc4 with their rppd bias, the feedback hold switches, vb_cg decoupling |
-| bias_gen | circuits/bias_gen.spice | NMOS and PMOS mirrors from iref, replicas of M1 (over 16 times R5) and M2, the triode replica of the loads, the DAC gate |
-| trim_dac | circuits/trim_dac.spice | 31 unit sources, each with its steering pair, a half unit into outn and two dummies (typed out by tools/gen_trim_dac.py) |
+| dfb_core | circuits/dfb_core.spice | M1 (180 um) and its 280 ohm rppd sink, M2 (600 um) with its cascode M2c, M3 with Rp3 and M4 with Rp4, Cc3 and Cc4 with their rppd gate bias and hold switches, Cin (10 pF) and Rg2 (2.6 kohm), Cn (0.4 pF), decoupling of vb_cg and vb_casc; drawn |
+| bias_gen | circuits/bias_gen.spice | cascoded mirrors from iref, a 1/24 replica of M1 over 24 times R5 for vb_cg, a 1/20 replica of M2 with its cascode for vb_cs, the cascode gate, and a replica loop for each load gate (a scaled load with its rppd, held at vdd less 0.30 V times the rppd corner factor by a two-stage amplifier) |
+| trim_dac | circuits/trim_dac.spice | 31 unit PMOS sources of 2.1 uA and a half unit, each steered into the CS replica (trim_in) or dumped, with a ring of dummies (typed out by tools/gen_trim_dac.py); drawn |
 | balance_comparator | circuits/balance_comparator.spice | rppd and cmim low-pass on each input, StrongARM latch, SR latch, output driver |
 | lna_top | circuits/lna_top.spice | lna_analog (the four blocks), cal_logic (bridges, d_cosim and kit buffers) and the kit and2 that gates the comparator clock |
 | sar_search | rtl/sar_search.sv | the search; rtl/sar_cosim.sv packs its ports into the two d_cosim vectors |
 
 ## Results
 
-Schematic figures from the whole `signoff run signoff/lna.toml` of this revision (kind models, four corners, 20 mismatch samples of the start-up record and 30 of the comparator). No block is drawn yet, so no figure is extracted. Rows not met are listed in signoff/pending.
+The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. Rows not met or not built are listed in signoff/pending, and the datasheet view of these figures comes with the model.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Gain at 900 MHz (ac) | at least 16 dB | 17.40 | 22.25 | 21.99 | 16.59 | met |
-| Noise figure at 900 MHz (noise) | at most 4.5 dB | 6.58 | 5.57 | 6.64 | 6.40 | not met, pending |
-| Worst S11, 0.4 to 0.9 GHz (ac) | at most -8 dB | -9.37 | -7.34 | -6.52 | -8.60 | not met at ss, pending |
-| Upper -3 dB frequency (ac) | at least 1.2 GHz | 1.74 | 0.70 | 0.62 | 2.30 | not met at ss, pending |
-| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.13 | 0.53 | 0.63 | 0.10 | met |
-| Least input conductance (loop) | at least 0 mS | 30.6 | 14.5 | 6.9 | 37.5 | met |
-| Bias settling after the ramp (startup) | at most 1000 ns | 459 | 475 | 473 | 462 | met |
-| Calibration cycles from reset release (startup) | at most 48 | 46 | 46 | 46 | 46 | met |
-| Offset after calibration (startup) | at most 12 mV | 0.25 | 0.35 | 1.63 | 0.36 | met |
-| Offset after calibration, 20 mismatch samples at tt | at most 12 mV | 4.67 worst | | | | met |
-| Offset before calibration, code 10000 (startup, stretch) | none | 4.43 | 6.40 | 4.23 | 9.93 | printed |
-| Tone gain after calibration (startup) | at least 16 dB | 17.44 | 22.15 | 21.98 | 16.70 | met |
-| Tone gain, full record (sim) | at least 16 dB | 17.44 | | | | met |
-| Supply power, reference included (sim) | at most 12 mW | 8.81 | | | | met |
-| Comparator offset sigma, 30 samples at tt | at most 3 mV | 1.50 | | | | met |
-| Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | | | | | not built, pending |
-| Logic bench, reset test, flow slack and violations | 0 | | | | | not built, pending |
+| Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
+|---|---|---|---|---|---|
+| Gain at 900 MHz, dB (ac) | at least 16 | 18.80 / 18.26 | 20.33 / 19.68 | 18.65 / 18.07 | 18.89 / 18.40 |
+| Noise figure at 900 MHz, dB (noise) | at most 4.5 | 3.37 / 3.43 | 2.64 / 2.68 | 3.63 / 3.68 | 3.18 / 3.23 |
+| Worst S11, 0.4 to 0.9 GHz, dB (ac) | at most -8 | -10.95 / -10.21 | -10.26 / -9.65 | -10.15 / -9.51 | -11.69 / -10.90 |
+| Upper -3 dB frequency, GHz (ac) | at least 1.2 | 1.89 / 1.57 | 1.51 / 1.28 | 1.66 / 1.40 | 2.14 / 1.77 |
+| Gain boost of the double feedback, dB (ac) | at least 1.5 | 1.92 / 1.77 | 2.19 / 1.98 | 1.77 / 1.61 | 2.12 / 1.98 |
+| outp against outn, dB (ac) | within 1 | 0.27 / 0.10 | -0.04 / -0.28 | 0.10 / -0.11 | 0.41 / 0.27 |
+| Phase from antiphase, degrees (ac) | within 10 | -5.4 / -7.7 | -6.7 / -9.3 | -5.3 / -7.6 | -4.9 / -7.2 |
 
-Two plots come from the same run: doc/ac_corners.png, the gain and S11 against frequency at the four corners (drawn by tools/plot_ac.py from the ac runs), and doc/startup_tt.png, the outputs, comparator clock, cmp, cal_done and trim code of the start-up record at tt (drawn by the startup bench's post script).
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.068 | 0.100 | 0.068 | 0.072 |
+| Least input conductance, mS (loop) | at least 0 | 14.8 | 13.9 | 12.9 | 17.0 |
+| Recovery after bursts up to 0 dBm and 5 % supply steps, ns (overload) | at most 200 | 147 | 166 | 191 | 129 |
+| Limit cycle after the overload record (overload) | none | none | none | none | none |
+| Bias settling after the ramp, ns (startup) | at most 1000 | 452 | 451 | 451 | 451 |
+| Calibration cycles from reset release (startup) | at most 48 | 46 | 46 | 46 | 46 |
+| Offset before calibration, code 10000, mV (startup, stretch) | none | 1.51 | -2.28 | 1.20 | 2.13 |
+| Offset after calibration, mV (startup) | at most 12 | 0.30 | -1.05 | -0.11 | 1.00 |
+| Tone gain after calibration, dB (startup) | at least 16 | 18.26 | 19.70 | 18.06 | 18.40 |
+| Offset after calibration, 20 mismatch samples at tt, mV | at most 12 | 4.01 worst | | | |
+| Tone gain, full record, dB (sim) | at least 16 | 18.26 | | | |
+| Supply power, reference included, mW (sim) | at most 12 | 9.37 | | | |
+| Comparator offset sigma, 30 samples at tt, mV | at most 3 | 1.50 | | | |
+| Noise figure at tt, dB (stretch) | at most 3.5 | 3.43 extracted | | | |
+| Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | not built, pending | | | |
+| Logic bench, reset test, flow slack and violations | 0 | not built, pending | | | |
 
-The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of 21.1 dB from equation (5), 19.2 dB once the simulated coupling dividers at the three driven gates are applied, against 18.5 dB simulated at 100 MHz; and an input impedance of 33.2 ohm (equation (6) in parallel with the 146 ohm sink) against 32.7 ohm simulated.
+Over the 20 mismatch samples the offset before calibration ran from -21 to +27 mV and the codes from 7 to 26. The project's own rows (operating-point margins of every mirror, cascode and loop device, the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current) are met at every corner; signoff/lna.toml lists them.
+
+The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, printed by LVS, are 26042 um2 for dfb_core and 6404 um2 for trim_dac. doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
+
+![drawn core and trim DAC](doc/layout_core.png)
+
+Two more plots come from the whole run: doc/ac_corners.png, the gain and S11 against frequency at the four corners (drawn by tools/plot_ac.py from the ac runs), and doc/startup_tt.png, the outputs, comparator clock, cmp, cal_done and trim code of the start-up record at tt (drawn by the startup bench's post script).
+
+The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of 21.2 dB from equation (5), 20.5 dB once the simulated coupling dividers at the three driven gates are applied, against 19.7 dB simulated at 100 MHz on the schematic; and an input impedance of 65.9 ohm (equation (6) in parallel with the sink) against 65.8 ohm simulated.
 
 ## Ports of lna_top
 
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
-| rfin | input | single-ended RF input from a 50 ohm source through an off-chip DC block; DC is set inside (0.39 V at tt) |
+| rfin | input | single-ended RF input from a 50 ohm source through an off-chip DC block; DC is set inside (0.30 V at tt) |
 | outp | output | CG drain, in phase with rfin, for a 200 fF load |
 | outn | output | CS drain, inverted, for a 200 fF load |
 | iref | input | 50 uA reference current, sourced from vdd into the pin |
@@ -77,16 +94,18 @@ The differential gain is (v(outp) - v(outn)) / v(rfin), with v(rfin) the input p
 
 ## Calibration
 
-After rst_n is released, a two-flop synchroniser and 24 wait cycles pass before the first decision. The double feedback stays held (load gates tied to vb_load) for the first 8 of those cycles, so the supply ramp cannot start the relaxation oscillation that the cross-coupled loads allow, and the bias settles before the loads are coupled. Each bit then takes four cycles: set, two settle cycles, and a strobe cycle whose high phase clocks the comparator (clk AND strobe, with strobe moving on falling edges only). The decision is read at the next rising edge, and the bit is kept when cmp says outp is above outn, because more DAC current into outn raises outn. The half unit into outn centres the residual of this truncating search.
+After rst_n is released, a two-flop synchroniser and 24 wait cycles pass before the first decision. The double feedback stays held (load gates tied to vb3 and vb4) for the first 8 of those cycles, so the supply ramp cannot start the relaxation oscillation that the cross-coupled loads allow, and the bias settles before the loads are coupled. Each bit then takes four cycles: set, two settle cycles, and a strobe cycle whose high phase clocks the comparator (clk AND strobe, with strobe moving on falling edges only). The decision is read at the next rising edge, and the bit is kept when cmp says outp is above outn. The DAC units enter the CS replica as the complement of the code, so a kept bit lowers I2 and raises outn. The half unit sits in the replica during the search and is dumped at cal_done, which centres the residual of this truncating search.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | the typical-corner transient of the whole circuit: power-up, calibration, then a -40 dBm 900 MHz tone through 50 ohm; prints gain, power, calibration cycles and offsets, and writes build/sim/sim.png |
+| `make sim` | draws the core, then the typical-corner transient of the whole circuit: power-up, calibration, then a -40 dBm 900 MHz tone through 50 ohm; prints gain, power, calibration cycles and offsets, and writes build/sim/sim.png |
 | `make size ALPHA=1.5` | closed-form gain and input impedance from ngspice operating points, beside the simulated values |
-| `make test` | the measurement tests, the logic checks and the whole sign-off run |
-| `make layout`, `make model`, `make datasheet` | not built yet; they exit with an error and are listed in signoff/pending |
+| `make layout` | draws dfb_core and trim_dac with the kit's PCells into build/layout/ (tools/layout.py in KLayout) |
+| `make crossings` | the block benches once at the corners between the sign-off corners (benches/crossings.toml), outside CI; the figures are in doc/design_notes.md and the misses in signoff/pending |
+| `make test` | the measurement tests, the logic checks, the drawn core and the whole sign-off run of the three configurations |
+| `make model`, `make datasheet` | not built yet; they exit with an error and are listed in signoff/pending |
 
 On a fresh machine these two commands do all the set-up:
 
@@ -95,16 +114,19 @@ make sim
 make test
 ```
 
+CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On 8 cores the whole sign-off run of signoff/lna.toml took about 24 minutes in the run behind the table above; the start-up record, about 210 s a run on the extracted core, is run 24 times (four corners and 20 mismatch samples), and the sim record is the longest single run.
+
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off (`signoff run signoff/lna.toml`); only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list |
+| signoff | the project's sign-off (`signoff run signoff/lna.toml`, `signoff/dfb_core.toml`, `signoff/trim_dac.toml`), with its DRC, LVS and extraction of the drawn leaves; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list |
 | ngspice 45 with OSDI, and its d_cosim and ivlng | all circuit simulation |
+| KLayout with the kit's PCells | the drawn core and its plot |
 | Icarus Verilog | the search inside ngspice and its self-checking bench |
 | Yosys with read_slang | synthesis check of the search |
-| IHP SG13G2 PDK under PDK_ROOT | models, kit cells |
-| Python 3.11 with numpy, matplotlib and pytest | measurement code, bench post scripts, plots |
+| IHP SG13G2 PDK under PDK_ROOT | models, PCells, kit cells |
+| Python 3.11 with numpy, matplotlib and pytest | measurement code, bench scripts, plots |
 
 ## Layout of the repository
 
@@ -112,9 +134,9 @@ make test
 |---|---|
 | circuits/ | the SPICE subcircuits |
 | rtl/ | the search and its make rules (logic.mk) |
-| benches/ | ngspice decks of the sign-off benches, their post script, the loop bench |
-| measure/ | measurement code used by the post scripts |
-| tests/ | tests of the measurement code; tests/cases holds the logic benches and small ngspice tables; tests/faults holds the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the review table |
-| tools/ | the DAC netlist generator and the closed-form sizing check |
+| benches/ | ngspice decks and command benches of the sign-off, their post script, the crossing corners |
+| measure/ | measurement code used by the benches, including the netlist surgery that finds core devices by net |
+| tests/ | tests of the measurement code; tests/cases holds the logic benches, small ngspice tables and a core in the shape of an extracted netlist; tests/faults holds the planted faults |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, the review table and the plots |
+| tools/ | the layout script and its plot, the DAC netlist generator, the ac plot and the closed-form sizing check |

@@ -79,6 +79,18 @@ After a 5 % supply dip the outputs took 221 to 261 ns to settle within 2 mV at t
 ### Bias legs without a cascode
 Every NMOS mirror output in bias_gen is cascoded, as is the PMOS feed of the CS replica. Two PMOS feeds sit too close to vdd for a cascode: the feed of the M1 replica (vb_cg near 0.87 V at ss_cold) and the feed of the cascode gate (vb_casc near 0.95 V). At ss_cold, 1.08 V, their Vsd - Vsdsat is 0.17 V and 0.14 V (op bench, extracted core), and the project rows op_feed_margin and op_bias_mpcc_margin hold them above zero at every corner. The pull-down NMOS of each load-gate amplifier is a gate-biased load that sits in triode by design, at 0.20 V (vb4) and 0.28 V (vb3) at ss_cold.
 
+### Crossings
+The block benches ran once at four corners between the sign-off corners (`make crossings`, benches/crossings.toml, extracted core, no mismatch). Three of them miss rows, which stand in signoff/pending.
+
+| Corner | Gain | NF | S11 | BW | Boost | Balance | Misses |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 19.93 dB | 2.72 dB | -10.05 dB | 1.25 GHz | 2.05 dB | -0.22 dB, -9.4 deg | none |
+| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 16.69 dB | 4.34 dB | -10.56 dB | 1.90 GHz | 1.61 dB | 0.65 dB, -5.9 deg | M2 margin 15 mV, two bias mirror margins below zero, reach down 29.3 mV |
+| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 16.29 dB | 4.29 dB | -10.89 dB | 1.95 GHz | 1.24 dB | 1.13 dB, -7.1 deg | boost, balance, M2 margin 19 mV, vb4 loop gain 15.5 dB, reach down 28.7 mV |
+| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.31 dB | 2.77 dB | -9.50 dB | 1.19 GHz | 2.46 dB | -0.65 dB, -8.2 deg | bandwidth, k3 0.455 |
+
+The hot corners with low rppd lower every output drop, the load gm and the cascode gate together, and the cold fast corner with high rppd gives the most gain and boost, which costs bandwidth. The comparator bench decided at every crossing.
+
 ### Start-up record on the extracted core
 The start-up deck takes about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. That is over the 3 minutes of the plan's CPU budget; the whole CI still fits in its 30 minutes on 8 cores (README).
 
