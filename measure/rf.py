@@ -96,15 +96,18 @@ def bandwidth_hz(freq, h, fmin, fmax):
     return float(math.exp(scale[lower] + fraction * (scale[upper] - scale[lower])))
 
 
+def _noise_inputs(freq, name, noise, h_emf, f0, rs, t0):
+    """Checked frequency grid, EMF gain in dB, point, port resistance and temperature of a noise figure."""
+    freq = _frequency(freq)
+    transfer_db = _decibels("h_emf", h_emf, 20)
+    same_length(("freq", name, "h_emf"), freq, noise, transfer_db)
+    return freq, transfer_db, _point(freq, f0), positive("rs", rs), positive("t0", t0)
+
+
 def noise_figure_db(freq, onoise_psd, h_emf, f0, rs=50.0, t0=290.0):
     """Noise figure at f0 from the output noise PSD in V^2/Hz and the gain from the source EMF."""
-    freq = _frequency(freq)
     psd_db = _decibels("onoise_psd", onoise_psd, 10, real=True)
-    transfer_db = _decibels("h_emf", h_emf, 20)
-    same_length(("freq", "onoise_psd", "h_emf"), freq, psd_db, transfer_db)
-    f0 = _point(freq, f0)
-    rs = positive("rs", rs)
-    t0 = positive("t0", t0)
+    freq, transfer_db, f0, rs, t0 = _noise_inputs(freq, "onoise_psd", psd_db, h_emf, f0, rs, t0)
 
     position = math.log(f0)
     scale = np.log(freq)
@@ -133,15 +136,10 @@ def noise_figure_db_quiet_port(freq, onoise_density, h_emf, f0, rs=50.0, t0=290.
     """Noise figure at f0 from ngspice's onoise_spectrum of a circuit whose port resistor is noiseless.
 
     The port resistor's own noise at t0 is added as 4 k t0 rs times the EMF gain squared."""
-    freq = _frequency(freq)
     density = vector("onoise_density", onoise_density)
     if np.any(density < 0):
         raise MeasureError("onoise_density: negative values")
-    transfer_db = _decibels("h_emf", h_emf, 20)
-    same_length(("freq", "onoise_density", "h_emf"), freq, density, transfer_db)
-    f0 = _point(freq, f0)
-    rs = positive("rs", rs)
-    t0 = positive("t0", t0)
+    freq, transfer_db, f0, rs, t0 = _noise_inputs(freq, "onoise_density", density, h_emf, f0, rs, t0)
 
     scale = np.log(freq)
     power = float(np.interp(math.log(f0), scale, density ** 2))

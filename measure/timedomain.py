@@ -70,19 +70,27 @@ def settle_time(t, v, final_value, tolerance, t_from):
     later = time > t_from
     span = np.concatenate(([t_from], time[later]))
     trace = np.concatenate(([np.interp(t_from, time, values)], values[later]))
-    error = trace - final_value
-    outside = np.flatnonzero(np.abs(error) > tolerance)
-    if not outside.size:
-        return 0.0
-    last = outside[-1]
-    if last == len(trace) - 1:
+    settled = _last_exit(span, trace, final_value, tolerance)
+    if settled == math.inf:
         raise MeasureError(
             f"never settles: {trace[-1]} at the last point {span[-1]} s is more than "
             f"{tolerance} from {final_value}")
+    return settled - t_from
 
-    bound = final_value + math.copysign(tolerance, error[last])
+
+def _last_exit(span, trace, level, tolerance):
+    """Time at which trace enters level +- tolerance for the last time: span[0] if it never leaves,
+    inf if it ends outside."""
+    error = trace - level
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if not outside.size:
+        return float(span[0])
+    last = outside[-1]
+    if last == len(trace) - 1:
+        return math.inf
+    bound = level + math.copysign(tolerance, error[last])
     fraction = (bound - trace[last]) / (trace[last + 1] - trace[last])
-    return float(span[last] + fraction * (span[last + 1] - span[last]) - t_from)
+    return float(span[last] + fraction * (span[last + 1] - span[last]))
 
 
 def recovery_time(t, v, level, tolerance, t_from, t_to, hold=0.0):
@@ -99,16 +107,7 @@ def recovery_time(t, v, level, tolerance, t_from, t_to, hold=0.0):
     within = (time > t_from) & (time < t_to)
     span = np.concatenate(([t_from], time[within], [t_to]))
     trace = np.concatenate(([np.interp(t_from, time, values)], values[within], [np.interp(t_to, time, values)]))
-    error = trace - level
-    outside = np.flatnonzero(np.abs(error) > tolerance)
-    if not outside.size:
-        return 0.0
-    last = outside[-1]
-    if last == len(trace) - 1:
-        return math.inf
-    bound = level + math.copysign(tolerance, error[last])
-    fraction = (bound - trace[last]) / (trace[last + 1] - trace[last])
-    recovery = float(span[last] + fraction * (span[last + 1] - span[last]) - t_from)
+    recovery = _last_exit(span, trace, level, tolerance) - t_from
     return recovery if t_to - t_from - recovery >= hold else math.inf
 
 
