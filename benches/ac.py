@@ -63,11 +63,8 @@ def analog_variants(cells, top):
 
     The coupling elements end on vss there, so each load gate sits at its bias, and a copy of the
     gate's branch hangs on the output that drove it, so that output keeps its loading."""
-    core = spice.subcircuit(cells, "dfb_core")
-    cut = spice.broken(core, {gate: "vss" for gate in spice.loads(core)}, "dfb_core_cut")
-    analog = spice.subcircuit(top, "lna_analog")
-    analog_cut = spice.swap_model(analog, "dfb_core", "dfb_core_cut", "lna_analog_cut")
-    return cut.text() + analog.text() + analog_cut.text()
+    gates = spice.loads(spice.subcircuit(cells, "dfb_core"))
+    return spice.analog_around(cells, top, {gate: "vss" for gate in gates}, "cut")
 
 
 def figures(wide, band):

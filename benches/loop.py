@@ -59,10 +59,7 @@ def analog_variants(cells, top):
     branch stays on outp, so its loading is kept."""
     core = spice.subcircuit(cells, "dfb_core")
     gate = {output: gate for gate, output in spice.loads(core).items()}[BROKEN_GATE_OUTPUT]
-    opened = spice.broken(core, {gate: "loop_test"}, "dfb_core_open", ["loop_test"])
-    analog = spice.subcircuit(top, "lna_analog")
-    analog_open = spice.swap_model(analog, "dfb_core", "dfb_core_open", "lna_analog_open", ["loop_test"])
-    return opened.text() + analog.text() + analog_open.text()
+    return spice.analog_around(cells, top, {gate: "loop_test"}, "open", ["loop_test"])
 
 
 def figures(data):

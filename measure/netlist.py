@@ -269,3 +269,13 @@ def swap_model(parent, model, replacement, name, extra_ports=()):
     elements = [dataclasses.replace(item, nodes=item.nodes + list(extra_ports), model=replacement.lower())
                 if item.name == target else item for item in parent.elements]
     return Subcircuit(name, parent.ports + list(extra_ports), elements)
+
+
+def analog_around(cells, top, drives, suffix, extra_ports=()):
+    """lna_analog, and a copy of it around a dfb_core broken as drives says (see broken), as netlist text."""
+    core = subcircuit(cells, "dfb_core")
+    changed = broken(core, drives, f"dfb_core_{suffix}", extra_ports)
+    analog = subcircuit(top, "lna_analog")
+    around = swap_model(analog, "dfb_core", changed.name, f"lna_analog_{suffix}", extra_ports)
+    return changed.text() + analog.text() + around.text()
+
