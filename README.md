@@ -114,7 +114,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On a clean clone with an empty HOME it took 29 min 26 s on 8 cores (169 CPU minutes), of which the spec check of signoff/lna.toml took 1567 s; the figures above agree with that run to the digits shown. The start-up record, about 210 s a run on the extracted core, is run 24 times (four corners and 20 mismatch samples), and the sim record, about 12 minutes, is the longest single run. The run leaves little margin to 30 minutes; on 2 cores it would take about 85 minutes.
+CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On a clean clone with an empty HOME it took 29 min 51 s on 8 cores (177 CPU minutes) in its last run, of which the spec check of signoff/lna.toml took 1627 s (29 min 26 s in the run before, with the same figures); the figures above agree with that run to the digits shown. The start-up record, about 210 s a run on the extracted core, is run 24 times (four corners and 20 mismatch samples), and the sim record, about 12 minutes, is the longest single run. The run leaves under a minute of margin to 30 minutes; on 2 cores it would take about 90 minutes.
 
 ## Tools
 
