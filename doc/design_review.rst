@@ -61,14 +61,14 @@ Figures come from the whole ``signoff run signoff/lna.toml`` of this revision at
      - The search keeps a bit while outp is above outn, so it truncates and the residual lies between 0 and one step.
      - degrades offset margin
      - A half unit steered by cal_done (see R12).
-     - startup bench offset_after_mv; Icarus self-check, every target code
+     - startup bench offset_after_mv; logic bench, every code and offsets 0.1, 0.5 and 0.9 of a step above it
      - After trim at most 1.05 mV at the four corners and 4.0 mV over 20 mismatch samples.
    * - R9
      - With the latch clocked from clk and both signals through bridges, the logic reads the decision of the previous edge.
      - breaks calibration if missed
      - The comparator is clocked by clk AND strobe, strobe moves on falling edges only, and the decision is read at the next rising edge.
-     - startup bench waveform; Icarus self-check of strobe timing
-     - 46 cycles to cal_done and a final code within half a step at every corner; the self-check passes 652 checks.
+     - startup bench waveform; logic bench check of strobe timing
+     - 46 cycles to cal_done and a final code within half a step at every corner; the logic bench passes 3071 checks.
    * - R10
      - A global step limit fine enough for the 900 MHz burst would make the start-up record too slow for CI.
      - breaks the CI time

@@ -1,5 +1,6 @@
 # calibration logic, run from the project root
 
+PYTHON ?= python3
 LOGIC_BUILD := build/logic
 LOGIC_SOURCES := rtl/sar_search.sv
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
@@ -17,13 +18,12 @@ $(LOGIC_BUILD)/sar_cosim.vvp: rtl/sar_cosim.sv $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) -s sar_cosim -o $@ $^
 
-$(LOGIC_BUILD)/sar_tb.vvp: tests/cases/sar_tb.sv $(LOGIC_SOURCES)
-	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) -s sar_tb -o $@ $^
-
-logic-test: $(LOGIC_BUILD)/sar_tb.vvp
-	@vvp -n $< > $(LOGIC_BUILD)/sar_tb.log; status=$$?; cat $(LOGIC_BUILD)/sar_tb.log; \
-	test $$status -eq 0 && grep -q '^logic: [0-9]* passed, 0 failed$$' $(LOGIC_BUILD)/sar_tb.log
+# the sign-off's logic bench: self-checking testbench and reset test
+logic-test: tests/cases/sar_tb.sv tests/cases/sar_reset_tb.sv $(LOGIC_SOURCES)
+	@mkdir -p $(LOGIC_BUILD)/bench
+	@SIGNOFF_DIR=$(LOGIC_BUILD)/bench $(PYTHON) benches/logic.py > $(LOGIC_BUILD)/bench.log; status=$$?; \
+	cat $(LOGIC_BUILD)/bench.log; test $$status -eq 0 && grep -qx 'failures = 0' $(LOGIC_BUILD)/bench.log && \
+	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/bench.log
 
 logic-synth: $(LOGIC_SOURCES)
 	@mkdir -p $(LOGIC_BUILD)

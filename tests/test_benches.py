@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 
 import numpy as np
 import pytest
@@ -17,6 +18,7 @@ def load(name):
 
 
 ac = load("ac")
+logic = load("logic")
 loop = load("loop")
 post = load("post")
 
@@ -261,6 +263,52 @@ def test_overload_refuses_a_wrong_record(tmp_path, monkeypatch, capsys):
     (tmp_path / "overload.dat").unlink()
     with pytest.raises(MeasureError, match="overload.dat: no such file"):
         run_post(monkeypatch, capsys, tmp_path, "overload")
+
+
+# logic
+
+LOGIC_LOG = """error: offset 9.10 LSB, lag model: final code 8, expected 9
+error: offset 9.10 LSB, lag model: residual 1.100 LSB after the half unit left
+logic: 3069 passed, 2 failed
+failures = 2
+tests/cases/sar_tb.sv:167: $finish called at 926826000 (1ps)
+"""
+
+RESET_LOG = """error: unknown output xxxxx 0 0 1 at 26000, power-up reset
+reset: 8013 samples, 1 unknown
+unknown_outputs = 1
+"""
+
+
+def test_logic_counts_of_known_logs():
+    assert logic.summary(LOGIC_LOG, "failures") == 2
+    assert logic.summary(RESET_LOG, "unknown_outputs") == 1
+    assert logic.summary("failures = 0\n", "failures") == 0
+
+
+@pytest.mark.parametrize("log", ["", "logic: 3071 passed, 0 failed\n", RESET_LOG])
+def test_logic_refuses_a_missing_summary(log):
+    with pytest.raises(MeasureError, match="no 'failures = N' line"):
+        logic.summary(log, "failures")
+
+
+@pytest.mark.parametrize("line", ["failures = ", "failures = x", "failures = -1", "failures = 2 3", "failures: 0", "failures = 1e3"])
+def test_logic_refuses_a_garbled_summary(line):
+    with pytest.raises(MeasureError, match="garbled summary line"):
+        logic.summary(f"logic: 3071 passed, 0 failed\n{line}\n", "failures")
+
+
+def test_logic_refuses_a_repeated_summary():
+    with pytest.raises(MeasureError, match="2 'failures' lines"):
+        logic.summary(LOGIC_LOG + "failures = 0\n", "failures")
+
+
+def test_logic_tool_failures_raise(tmp_path):
+    with pytest.raises(MeasureError, match="no_such_simulator is not on the PATH"):
+        logic.tool(["no_such_simulator"], tmp_path, tmp_path / "missing.log")
+    with pytest.raises(MeasureError, match="exit code 3"):
+        logic.tool([sys.executable, "-c", "import sys; print('failures = 0'); sys.exit(3)"], tmp_path, tmp_path / "exit.log")
+    assert (tmp_path / "exit.log").read_text() == "failures = 0\n"
 
 
 # ngspice runs

@@ -64,7 +64,11 @@ The figures come from the whole `signoff run signoff/lna.toml` of this revision 
 | Comparator offset sigma, 30 samples at tt, mV | at most 3 | 1.50 | | | |
 | Noise figure at tt, dB (stretch) | at most 3.5 | 3.43 extracted | | | |
 | Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | not built, pending | | | |
-| Logic bench, reset test, flow slack and violations | 0 | not built, pending | | | |
+| Failed checks of the logic bench, of 3071 (logic) | at most 0 | 0 | | | |
+| Unknown outputs in the reset test, of 8013 samples (logic) | at most 0 | 0 | | | |
+| Flow slack and violations | 0 | not built, pending | | | |
+
+The two logic rows were added after the last whole run and come from `signoff sim signoff/lna.toml logic --corner tt`, so the whole run has not yet been repeated with them.
 
 Over the 20 mismatch samples the offset before calibration ran from -21 to +27 mV and the codes from 7 to 26. The project's own rows (operating-point margins of every mirror, cascode and loop device, the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current) are met at every corner; signoff/lna.toml lists them.
 
@@ -96,6 +100,8 @@ The differential gain is (v(outp) - v(outn)) / v(rfin), with v(rfin) the input p
 
 After rst_n is released, a two-flop synchroniser and 24 wait cycles pass before the first decision. The double feedback stays held (load gates tied to vb3 and vb4) for the first 8 of those cycles, so the supply ramp cannot start the relaxation oscillation that the cross-coupled loads allow, and the bias settles before the loads are coupled. Each bit then takes four cycles: set, two settle cycles, and a strobe cycle whose high phase clocks the comparator (clk AND strobe, with strobe moving on falling edges only). The decision is read at the next rising edge, and the bit is kept when cmp says outp is above outn. The DAC units enter the CS replica as the complement of the code, so a kept bit lowers I2 and raises outn. The half unit sits in the replica during the search and is dumped at cal_done, which centres the residual of this truncating search.
 
+The logic bench (benches/logic.py) compiles and runs two Icarus testbenches against rtl/sar_search.sv. The self-checking testbench (tests/cases/sar_tb.sv) drives cmp from a balance-sign model in which outp - outn falls by one step for every step of the code and rises by half a step while the half unit is in the replica. It releases reset at different clock phases, reads the sign one edge late or latched by the comparator clock, and checks the edge timing, the trial codes, the final code and the residual after the half unit leaves. Offsets lie on every code and 0.1, 0.5 and 0.9 of a step above it, and beyond both ends of the reach, where the code must stop at 00000 or 11111. The reset test (tests/cases/sar_reset_tb.sv) holds cmp unknown in reset and until the first strobe, asserts rst_n at six clock phases at eight points of the sequence and also from time 0, and samples the outputs after every clock edge. `make logic-test` runs the same bench.
+
 ## Use
 
 | Command | What it does |
@@ -123,7 +129,7 @@ CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI,
 | signoff | the project's sign-off (`signoff run signoff/lna.toml`, `signoff/dfb_core.toml`, `signoff/trim_dac.toml`), with its DRC, LVS and extraction of the drawn leaves; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list |
 | ngspice 45 with OSDI, and its d_cosim and ivlng | all circuit simulation |
 | KLayout with the kit's PCells | the drawn core and its plot |
-| Icarus Verilog | the search inside ngspice and its self-checking bench |
+| Icarus Verilog | the search inside ngspice, its self-checking testbench and its reset test |
 | Yosys with read_slang | synthesis check of the search |
 | IHP SG13G2 PDK under PDK_ROOT | models, PCells, kit cells |
 | Python 3.11 with numpy, matplotlib and pytest | measurement code, bench scripts, plots |
