@@ -47,17 +47,27 @@ vb8e n15 0 sin(0 632.46m 900meg {t_b8+t_burst} 0 180)
 rs src in 50
 cblock in rfin 100p
 
-* step clamp: pulses that drive only a resistor put breakpoints 104 ps (400 MHz) and 46.3 ps (900 MHz)
-* apart inside the bursts, so each tone has 24 points a period while the quiet time takes long steps
-vg1 grid g1 pulse(0 1 {t_b1} 1p 1p 51p 104.2p 192)
-vg2 g1 g2 pulse(0 1 {t_b2} 1p 1p 51p 104.2p 192)
-vg3 g2 g3 pulse(0 1 {t_b3} 1p 1p 51p 104.2p 192)
-vg4 g3 g4 pulse(0 1 {t_b4} 1p 1p 51p 104.2p 192)
-vg5 g4 g5 pulse(0 1 {t_b5} 1p 1p 21.1p 46.3p 432)
-vg6 g5 g6 pulse(0 1 {t_b6} 1p 1p 21.1p 46.3p 432)
-vg7 g6 g7 pulse(0 1 {t_b7} 1p 1p 21.1p 46.3p 432)
-vg8 g7 0 pulse(0 1 {t_b8} 1p 1p 21.1p 46.3p 432)
-rgrid grid 0 1k
+* step clamp: a 1 V sine at twice the burst frequency on an rc node of its own, during each burst only;
+* its truncation error keeps the step near 100 ps (400 MHz) and 45 ps (900 MHz) there, and a second source
+* in antiphase ends it after a whole number of periods
+vg1 grid g1 sin(0 1 800meg {t_b1} 0 0)
+vg1e g1 g2 sin(0 1 800meg {t_b1+t_burst} 0 180)
+vg2 g2 g3 sin(0 1 800meg {t_b2} 0 0)
+vg2e g3 g4 sin(0 1 800meg {t_b2+t_burst} 0 180)
+vg3 g4 g5 sin(0 1 800meg {t_b3} 0 0)
+vg3e g5 g6 sin(0 1 800meg {t_b3+t_burst} 0 180)
+vg4 g6 g7 sin(0 1 800meg {t_b4} 0 0)
+vg4e g7 g8 sin(0 1 800meg {t_b4+t_burst} 0 180)
+vg5 g8 g9 sin(0 1 1.8g {t_b5} 0 0)
+vg5e g9 g10 sin(0 1 1.8g {t_b5+t_burst} 0 180)
+vg6 g10 g11 sin(0 1 1.8g {t_b6} 0 0)
+vg6e g11 g12 sin(0 1 1.8g {t_b6+t_burst} 0 180)
+vg7 g12 g13 sin(0 1 1.8g {t_b7} 0 0)
+vg7e g13 g14 sin(0 1 1.8g {t_b7+t_burst} 0 180)
+vg8 g14 g15 sin(0 1 1.8g {t_b8} 0 0)
+vg8e g15 0 sin(0 1 1.8g {t_b8+t_burst} 0 180)
+rgrid grid grid_rc 1k
+xcgrid grid_rc 0 cap_cmim w=8.16u l=8.16u
 
 * mixer loads
 xcl1 outp 0 cap_cmim w=11.55u l=11.55u

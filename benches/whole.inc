@@ -22,9 +22,12 @@ vstop mid 0 sin(0 6.3246m 900meg {t_tone+t_burst} 0 180)
 rs src in 50
 cblock in rfin 100p
 
-* step clamp: breakpoints every 46.3 ps during the burst only, so the tone has 24 points a period
-vgrid grid 0 pulse(0 1 {t_tone} 1p 1p 21.1p 46.3p {floor(t_burst/46.3p)})
-rgrid grid 0 1k
+* step clamp: a 1 V sine at twice the tone frequency on an rc node of its own, during the burst only;
+* its truncation error keeps the step near 45 ps there without the breakpoints of a pulse train
+vgrid grid grid_end sin(0 1 1.8g {t_tone} 0 0)
+vgrid_end grid_end 0 sin(0 1 1.8g {t_tone+t_burst} 0 180)
+rgrid grid grid_rc 1k
+xcgrid grid_rc 0 cap_cmim w=8.16u l=8.16u
 
 xlna vdd 0 rfin outp outn iref clk rst_n cal_done trim4 trim3 trim2 trim1 trim0 lna_top
 

@@ -143,4 +143,6 @@ The 20 kohm filter gave 39.6 dB at 900 MHz at ff_cold, under the 40 dB of the pl
 ## Benches
 
 ### Tone measurement needs fine steps in the burst only
-A global maximum step fine enough for a 900 MHz tone (under 55 ps) would make the whole start-up record slow. The decks place breakpoints every 46.3 ps during the burst alone, with a pulse source that drives only a resistor, and a 2 ns maximum step elsewhere. In the whole sign-off run a startup run took 77 to 95 s and the sim run 248 s, each on one thread with eight runs side by side.
+A global maximum step fine enough for a 900 MHz tone (under 55 ps) would make the whole start-up record slow, so the steps are held fine during the burst alone, with a 2 ns maximum step elsewhere.
+
+The first clamp was a pulse train on a resistor with a breakpoint every 46.3 ps. ngspice cuts the step to a tenth of the breakpoint spacing after each breakpoint, and the 1 ps edges gave four breakpoints a period, so the burst took about 500 time points a nanosecond. On the extracted core that was half of the 23,000 points of a startup run, and 80 % of the 102,000 points of the sim run (893 s, the longest run of the whole sign-off). The clamp is now a 1 V sine at twice the tone frequency on an RC node of its own, switched on and off with the tone. Its truncation error holds the step at 32 to 47 ps with no breakpoints (tested on an RC low-pass at 900 MHz: the fitted amplitude is 0.03 dB and 0.14 degrees from the exact answer). At tt the startup run went from 22,953 to 11,858 points and 181 s of CPU, with the same code, offsets and a tone gain of 18.25 dB against 18.26 dB, and the overload run at ss_hot took 100 s against up to 444 s, with recovery at 190.7 ns against 191 ns (signoff sim, extracted core).
