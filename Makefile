@@ -54,8 +54,20 @@ crossings: deps logic layout
 	    --out build/crossings/$$corner || exit 1; \
 	done
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+# doc/datasheet.md and its plots from the whole sign-off run in build/signoff, which is made first
+# (about 30 minutes) when there is none. The layout is not drawn again for an existing run, because
+# the new files would no longer match the hashes that the run recorded.
+datasheet: deps
+	@if [ ! -f build/signoff/lna/spec/values.csv ]; then \
+	  $(MAKE) logic layout && \
+	  $(SIGNOFF) run signoff/trim_dac.toml && \
+	  $(SIGNOFF) run signoff/dfb_core.toml && \
+	  $(SIGNOFF) run signoff/lna.toml || exit 1; \
+	fi
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,44 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "tools"))
+import plot_trim
+
+
+def test_missing_run_fails_plainly(tmp_path):
+    output = tmp_path / "datasheet.md"
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), "--run", str(tmp_path / "none"),
+                             "--output", str(output)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stderr.startswith("datasheet: ") and "report.json is missing" in result.stderr
+    assert not output.exists()
+
+
+def test_trim_curve_reads_32_codes(tmp_path):
+    path = tmp_path / "trim_curve.csv"
+    path.write_text("code,circuit_mv,model_mv\n" + "".join(f"{code},{code - 16.0},{code - 15.5}\n" for code in range(32)))
+    codes, circuit, model = plot_trim.read_curve(path)
+    assert codes == list(range(32)) and circuit[0] == -16.0 and model[31] == 15.5
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "code,circuit,model\n0,1,2\n",
+    "code,circuit_mv,model_mv\n" + "".join(f"{code},1,2\n" for code in range(31)),
+    "code,circuit_mv,model_mv\n0,1,two\n",
+    "code,circuit_mv,model_mv\n0,1,2,3\n",
+])
+def test_garbled_trim_curve_raises(tmp_path, text):
+    path = tmp_path / "trim_curve.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plot_trim.read_curve(path)
+
+
+def test_missing_trim_curve_raises(tmp_path):
+    with pytest.raises(ValueError, match="cannot be read"):
+        plot_trim.read_curve(tmp_path / "trim_curve.csv")

@@ -35,7 +35,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. Rows not met or not built are listed in signoff/pending, and the datasheet view of these figures comes with the model.
+The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. Rows not met or not built are listed in signoff/pending. doc/datasheet.md, written by `make datasheet`, gives every row of the last whole run at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
@@ -111,7 +111,8 @@ The logic bench (benches/logic.py) compiles and runs two Icarus testbenches agai
 | `make layout` | draws dfb_core and trim_dac with the kit's PCells into build/layout/ (tools/layout.py in KLayout) |
 | `make crossings` | the block benches once at the corners between the sign-off corners (benches/crossings.toml), outside CI; the figures are in doc/design_notes.md and the misses in signoff/pending |
 | `make test` | the measurement tests, the logic checks, the drawn core and the whole sign-off run of the three configurations |
-| `make model`, `make datasheet` | not built yet; they exit with an error and are listed in signoff/pending |
+| `make datasheet` | doc/datasheet.md and its plots from the whole sign-off run in build/signoff (tools/datasheet.py), after making that run when there is none |
+| `make model` | not built yet; it exits with an error and is listed in signoff/pending |
 
 On a fresh machine these two commands do all the set-up:
 
