@@ -23,11 +23,12 @@ xcl2 outn 0 cap_cmim w=11.55u l=11.55u
 .option num_threads=1 sparse
 
 .control
-ac lin 3 800e6 1000e6
+* 300 MHz to 1.5 GHz in 50 MHz steps, for the datasheet curve; 900 MHz is a grid point
+ac lin 25 300e6 1500e6
 set wr_vecnames
 set wr_singlescale
 wrdata noise_gain.dat v(src) v(outp) v(outn)
-noise v(outp,outn) vsrc lin 3 800e6 1000e6
+noise v(outp,outn) vsrc lin 25 300e6 1500e6
 setplot noise1
 wrdata noise.dat onoise_spectrum
 

@@ -50,7 +50,7 @@ Longer loads cut their flicker share at 900 MHz and gave NF 6.1 to 6.6 dB, but t
 The revised core follows the plan's second budget: an rppd across each triode load, the CG at 1.1 mA, a cascoded CS stage at 6 mA, the trim DAC moved into the CS replica of the bias block, and load-gate biases from replica loops. The notes below are the failures met on the way, in the order they were met.
 
 ### The feasibility point left the outputs 60 mV apart
-Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop, vdd less 0.30 V times the rppd corner factor, so each rppd carries the same current at every corner and the offset before trim is left to mismatch.
+Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop, vdd less 0.29 V times the rppd corner factor (0.30 V until the crossings below), so each rppd carries the same current at every corner and the offset before trim is left to mismatch.
 
 ### M3 could not carry its share at the slow corners
 With Rp3 at 1.5u/2u (about 390 ohm) the CG load PMOS must carry about 0.33 mA at every corner. At 3u/0.2u its gate had to go below 0 V at ss_cold and ss_hot in the ideal-bias exploration deck. It is 8u/0.2u now, and the bias loop puts its gate at 0.23 to 0.40 V over the corners (op bench).
