@@ -7,7 +7,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include rtl/logic.mk
 
-.PHONY: all deps sim size test unit layout crossings model datasheet clean
+.PHONY: all deps sim size test unit layout flow crossings model datasheet clean
 
 all: logic
 
@@ -45,6 +45,10 @@ layout:
 	@mkdir -p build/layout
 	scratch=$$(mktemp -d) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$scratch \
 		klayout -zz -r tools/layout.py; status=$$?; rm -rf $$scratch; exit $$status
+
+# stock OpenROAD flow of the search, as the flow bench runs it; reports in build/flow/orfs/
+flow: deps
+	$(PYTHON) benches/flow.py --out build/flow
 
 # the corners between the sign-off corners, once each, outside CI; results in build/crossings/
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs

@@ -96,6 +96,27 @@ The differential gain is (v(outp) - v(outn)) / v(rfin), with v(rfin) the input p
 
 After rst_n is released, a two-flop synchroniser and 24 wait cycles pass before the first decision. The double feedback stays held (load gates tied to vb3 and vb4) for the first 8 of those cycles, so the supply ramp cannot start the relaxation oscillation that the cross-coupled loads allow, and the bias settles before the loads are coupled. Each bit then takes four cycles: set, two settle cycles, and a strobe cycle whose high phase clocks the comparator (clk AND strobe, with strobe moving on falling edges only). The decision is read at the next rising edge, and the bit is kept when cmp says outp is above outn. The DAC units enter the CS replica as the complement of the code, so a kept bit lowers I2 and raises outn. The half unit sits in the replica during the search and is dumped at cal_done, which centres the residual of this truncating search.
 
+## Flow of the search
+
+sar_search is taken through the stock OpenROAD flow for ihp-sg13g2 (OpenROAD-flow-scripts under FLOW_HOME) by benches/flow.py, which is the flow bench of signoff/lna.toml and also runs as `make flow`. The configuration in flow/ places the search in a 70 by 64 um core and times it at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with 5 % early and late derates on cells and nets. The clock is 50 ns. Port delays count from the mean clock arrival at the registers, so timing repair is rerun after the clock tree, once they have moved.
+
+| Port | Constraint | Stands for |
+|---|---|---|
+| clk, rst_n, cmp | driven by sg13g2_buf_1 | the boundary buffers of cal_logic |
+| cmp | input delay 0 to 25 ns | the comparator, clocked by clk AND strobe, decides within the high half of the strobe cycle |
+| rst_n | at most 10 ns to the clear pins, no hold check | asynchronous, taken by the two-flop synchroniser |
+| every output | 10 fF, output delay 0 to 2 ns | an sg13g2_buf_1, or an sg13g2_buf_2 with an sg13g2_inv_1, and the sg13g2_and2_1 that gates the comparator clock |
+
+The bench prints the worst setup slack at the slow corner and the worst hold slack at the fast corner, each over every path group (recovery, removal and the rst_n bound included), from the flow's own report_checks after extraction. Its violation count adds the detailed router's remaining violations to the errors of the platform's full KLayout deck (sg13g2_maximal) on the final GDS. The deck's density rules are switched off, because they hold over a finished chip after its fill, and a block of 110 um can't meet them alone (with them on, the minimal deck of the platform reported 15 errors, one for each of its density rules). The flow runs on two threads and the deck on one. `signoff sim signoff/lna.toml flow --corner tt` gave:
+
+| Figure | tt |
+|---|---|
+| setup_slack_ns, slow corner | 9.626 |
+| hold_slack_ns, fast corner | 0.117 |
+| violations | 0 |
+
+That run took 92 s of wall time and 104 s of CPU time, of which the deck took about 46 s. Other runs on the loaded machine took up to 122 s and 136 s.
+
 ## Use
 
 | Command | What it does |
@@ -103,6 +124,7 @@ After rst_n is released, a two-flop synchroniser and 24 wait cycles pass before 
 | `make sim` | draws the core, then the typical-corner transient of the whole circuit: power-up, calibration, then a -40 dBm 900 MHz tone through 50 ohm; prints gain, power, calibration cycles and offsets, and writes build/sim/sim.png |
 | `make size ALPHA=1.5` | closed-form gain and input impedance from ngspice operating points, beside the simulated values |
 | `make layout` | draws dfb_core and trim_dac with the kit's PCells into build/layout/ (tools/layout.py in KLayout) |
+| `make flow` | the search through the stock OpenROAD flow and the kit's DRC deck, as the flow bench runs it, into build/flow/; prints the slacks and the violation count |
 | `make crossings` | the block benches once at the corners between the sign-off corners (benches/crossings.toml), outside CI; the figures are in doc/design_notes.md and the misses in signoff/pending |
 | `make test` | the measurement tests, the logic checks, the drawn core and the whole sign-off run of the three configurations |
 | `make model`, `make datasheet` | not built yet; they exit with an error and are listed in signoff/pending |
@@ -125,6 +147,7 @@ CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI,
 | KLayout with the kit's PCells | the drawn core and its plot |
 | Icarus Verilog | the search inside ngspice and its self-checking bench |
 | Yosys with read_slang | synthesis check of the search |
+| OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD and KLayout | the flow of the search and the DRC of its layout |
 | IHP SG13G2 PDK under PDK_ROOT | models, PCells, kit cells |
 | Python 3.11 with numpy, matplotlib and pytest | measurement code, bench scripts, plots |
 
@@ -134,6 +157,7 @@ CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI,
 |---|---|
 | circuits/ | the SPICE subcircuits |
 | rtl/ | the search and its make rules (logic.mk) |
+| flow/ | the flow configuration of the search: config.mk, constraint.sdc and the Tcl that the flow sources |
 | benches/ | ngspice decks and command benches of the sign-off, their post script, the crossing corners |
 | measure/ | measurement code used by the benches, including the netlist surgery that finds core devices by net |
 | tests/ | tests of the measurement code; tests/cases holds the logic benches, small ngspice tables and a core in the shape of an extracted netlist; tests/faults holds the planted faults |
