@@ -80,16 +80,22 @@ After a 5 % supply dip the outputs took 221 to 261 ns to settle within 2 mV at t
 Every NMOS mirror output in bias_gen is cascoded, as is the PMOS feed of the CS replica. Two PMOS feeds sit too close to vdd for a cascode: the feed of the M1 replica (vb_cg near 0.87 V at ss_cold) and the feed of the cascode gate (vb_casc near 0.95 V). At ss_cold, 1.08 V, their Vsd - Vsdsat is 0.17 V and 0.14 V (op bench, extracted core), and the project rows op_feed_margin and op_bias_mpcc_margin hold them above zero at every corner. The pull-down NMOS of each load-gate amplifier is a gate-biased load that sits in triode by design, at 0.20 V (vb4) and 0.28 V (vb3) at ss_cold.
 
 ### Crossings
-The block benches ran once at four corners between the sign-off corners (`make crossings`, benches/crossings.toml, extracted core, no mismatch). Three of them miss rows, which stand in signoff/pending.
+The block benches ran at four corners between the sign-off corners (benches/crossings.toml, extracted core, no mismatch). The first runs, with the load drop held at 0.30 V, missed rows at three of them. The table gives the runs of this revision (ac, noise, op, loop and bias_loop through `signoff sim benches/crossings.toml`; the comparator bench was not rerun).
 
 | Corner | Gain | NF | S11 | BW | Boost | Balance | Misses |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 19.93 dB | 2.72 dB | -10.05 dB | 1.25 GHz | 2.05 dB | -0.22 dB, -9.4 deg | none |
-| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 16.69 dB | 4.34 dB | -10.56 dB | 1.90 GHz | 1.61 dB | 0.65 dB, -5.9 deg | M2 margin 15 mV, two bias mirror margins below zero, reach down 29.3 mV |
-| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 16.29 dB | 4.29 dB | -10.89 dB | 1.95 GHz | 1.24 dB | 1.13 dB, -7.1 deg | boost, balance, M2 margin 19 mV, vb4 loop gain 15.5 dB, reach down 28.7 mV |
-| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.31 dB | 2.77 dB | -9.50 dB | 1.19 GHz | 2.46 dB | -0.65 dB, -8.2 deg | bandwidth, k3 0.455 |
+| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 19.72 dB | 2.76 dB | -10.17 dB | 1.30 GHz | 1.99 dB | -0.13 dB, -9.4 deg | none |
+| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 16.43 dB | 4.40 dB | -10.71 dB | 1.96 GHz | 1.54 dB | 0.72 dB, -5.8 deg | M2 margin 16 mV, two bias mirror margins below zero, reach down 28.0 mV |
+| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 16.06 dB | 4.33 dB | -11.01 dB | 2.01 GHz | 1.17 dB | 1.19 dB, -7.0 deg | boost, balance, M2 margin 20 mV, load loop gains 17.3 and 6.9 dB, reach down 26.5 mV |
+| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.14 dB | 2.81 dB | -9.61 dB | 1.22 GHz | 2.43 dB | -0.61 dB, -8.1 deg | none |
 
-The hot corners with low rppd lower every output drop, the load gm and the cascode gate together, and the cold fast corner with high rppd gives the most gain and boost, which costs bandwidth. The comparator bench decided at every crossing.
+The load drop follows the rppd corner, so each rppd carries the same current, and the triode loads' gm follows the drop while their rppd conductance falls. The boost therefore moves with nearly the square of the sheet resistance: 1.2 dB apart between the low and the high rppd corner at equal MOS corners. The cold fast corner with high rppd gives the most gain and boost, which costs bandwidth, and the hot corners with low rppd give the least, with every output drop, the load gates and the cascode gate lower. Three attempts were run on these rows.
+
+1. Load drop reference from 0.30 V to 0.29 V (xrref 58.1 to 56.2 um). ff_cold_wcs went from 1.185 to 1.218 GHz and k3 from 0.455 to 0.440, and every row there is met. The same change lowered the gain at ss_hot_bcs from 16.29 to 16.06 dB (still over 16 dB), the boost there from 1.24 to 1.17 dB, the vb4 loop gain there from 15.5 to 6.9 dB, and at ss_hot (a sign-off corner) the boost from 1.61 to 1.56 dB and the vb4 loop gain from 24.9 to 20.75 dB. The vb4 amplifier's output stage has a triode pull-down, so with vb4 near 20 to 70 mV its gain is close to vb4/(n kT/q) whatever its size. This change is kept, because it meets every limit of the specification at every crossing, and the rows that it moves at ss_hot_bcs are the project's own and were already missed there.
+2. Load drop reference at 0.31 V, the other way. ss_hot_bcs reached a boost of 1.31 dB and an imbalance of 1.06 dB, still missed, while ff_cold_wcs fell to 1.162 GHz. The boost moves about 0.065 dB for each percent of drop at ss_hot_bcs, so 1.5 dB there would need about 10 % more drop, which the bandwidth at the high-rppd corners does not allow. Not kept.
+3. Margins of M2 and the bias mirrors at the low-rppd hot corners. The cascode gate is a diode over 27 kohm of rppd, so M2's drain follows the rppd corner, and the feed of that diode keeps only 29 mV at ss_cold. Lengthening the rppd by 7.7 % raised M2's margin at ss_hot_bcs from 19 to 37 mV and at ff_hot_low from 15 to 33 mV, but left the feed 10 mV at ss_cold. A 350 um cascode (from 250 um, replica scaled) gave 52 mV at ss_hot_bcs and 48 mV at ff_hot_low on the schematic (no layout: the layout script shorted outp to vb_casc with the longer cascode row), at 1.49 against 1.51 GHz of bandwidth at ss_cold. A shorter rbn (4.13 to 3.0 um) brought mnc0 at ff_hot_low from -27 to -5 mV but left mn5 at -4.8 mV at ss_hot, a sign-off corner. None of these is kept.
+
+A drop reference that does not follow the sheet resistance (for example a current that falls as the rppd rises, added to the present one) and a cascode bias that follows M2's saturation voltage rather than an rppd would address both hot low-rppd corners. Neither was built in this revision. The remaining misses stand in signoff/pending with these figures.
 
 ### Start-up record on the extracted core
 The start-up deck takes about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. That is over the 3 minutes of the plan's CPU budget; the whole CI still fits in its 30 minutes on 8 cores (README).
