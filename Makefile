@@ -54,7 +54,14 @@ crossings: deps logic layout
 	    --out build/crossings/$$corner || exit 1; \
 	done
 
-model datasheet:
+# Verilog-A model: OpenVAF build, then the model bench at the typical corner, which compiles its own
+# copy into its run folder and reruns the start-up search on the model
+model: deps logic layout
+	@mkdir -p build/model
+	openvaf model/lna.va -o build/model/lna.osdi
+	$(SIGNOFF) sim signoff/lna.toml model --corner tt --samples 0 --out build/model/sim
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

@@ -1,4 +1,4 @@
-from . import netlist, ngspice, noise, rf, timedomain, wrdata
+from . import devices, linearity, netlist, ngspice, noise, rf, timedomain, trim, wrdata
 from ._checks import MeasureError
 
-__all__ = ["MeasureError", "netlist", "ngspice", "noise", "rf", "timedomain", "wrdata"]
+__all__ = ["MeasureError", "devices", "linearity", "netlist", "ngspice", "noise", "rf", "timedomain", "trim", "wrdata"]

@@ -1,0 +1,592 @@
+#!/usr/bin/env python3
+"""Verilog-A model of the core with its parameters from block runs at the corner, beside the transistors.
+
+The transistor side is lna_analog at mid code (operating point, trim codes, ac and noise) and lone copies of
+the core's devices at their operating point (dc sweeps for the cubic terms, admittances of the passives).
+The model side is model/lna.va, compiled here, in its own ac, noise, code sweep and two-tone runs, and in a
+start-up rerun with the search through d_cosim.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np
+
+from measure import MeasureError, devices, linearity, ngspice, rf, timedomain, trim, wrdata
+from measure import netlist as spice
+from measure import noise as noise_values
+
+F_RF = 900e6
+F_LONE = 100e6
+TONES = (890e6, 910e6)
+PRODUCTS = (870e6, 930e6)
+TONE_EMF = 0.02
+REFERENCE_CODE = 16
+SWEEP = (-0.1, 0.1, 0.005)
+
+MODEL_NODES = ["rfin", "g2", "outp", "outn", "g3", "g4"]
+COUPLINGS = {("rfin", "g2"): "c_in", ("outn", "g3"): "c_c3", ("outp", "g4"): "c_c4", ("g3", "outp"): "c_gd3",
+             ("g4", "outn"): "c_gd4", ("rfin", "outp"): "c_rfin_outp", ("outp", "outn"): "c_outp_outn"}
+CONDUCTANCES = {"rfin": "g5", "g2": "g_rg2", "outp": "g_rp3", "outn": "g_rp4", "g3": "g_rb3", "g4": "g_rb4"}
+GROUPS = ["m1", "m2", "m2c", "m3", "m4"]
+PARAMETERS = ["ids", "gm", "gmb", "gds", "cgg", "cgd", "cdg", "cdd", "css", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl"]
+INNER = {"n": "nsg13_lv_nmos", "p": "nsg13_lv_pmos"}
+
+# lone copies for the cubic terms: nets that move with the sweep, and the sign of the drive against it
+SWEPT = {"m1": (["rfin", "outp"], -1), "m2": (["g2"], 1), "m3": (["g3"], -1), "m4": (["g4"], -1)}
+# the net whose source carries the device current, and the sign that turns it into the model's current
+CURRENT = {"m1": ("outp", -1), "m2": ("d2", -1), "m3": ("outp", 1), "m4": ("outn", 1)}
+
+CIRCUIT = """model: lna_analog at mid code, operating point, trim codes, ac and noise
+.include {header}
+.include {cells}
+{analog}
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+{codes}
+xlna vdd 0 rfin outp outn iref 0 clk cmp d4 d3 d2 d1 d0 d4_b d3_b d2_b d1_b d0_b centre centre_b lna_analog
+rclk clk 0 100
+
+* 50 ohm port with an off-chip dc block, noiseless (its noise is added at 290 K)
+vsrc src 0 dc 0 ac 1
+rs src in 50 noisy=0
+cblock in rfin 100p
+
+* mixer loads
+xcl1 outp 0 cap_cmim w=11.55u l=11.55u
+xcl2 outn 0 cap_cmim w=11.55u l=11.55u
+
+* klu gives wrong .noise results
+.option num_threads=1 sparse
+
+.control
+op
+print {nodes} > nodes.txt
+{device_prints}
+set wr_vecnames
+set wr_singlescale
+ac lin 51 400e6 900e6
+wrdata band.dat v(src) v(in) v(rfin) v(outp) v(outn)
+ac dec 50 1e8 1e10
+wrdata wide.dat v(rfin) v(outp) v(outn)
+ac lin 3 800e6 1000e6
+wrdata noise_gain.dat v(src) v(outp) v(outn)
+noise v(outp,outn) vsrc lin 3 800e6 1000e6
+setplot previous
+wrdata noise.dat onoise_spectrum
+
+* every code with the half unit out, then in
+dc vcode 0 {last} 1
+wrdata trim_out.dat v(outp) v(outn)
+alter vhalf dc = 1
+dc vcode 0 {last} 1
+wrdata trim_in.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+LONE = """model: lone copies of the core's devices at their operating point
+.include {header}
+.include {cells}
+vsweep sweep 0 dc 0
+{lone}
+.option num_threads=1
+
+.control
+set wr_vecnames
+set wr_singlescale
+dc vsweep {start} {stop} {step}
+wrdata sweep.dat {sweep_currents}
+ac lin 1 {f_lone} {f_lone}
+wrdata lone.dat {ac_currents}
+.endc
+.end
+"""
+
+MODEL = """model: the Verilog-A model at mid code, ac, noise, two tones and the code sweep
+.temp {temp}
+.option num_threads=1 reltol=1e-4 method=gear
+.model lna lna_model {card}
+vdd vdd 0 {vdd}
+{codes}
+nlna vdd 0 rfin outp outn d4 d3 d2 d1 d0 centre lna
+
+* 50 ohm port with two tones in series, noiseless
+vsrc src mid dc 0 ac 1 sin(0 {emf} {f1} 0 0 0)
+vtwo mid 0 dc 0 sin(0 {emf} {f2} 0 0 0)
+rs src in 50 noisy=0
+cblock in rfin 100p
+
+* mixer loads, as measured on the kit's capacitor
+cl1 outp 0 {c_load}
+cl2 outn 0 {c_load}
+
+.control
+pre_osdi {osdi}
+op
+print v(rfin) v(outp) v(outn) > model_op.txt
+set wr_vecnames
+set wr_singlescale
+ac lin 51 400e6 900e6
+wrdata model_band.dat v(src) v(in) v(rfin) v(outp) v(outn)
+ac dec 50 1e8 1e10
+wrdata model_wide.dat v(rfin) v(outp) v(outn)
+ac lin 3 800e6 1000e6
+wrdata model_noise_gain.dat v(src) v(outp) v(outn)
+noise v(outp,outn) vsrc lin 3 800e6 1000e6
+setplot previous
+wrdata model_noise.dat onoise_spectrum
+tran 10p 250n 0 10p
+wrdata model_tran.dat v(outp) v(outn) v(rfin)
+
+* every code with the half unit out
+dc vcode 0 {last} 1
+wrdata model_trim.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+STARTUP = """model start-up: the search through d_cosim against the model's balance sign
+.temp {temp}
+.option num_threads=1 reltol=1e-4 method=gear
+.model lna lna_model {card}
+vdd vdd 0 {vdd}
+
+* 20 MHz clock from 100 ns, reset released at 212 ns, 0.5 ns edges
+vclk clk 0 pulse(0 {vdd} 100n 0.5n 0.5n 24.5n 50n)
+vrst rst_n 0 pwl(0 0 212n 0 212.5n {vdd})
+
+nlna vdd 0 rfin outp outn trim4 trim3 trim2 trim1 trim0 cal_done lna
+rs in 0 50
+cblock in rfin 100p
+cl1 outp 0 {c_load}
+cl2 outn 0 {c_load}
+
+* search
+aadc [clk rst_n] [clk_d rst_d] logic_adc
+asearch [rst_d cmp_d clk_d] [hold_d strobe_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] search
+adac [done_d trim4_d trim3_d trim2_d trim1_d trim0_d strobe_d clk_cmp_d] [cal_done trim4 trim3 trim2 trim1 trim0 strobe clk_cmp] logic_dac
+.model logic_adc adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p
+.model search d_cosim simulation="ivlng" delay=100p sim_args=["{vvp}"]
+.model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={half} input_load=1f t_rise=100p t_fall=100p
+
+* balance comparator: the sign of outp - outn latched on the rising edge of clk AND strobe;
+* the search reads it at the next rising clock edge
+abalance [%vd(outp outn)] [balance_d] balance_adc
+astrobe [clk_d strobe_d] clk_cmp_d strobe_and
+alatch balance_d clk_cmp_d null null cmp_d null balance_latch
+.model balance_adc adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
+.model strobe_and d_and rise_delay=50p fall_delay=50p input_load=1f
+.model balance_latch d_dff clk_delay=200p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p
+
+.control
+pre_osdi {osdi}
+tran 0.1n 2.8u 0 1n
+set wr_vecnames
+set wr_singlescale
+wrdata startup.dat v(clk) v(rst_n) v(outp) v(outn) v(cal_done) v(clk_cmp) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end
+"""
+
+
+def code_pins(vdd):
+    """Sources of the DAC pins from a code voltage and a half-unit voltage, so that a dc sweep steps the code."""
+    lines = [f"vcode code 0 dc {REFERENCE_CODE}", "vhalf half 0 dc 0"]
+    for bit in range(trim.BITS):
+        level = f"floor(v(code)/{2 ** bit}+0.01)-2*floor(v(code)/{2 ** (bit + 1)}+0.01)"
+        lines.append(f"bd{bit} d{bit} 0 v={vdd:g}*({level})")
+        lines.append(f"bd{bit}_b d{bit}_b 0 v={vdd:g}-v(d{bit})")
+    lines.append(f"bcentre centre 0 v={vdd:g}*(1-v(half))")
+    lines.append(f"bcentre_b centre_b 0 v={vdd:g}*v(half)")
+    return "\n".join(lines)
+
+
+def circuit_deck(cells, analog, core, vdd, fingers):
+    codes = code_pins(vdd)
+    nodes = " ".join(probe for probe in node_probes(core).values())
+    prints = []
+    for group in GROUPS:
+        for path, model in fingers[group]:
+            probes = " ".join(f"@n.{path}.{model}[{name}]" for name in PARAMETERS)
+            prints.append(f"print {probes} >> devices.txt")
+    return CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, analog=analog, vdd=f"{vdd:g}", codes=codes,
+                          nodes=nodes, device_prints="\n".join(prints), last=trim.CODES - 1)
+
+
+def node_probes(core):
+    """{core net: probe in the circuit deck} of every named net that a core device or passive touches."""
+    nets = {spice.base(node) for item in core.elements for node in item.nodes if not spice.base(node).startswith("net")}
+    probes = {}
+    for net in sorted(nets - {"vss", "dfb_hold", "0"}):
+        if net in ("vdd", "rfin", "outp", "outn"):
+            probes[net] = f"v({net})"
+        elif net in core.ports:
+            probes[net] = f"v(xlna.{net})"
+        else:
+            probes[net] = f"v(xlna.xcore.{net})"
+    return probes
+
+
+def core_fingers(core):
+    """{group: [(instance path, inner model)]} of the core devices, found by the nets that they touch."""
+    groups = spice.noise_groups(core)
+    items = {item.name: item for item in core.elements}
+    found = {group: [] for group in GROUPS}
+    for name, group in groups.items():
+        if group in found:
+            found[group].append((f"xlna.xcore.{name}", INNER[items[name].polarity]))
+    missing = [group for group, members in found.items() if not members]
+    if missing:
+        raise MeasureError(f"model: no device of {', '.join(missing)} in dfb_core")
+    return found
+
+
+def lone_deck(cells, core, voltages):
+    """Lone copies at the operating point: the four transconductors on the sweep, the passives on ac sources."""
+    groups = spice.noise_groups(core)
+    lines, sweep_currents, ac_probes = [], [], {}
+
+    def source(name, node, net, swept=False, ac=False):
+        base = "sweep" if swept else "0"
+        lines.append(f"v{name} {node} {base} dc {voltages[net]:.9g}" + (" ac 1" if ac else ""))
+
+    for group, (nets, _) in SWEPT.items():
+        members = [item for item in core.elements if groups[item.name] == group]
+        used = sorted({spice.base(node) for item in members for node in item.nodes} - {"vss"})
+        for net in used:
+            source(f"{group}_{net}", f"{group}_{net}", net, swept=net in nets)
+        for item in members:
+            nodes = ["0" if spice.base(node) == "vss" else f"{group}_{spice.base(node)}" for node in item.nodes]
+            lines.append(" ".join([f"x{group}_{item.name}", *nodes, item.model, *item.rest]))
+        sweep_currents.append(f"i(v{group}_{CURRENT[group][0]})")
+
+    # passives with an end on a model node, driven from that end
+    index = 0
+    for item in core.elements:
+        if item.model not in ("rppd", "cap_cmim"):
+            continue
+        ends = [spice.base(node) for node in item.terminals()]
+        driven = [net for net in ends if net in MODEL_NODES]
+        if not driven:
+            continue
+        tag = f"p{index}"
+        index += 1
+        for net in sorted({spice.base(node) for node in item.nodes} - {"vss"}):
+            source(f"{tag}_{net}", f"{tag}_{net}", net, ac=net == driven[0])
+        nodes = ["0" if spice.base(node) == "vss" else f"{tag}_{spice.base(node)}" for node in item.nodes]
+        lines.append(" ".join([f"x{tag}", *nodes, item.model, *item.rest]))
+        other = driven[1] if len(driven) > 1 else None
+        ac_probes[f"i(v{tag}_{driven[0]})"] = (driven[0], other, item.model)
+
+    # the mixer load as the kit draws it
+    lines.append("vload load 0 dc 0 ac 1")
+    lines.append("xload load 0 cap_cmim w=11.55u l=11.55u")
+    ac_probes["i(vload)"] = ("load", None, "cap_cmim")
+    deck = LONE.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, lone="\n".join(lines), start=SWEEP[0],
+                       stop=SWEEP[1], step=SWEEP[2], f_lone=f"{F_LONE:g}", sweep_currents=" ".join(sweep_currents),
+                       ac_currents=" ".join(ac_probes))
+    return deck, sweep_currents, ac_probes
+
+
+def wire_capacitances(core):
+    """Plain and cparasitic capacitors of the netlist, as (net, net, farad)."""
+    found = []
+    for item in core.elements:
+        if item.kind != "cap" or item.model == "cap_cmim":
+            continue
+        if item.model == "cparasitic":
+            values = [token.split("=", 1)[1] for token in item.rest if token.startswith("c=")]
+        else:
+            values = item.rest[:1]
+        if len(values) != 1:
+            raise MeasureError(f"model: cannot read the capacitance of {item.text()!r}")
+        found.append((spice.base(item.nodes[0]), spice.base(item.nodes[1]), spice_number(values[0])))
+    return found
+
+
+def spice_number(text):
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    text = text.lower()
+    for suffix in sorted(suffixes, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return float(text[:-len(suffix)]) * suffixes[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"model: unreadable number {text!r}") from None
+
+
+class Capacitances:
+    """Capacitance of each model node to ground, and between the named pairs; other pairs go to ground."""
+
+    def __init__(self):
+        self.ground = {node: 0.0 for node in MODEL_NODES}
+        self.between = {name: 0.0 for name in COUPLINGS.values()}
+
+    def add(self, first, second, value):
+        if first in MODEL_NODES and second in MODEL_NODES:
+            name = COUPLINGS.get((first, second)) or COUPLINGS.get((second, first))
+            if name:
+                self.between[name] += value
+            else:
+                self.ground[first] += value
+                self.ground[second] += value
+        elif first in MODEL_NODES:
+            self.ground[first] += value
+        elif second in MODEL_NODES:
+            self.ground[second] += value
+
+
+def parameters(folder, core, fingers, vdd):
+    """The model card from the circuit and lone-copy runs."""
+    values = noise_values.read_print(folder / "devices.txt")
+    probes = node_probes(core)
+    nodes = noise_values.read_print(folder / "nodes.txt")
+    voltages = {net: nodes[probe] for net, probe in probes.items()}
+    # the circuit deck ties vss and dfb_hold to ground
+    voltages.update(vss=0.0, dfb_hold=0.0)
+
+    def total(group, name, absolute=True):
+        if absolute:
+            return sum(abs(devices.summed(values, [finger], name)) for finger in fingers[group])
+        return devices.summed(values, fingers[group], name)
+
+    card = {"vdd_op": voltages["vdd"], "v_rfin": voltages["rfin"], "v_outp": voltages["outp"],
+            "v_outn": voltages["outn"], "v_g2": voltages["g2"], "vsg3": voltages["vdd"] - voltages["g3"],
+            "vsg4": voltages["vdd"] - voltages["g4"]}
+    card.update(gm1=total("m1", "gm") + total("m1", "gmb"), gds1=total("m1", "gds"), gm2=total("m2", "gm"),
+                gm3=total("m3", "gm"), gds3=total("m3", "gds"), gm4=total("m4", "gm"), gds4=total("m4", "gds"))
+    # the cascode passes the cs current less the share that gds2 takes at d2
+    cascode = total("m2c", "gm") + total("m2c", "gmb") + total("m2c", "gds")
+    node_d2 = cascode + total("m2", "gds")
+    card["cs_share"] = cascode / node_d2
+    card["gout2"] = total("m2", "gds") * total("m2c", "gds") / node_d2
+    for index, group in ((1, "m1"), (2, "m2"), (3, "m3"), (4, "m4")):
+        card[f"sid{index}"] = total(group, "sid")
+        card[f"sfl{index}"] = total(group, "sfl")
+
+    # device capacitances: intrinsic, overlap and junction; the cs gate sees its gate-drain part
+    # multiplied by the cascode's gain from g2 to d2
+    caps = Capacitances()
+    caps.add("outp", "vss", total("m1", "cdd") + total("m1", "cgdol") + total("m1", "cjd"))
+    caps.add("rfin", "vss", total("m1", "css") + total("m1", "cgsol") + total("m1", "cjs"))
+    miller = card["gm2"] / node_d2
+    caps.add("g2", "vss", total("m2", "cgg") + total("m2", "cgsol") + total("m2", "cgdol")
+             + miller * (total("m2", "cgd") + total("m2", "cgdol")))
+    caps.add("outn", "vss", total("m2c", "cdd") + total("m2c", "cgdol") + total("m2c", "cjd"))
+    for group, gate, drain in (("m3", "g3", "outp"), ("m4", "g4", "outn")):
+        mutual = devices.reciprocal(total(group, "cgd", False), total(group, "cdg", False)) + total(group, "cgdol")
+        caps.add(gate, "vss", total(group, "cgg") + total(group, "cgsol") + total(group, "cgdol") - mutual)
+        caps.add(drain, "vss", total(group, "cdd", False) + total(group, "cgdol") + total(group, "cjd") - mutual)
+        caps.add(gate, drain, mutual)
+    for first, second, value in wire_capacitances(core):
+        caps.add(first, second, value)
+    return card, caps, voltages
+
+
+def lone_results(folder, card, caps, sweep_currents, ac_probes):
+    sweep = wrdata.read(folder / "sweep.dat")
+    wrdata.require(sweep, ["v-sweep"] + sweep_currents)
+    drive = sweep["v-sweep"].real
+    linear = {"m1": card["gm1"], "m2": card["gm2"], "m3": card["gm3"], "m4": card["gm4"]}
+    for index, (group, (_, sign)) in enumerate(SWEPT.items(), start=1):
+        net, direction = CURRENT[group]
+        x = sign * drive
+        y = direction * sweep[f"i(v{group}_{net})"].real
+        order = np.argsort(x)
+        first, second, third = devices.taylor(x[order], y[order])
+        # the sweep's slope must match the operating point's gm, or the lone copy is not the device
+        if not math.isclose(first, linear[group], rel_tol=0.05):
+            raise MeasureError(f"model: the dc sweep of {group} gives {first:.4g} S against gm {linear[group]:.4g} S")
+        card[f"k2_{index}"] = second
+        card[f"k3_{index}"] = third
+    share = card.pop("cs_share")
+    for name in ("gm2", "k2_2", "k3_2"):
+        card[name] *= share
+
+    lone = wrdata.read(folder / "lone.dat")
+    wrdata.require(lone, ["frequency"] + list(ac_probes))
+    conductance = {node: 0.0 for node in MODEL_NODES}
+    c_load = None
+    for probe, (node, other, model) in ac_probes.items():
+        # the source's current flows out of the copy, so the copy's admittance is its negative
+        g, c = devices.admittance_parts(-lone[probe][0], F_LONE)
+        if node == "load":
+            c_load = c
+            continue
+        caps.add(node, other or "vss", c)
+        if model == "rppd":
+            conductance[node] += g
+    for node, name in CONDUCTANCES.items():
+        if conductance[node] <= 0:
+            raise MeasureError(f"model: no rppd conductance found at {node}")
+        card[name] = conductance[node]
+    card.update({f"c_{node}": value for node, value in caps.ground.items()})
+    card.update(caps.between)
+    return c_load
+
+
+def trim_offsets(folder):
+    """{(code, half unit in): offset} from the two code sweeps of the circuit."""
+    offsets = {}
+    for half_in in (False, True):
+        data = wrdata.read(folder / f"trim_{'in' if half_in else 'out'}.dat")
+        wrdata.require(data, ["v-sweep", "v(outp)", "v(outn)"])
+        codes = np.rint(data["v-sweep"].real).astype(int)
+        if list(codes) != list(range(trim.CODES)):
+            raise MeasureError(f"model: the code sweep holds codes {list(codes)}")
+        for code, high, low in zip(codes, data["v(outp)"].real, data["v(outn)"].real):
+            offsets[(int(code), half_in)] = float(high - low)
+    return offsets
+
+
+def trim_card(card, offsets):
+    """vb_cs steps that give the measured offset steps through the model's dc conductance at outn."""
+    weights, half = trim.bit_weights(offsets)
+    conductance = card["g_rp4"] + card["gds4"] + card["gout2"]
+    for bit, weight in enumerate(weights):
+        card[f"dv{bit}"] = weight * conductance / card["gm2"]
+    card["dv_half"] = half * conductance / card["gm2"]
+
+
+def compile_model(folder):
+    target = folder / "lna.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(target)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not target.exists():
+        raise MeasureError(f"model: openvaf failed on model/lna.va; see {folder / 'openvaf.log'}")
+    return target
+
+
+def model_card(card):
+    return " ".join(f"{name}={value:.9g}" for name, value in sorted(card.items()))
+
+
+def model_deck(card, osdi, vdd, temp, c_load):
+    return MODEL.format(temp=temp, card=model_card(card), vdd=f"{vdd:g}", codes=code_pins(vdd), emf=TONE_EMF,
+                        f1=f"{TONES[0]:g}", f2=f"{TONES[1]:g}", c_load=f"{c_load:.6g}", osdi=osdi, last=trim.CODES - 1)
+
+
+def small_signal(band, wide, gain_table, density):
+    """Gain at 900 MHz, worst S11 in the band, bandwidth and noise figure at 900 MHz."""
+    freq = band["frequency"].real
+    gain = rf.gain_db(freq, (band["v(outp)"] - band["v(outn)"]) / band["v(rfin)"], F_RF)
+    s11 = rf.worst_db(freq, rf.s11_db(band["v(in)"], band["v(src)"]), 0.4e9, 0.9e9)
+    bandwidth = rf.bandwidth_hz(wide["frequency"].real, (wide["v(outp)"] - wide["v(outn)"]) / wide["v(rfin)"], 0.1e9, 1e9)
+    noise_freq = gain_table["frequency"].real
+    if not np.allclose(noise_freq, density["frequency"].real):
+        raise MeasureError("model: the gain and noise sweeps have different frequencies")
+    h_emf = (gain_table["v(outp)"] - gain_table["v(outn)"]) / gain_table["v(src)"]
+    nf = rf.noise_figure_db_quiet_port(noise_freq, density["onoise_spectrum"].real, h_emf, F_RF)
+    return gain, s11, bandwidth / 1e9, nf
+
+
+def tables(folder, prefix=""):
+    found = []
+    for name, vectors in (("band.dat", ["frequency", "v(src)", "v(in)", "v(rfin)", "v(outp)", "v(outn)"]),
+                          ("wide.dat", ["frequency", "v(rfin)", "v(outp)", "v(outn)"]),
+                          ("noise_gain.dat", ["frequency", "v(src)", "v(outp)", "v(outn)"]),
+                          ("noise.dat", ["frequency", "onoise_spectrum"])):
+        data = wrdata.read(folder / f"{prefix}{name}")
+        wrdata.require(data, vectors)
+        found.append(data)
+    return found
+
+
+def iip3(folder):
+    data = wrdata.read(folder / "model_tran.dat")
+    wrdata.require(data, ["time", "v(outp)", "v(outn)"])
+    t = data["time"].real
+    diff = data["v(outp)"].real - data["v(outn)"].real
+    # 150 ns for the coupling and gate-bias corners to settle, then ten periods of the 10 MHz grid
+    amplitudes = linearity.tone_amplitudes(t, diff, TONES + PRODUCTS, 150e-9, 250e-9)
+    return linearity.iip3_dbm(linearity.tone_dbm(TONE_EMF), amplitudes[:2], amplitudes[2:])
+
+
+def model_curve(folder):
+    data = wrdata.read(folder / "model_trim.dat")
+    wrdata.require(data, ["v-sweep", "v(outp)", "v(outn)"])
+    if list(np.rint(data["v-sweep"].real).astype(int)) != list(range(trim.CODES)):
+        raise MeasureError("model: the model's code sweep does not hold every code")
+    return data["v(outp)"].real - data["v(outn)"].real
+
+
+def startup(folder, card, osdi, vdd, temp, c_load):
+    vvp = ROOT / "build" / "logic" / "sar_cosim.vvp"
+    if not vvp.exists():
+        raise MeasureError(f"model: {vvp} is missing; run make logic")
+    deck = STARTUP.format(temp=temp, card=model_card(card), vdd=f"{vdd:g}", half=f"{vdd / 2:g}", vvp=vvp,
+                          c_load=f"{c_load:.6g}", osdi=osdi)
+    ngspice.run(folder, "model_startup", deck)
+    data = wrdata.read(folder / "startup.dat")
+    names = ["time", "v(clk)", "v(rst_n)", "v(outp)", "v(outn)", "v(cal_done)", "v(clk_cmp)"] + [f"v(trim{bit})" for bit in range(5)]
+    wrdata.require(data, names)
+    t = data["time"].real
+    half = vdd / 2
+    diff = data["v(outp)"].real - data["v(outn)"].real
+    release = timedomain.first_crossing_after(t, data["v(rst_n)"].real, half, "rise", t[0])
+    done = timedomain.first_crossing_after(t, data["v(cal_done)"].real, half, "rise", release)
+    first_strobe = timedomain.first_crossing_after(t, data["v(clk_cmp)"].real, half, "rise", release)
+    before = timedomain.average(t, diff, first_strobe - 100e-9, first_strobe)
+    after = timedomain.average(t, diff, done + 50e-9, t[-1])
+    code = sum(int(data[f"v(trim{bit})"].real[-1] > half) << bit for bit in range(5))
+    return {"model_cal_cycles": timedomain.cycle_count(t, data["v(clk)"].real, release, done, half),
+            "model_offset_before_mv": abs(before) * 1e3, "model_offset_after_mv": abs(after) * 1e3,
+            "model_offset_after_signed_mv": after * 1e3, "model_code": code}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    cells = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    core = spice.subcircuit(cells.read_text(), "dfb_core")
+    analog = spice.subcircuit((ROOT / "circuits" / "lna_top.spice").read_text(), "lna_analog").text()
+    fingers = core_fingers(core)
+
+    # transistors
+    ngspice.run(folder, "circuit", circuit_deck(cells, analog, core, vdd, fingers))
+    card, caps, voltages = parameters(folder, core, fingers, vdd)
+    deck, sweep_currents, ac_probes = lone_deck(cells, core, voltages)
+    ngspice.run(folder, "lone", deck)
+    c_load = lone_results(folder, card, caps, sweep_currents, ac_probes)
+    offsets = trim_offsets(folder)
+    trim_card(card, offsets)
+    (folder / "lna_model.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in sorted(card.items())))
+
+    # model
+    osdi = compile_model(folder)
+    ngspice.run(folder, "model", model_deck(card, osdi, vdd, temp, c_load))
+    circuit = small_signal(*tables(folder))
+    model = small_signal(*tables(folder, "model_"))
+    curve = model_curve(folder)
+    measured = np.array([offsets[(code, False)] for code in range(trim.CODES)])
+    fit_error = float(np.max(np.abs(curve - measured)))
+    figures = {"gain_error_db": model[0] - circuit[0], "iip3_dbm": iip3(folder),
+               "gain_model_db": model[0], "gain_circuit_db": circuit[0],
+               "s11_model_db": model[1], "s11_circuit_db": circuit[1],
+               "bw_model_ghz": model[2], "bw_circuit_ghz": circuit[2],
+               "nf_model_db": model[3], "nf_circuit_db": circuit[3],
+               "lsb_mv": trim.lsb(curve) * 1e3, "trim_dnl_lsb": trim.dnl_lsb(curve),
+               "trim_monotonic": trim.monotonic(curve), "trim_fit_error_mv": fit_error * 1e3,
+               "lsb_circuit_mv": trim.lsb(measured) * 1e3, "trim_dnl_circuit_lsb": trim.dnl_lsb(measured)}
+    figures.update(startup(folder, card, osdi, vdd, temp, c_load))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"model: {error}")
