@@ -30,12 +30,19 @@ TONE_EMF = 0.02
 REFERENCE_CODE = 16
 SWEEP = (-0.1, 0.1, 0.005)
 
-MODEL_NODES = ["rfin", "g2", "outp", "outn", "g3", "g4"]
-COUPLINGS = {("rfin", "g2"): "c_in", ("outn", "g3"): "c_c3", ("outp", "g4"): "c_c4", ("g3", "outp"): "c_gd3",
-             ("g4", "outn"): "c_gd4", ("rfin", "outp"): "c_rfin_outp", ("outp", "outn"): "c_outp_outn"}
+MODEL_NODES = ["rfin", "vb_cg", "g2", "d2", "vb_casc", "outp", "outn", "g3", "g4"]
+COUPLINGS = {("rfin", "g2"): "c_in", ("outn", "g3"): "c_c3", ("outp", "g4"): "c_c4", ("vb_cg", "rfin"): "c_gs1",
+             ("vb_cg", "outp"): "c_gd1", ("g2", "d2"): "c_gd2", ("vb_casc", "d2"): "c_gs2c",
+             ("vb_casc", "outn"): "c_gd2c", ("g3", "outp"): "c_gd3", ("g4", "outn"): "c_gd4",
+             ("rfin", "outp"): "c_rfin_outp", ("outp", "outn"): "c_outp_outn"}
 CONDUCTANCES = {"rfin": "g5", "g2": "g_rg2", "outp": "g_rp3", "outn": "g_rp4", "g3": "g_rb3", "g4": "g_rb4"}
+BIAS = {"vb_cg": "g_cg", "vb_casc": "g_casc"}
+# terminals of each device on the model's nodes: drain, gate, source
+TERMINALS = {"m1": ("outp", "vb_cg", "rfin"), "m2": ("d2", "g2", "vss"), "m2c": ("outn", "vb_casc", "d2"),
+             "m3": ("outp", "g3", "vdd"), "m4": ("outn", "g4", "vdd")}
 GROUPS = ["m1", "m2", "m2c", "m3", "m4"]
-PARAMETERS = ["ids", "gm", "gmb", "gds", "cgg", "cgd", "cdg", "cdd", "css", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl"]
+PARAMETERS = ["ids", "gm", "gmb", "gds", "cgg", "cgd", "cdg", "cgs", "csg", "cdd", "css", "cgsol", "cgdol", "cjd", "cjs",
+              "sid", "sfl"]
 INNER = {"n": "nsg13_lv_nmos", "p": "nsg13_lv_pmos"}
 
 # lone copies for the cubic terms: nets that move with the sweep, and the sign of the drive against it
@@ -285,6 +292,19 @@ def lone_deck(cells, core, voltages):
         other = driven[1] if len(driven) > 1 else None
         ac_probes[f"i(v{tag}_{driven[0]})"] = (driven[0], other, item.model)
 
+    # bias_gen with the DAC at mid code, its vb_cg or vb_casc output held at the operating point
+    for port in BIAS:
+        tag = f"b_{port}"
+        pins = ["vdd", "0", "0", "0", "0", "0", "vdd", "vdd", "vdd", "vdd", "vdd", "0"]
+        pins = [f"{tag}_vdd" if pin == "vdd" else pin for pin in pins]
+        lines += [f"v{tag}_vdd {tag}_vdd 0 dc {voltages['vdd']:.9g}", f"i{tag} {tag}_vdd {tag}_iref 50u",
+                  f"x{tag} {tag}_vdd 0 {tag}_iref {tag}_vb_cg {tag}_vb_cs {tag}_vb_casc {tag}_vb3 {tag}_vb4 "
+                  f"{tag}_vb_dac {tag}_trim_in bias_gen",
+                  f"x{tag}_dac {tag}_vdd 0 {tag}_vb_dac {' '.join(pins)} {tag}_trim_in trim_dac"]
+        for held in BIAS:
+            lines.append(f"v{tag}_{held} {tag}_{held} 0 dc {voltages[held]:.9g}" + (" ac 1" if held == port else ""))
+        ac_probes[f"i(v{tag}_{port})"] = (port, None, "bias_gen")
+
     # the mixer load as the kit draws it
     lines.append("vload load 0 dc 0 ac 1")
     lines.append("xload load 0 cap_cmim w=11.55u l=11.55u")
@@ -361,34 +381,28 @@ def parameters(folder, core, fingers, vdd):
             return sum(abs(devices.summed(values, [finger], name)) for finger in fingers[group])
         return devices.summed(values, fingers[group], name)
 
-    card = {"vdd_op": voltages["vdd"], "v_rfin": voltages["rfin"], "v_outp": voltages["outp"],
-            "v_outn": voltages["outn"], "v_g2": voltages["g2"], "vsg3": voltages["vdd"] - voltages["g3"],
+    card = {"u_max": max(-SWEEP[0], SWEEP[1]), "vdd_op": voltages["vdd"], "v_rfin": voltages["rfin"], "v_outp": voltages["outp"],
+            "v_outn": voltages["outn"], "v_g2": voltages["g2"], "v_d2": voltages["d2"], "v_cg": voltages["vb_cg"],
+            "v_casc": voltages["vb_casc"], "vsg3": voltages["vdd"] - voltages["g3"],
             "vsg4": voltages["vdd"] - voltages["g4"]}
-    card.update(gm1=total("m1", "gm") + total("m1", "gmb"), gds1=total("m1", "gds"), gm2=total("m2", "gm"),
-                gm3=total("m3", "gm"), gds3=total("m3", "gds"), gm4=total("m4", "gm"), gds4=total("m4", "gds"))
-    # the cascode passes the cs current less the share that gds2 takes at d2
-    cascode = total("m2c", "gm") + total("m2c", "gmb") + total("m2c", "gds")
-    node_d2 = cascode + total("m2", "gds")
-    card["cs_share"] = cascode / node_d2
-    card["gout2"] = total("m2", "gds") * total("m2c", "gds") / node_d2
+    card.update(gm1=total("m1", "gm"), gmb1=total("m1", "gmb"), gds1=total("m1", "gds"), gm2=total("m2", "gm"),
+                gds2=total("m2", "gds"), gm2c=total("m2c", "gm"), gmb2c=total("m2c", "gmb"), gds2c=total("m2c", "gds"),
+                gm3=total("m3", "gm"), gds3=total("m3", "gds"), gm4=total("m4", "gm"), gds4=total("m4", "gds"),
+                sid2c=total("m2c", "sid"))
     for index, group in ((1, "m1"), (2, "m2"), (3, "m3"), (4, "m4")):
         card[f"sid{index}"] = total(group, "sid")
         card[f"sfl{index}"] = total(group, "sfl")
 
-    # device capacitances: intrinsic, overlap and junction; the cs gate sees its gate-drain part
-    # multiplied by the cascode's gain from g2 to d2
+    # device capacitances: intrinsic, overlap and junction, with one capacitor for each pair of transcapacitances
     caps = Capacitances()
-    caps.add("outp", "vss", total("m1", "cdd") + total("m1", "cgdol") + total("m1", "cjd"))
-    caps.add("rfin", "vss", total("m1", "css") + total("m1", "cgsol") + total("m1", "cjs"))
-    miller = card["gm2"] / node_d2
-    caps.add("g2", "vss", total("m2", "cgg") + total("m2", "cgsol") + total("m2", "cgdol")
-             + miller * (total("m2", "cgd") + total("m2", "cgdol")))
-    caps.add("outn", "vss", total("m2c", "cdd") + total("m2c", "cgdol") + total("m2c", "cjd"))
-    for group, gate, drain in (("m3", "g3", "outp"), ("m4", "g4", "outn")):
-        mutual = devices.reciprocal(total(group, "cgd", False), total(group, "cdg", False)) + total(group, "cgdol")
-        caps.add(gate, "vss", total(group, "cgg") + total(group, "cgsol") + total(group, "cgdol") - mutual)
-        caps.add(drain, "vss", total(group, "cdd", False) + total(group, "cgdol") + total(group, "cjd") - mutual)
-        caps.add(gate, drain, mutual)
+    for group, (drain, gate, source) in TERMINALS.items():
+        gate_drain = devices.reciprocal(total(group, "cgd", False), total(group, "cdg", False)) + total(group, "cgdol")
+        gate_source = devices.reciprocal(total(group, "cgs", False), total(group, "csg", False)) + total(group, "cgsol")
+        caps.add(gate, drain, gate_drain)
+        caps.add(gate, source, gate_source)
+        caps.add(gate, "vss", total(group, "cgg", False) + total(group, "cgsol") + total(group, "cgdol") - gate_drain - gate_source)
+        caps.add(drain, "vss", total(group, "cdd", False) + total(group, "cgdol") + total(group, "cjd") - gate_drain)
+        caps.add(source, "vss", total(group, "css", False) + total(group, "cgsol") + total(group, "cjs") - gate_source)
     for first, second, value in wire_capacitances(core):
         caps.add(first, second, value)
     return card, caps, voltages
@@ -398,7 +412,7 @@ def lone_results(folder, card, caps, sweep_currents, ac_probes):
     sweep = wrdata.read(folder / "sweep.dat")
     wrdata.require(sweep, ["v-sweep"] + sweep_currents)
     drive = sweep["v-sweep"].real
-    linear = {"m1": card["gm1"], "m2": card["gm2"], "m3": card["gm3"], "m4": card["gm4"]}
+    linear = {"m1": card["gm1"] + card["gmb1"], "m2": card["gm2"], "m3": card["gm3"], "m4": card["gm4"]}
     for index, (group, (_, sign)) in enumerate(SWEPT.items(), start=1):
         net, direction = CURRENT[group]
         x = sign * drive
@@ -410,9 +424,6 @@ def lone_results(folder, card, caps, sweep_currents, ac_probes):
             raise MeasureError(f"model: the dc sweep of {group} gives {first:.4g} S against gm {linear[group]:.4g} S")
         card[f"k2_{index}"] = second
         card[f"k3_{index}"] = third
-    share = card.pop("cs_share")
-    for name in ("gm2", "k2_2", "k3_2"):
-        card[name] *= share
 
     lone = wrdata.read(folder / "lone.dat")
     wrdata.require(lone, ["frequency"] + list(ac_probes))
@@ -425,11 +436,11 @@ def lone_results(folder, card, caps, sweep_currents, ac_probes):
             c_load = c
             continue
         caps.add(node, other or "vss", c)
-        if model == "rppd":
+        if model in ("rppd", "bias_gen"):
             conductance[node] += g
-    for node, name in CONDUCTANCES.items():
+    for node, name in {**CONDUCTANCES, **BIAS}.items():
         if conductance[node] <= 0:
-            raise MeasureError(f"model: no rppd conductance found at {node}")
+            raise MeasureError(f"model: no conductance found at {node}")
         card[name] = conductance[node]
     card.update({f"c_{node}": value for node, value in caps.ground.items()})
     card.update(caps.between)
@@ -453,10 +464,13 @@ def trim_offsets(folder):
 def trim_card(card, offsets):
     """vb_cs steps that give the measured offset steps through the model's dc conductance at outn."""
     weights, half = trim.bit_weights(offsets)
-    conductance = card["g_rp4"] + card["gds4"] + card["gout2"]
+    # at dc the cascode passes gm2 less the share of gds2 at d2, and adds its small output conductance
+    node_d2 = card["gm2c"] + card["gmb2c"] + card["gds2c"] + card["gds2"]
+    transfer = card["gm2"] * (node_d2 - card["gds2"]) / node_d2
+    conductance = card["g_rp4"] + card["gds4"] + card["gds2"] * card["gds2c"] / node_d2
     for bit, weight in enumerate(weights):
-        card[f"dv{bit}"] = weight * conductance / card["gm2"]
-    card["dv_half"] = half * conductance / card["gm2"]
+        card[f"dv{bit}"] = weight * conductance / transfer
+    card["dv_half"] = half * conductance / transfer
 
 
 def compile_model(folder):

@@ -3,38 +3,48 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lna_model(vdd, vss, rfin, outp, outn, d4, d3, d2, d1, d0, centre);
+module lna_model(vdd, vss, rfin, outp, outn, trim4, trim3, trim2, trim1, trim0, centre);
   inout vdd, vss, rfin, outp, outn;
-  input d4, d3, d2, d1, d0, centre;
-  electrical vdd, vss, rfin, outp, outn, d4, d3, d2, d1, d0, centre;
-  electrical g2, g3, g4;
+  input trim4, trim3, trim2, trim1, trim0, centre;
+  electrical vdd, vss, rfin, outp, outn, trim4, trim3, trim2, trim1, trim0, centre;
+  electrical vb_cg, g2, d2, vb_casc, g3, g4;
 
   // operating point at code 10000 with the half unit dumped
   parameter real vdd_op = 1.2 from (0:inf);
   parameter real v_rfin = 0.3;
   parameter real v_outp = 0.8;
   parameter real v_outn = 0.8;
+  parameter real v_cg = 0.9;
   parameter real v_g2 = 0.5;
+  parameter real v_d2 = 0.3;
+  parameter real v_casc = 0.9;
   parameter real vsg3 = 0.3;
   parameter real vsg4 = 0.3;
 
-  // cg device (gm1 is gm + gmb) and its rppd sink
-  parameter real gm1 = 20m from [0:inf);
+  // cg device, its rppd sink and the output conductance of its gate bias
+  parameter real gm1 = 18m from [0:inf);
+  parameter real gmb1 = 2m from [0:inf);
   parameter real gds1 = 1m from [0:inf);
   parameter real k2_1 = 0;
   parameter real k3_1 = 0;
   parameter real sid1 = 0 from [0:inf);
   parameter real sfl1 = 0 from [0:inf);
   parameter real g5 = 3.5m from (0:inf);
+  parameter real g_cg = 1m from (0:inf);
 
-  // cs device through its cascode, gate bias rg2
+  // cs device, its cascode and their gate biases
   parameter real gm2 = 78m from [0:inf);
-  parameter real gout2 = 0.1m from [0:inf);
+  parameter real gds2 = 7m from [0:inf);
   parameter real k2_2 = 0;
   parameter real k3_2 = 0;
   parameter real sid2 = 0 from [0:inf);
   parameter real sfl2 = 0 from [0:inf);
   parameter real g_rg2 = 0.4m from (0:inf);
+  parameter real gm2c = 60m from [0:inf);
+  parameter real gmb2c = 6m from [0:inf);
+  parameter real gds2c = 3m from [0:inf);
+  parameter real sid2c = 0 from [0:inf);
+  parameter real g_casc = 1m from (0:inf);
 
   // loads: triode pmos with its rppd, gate bias rb
   parameter real gm3 = 1m from [0:inf);
@@ -56,7 +66,10 @@ module lna_model(vdd, vss, rfin, outp, outn, d4, d3, d2, d1, d0, centre);
 
   // capacitances to vss and between nodes
   parameter real c_rfin = 1p from [0:inf);
+  parameter real c_vb_cg = 4p from [0:inf);
   parameter real c_g2 = 1p from [0:inf);
+  parameter real c_d2 = 0.5p from [0:inf);
+  parameter real c_vb_casc = 1.5p from [0:inf);
   parameter real c_outp = 100f from [0:inf);
   parameter real c_outn = 500f from [0:inf);
   parameter real c_g3 = 10f from [0:inf);
@@ -64,6 +77,11 @@ module lna_model(vdd, vss, rfin, outp, outn, d4, d3, d2, d1, d0, centre);
   parameter real c_in = 10p from [0:inf);
   parameter real c_c3 = 1p from [0:inf);
   parameter real c_c4 = 1p from [0:inf);
+  parameter real c_gs1 = 0.2p from [0:inf);
+  parameter real c_gd1 = 0.1p from [0:inf);
+  parameter real c_gd2 = 0.3p from [0:inf);
+  parameter real c_gs2c = 0.2p from [0:inf);
+  parameter real c_gd2c = 0.1p from [0:inf);
   parameter real c_gd3 = 5f from [0:inf);
   parameter real c_gd4 = 15f from [0:inf);
   parameter real c_rfin_outp = 0 from [0:inf);
@@ -77,54 +95,78 @@ module lna_model(vdd, vss, rfin, outp, outn, d4, d3, d2, d1, d0, centre);
   parameter real dv0 = 0;
   parameter real dv_half = 0;
 
-  real supply, kt4, shift, u1, u2, u3, u4;
+  // span of the dc sweeps that gave the cubic terms
+  parameter real u_max = 0.1 from (0:inf);
+
+  real supply, kt4, shift, u1, u2, u2c, u3, u4;
 
   analog begin
     supply = max(V(vdd, vss), 0.1);
     kt4 = 4 * `P_K * $temperature;
 
     // trim: the units enter the cs replica as the complement of the code
-    shift = dv4 * (1 - V(d4, vss) / supply) - dv3 * V(d3, vss) / supply - dv2 * V(d2, vss) / supply
-          - dv1 * V(d1, vss) / supply - dv0 * V(d0, vss) / supply + dv_half * (1 - V(centre, vss) / supply);
+    shift = dv4 * (1 - V(trim4, vss) / supply) - dv3 * V(trim3, vss) / supply - dv2 * V(trim2, vss) / supply
+          - dv1 * V(trim1, vss) / supply - dv0 * V(trim0, vss) / supply + dv_half * (1 - V(centre, vss) / supply);
 
-    // cg device, gate at ac ground
-    u1 = v_rfin - V(rfin, vss);
-    I(outp, rfin) <+ gm1 * u1 + k2_1 * u1 * u1 + k3_1 * u1 * u1 * u1 + gds1 * (V(outp, rfin) - (v_outp - v_rfin));
+    // the polynomial terms are taken through a soft limit at the sweep's span, which keeps their first three
+    // coefficients and stops them from making a second dc solution far from the operating point
+
+    // cg device and the bias of its gate
+    u1 = u_max * tanh((V(vb_cg, rfin) - (v_cg - v_rfin)) / u_max);
+    I(outp, rfin) <+ gm1 * V(vb_cg, rfin) - gm1 * (v_cg - v_rfin) + k2_1 * u1 * u1 + k3_1 * u1 * u1 * u1 - gmb1 * (V(rfin, vss) - v_rfin)
+                   + gds1 * (V(outp, rfin) - (v_outp - v_rfin));
     I(outp, rfin) <+ white_noise(sid1, "m1") + flicker_noise(sfl1, 1, "m1_flicker");
+    I(vb_cg, vss) <+ g_cg * (V(vb_cg, vss) - v_cg);
 
     // sink
     I(rfin, vss) <+ g5 * (V(rfin, vss) - v_rfin) + white_noise(kt4 * g5, "r5");
 
-    // cs device and cascode
-    u2 = V(g2, vss) - v_g2 - shift;
-    I(outn, vss) <+ gm2 * (V(g2, vss) - v_g2) + k2_2 * u2 * u2 + k3_2 * u2 * u2 * u2 + gout2 * (V(outn, vss) - v_outn);
-    I(outn, vss) <+ white_noise(sid2, "m2") + flicker_noise(sfl2, 1, "m2_flicker");
+    // cs device, driven through cin and biased through rg2
+    u2 = u_max * tanh((V(g2, vss) - v_g2 - shift) / u_max);
+    I(d2, vss) <+ gm2 * (V(g2, vss) - v_g2) + k2_2 * u2 * u2 + k3_2 * u2 * u2 * u2 + gds2 * (V(d2, vss) - v_d2);
+    I(d2, vss) <+ white_noise(sid2, "m2") + flicker_noise(sfl2, 1, "m2_flicker");
     I(g2, vss) <+ g_rg2 * (V(g2, vss) - v_g2 - shift) + white_noise(kt4 * g_rg2, "rg2");
 
+    // cascode and the bias of its gate
+    u2c = V(vb_casc, d2) - (v_casc - v_d2);
+    I(outn, d2) <+ gm2c * u2c - gmb2c * (V(d2, vss) - v_d2) + gds2c * (V(outn, d2) - (v_outn - v_d2));
+    I(outn, d2) <+ white_noise(sid2c, "m2c");
+    I(vb_casc, vss) <+ g_casc * (V(vb_casc, vss) - v_casc);
+
     // outp load
-    u3 = V(vdd, g3) - vsg3;
-    I(vdd, outp) <+ gm3 * u3 + k2_3 * u3 * u3 + k3_3 * u3 * u3 * u3 + (gds3 + g_rp3) * (V(vdd, outp) - (vdd_op - v_outp));
+    u3 = u_max * tanh((V(vdd, g3) - vsg3) / u_max);
+    I(vdd, outp) <+ gm3 * (V(vdd, g3) - vsg3) + k2_3 * u3 * u3 + k3_3 * u3 * u3 * u3 + (gds3 + g_rp3) * (V(vdd, outp) - (vdd_op - v_outp));
     I(vdd, outp) <+ white_noise(sid3, "m3") + flicker_noise(sfl3, 1, "m3_flicker") + white_noise(kt4 * g_rp3, "rp3");
     I(vdd, g3) <+ g_rb3 * (V(vdd, g3) - vsg3) + white_noise(kt4 * g_rb3, "rb3");
 
     // outn load
-    u4 = V(vdd, g4) - vsg4;
-    I(vdd, outn) <+ gm4 * u4 + k2_4 * u4 * u4 + k3_4 * u4 * u4 * u4 + (gds4 + g_rp4) * (V(vdd, outn) - (vdd_op - v_outn));
+    u4 = u_max * tanh((V(vdd, g4) - vsg4) / u_max);
+    I(vdd, outn) <+ gm4 * (V(vdd, g4) - vsg4) + k2_4 * u4 * u4 + k3_4 * u4 * u4 * u4 + (gds4 + g_rp4) * (V(vdd, outn) - (vdd_op - v_outn));
     I(vdd, outn) <+ white_noise(sid4, "m4") + flicker_noise(sfl4, 1, "m4_flicker") + white_noise(kt4 * g_rp4, "rp4");
     I(vdd, g4) <+ g_rb4 * (V(vdd, g4) - vsg4) + white_noise(kt4 * g_rb4, "rb4");
 
     // node capacitances
     I(rfin, vss) <+ c_rfin * ddt(V(rfin, vss));
+    I(vb_cg, vss) <+ c_vb_cg * ddt(V(vb_cg, vss));
     I(g2, vss) <+ c_g2 * ddt(V(g2, vss));
+    I(d2, vss) <+ c_d2 * ddt(V(d2, vss));
+    I(vb_casc, vss) <+ c_vb_casc * ddt(V(vb_casc, vss));
     I(outp, vss) <+ c_outp * ddt(V(outp, vss));
     I(outn, vss) <+ c_outn * ddt(V(outn, vss));
     I(g3, vss) <+ c_g3 * ddt(V(g3, vss));
     I(g4, vss) <+ c_g4 * ddt(V(g4, vss));
 
-    // input divider, cross coupling and the capacitances between nodes
+    // input divider and cross coupling
     I(rfin, g2) <+ c_in * ddt(V(rfin, g2));
     I(outn, g3) <+ c_c3 * ddt(V(outn, g3));
     I(outp, g4) <+ c_c4 * ddt(V(outp, g4));
+
+    // device and wire capacitances between nodes
+    I(vb_cg, rfin) <+ c_gs1 * ddt(V(vb_cg, rfin));
+    I(vb_cg, outp) <+ c_gd1 * ddt(V(vb_cg, outp));
+    I(g2, d2) <+ c_gd2 * ddt(V(g2, d2));
+    I(vb_casc, d2) <+ c_gs2c * ddt(V(vb_casc, d2));
+    I(vb_casc, outn) <+ c_gd2c * ddt(V(vb_casc, outn));
     I(g3, outp) <+ c_gd3 * ddt(V(g3, outp));
     I(g4, outn) <+ c_gd4 * ddt(V(g4, outn));
     I(rfin, outp) <+ c_rfin_outp * ddt(V(rfin, outp));
