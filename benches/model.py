@@ -556,7 +556,7 @@ def startup(folder, card, osdi, vdd, temp, c_load):
     code = sum(int(data[f"v(trim{bit})"].real[-1] > half) << bit for bit in range(5))
     return {"model_cal_cycles": timedomain.cycle_count(t, data["v(clk)"].real, release, done, half),
             "model_offset_before_mv": abs(before) * 1e3, "model_offset_after_mv": abs(after) * 1e3,
-            "model_offset_after_signed_mv": after * 1e3, "model_code": code}
+            "model_offset_before_signed_mv": before * 1e3, "model_offset_after_signed_mv": after * 1e3, "model_code": code}
 
 
 def main():

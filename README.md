@@ -63,7 +63,7 @@ The figures come from the whole `signoff run signoff/lna.toml` of this revision 
 | Supply power, reference included, mW (sim) | at most 12 | 9.37 | | | |
 | Comparator offset sigma, 30 samples at tt, mV | at most 3 | 1.50 | | | |
 | Noise figure at tt, dB (stretch) | at most 3.5 | 3.43 extracted | | | |
-| Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | not built, pending | | | |
+| Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | not yet in a whole run, see Model | | | |
 | Logic bench, reset test, flow slack and violations | 0 | not built, pending | | | |
 
 Over the 20 mismatch samples the offset before calibration ran from -21 to +27 mV and the codes from 7 to 26. The project's own rows (operating-point margins of every mirror, cascode and loop device, the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current) are met at every corner; signoff/lna.toml lists them.
@@ -96,6 +96,46 @@ The differential gain is (v(outp) - v(outn)) / v(rfin), with v(rfin) the input p
 
 After rst_n is released, a two-flop synchroniser and 24 wait cycles pass before the first decision. The double feedback stays held (load gates tied to vb3 and vb4) for the first 8 of those cycles, so the supply ramp cannot start the relaxation oscillation that the cross-coupled loads allow, and the bias settles before the loads are coupled. Each bit then takes four cycles: set, two settle cycles, and a strobe cycle whose high phase clocks the comparator (clk AND strobe, with strobe moving on falling edges only). The decision is read at the next rising edge, and the bit is kept when cmp says outp is above outn. The DAC units enter the CS replica as the complement of the code, so a kept bit lowers I2 and raises outn. The half unit sits in the replica during the search and is dumped at cal_done, which centres the residual of this truncating search.
 
+## Model
+
+model/lna.va is a Verilog-A model of dfb_core and its trim, compiled by OpenVAF and loaded into ngspice through OSDI. It is the small-signal network of the core around its operating point at code 10000, on the nodes rfin, vb_cg, g2, d2, vb_casc, outp, outn, g3 and g4, with every branch written as its current at the operating point plus the change that its conductances and transconductances give. Each transconductor (M1, M2, M3 and M4) carries quadratic and cubic terms, taken through a soft limit at the span of the sweep that measured them. The noise sources sit where the devices are: the white and flicker drain noise of M1, M2, M3 and M4, the white drain noise of M2c, and the thermal noise of each rppd at the simulation temperature. The channel noise of M1 therefore appears in phase at both outputs and cancels differentially, as in the circuit. The code moves vb_cs by one step for each kept bit and for the half unit, so the offset settles through Rg2 and Cin as it does in the circuit.
+
+| Pin | Meaning |
+|---|---|
+| vdd, vss | supply, ground |
+| rfin, outp, outn | as in lna_top |
+| trim4 to trim0 | code bits as continuous inputs, each worth V/vdd |
+| centre | high dumps the half unit, as cal_done does in lna_top |
+
+The model bench (`signoff sim signoff/lna.toml model`, command benches/model.py) takes every parameter from runs at the corner being signed off, on the extracted core and DAC.
+
+| Parameters | Source |
+|---|---|
+| gm, gmb, gds, drain noise, intrinsic, overlap and junction capacitances | operating point of lna_analog at code 10000, summed over the fingers found by net |
+| quadratic and cubic terms | dc sweeps of 0.1 V either way of lone copies of M1 (source and drain together), M2, M3 and M4 at their operating point |
+| rppd conductances and their parasitic capacitance, cap_cmim values, the mixer load | 100 MHz admittance of lone copies at their operating point |
+| output admittance of vb_cg and vb_casc | a lone bias_gen with its DAC at code 10000 |
+| wire capacitances | the extracted netlist |
+| trim steps | dc sweeps of lna_analog over all 32 codes with the half unit out and in, fitted by least squares |
+
+The model is then run in the same ports and loads as the ac and noise benches, in a two-tone transient (890 and 910 MHz at -30 dBm each), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
+
+The figures below come from `signoff sim` runs of the model bench of this revision, one a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gain at 900 MHz, model / extracted core, dB | 18.29 / 18.26 | 19.71 / 19.68 | 18.10 / 18.07 | 18.43 / 18.40 |
+| Noise figure at 900 MHz, model / extracted core, dB | 3.38 / 3.43 | 2.65 / 2.68 | 3.65 / 3.68 | 3.18 / 3.23 |
+| Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -10.02 / -10.21 | -9.44 / -9.65 | -9.34 / -9.51 | -10.70 / -10.90 |
+| Upper -3 dB frequency, model / extracted core, GHz | 1.572 / 1.574 | 1.273 / 1.274 | 1.392 / 1.397 | 1.772 / 1.773 |
+| IIP3 at 900 MHz, model, dBm | 5.9 | 4.5 | 5.7 | 7.2 |
+| LSB of the trim, model, mV | 2.38 | 2.54 | 2.58 | 2.21 |
+| Largest trim step error, model, LSB | 0.005 | 0.006 | 0.006 | 0.004 |
+| Calibration cycles, model | 46 | 46 | 46 | 46 |
+| Offset before / after calibration, model, mV | 1.51 / 0.28 | 2.28 / -1.01 | 1.20 / -0.15 | 2.13 / 0.99 |
+
+The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, and every nonlinearity other than that of the four transconductors. Its IIP3 is therefore an upper estimate, and no two-tone run of the transistors has been made to compare it with.
+
 ## Use
 
 | Command | What it does |
@@ -105,7 +145,8 @@ After rst_n is released, a two-flop synchroniser and 24 wait cycles pass before 
 | `make layout` | draws dfb_core and trim_dac with the kit's PCells into build/layout/ (tools/layout.py in KLayout) |
 | `make crossings` | the block benches once at the corners between the sign-off corners (benches/crossings.toml), outside CI; the figures are in doc/design_notes.md and the misses in signoff/pending |
 | `make test` | the measurement tests, the logic checks, the drawn core and the whole sign-off run of the three configurations |
-| `make model`, `make datasheet` | not built yet; they exit with an error and are listed in signoff/pending |
+| `make model` | compiles model/lna.va with OpenVAF into build/model/, then runs the model bench at tt, which prints the model's figures beside the extracted core's and those of the start-up rerun on the model |
+| `make datasheet` | not built yet; it exits with an error and is listed in signoff/pending |
 
 On a fresh machine these two commands do all the set-up:
 
@@ -124,6 +165,7 @@ CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI,
 | ngspice 45 with OSDI, and its d_cosim and ivlng | all circuit simulation |
 | KLayout with the kit's PCells | the drawn core and its plot |
 | Icarus Verilog | the search inside ngspice and its self-checking bench |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Yosys with read_slang | synthesis check of the search |
 | IHP SG13G2 PDK under PDK_ROOT | models, PCells, kit cells |
 | Python 3.11 with numpy, matplotlib and pytest | measurement code, bench scripts, plots |
@@ -136,6 +178,7 @@ CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI,
 | rtl/ | the search and its make rules (logic.mk) |
 | benches/ | ngspice decks and command benches of the sign-off, their post script, the crossing corners |
 | measure/ | measurement code used by the benches, including the netlist surgery that finds core devices by net |
+| model/ | the Verilog-A model of the core and its trim |
 | tests/ | tests of the measurement code; tests/cases holds the logic benches, small ngspice tables and a core in the shape of an extracted netlist; tests/faults holds the planted faults |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, the review table and the plots |
