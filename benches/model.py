@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Verilog-A model of the core with its parameters from block runs at the corner, beside the transistors.
-
-The transistor side is lna_analog at mid code (operating point, trim codes, ac and noise) and lone copies of
-the core's devices at their operating point (dc sweeps for the cubic terms, admittances of the passives).
-The model side is model/lna.va, compiled here, in its own ac, noise, code sweep and two-tone runs, and in a
-start-up rerun with the search through d_cosim.
-"""
+"""Verilog-A model of the core with its parameters from block runs at the corner, beside the extracted core."""
 
 import math
 import os
