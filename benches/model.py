@@ -361,7 +361,7 @@ class Capacitances:
             self.ground[second] += value
 
 
-def parameters(folder, core, fingers, vdd):
+def parameters(folder, core, fingers):
     """The model card from the circuit and lone-copy runs."""
     values = noise_values.read_print(folder / "devices.txt")
     probes = node_probes(core)
@@ -564,7 +564,7 @@ def main():
 
     # transistors
     ngspice.run(folder, "circuit", circuit_deck(cells, analog, core, vdd, fingers))
-    card, caps, voltages = parameters(folder, core, fingers, vdd)
+    card, caps, voltages = parameters(folder, core, fingers)
     deck, sweep_currents, ac_probes = lone_deck(cells, core, voltages)
     ngspice.run(folder, "lone", deck)
     c_load = lone_results(folder, card, caps, sweep_currents, ac_probes)
