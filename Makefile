@@ -58,8 +58,12 @@ crossings: deps logic layout
 	    --out build/crossings/$$corner || exit 1; \
 	done
 
-model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# Verilog-A model: OpenVAF build, then the model bench at the typical corner, which compiles its own
+# copy into its run folder and reruns the start-up search on the model
+model: deps logic layout
+	@mkdir -p build/model
+	openvaf model/lna.va -o build/model/lna.osdi
+	$(SIGNOFF) sim signoff/lna.toml model --corner tt --samples 0 --out build/model/sim
 
 # doc/datasheet.md and its plots from the whole sign-off run in build/signoff, which is made first
 # (about 30 minutes) when there is none. The layout is not drawn again for an existing run, because

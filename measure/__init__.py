@@ -1,4 +1,5 @@
-from . import flow, netlist, ngspice, noise, rf, spec_tables, timedomain, wrdata
+from . import devices, flow, linearity, netlist, ngspice, noise, rf, spec_tables, timedomain, trim, wrdata
 from ._checks import MeasureError
 
-__all__ = ["MeasureError", "flow", "netlist", "ngspice", "noise", "rf", "spec_tables", "timedomain", "wrdata"]
+__all__ = ["MeasureError", "devices", "flow", "linearity", "netlist", "ngspice", "noise", "rf", "spec_tables",
+           "timedomain", "trim", "wrdata"]
