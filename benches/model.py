@@ -580,6 +580,8 @@ def main():
     curve = model_curve(folder)
     measured = np.array([offsets[(code, False)] for code in range(trim.CODES)])
     fit_error = float(np.max(np.abs(curve - measured)))
+    rows = [f"{code},{circuit_v * 1e3:.4f},{model_v * 1e3:.4f}" for code, (circuit_v, model_v) in enumerate(zip(measured, curve))]
+    (folder / "trim_curve.csv").write_text("code,circuit_mv,model_mv\n" + "\n".join(rows) + "\n")
     figures = {"gain_error_db": model[0] - circuit[0], "iip3_dbm": iip3(folder),
                "gain_model_db": model[0], "gain_circuit_db": circuit[0],
                "s11_model_db": model[1], "s11_circuit_db": circuit[1],
