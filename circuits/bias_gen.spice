@@ -51,16 +51,15 @@ xrgr trim_in vgr vss rppd w=0.5u l=57.1u b=0
 xcgr vgr vss cap_cmim w=25.8u l=25.8u
 xrcs trim_in vb_cs vss rppd w=8u l=0.5u b=0
 
-* load reference: vdd less 0.29 V at typical, following the rppd corner; 0.30 V gave 1.19 GHz of
-* bandwidth with ff mos and wcs rppd and cap at 1.32 V, -20 C
+* load reference: vdd less 0.3 V at typical, following the rppd corner
 xmn3 an3 vng vss vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.95p as=0.95p pd=5.76u ps=5.76u
 xmnc3 vref iref an3 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u
-xrref vdd vref vss rppd w=0.5u l=56.2u b=0
+xrref vdd vref vss rppd w=0.5u l=58.1u b=0
 
 * m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
 * level of outp; the r5 copies are 2.7 % long to make up for the single 7.5u finger of the m1 copy, and
-* the 0.3u width makes up the narrow-width gain of about 1.12 against 4u fingers
-xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ad=0.057p as=0.057p pd=0.68u ps=0.68u
+* the 0.26u width makes up the narrow-width gain of about 1.12 against 3.5u fingers
+xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.26u l=0.2u ng=1 ad=0.0494p as=0.0494p pd=0.64u ps=0.64u
 xrp3a vdd r3a vss rppd w=0.5u l=2.015u b=0
 xrp3b r3a r3b vss rppd w=0.5u l=2.015u b=0
 xrp3c r3b r3c vss rppd w=0.5u l=2.015u b=0

@@ -20,9 +20,10 @@ xrg2 vb_cs g2 vss rppd w=2u l=19.5u b=0
 
 * loads: the rppd carries most of the dc current and sets the output conductance,
 * the triode pmos beside it supplies the feedback transconductance
-* outp: 390 ohm with m3 near 0.33 mA
+* outp: 390 ohm with m3 near 0.33 mA; m3 at 7u rather than 8u holds the bandwidth at 1.2 GHz
+* with ff mos and high rppd and cap at 1.32 V, -20 C, where the boost is largest
 xrp3 vdd outp vss rppd w=1.5u l=2u b=0
-xm3 outp g3 vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
+xm3 outp g3 vdd vdd sg13_lv_pmos w=7u l=0.2u ng=2 ad=1.33p as=1.33p pd=7.76u ps=7.76u
 * outn: 68 ohm with m4 near 1.5 mA
 xrp4 vdd outn vss rppd w=8.82u l=2u b=0
 xm4 outn g4 vdd vdd sg13_lv_pmos w=25u l=0.13u ng=5 ad=4.75p as=4.75p pd=26.9u ps=26.9u

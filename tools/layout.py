@@ -485,7 +485,8 @@ def dfb_core(sizes):
     # outp: cg drain bus up to the cg load and cc4
     trunk = wire(top, "m4", well.right - 1.5, bus["outp"].bottom, well.right - 0.5, 29.0)
     join(top, "m3", bus["outp"], trunk)
-    pad = wire(top, "m3", trunk.left, drain_cg.bottom, trunk.right, drain_cg.top)
+    # the pad keeps the Metal3 space to the vdd bus below when the load fingers are short
+    pad = wire(top, "m3", trunk.left, max(drain_cg.bottom, supply.top + 0.25), trunk.right, drain_cg.top)
     join(top, "m2", drain_cg, pad)
     join(top, "m3", pad, trunk)
     rise_cs = grid(coupling_cs["top"].center().x) - 0.5

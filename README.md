@@ -27,7 +27,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 | Block | File | Contents |
 |---|---|---|
 | dfb_core | circuits/dfb_core.spice | M1 (180 um) and its 280 ohm rppd sink, M2 (600 um) with its cascode M2c, M3 with Rp3 and M4 with Rp4, Cc3 and Cc4 with their rppd gate bias and hold switches, Cin (10 pF) and Rg2 (2.6 kohm), Cn (0.4 pF), decoupling of vb_cg and vb_casc; drawn |
-| bias_gen | circuits/bias_gen.spice | cascoded mirrors from iref, a 1/24 replica of M1 over 24 times R5 for vb_cg, a 1/20 replica of M2 with its cascode for vb_cs, the cascode gate, and a replica loop for each load gate (a scaled load with its rppd, held at vdd less 0.29 V times the rppd corner factor by a two-stage amplifier) |
+| bias_gen | circuits/bias_gen.spice | cascoded mirrors from iref, a 1/24 replica of M1 over 24 times R5 for vb_cg, a 1/20 replica of M2 with its cascode for vb_cs, the cascode gate, and a replica loop for each load gate (a scaled load with its rppd, held at vdd less 0.30 V times the rppd corner factor by a two-stage amplifier) |
 | trim_dac | circuits/trim_dac.spice | 31 unit PMOS sources of 2.1 uA and a half unit, each steered into the CS replica (trim_in) or dumped, with a ring of dummies (typed out by tools/gen_trim_dac.py); drawn |
 | balance_comparator | circuits/balance_comparator.spice | rppd and cmim low-pass on each input, StrongARM latch, SR latch, output driver |
 | lna_top | circuits/lna_top.spice | lna_analog (the four blocks), cal_logic (bridges, d_cosim and kit buffers) and the kit and2 that gates the comparator clock |

@@ -50,7 +50,7 @@ Longer loads cut their flicker share at 900 MHz and gave NF 6.1 to 6.6 dB, but t
 The revised core follows the plan's second budget: an rppd across each triode load, the CG at 1.1 mA, a cascoded CS stage at 6 mA, the trim DAC moved into the CS replica of the bias block, and load-gate biases from replica loops. The notes below are the failures met on the way, in the order they were met.
 
 ### The feasibility point left the outputs 60 mV apart
-Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop, vdd less 0.29 V times the rppd corner factor (0.30 V until the crossings below), so each rppd carries the same current at every corner and the offset before trim is left to mismatch.
+Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop, vdd less 0.30 V times the rppd corner factor, so each rppd carries the same current at every corner and the offset before trim is left to mismatch.
 
 ### M3 could not carry its share at the slow corners
 With Rp3 at 1.5u/2u (about 390 ohm) the CG load PMOS must carry about 0.33 mA at every corner. At 3u/0.2u its gate had to go below 0 V at ss_cold and ss_hot in the ideal-bias exploration deck. It is 8u/0.2u now, and the bias loop puts its gate at 0.23 to 0.40 V over the corners (op bench).
@@ -80,20 +80,21 @@ After a 5 % supply dip the outputs took 221 to 261 ns to settle within 2 mV at t
 Every NMOS mirror output in bias_gen is cascoded, as is the PMOS feed of the CS replica. Two PMOS feeds sit too close to vdd for a cascode: the feed of the M1 replica (vb_cg near 0.87 V at ss_cold) and the feed of the cascode gate (vb_casc near 0.95 V). At ss_cold, 1.08 V, their Vsd - Vsdsat is 0.17 V and 0.14 V (op bench, extracted core), and the project rows op_feed_margin and op_bias_mpcc_margin hold them above zero at every corner. The pull-down NMOS of each load-gate amplifier is a gate-biased load that sits in triode by design, at 0.20 V (vb4) and 0.28 V (vb3) at ss_cold.
 
 ### Crossings
-The block benches ran at four corners between the sign-off corners (benches/crossings.toml, extracted core, no mismatch). The first runs, with the load drop held at 0.30 V, missed rows at three of them. The table gives the runs of this revision (ac, noise, op, loop and bias_loop through `signoff sim benches/crossings.toml`; the comparator bench was not rerun).
+The block benches ran at four corners between the sign-off corners (benches/crossings.toml, extracted core, no mismatch). The first runs, with M3 at 8 um, missed rows at three of them. The table gives the runs of this revision, with M3 at 7 um (ac, noise, op, loop and bias_loop through `signoff sim benches/crossings.toml`; the comparator bench was not rerun).
 
 | Corner | Gain | NF | S11 | BW | Boost | Balance | Misses |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 19.72 dB | 2.76 dB | -10.17 dB | 1.30 GHz | 1.99 dB | -0.13 dB, -9.4 deg | none |
-| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 16.43 dB | 4.40 dB | -10.71 dB | 1.96 GHz | 1.54 dB | 0.72 dB, -5.8 deg | M2 margin 16 mV, two bias mirror margins below zero, reach down 28.0 mV |
-| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 16.06 dB | 4.33 dB | -11.01 dB | 2.01 GHz | 1.17 dB | 1.19 dB, -7.0 deg | boost, balance, M2 margin 20 mV, load loop gains 17.3 and 6.9 dB, reach down 26.5 mV |
-| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.14 dB | 2.81 dB | -9.61 dB | 1.22 GHz | 2.43 dB | -0.61 dB, -8.1 deg | none |
+| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 19.81 dB | 2.72 dB | -10.17 dB | 1.29 GHz | 1.94 dB | -0.41 dB, -9.0 deg | none |
+| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 16.57 dB | 4.34 dB | -10.67 dB | 1.94 GHz | 1.52 dB | 0.49 dB, -5.6 deg | M2 margin 15 mV, mnc0 and m2r margins below zero |
+| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 16.20 dB | 4.27 dB | -10.96 dB | 1.98 GHz | 1.17 dB | 1.00 dB, -6.8 deg | boost, M2 margin 19 mV, load loop gains 15.3 and 15.5 dB |
+| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.18 dB | 2.79 dB | -9.63 dB | 1.22 GHz | 2.34 dB | -0.85 dB, -7.7 deg | none |
 
-The load drop follows the rppd corner, so each rppd carries the same current, and the triode loads' gm follows the drop while their rppd conductance falls. The boost therefore moves with nearly the square of the sheet resistance: 1.2 dB apart between the low and the high rppd corner at equal MOS corners. The cold fast corner with high rppd gives the most gain and boost, which costs bandwidth, and the hot corners with low rppd give the least, with every output drop, the load gates and the cascode gate lower. Three attempts were run on these rows.
+The load drop follows the rppd corner, so each rppd carries the same current, and the triode loads' gm follows the drop while their rppd conductance falls. The boost therefore moves with nearly the square of the sheet resistance: 1.2 dB apart between the low and the high rppd corner at equal MOS corners. The cold fast corner with high rppd gives the most gain and boost, which cost bandwidth (1.185 GHz with M3 at 8 um), and the hot corners with low rppd give the least, with every output drop, the load gates and the cascode gate lower. Four changes were tried on these rows.
 
-1. Load drop reference from 0.30 V to 0.29 V (xrref 58.1 to 56.2 um). ff_cold_wcs went from 1.185 to 1.218 GHz and k3 from 0.455 to 0.440, and every row there is met. The same change lowered the gain at ss_hot_bcs from 16.29 to 16.06 dB (still over 16 dB), the boost there from 1.24 to 1.17 dB, the vb4 loop gain there from 15.5 to 6.9 dB, and at ss_hot (a sign-off corner) the boost from 1.61 to 1.56 dB and the vb4 loop gain from 24.9 to 20.75 dB. The vb4 amplifier's output stage has a triode pull-down, so with vb4 near 20 to 70 mV its gain is close to vb4/(n kT/q) whatever its size. This change is kept, because it meets every limit of the specification at every crossing, and the rows that it moves at ss_hot_bcs are the project's own and were already missed there.
-2. Load drop reference at 0.31 V, the other way. ss_hot_bcs reached a boost of 1.31 dB and an imbalance of 1.06 dB, still missed, while ff_cold_wcs fell to 1.162 GHz. The boost moves about 0.065 dB for each percent of drop at ss_hot_bcs, so 1.5 dB there would need about 10 % more drop, which the bandwidth at the high-rppd corners does not allow. Not kept.
-3. Margins of M2 and the bias mirrors at the low-rppd hot corners. The cascode gate is a diode over 27 kohm of rppd, so M2's drain follows the rppd corner, and the feed of that diode keeps only 29 mV at ss_cold. Lengthening the rppd by 7.7 % raised M2's margin at ss_hot_bcs from 19 to 37 mV and at ff_hot_low from 15 to 33 mV, but left the feed 10 mV at ss_cold. A 350 um cascode (from 250 um, replica scaled) gave 52 mV at ss_hot_bcs and 48 mV at ff_hot_low on the schematic (no layout: the layout script shorted outp to vb_casc with the longer cascode row), at 1.49 against 1.51 GHz of bandwidth at ss_cold. A shorter rbn (4.13 to 3.0 um) brought mnc0 at ff_hot_low from -27 to -5 mV but left mn5 at -4.8 mV at ss_hot, a sign-off corner. None of these is kept.
+1. Load drop reference from 0.30 V to 0.29 V (xrref 58.1 to 56.2 um). ff_cold_wcs went to 1.218 GHz and k3 to 0.440, and every row there was met. But the load gates sit lower with a smaller drop, and the vb4 amplifier's output stage, a PMOS over a triode pull-down, has a gain near vb4/(n kT/q) whatever its size. The vb4 loop gain at ss_hot fell from 24.9 to 20.75 dB, and the whole sign-off run (clean clone) then missed overload_recovery at ss_hot with 231.9 ns against 200 ns, on the 0 dBm bursts. A load-amplifier compensation of 0.25 pF instead of 0.3 pF brought that to 221 ns. Not kept.
+2. Load drop reference at 0.31 V, the other way, for ss_hot_bcs. The boost there rose only to 1.31 dB, while ff_cold_wcs fell to 1.162 GHz. The boost moves about 0.065 dB for each percent of drop at ss_hot_bcs, so 1.5 dB there would need about 10 % more drop, which the bandwidth at the high-rppd corners does not allow. Not kept.
+3. M3 from 8 um to 7 um (replica from 0.3 to 0.26 um), drop at 0.30 V. ff_cold_wcs reached 1.223 GHz with k3 at 0.405, ss_hot_bcs came to an imbalance of 0.9995 dB and a reach of 30.4 mV, and at the sign-off corners the boost is 1.53 dB at ss_hot (the least), recovery at ss_hot 186.5 ns, and NF at tt 3.42 dB. This change is kept. It moved the outp drain strap of the drawn load nearer the vdd bus, so the layout script now keeps the Metal3 pad 0.25 um above it (DRC M3.b).
+4. Margins of M2 and the bias mirrors at the low-rppd hot corners. The cascode gate is a diode over 27 kohm of rppd, so M2's drain follows the rppd corner, and the feed of that diode keeps only 29 mV at ss_cold. Lengthening that rppd by 7.7 % raised M2's margin at ss_hot_bcs from 19 to 37 mV and at ff_hot_low from 15 to 33 mV, but left the feed 10 mV at ss_cold. A 350 um cascode (from 250 um, replica scaled) gave 52 mV at ss_hot_bcs and 48 mV at ff_hot_low on the schematic, at 1.49 against 1.51 GHz of bandwidth at ss_cold; the layout script shorted outp to vb_casc with the longer cascode row, so it was not drawn. A shorter rbn (4.13 to 3.0 um) brought mnc0 at ff_hot_low from -27 to -5 mV but left mn5 at -4.8 mV at ss_hot, a sign-off corner. None of these is kept.
 
 A drop reference that does not follow the sheet resistance (for example a current that falls as the rppd rises, added to the present one) and a cascode bias that follows M2's saturation voltage rather than an rppd would address both hot low-rppd corners. Neither was built in this revision. The remaining misses stand in signoff/pending with these figures.
 
@@ -128,6 +129,14 @@ With `delay=10p` on the d_cosim model, Icarus reported an output scheduled with 
 
 ### Wait before the first decision
 With eight wait cycles and rst_n released as vdd passes 1.08 V, the first strobe came 0.65 us after the release (0.60 us after the end of the ramp), inside the 1000 ns that the startup_settle row allows for bias settling. At tt the search still ended on the same code (startup bench with an 8-cycle build, run once by hand, code 11, 0.69 mV after trim), because the core had settled in 0.58 us. The logic now waits 24 cycles, so the search takes 46 cycles from release against 48, and the startup bench releases rst_n at 1.08 V. The project row first_strobe_after_settle holds the first strobe at least 1000 ns after the ramp.
+
+## Model
+
+### The cubic terms gave the model a second operating point
+With the quadratic and cubic terms of M1 to M4 written as plain polynomials in the gate drive, the model's DC solution left the circuit's operating point at some corners, because the polynomials turn over a few hundred millivolts away and give the nodes a second solution. Each term now takes its drive through u_max tanh(u/u_max), with u_max the span of the sweep that measured it. That keeps the first three derivatives at the operating point and bounds the terms outside the sweep.
+
+### Noise plots are not always noise1
+After an operating point and several ac runs in the same deck, ngspice named the spectrum of the first noise run noise2. The model bench therefore reads each noise result with `setplot previous` right after its run. The noise bench's deck runs one ac before its noise runs and reads noise1 and noise3, which holds for that deck as written.
 
 ## Balance comparator
 
