@@ -53,7 +53,7 @@ The revised core follows the plan's second budget: an rppd across each triode lo
 Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop, vdd less 0.30 V times the rppd corner factor, so each rppd carries the same current at every corner and the offset before trim is left to mismatch.
 
 ### M3 could not carry its share at the slow corners
-With Rp3 at 1.5u/2u (about 390 ohm) the CG load PMOS must carry about 0.33 mA at every corner. At 3u/0.2u its gate had to go below 0 V at ss_cold and ss_hot in the ideal-bias exploration deck. It is 8u/0.2u now, and the bias loop puts its gate at 0.23 to 0.40 V over the corners (op bench).
+With Rp3 at 1.5u/2u (about 390 ohm) the CG load PMOS must carry about 0.33 mA at every corner. At 3u/0.2u its gate had to go below 0 V at ss_cold and ss_hot in the ideal-bias exploration deck. It was 8u/0.2u, and the bias loop put its gate at 0.23 to 0.40 V over the corners (op bench). It is 7u/0.2u since the crossings below.
 
 ### Drawn wiring cut the bandwidth
 The first drawn core (M1 at 360 um) had 116 fF of wiring on outp and 139 fF on rfin against 15 fF and 30 fF estimated, about 53 fF of it between outp and rfin inside the 72 fingers of M1. In the exploration deck with those loads the bandwidth fell to 1.12 GHz at ss_cold and the phase error reached 11 degrees. M1 went to 180 um (36 fingers), M4 from 30 um to 25 um (less boost, so less droop from 100 MHz to 900 MHz), the sink to 280 ohm so that vb_cg stays near 0.94 V with the narrower M1, and Cn stayed at 0.4 pF. The extracted outp wiring is now 79 fF and the bandwidth 1.27 GHz at ss_cold (ac bench, extracted core).
