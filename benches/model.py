@@ -44,6 +44,19 @@ SWEPT = {"m1": (["rfin", "outp"], -1), "m2": (["g2"], 1), "m3": (["g3"], -1), "m
 # the net whose source carries the device current, and the sign that turns it into the model's current
 CURRENT = {"m1": ("outp", -1), "m2": ("d2", -1), "m3": ("outp", 1), "m4": ("outn", 1)}
 
+# the same small-signal runs on the circuit and on the model, into files named with the prefix
+SMALL_SIGNAL = """set wr_vecnames
+set wr_singlescale
+ac lin 51 400e6 900e6
+wrdata {prefix}band.dat v(src) v(in) v(rfin) v(outp) v(outn)
+ac dec 50 1e8 1e10
+wrdata {prefix}wide.dat v(rfin) v(outp) v(outn)
+ac lin 3 800e6 1000e6
+wrdata {prefix}noise_gain.dat v(src) v(outp) v(outn)
+noise v(outp,outn) vsrc lin 3 800e6 1000e6
+setplot previous
+wrdata {prefix}noise.dat onoise_spectrum"""
+
 CIRCUIT = """model: lna_analog at mid code, operating point, trim codes, ac and noise
 .include {header}
 .include {cells}
@@ -70,17 +83,7 @@ xcl2 outn 0 cap_cmim w=11.55u l=11.55u
 op
 print {nodes} > nodes.txt
 {device_prints}
-set wr_vecnames
-set wr_singlescale
-ac lin 51 400e6 900e6
-wrdata band.dat v(src) v(in) v(rfin) v(outp) v(outn)
-ac dec 50 1e8 1e10
-wrdata wide.dat v(rfin) v(outp) v(outn)
-ac lin 3 800e6 1000e6
-wrdata noise_gain.dat v(src) v(outp) v(outn)
-noise v(outp,outn) vsrc lin 3 800e6 1000e6
-setplot previous
-wrdata noise.dat onoise_spectrum
+{small_signal}
 
 * every code with the half unit out, then in
 dc vcode 0 {last} 1
@@ -132,17 +135,7 @@ cl2 outn 0 {c_load}
 pre_osdi {osdi}
 op
 print v(rfin) v(outp) v(outn) > model_op.txt
-set wr_vecnames
-set wr_singlescale
-ac lin 51 400e6 900e6
-wrdata model_band.dat v(src) v(in) v(rfin) v(outp) v(outn)
-ac dec 50 1e8 1e10
-wrdata model_wide.dat v(rfin) v(outp) v(outn)
-ac lin 3 800e6 1000e6
-wrdata model_noise_gain.dat v(src) v(outp) v(outn)
-noise v(outp,outn) vsrc lin 3 800e6 1000e6
-setplot previous
-wrdata model_noise.dat onoise_spectrum
+{small_signal}
 tran 10p 250n 0 10p
 wrdata model_tran.dat v(outp) v(outn) v(rfin)
 
@@ -218,7 +211,8 @@ def circuit_deck(cells, analog, core, vdd, fingers):
             probes = " ".join(f"@n.{path}.{model}[{name}]" for name in PARAMETERS)
             prints.append(f"print {probes} >> devices.txt")
     return CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, analog=analog, vdd=f"{vdd:g}", codes=codes,
-                          nodes=nodes, device_prints="\n".join(prints), last=trim.CODES - 1)
+                          nodes=nodes, device_prints="\n".join(prints), last=trim.CODES - 1,
+                          small_signal=SMALL_SIGNAL.format(prefix=""))
 
 
 def node_probes(core):
@@ -482,7 +476,8 @@ def model_card(card):
 
 def model_deck(card, osdi, vdd, temp, c_load):
     return MODEL.format(temp=temp, card=model_card(card), vdd=f"{vdd:g}", codes=code_pins(vdd), emf=TONE_EMF,
-                        f1=f"{TONES[0]:g}", f2=f"{TONES[1]:g}", c_load=f"{c_load:.6g}", osdi=osdi, last=trim.CODES - 1)
+                        f1=f"{TONES[0]:g}", f2=f"{TONES[1]:g}", c_load=f"{c_load:.6g}", osdi=osdi, last=trim.CODES - 1,
+                        small_signal=SMALL_SIGNAL.format(prefix="model_"))
 
 
 def small_signal(band, wide, gain_table, density):

@@ -419,21 +419,16 @@ def write(run, output):
 
     specified = [row for row in rows if row["specified"]]
     own = [row for row in rows if not row["specified"]]
-    lines += ["", "## Specification", "",
-              "Each corner column gives the figure at that corner, and Worst and Where give the worst over the run "
-              "as signoff reports it. A stretch row is printed and gates nothing.", ""]
-    lines += row_table(specified, corners, entries, values, labels, why, benches)
-    notes = corner_notes(specified, corners)
-    if notes:
-        lines += ["", "Rows marked n/a at a corner are run at fewer corners:", ""] + [f"- {note}" for note in notes]
-
-    lines += ["", "## Project rows", "",
-              "These rows are the project's own, on operating-point margins, the bias loops, the trim reach and the "
-              "balance of the outputs.", ""]
-    lines += row_table(own, corners, entries, values, labels, why, benches)
-    notes = corner_notes(own, corners)
-    if notes:
-        lines += ["", "Rows marked n/a at a corner are run at fewer corners:", ""] + [f"- {note}" for note in notes]
+    sections = (("Specification", "Each corner column gives the figure at that corner, and Worst and Where give the "
+                 "worst over the run as signoff reports it. A stretch row is printed and gates nothing.", specified),
+                ("Project rows", "These rows are the project's own, on operating-point margins, the bias loops, the "
+                 "trim reach and the balance of the outputs.", own))
+    for title, intro, chosen in sections:
+        lines += ["", f"## {title}", "", intro, ""]
+        lines += row_table(chosen, corners, entries, values, labels, why, benches)
+        notes = corner_notes(chosen, corners)
+        if notes:
+            lines += ["", "Rows marked n/a at a corner are run at fewer corners:", ""] + [f"- {note}" for note in notes]
 
     lines += ["", "## Mismatch", "", "| Row | Samples at tt | Figure | Value | Limit | Label | Status |",
               "|---|---|---|---|---|---|---|"]

@@ -60,18 +60,11 @@ module sar_reset_tb;
   // one sample after every clock edge, once the edge has settled
   always @(clk) #1 sample(stage);
 
-  task automatic release_at(input real phase);
+  task automatic drive_reset(input logic level, input real phase, input string where);
     @(posedge clk);
     #(phase);
-    rst_n = 1'b1;
-    #0.1 sample("release");
-  endtask
-
-  task automatic assert_at(input real phase);
-    @(posedge clk);
-    #(phase);
-    rst_n = 1'b0;
-    #0.1 sample("assertion");
+    rst_n = level;
+    #0.1 sample(where);
   endtask
 
   initial begin
@@ -80,7 +73,7 @@ module sar_reset_tb;
     // power-up, rst_n low from time 0 with the clock running
     rst_n = 1'b0;
     repeat (8) @(posedge clk);
-    release_at(10.0);
+    drive_reset(1'b1, 10.0, "release");
     stage = "search after power-up";
     repeat (SEARCH_EDGES) @(posedge clk);
 
@@ -91,13 +84,13 @@ module sar_reset_tb;
         stage = $sformatf("reset before point %0d, phase %0.1f ns", points[point], phases[phase]);
         rst_n = 1'b0;
         repeat (RESET_EDGES) @(posedge clk);
-        release_at(phases[(phase + point + 1) % 6]);
+        drive_reset(1'b1, phases[(phase + point + 1) % 6], "release");
         stage = $sformatf("search up to point %0d, phase %0.1f ns", points[point], phases[phase]);
         repeat (points[point] - 1) @(posedge clk);
-        assert_at(phases[phase]);
+        drive_reset(1'b0, phases[phase], "assertion");
         stage = $sformatf("reset at point %0d, phase %0.1f ns", points[point], phases[phase]);
         repeat (RESET_EDGES) @(posedge clk);
-        release_at(phases[(phase + 3) % 6]);
+        drive_reset(1'b1, phases[(phase + 3) % 6], "release");
         stage = $sformatf("search after reset at point %0d, phase %0.1f ns", points[point], phases[phase]);
         repeat (SEARCH_EDGES) @(posedge clk);
       end

@@ -35,48 +35,51 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. Rows not met or not built are listed in signoff/pending. doc/datasheet.md, written by `make datasheet`, gives every row of the last whole run at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
+The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. That run ends in SIGNOFF PASS for all three configurations. signoff/pending holds the rows that miss at two crossings of the corners outside CI and one written exception (the rule scripts). doc/datasheet.md, written by `make datasheet`, gives every row of the last whole run at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
-| Gain at 900 MHz, dB (ac) | at least 16 | 18.80 / 18.26 | 20.33 / 19.68 | 18.65 / 18.07 | 18.89 / 18.40 |
-| Noise figure at 900 MHz, dB (noise) | at most 4.5 | 3.37 / 3.43 | 2.64 / 2.68 | 3.63 / 3.68 | 3.18 / 3.23 |
-| Worst S11, 0.4 to 0.9 GHz, dB (ac) | at most -8 | -10.95 / -10.21 | -10.26 / -9.65 | -10.15 / -9.51 | -11.69 / -10.90 |
-| Upper -3 dB frequency, GHz (ac) | at least 1.2 | 1.89 / 1.57 | 1.51 / 1.28 | 1.66 / 1.40 | 2.14 / 1.77 |
-| Gain boost of the double feedback, dB (ac) | at least 1.5 | 1.92 / 1.77 | 2.19 / 1.98 | 1.77 / 1.61 | 2.12 / 1.98 |
-| outp against outn, dB (ac) | within 1 | 0.27 / 0.10 | -0.04 / -0.28 | 0.10 / -0.11 | 0.41 / 0.27 |
-| Phase from antiphase, degrees (ac) | within 10 | -5.4 / -7.7 | -6.7 / -9.3 | -5.3 / -7.6 | -4.9 / -7.2 |
+| Gain at 900 MHz, dB (ac) | at least 16 | 18.66 / 18.14 | 20.21 / 19.57 | 18.54 / 17.97 | 18.73 / 18.26 |
+| Noise figure at 900 MHz, dB (noise) | at most 4.5 | 3.37 / 3.42 | 2.63 / 2.67 | 3.62 / 3.68 | 3.18 / 3.22 |
+| Worst S11, 0.4 to 0.9 GHz, dB (ac) | at most -8 | -11.09 / -10.32 | -10.39 / -9.76 | -10.27 / -9.60 | -11.82 / -11.02 |
+| Upper -3 dB frequency, GHz (ac) | at least 1.2 | 1.94 / 1.62 | 1.55 / 1.31 | 1.70 / 1.43 | 2.21 / 1.82 |
+| Gain boost of the double feedback, dB (ac) | at least 1.5 | 1.81 / 1.67 | 2.08 / 1.89 | 1.68 / 1.53 | 2.00 / 1.86 |
+| outp against outn, dB (ac) | within 1 | 0.08 / -0.08 | -0.21 / -0.44 | -0.06 / -0.26 | 0.20 / 0.07 |
+| Phase from antiphase, degrees (ac) | within 10 | -5.0 / -7.3 | -6.3 / -8.9 | -4.9 / -7.2 | -4.6 / -6.8 |
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.068 | 0.100 | 0.068 | 0.072 |
-| Least input conductance, mS (loop) | at least 0 | 14.8 | 13.9 | 12.9 | 17.0 |
-| Recovery after bursts up to 0 dBm and 5 % supply steps, ns (overload) | at most 200 | 147 | 166 | 191 | 129 |
+| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.059 | 0.090 | 0.060 | 0.062 |
+| Least input conductance, mS (loop) | at least 0 | 15.0 | 14.2 | 13.1 | 17.2 |
+| Recovery after bursts up to 0 dBm and 5 % supply steps, ns (overload) | at most 200 | 146 | 167 | 187 | 129 |
 | Limit cycle after the overload record (overload) | none | none | none | none | none |
-| Bias settling after the ramp, ns (startup) | at most 1000 | 452 | 451 | 451 | 451 |
+| Bias settling after the ramp, ns (startup) | at most 1000 | 451 | 451 | 451 | 451 |
 | Calibration cycles from reset release (startup) | at most 48 | 46 | 46 | 46 | 46 |
-| Offset before calibration, code 10000, mV (startup, stretch) | none | 1.51 | -2.28 | 1.20 | 2.13 |
-| Offset after calibration, mV (startup) | at most 12 | 0.30 | -1.05 | -0.11 | 1.00 |
-| Tone gain after calibration, dB (startup) | at least 16 | 18.26 | 19.70 | 18.06 | 18.40 |
-| Offset after calibration, 20 mismatch samples at tt, mV | at most 12 | 4.01 worst | | | |
-| Tone gain, full record, dB (sim) | at least 16 | 18.26 | | | |
+| Offset before calibration, code 10000, mV (startup, stretch) | none | 0.36 | -3.02 | 0.53 | 0.65 |
+| Offset after calibration, mV (startup) | at most 12 | -0.86 | 0.76 | -0.78 | -0.48 |
+| Tone gain after calibration, dB (startup) | at least 16 | 18.13 | 19.62 | 17.96 | 18.25 |
+| Offset after calibration, 20 mismatch samples at tt, mV | at most 12 | 3.75 worst | | | |
+| Tone gain, full record, dB (sim) | at least 16 | 18.13 | | | |
 | Supply power, reference included, mW (sim) | at most 12 | 9.37 | | | |
 | Comparator offset sigma, 30 samples at tt, mV | at most 3 | 1.50 | | | |
-| Noise figure at tt, dB (stretch) | at most 3.5 | 3.43 extracted | | | |
-| Model gain agreement, IIP3 (model) | 1 dB, -14 dBm | not yet in a whole run, see Model | | | |
+| Noise figure at tt, dB (stretch) | at most 3.5 | 3.42 extracted | | | |
+| Model gain against the extracted core at 900 MHz, dB (model) | at most 1 | 0.032 | 0.032 | 0.036 | 0.025 |
+| IIP3 at 900 MHz, dBm (model, stretch) | at least -14 | 5.9 | | | |
+| Largest trim step error of the model's curve, LSB (model) | at most 0.5 | 0.005 | 0.006 | 0.006 | 0.004 |
 | Failed checks of the logic bench, of 3071 (logic) | at most 0 | 0 | | | |
 | Unknown outputs in the reset test, of 8013 samples (logic) | at most 0 | 0 | | | |
-| Flow slack and violations (flow) | 0 | not yet in a whole run, see Flow of the search | | | |
+| Setup slack at the slow corner, hold slack at the fast corner, ns (flow) | at least 0 | 9.626, 0.117 | | | |
+| Routing and DRC violations of the search (flow) | at most 0 | 0 | | | |
 
-Over the 20 mismatch samples the offset before calibration ran from -21 to +27 mV and the codes from 7 to 26. The project's own rows (operating-point margins of every mirror, cascode and loop device, the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current) are met at every corner; signoff/lna.toml lists them.
+Over the 20 mismatch samples the offset before calibration ran from -15.1 to +18.1 mV and the codes from 9 to 24. The project's own rows (operating-point margins of every mirror, cascode and loop device, the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current) are met at every corner; signoff/lna.toml lists them.
 
-The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, printed by LVS, are 26042 um2 for dfb_core and 6404 um2 for trim_dac. doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
+The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, as signoff prints them, are 25839 um2 for dfb_core and 6404 um2 for trim_dac (32243 um2 in all). doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
 
 ![drawn core and trim DAC](doc/layout_core.png)
 
-Two more plots come from the whole run: doc/ac_corners.png, the gain and S11 against frequency at the four corners (drawn by tools/plot_ac.py from the ac runs), and doc/startup_tt.png, the outputs, comparator clock, cmp, cal_done and trim code of the start-up record at tt (drawn by the startup bench's post script).
+More plots come from the whole run and are drawn by `make datasheet`: doc/ac_corners.png, the gain and S11 against frequency at the four corners, doc/nf_corners.png, the noise figure from 0.3 to 1.5 GHz at the four corners, doc/startup_tt.png, the outputs, comparator clock, cmp, cal_done and trim code of the start-up record at tt, and doc/trim_curve_tt.png, the offset against trim code of the extracted core and of the model at tt.
 
-The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of 21.2 dB from equation (5), 20.5 dB once the simulated coupling dividers at the three driven gates are applied, against 19.7 dB simulated at 100 MHz on the schematic; and an input impedance of 65.9 ohm (equation (6) in parallel with the sink) against 65.8 ohm simulated.
+The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of 21.0 dB from equation (5), 20.3 dB once the simulated coupling dividers at the three driven gates are applied, against 19.5 dB simulated at 100 MHz on the schematic; and an input impedance of 65.8 ohm (equation (6) in parallel with the sink) against 64.9 ohm simulated.
 
 ## Ports of lna_top
 
@@ -145,19 +148,19 @@ The model bench (`signoff sim signoff/lna.toml model`, command benches/model.py)
 
 The model is then run in the same ports and loads as the ac and noise benches, in a two-tone transient (890 and 910 MHz at -30 dBm each), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
 
-The figures below come from `signoff sim` runs of the model bench of this revision, one a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
+The figures below come from the model bench in the whole sign-off run of this revision (clean-clone CI), one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain at 900 MHz, model / extracted core, dB | 18.29 / 18.26 | 19.71 / 19.68 | 18.10 / 18.07 | 18.43 / 18.40 |
-| Noise figure at 900 MHz, model / extracted core, dB | 3.38 / 3.43 | 2.65 / 2.68 | 3.65 / 3.68 | 3.18 / 3.23 |
-| Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -10.02 / -10.21 | -9.44 / -9.65 | -9.34 / -9.51 | -10.70 / -10.90 |
-| Upper -3 dB frequency, model / extracted core, GHz | 1.572 / 1.574 | 1.273 / 1.274 | 1.392 / 1.397 | 1.772 / 1.773 |
-| IIP3 at 900 MHz, model, dBm | 5.9 | 4.5 | 5.7 | 7.2 |
+| Gain at 900 MHz, model / extracted core, dB | 18.17 / 18.14 | 19.61 / 19.57 | 18.01 / 17.97 | 18.28 / 18.26 |
+| Noise figure at 900 MHz, model / extracted core, dB | 3.38 / 3.42 | 2.64 / 2.67 | 3.64 / 3.68 | 3.17 / 3.22 |
+| Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -10.14 / -10.32 | -9.55 / -9.76 | -9.44 / -9.60 | -10.81 / -11.02 |
+| Upper -3 dB frequency, model / extracted core, GHz | 1.613 / 1.615 | 1.304 / 1.306 | 1.423 / 1.427 | 1.823 / 1.823 |
+| IIP3 at 900 MHz, model, dBm | 5.9 | 4.8 | 5.9 | 6.9 |
 | LSB of the trim, model, mV | 2.38 | 2.54 | 2.58 | 2.21 |
 | Largest trim step error, model, LSB | 0.005 | 0.006 | 0.006 | 0.004 |
 | Calibration cycles, model | 46 | 46 | 46 | 46 |
-| Offset before / after calibration, model, mV | 1.51 / 0.28 | 2.28 / -1.01 | 1.20 / -0.15 | 2.13 / 0.99 |
+| Offset before / after calibration, model, mV | 0.36 / -0.88 | 3.02 / 0.74 | 0.53 / -0.82 | 0.65 / -0.49 |
 
 The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, and every nonlinearity other than that of the four transconductors. Its IIP3 is therefore an upper estimate, and no two-tone run of the transistors has been made to compare it with.
 
@@ -181,7 +184,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On a clean clone with an empty HOME it took 29 min 51 s on 8 cores (177 CPU minutes) in its last run, of which the spec check of signoff/lna.toml took 1627 s (29 min 26 s in the run before, with the same figures); the figures above agree with that run to the digits shown. The start-up record, about 210 s a run on the extracted core, is run 24 times (four corners and 20 mismatch samples), and the sim record, about 12 minutes, is the longest single run. The run leaves under a minute of margin to 30 minutes; on 2 cores it would take about 90 minutes.
+CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On a clean clone with an empty HOME it took 16 min 47 s on 8 cores (106 CPU minutes), of which the spec check of signoff/lna.toml took 802 s and its three planted faults 65 s; the figures above are those of that run. The start-up record, about 150 s a run on the extracted core (166 s at most), is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record, 332 s, is the longest single run. On 2 cores the CPU time alone would take about 55 minutes.
 
 ## Tools
 

@@ -20,15 +20,15 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit e76563c. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit c01ea9a. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
-| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 05:37 UTC |
-| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 05:37 UTC |
-| `signoff run signoff/lna.toml` | OPEN | 2026-12-24 06:04 UTC |
+| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 07:30 UTC |
+| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 07:30 UTC |
+| `signoff run signoff/lna.toml` | PASS | 2026-12-24 07:45 UTC |
 
-The lna run recorded the hashes of 19 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it. These are not present here: build/logic/sar_cosim.vvp.
+The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it.
 
 ## Labels
 
@@ -49,29 +49,29 @@ Each corner column gives the figure at that corner, and Worst and Where give the
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Label | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Differential voltage gain at 900 MHz | at least 16 | dB | 18.26 | 19.68 | 18.07 | 18.4 | 18.07 | ss_hot | extracted core | met |
-| Noise figure at 900 MHz | at most 4.5 | dB | 3.426 | 2.679 | 3.684 | 3.23 | 3.684 | ss_hot | extracted core | met |
-| Worst S11 from 0.4 to 0.9 GHz | at most -8 | dB | -10.21 | -9.652 | -9.507 | -10.9 | -9.507 | ss_hot | extracted core | met |
-| Upper -3 dB frequency with 200 fF loads | at least 1.2 | GHz | 1.574 | 1.275 | 1.397 | 1.773 | 1.275 | ss_cold | extracted core | met |
-| Peak magnitude of the cross-coupled load loop gain | at most 1 |  | 0.0682 | 0.1003 | 0.06787 | 0.07174 | 0.1003 | ss_cold | extracted core | met |
-| Least real part of the input admittance, 1 MHz to 10 GHz | at least 0 | mS | 14.82 | 13.9 | 12.89 | 16.95 | 12.89 | ss_hot | extracted core | met |
-| Bias settling after the supply ramp | at most 1000 | ns | 451.5 | 451.3 | 451.2 | 451 | 451.5 | tt | extracted core | met |
+| Differential voltage gain at 900 MHz | at least 16 | dB | 18.14 | 19.57 | 17.97 | 18.26 | 17.97 | ss_hot | extracted core | met |
+| Noise figure at 900 MHz | at most 4.5 | dB | 3.417 | 2.67 | 3.675 | 3.222 | 3.675 | ss_hot | extracted core | met |
+| Worst S11 from 0.4 to 0.9 GHz | at most -8 | dB | -10.32 | -9.758 | -9.604 | -11.02 | -9.604 | ss_hot | extracted core | met |
+| Upper -3 dB frequency with 200 fF loads | at least 1.2 | GHz | 1.615 | 1.306 | 1.427 | 1.823 | 1.306 | ss_cold | extracted core | met |
+| Peak magnitude of the cross-coupled load loop gain | at most 1 |  | 0.0594 | 0.0896 | 0.05995 | 0.06229 | 0.0896 | ss_cold | extracted core | met |
+| Least real part of the input admittance, 1 MHz to 10 GHz | at least 0 | mS | 15.04 | 14.15 | 13.09 | 17.16 | 13.09 | ss_hot | extracted core | met |
+| Bias settling after the supply ramp | at most 1000 | ns | 451.1 | 451.3 | 451.3 | 451 | 451.3 | ss_cold | extracted core | met |
 | Calibration time from reset release | at most 48 | cycles | 46 | 46 | 46 | 46 | 46 | tt | extracted core | met |
-| Differential output offset after calibration | at most 12 | mV | 0.2985 | 1.047 | 0.1132 | 1.003 | 1.047 | ss_cold | extracted core | met |
-| Differential output offset after calibration, mismatch run | at most 12 | mV | 4.012 (worst of 20) | n/a | n/a | n/a | 4.012 | tt sample 19 | extracted core | met |
-| Differential output offset at mid code, before calibration | no limit | mV | 1.513 | 2.282 | 1.198 | 2.133 | 1.513 | tt | extracted core | measured (stretch) |
-| Gain of a 900 MHz tone after calibration, whole circuit | at least 16 | dB | 18.26 | 19.7 | 18.06 | 18.4 | 18.06 | ss_hot | extracted core | met |
-| Gain of the -40 dBm 900 MHz tone, full record | at least 16 | dB | 18.26 | n/a | n/a | n/a | 18.26 | tt | extracted core | met |
-| Supply power, reference current included | at most 12 | mW | 9.367 | n/a | n/a | n/a | 9.367 | tt | extracted core | met |
+| Differential output offset after calibration | at most 12 | mV | 0.8592 | 0.7611 | 0.7824 | 0.4819 | 0.8592 | tt | extracted core | met |
+| Differential output offset after calibration, mismatch run | at most 12 | mV | 3.752 (worst of 20) | n/a | n/a | n/a | 3.752 | tt sample 2 | extracted core | met |
+| Differential output offset at mid code, before calibration | no limit | mV | 0.3551 | 3.016 | 0.5289 | 0.6484 | 0.3551 | tt | extracted core | measured (stretch) |
+| Gain of a 900 MHz tone after calibration, whole circuit | at least 16 | dB | 18.13 | 19.62 | 17.96 | 18.25 | 17.96 | ss_hot | extracted core | met |
+| Gain of the -40 dBm 900 MHz tone, full record | at least 16 | dB | 18.13 | n/a | n/a | n/a | 18.13 | tt | extracted core | met |
+| Supply power, reference current included | at most 12 | mW | 9.366 | n/a | n/a | n/a | 9.366 | tt | extracted core | met |
 | Balance comparator input offset, sigma | at most 3 | mV | 1.503 (sigma of 30 samples) | n/a | n/a | n/a | 1.503 | tt, sigma of 30 samples | schematic | met |
-| Model gain against the transistor core at 900 MHz | at most 1 | dB | not measured | not measured | not measured | not measured |  |  | model | not measured because there is no [[bench]] named model yet |
-| IIP3 at 900 MHz, model | at least -14 | dBm | not measured | n/a | n/a | n/a |  |  | model | not measured (stretch) because there is no [[bench]] named model yet |
-| Noise figure at 900 MHz, typical | at most 3.5 | dB | 3.426 | n/a | n/a | n/a | 3.426 | tt | extracted core | met (stretch) |
-| Self-checking logic bench failures | at most 0 |  | not measured | n/a | n/a | n/a |  |  | RTL | not measured because there is no [[bench]] named logic yet, and the configuration has named the bench since this run |
-| Unknown outputs after reset | at most 0 |  | not measured | n/a | n/a | n/a |  |  | RTL | not measured because there is no [[bench]] named logic yet, and the configuration has named the bench since this run |
-| Setup slack, slow corner | at least 0 | ns | not measured | n/a | n/a | n/a |  |  | routed logic | not measured because there is no [[bench]] named flow yet |
-| Hold slack, fast corner | at least 0 | ns | not measured | n/a | n/a | n/a |  |  | routed logic | not measured because there is no [[bench]] named flow yet |
-| Routing and DRC violations of the logic | at most 0 |  | not measured | n/a | n/a | n/a |  |  | routed logic | not measured because there is no [[bench]] named flow yet |
+| Model gain against the transistor core at 900 MHz | at most 1 | dB | 0.03202 | 0.03167 | 0.0361 | 0.0247 | 0.0361 | ss_hot | model | met |
+| IIP3 at 900 MHz, model | at least -14 | dBm | 5.933 | n/a | n/a | n/a | 5.933 | tt | model | met (stretch) |
+| Noise figure at 900 MHz, typical | at most 3.5 | dB | 3.417 | n/a | n/a | n/a | 3.417 | tt | extracted core | met (stretch) |
+| Self-checking logic bench failures | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
+| Unknown outputs after reset | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
+| Setup slack, slow corner | at least 0 | ns | 9.626 | n/a | n/a | n/a | 9.626 | tt | routed logic | met |
+| Hold slack, fast corner | at least 0 | ns | 0.117 | n/a | n/a | n/a | 0.117 | tt | routed logic | met |
+| Routing and DRC violations of the logic | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | routed logic | met |
 
 Rows marked n/a at a corner are run at fewer corners:
 
@@ -93,13 +93,13 @@ These rows are the project's own, on operating-point margins, the bias loops, th
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Label | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Vds - Vdsat of the common-gate device at mid code | at least 0 | V | 0.4576 | 0.3313 | 0.2817 | 0.6356 | 0.2817 | ss_hot | extracted core | met |
+| Vds - Vdsat of the common-gate device at mid code | at least 0 | V | 0.4565 | 0.3306 | 0.281 | 0.6341 | 0.281 | ss_hot | extracted core | met |
 | Vsd - Vsdsat of the long pmos that feeds the common-gate gate | at least 0 | V | 0.253 | 0.05866 | 0.0641 | 0.4435 | 0.05866 | ss_cold | extracted core | met |
-| gm of M3 over gds of M3 plus the conductance of Rp3 | at most 0.45 |  | 0.3177 | 0.4004 | 0.3269 | 0.31 | 0.4004 | ss_cold | extracted core | met |
+| gm of M3 over gds of M3 plus the conductance of Rp3 | at most 0.45 |  | 0.2767 | 0.3584 | 0.289 | 0.2686 | 0.3584 | ss_cold | extracted core | met |
 | gm of M4 over gds of M4 plus the conductance of Rp4 | at most 0.45 |  | 0.2769 | 0.3204 | 0.2712 | 0.2959 | 0.3204 | ss_cold | extracted core | met |
-| Offset at code 00000, the most positive offset that the search can cancel | at least 30 | mV | 38.77 | 37.41 | 41.45 | 36.81 | 36.81 | ff_cold | extracted core | met |
-| Offset at code 11111 with its sign turned, the most negative offset that the search can cancel | at least 30 | mV | 34.99 | 41.22 | 38.42 | 31.71 | 31.71 | ff_cold | extracted core | met |
-| Systematic offset at code 10000 | at least -15, at most 15 | mV | 0.2981 | -3.587 | -0.1156 | 1.003 | -3.587 | ss_cold | extracted core | met |
+| Offset at code 00000, the most positive offset that the search can cancel | at least 30 | mV | 37.62 | 36.68 | 40.78 | 35.32 | 35.32 | ff_cold | extracted core | met |
+| Offset at code 11111 with its sign turned, the most negative offset that the search can cancel | at least 30 | mV | 36.15 | 41.96 | 39.08 | 33.19 | 33.19 | ff_cold | extracted core | met |
+| Systematic offset at code 10000 | at least -15, at most 15 | mV | -0.8599 | -4.321 | -0.7852 | -0.482 | -4.321 | ss_cold | extracted core | met |
 | Vds - Vdsat of M2 | at least 0.05 | V | 0.06422 | 0.09059 | 0.06487 | 0.05859 | 0.05859 | ff_cold | extracted core | met |
 | Vds - Vdsat of the cascode M2c | at least 0.05 | V | 0.484 | 0.3518 | 0.3111 | 0.6581 | 0.3111 | ss_hot | extracted core | met |
 | Vds - Vdsat of mn0, nmos reference mirror device | at least 0 | V | 0.032 | 0.03551 | 0.02955 | 0.03257 | 0.02955 | ss_hot | extracted core | met |
@@ -121,33 +121,34 @@ These rows are the project's own, on operating-point margins, the bias loops, th
 | Vds - Vdsat of mpcc, feed of the cascode gate, not cascoded | at least 0 | V | 0.2208 | 0.02946 | 0.03029 | 0.4145 | 0.02946 | ss_cold | extracted core | met |
 | Vds - Vdsat of m2r, M2 replica | at least 0 | V | 0.04945 | 0.08778 | 0.05739 | 0.03885 | 0.03885 | ff_cold | extracted core | met |
 | Vds - Vdsat of m2cr, M2c replica | at least 0 | V | 0.1063 | 0.1806 | 0.1027 | 0.1066 | 0.1027 | ss_hot | extracted core | met |
-| Vds - Vdsat of m1l, M1 copy under the M3 replica | at least 0 | V | 0.4498 | 0.3175 | 0.27 | 0.6319 | 0.27 | ss_hot | extracted core | met |
+| Vds - Vdsat of m1l, M1 copy under the M3 replica | at least 0 | V | 0.4498 | 0.3174 | 0.2696 | 0.6319 | 0.2696 | ss_hot | extracted core | met |
 | Vds - Vdsat of a3_tail, tail mirror device of the vb3 amplifier | at least 0 | V | 0.03945 | 0.03177 | 0.02906 | 0.04463 | 0.02906 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_tail_casc, tail cascode of the vb3 amplifier | at least 0 | V | 0.2508 | 0.1027 | 0.06538 | 0.437 | 0.06538 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_tail_casc, tail cascode of the vb3 amplifier | at least 0 | V | 0.2508 | 0.1027 | 0.06537 | 0.437 | 0.06537 | ss_hot | extracted core | met |
 | Vds - Vdsat of a3_pair_p, vb3 amplifier input, reference side | at least 0 | V | 0.1177 | 0.1371 | 0.1127 | 0.1256 | 0.1127 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_pair_n, vb3 amplifier input, replica side | at least 0 | V | 0.1089 | 0.1288 | 0.1154 | 0.1141 | 0.1089 | tt | extracted core | met |
-| Vds - Vdsat of a3_load, vb3 amplifier mirror load | at least 0 | V | 0.2449 | 0.3382 | 0.2157 | 0.2461 | 0.2157 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_out, vb3 amplifier pmos output | at least 0 | V | 0.7998 | 0.7914 | 0.7716 | 0.798 | 0.7716 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_pair_n, vb3 amplifier input, replica side | at least 0 | V | 0.11 | 0.1314 | 0.1225 | 0.1146 | 0.11 | tt | extracted core | met |
+| Vds - Vdsat of a3_load, vb3 amplifier mirror load | at least 0 | V | 0.2438 | 0.3356 | 0.2087 | 0.2456 | 0.2087 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_out, vb3 amplifier pmos output | at least 0 | V | 0.8413 | 0.8229 | 0.8112 | 0.8399 | 0.8112 | ss_hot | extracted core | met |
 | Vds - Vdsat of a4_tail, tail mirror device of the vb4 amplifier | at least 0 | V | 0.03945 | 0.03177 | 0.02906 | 0.04463 | 0.02906 | ss_hot | extracted core | met |
 | Vds - Vdsat of a4_tail_casc, tail cascode of the vb4 amplifier | at least 0 | V | 0.2508 | 0.1026 | 0.06534 | 0.437 | 0.06534 | ss_hot | extracted core | met |
 | Vds - Vdsat of a4_pair_p, vb4 amplifier input, reference side | at least 0 | V | 0.1177 | 0.1371 | 0.1127 | 0.1256 | 0.1127 | ss_hot | extracted core | met |
 | Vds - Vdsat of a4_pair_n, vb4 amplifier input, replica side | at least 0 | V | 0.1092 | 0.1467 | 0.1339 | 0.1137 | 0.1092 | tt | extracted core | met |
 | Vds - Vdsat of a4_load, vb4 amplifier mirror load | at least 0 | V | 0.2445 | 0.3204 | 0.1974 | 0.2465 | 0.1974 | ss_hot | extracted core | met |
 | Vds - Vdsat of a4_out, vb4 amplifier pmos output | at least 0 | V | 0.8157 | 0.9065 | 0.8534 | 0.7641 | 0.7641 | ff_cold | extracted core | met |
-| Phase margin of the vb3 loop with the core load, hold switches closed and open | at least 45 | deg | 68.27 | 69.86 | 72.43 | 66.45 | 66.45 | ff_cold | extracted core | met |
-| Phase margin of the vb4 loop with the core load, hold switches closed and open | at least 45 | deg | 67.93 | 71.28 | 73.46 | 65.04 | 65.04 | ff_cold | extracted core | met |
-| DC loop gain of the vb3 loop | at least 20 | dB | 50.29 | 43.62 | 32.41 | 56.01 | 32.41 | ss_hot | extracted core | met |
+| Phase margin of the vb3 loop with the core load, hold switches closed and open | at least 45 | deg | 70.85 | 71.79 | 74.79 | 68.97 | 68.97 | ff_cold | extracted core | met |
+| Phase margin of the vb4 loop with the core load, hold switches closed and open | at least 45 | deg | 67.99 | 71.32 | 73.49 | 65.14 | 65.14 | ff_cold | extracted core | met |
+| DC loop gain of the vb3 loop | at least 20 | dB | 44.01 | 38.65 | 28.11 | 54.5 | 28.11 | ss_hot | extracted core | met |
 | DC loop gain of the vb4 loop | at least 20 | dB | 48.34 | 29.46 | 24.94 | 56.51 | 24.94 | ss_hot | extracted core | met |
-| vb_cs and g2 within a quarter unit of their final level after a 16-unit step | at most 150 | ns | 88.89 | 79.62 | 89.48 | 86.24 | 89.48 | ss_hot | extracted core | met |
-| Bias outputs within 1 mV of their final level after a 500 ns supply ramp | at most 600 | ns | 212.4 | 311 | 388.2 | 160.9 | 388.2 | ss_hot | extracted core | met |
-| Supply current of bias_gen with the reference after the supply ramp, so no zero-current state | at least 400 | uA | 579 | 568.9 | 568.5 | 585.1 | 568.5 | ss_hot | extracted core | met |
-| Supply current of bias_gen with the reference | at most 600 | uA | 579 | n/a | n/a | n/a | 579 | tt | extracted core | met |
-| First comparator strobe after the end of the supply ramp, with rst_n released at 1.08 V | at least 1000 | ns | 1401 | 1401 | 1401 | 1400 | 1400 | ff_cold | extracted core | met |
-| Gain at 900 MHz over that of the same core with its cross coupling cut and its loading kept | at least 1.5 | dB | 1.769 | 1.979 | 1.609 | 1.977 | 1.609 | ss_hot | extracted core | met |
-| 20 log \|v(outp)\| / \|v(outn)\| at 900 MHz | at least -1, at most 1 | dB | 0.09758 | -0.279 | -0.1122 | 0.2654 | -0.279 | ss_cold | extracted core | met |
-| Phase of v(outp) against -v(outn) at 900 MHz | at least -10, at most 10 | deg | -7.722 | -9.279 | -7.634 | -7.15 | -9.279 | ss_cold | extracted core | met |
-| Worst time for both outputs to return within 2 mV and their difference within 1 mV of their level before a 20 ns burst of up to 0 dBm or a 5 % supply step | at most 200 | ns | 146.7 | 165.9 | 190.7 | 128.7 | 190.7 | ss_hot | extracted core | met |
+| vb_cs and g2 within a quarter unit of their final level after a 16-unit step | at most 150 | ns | 89.93 | 79.93 | 91.62 | 86.27 | 91.62 | ss_hot | extracted core | met |
+| Bias outputs within 1 mV of their final level after a 500 ns supply ramp | at most 600 | ns | 222.4 | 321.7 | 399.4 | 160.9 | 399.4 | ss_hot | extracted core | met |
+| Supply current of bias_gen with the reference after the supply ramp, so no zero-current state | at least 400 | uA | 578.8 | 568.3 | 567.7 | 585 | 567.7 | ss_hot | extracted core | met |
+| Supply current of bias_gen with the reference | at most 600 | uA | 578.8 | n/a | n/a | n/a | 578.8 | tt | extracted core | met |
+| First comparator strobe after the end of the supply ramp, with rst_n released at 1.08 V | at least 1000 | ns | 1400 | 1401 | 1401 | 1400 | 1400 | tt | extracted core | met |
+| Gain at 900 MHz over that of the same core with its cross coupling cut and its loading kept | at least 1.5 | dB | 1.669 | 1.886 | 1.53 | 1.86 | 1.53 | ss_hot | extracted core | met |
+| 20 log \|v(outp)\| / \|v(outn)\| at 900 MHz | at least -1, at most 1 | dB | -0.08487 | -0.4419 | -0.2647 | 0.06967 | -0.4419 | ss_cold | extracted core | met |
+| Phase of v(outp) against -v(outn) at 900 MHz | at least -10, at most 10 | deg | -7.304 | -8.876 | -7.224 | -6.766 | -8.876 | ss_cold | extracted core | met |
+| Worst time for both outputs to return within 2 mV and their difference within 1 mV of their level before a 20 ns burst of up to 0 dBm or a 5 % supply step | at most 200 | ns | 146.1 | 166.6 | 186.5 | 128.7 | 186.5 | ss_hot | extracted core | met |
 | 1 where either output still swings over 20 mV peak to peak in the last 100 ns of the overload record | at most 0 |  | 0 | 0 | 0 | 0 | 0 | tt | extracted core | met |
+| Largest step of the model's trim curve over its mean step, less one, from the DAC's extracted layout | at most 0.5 | LSB | 0.004797 | 0.006093 | 0.006142 | 0.004285 | 0.006142 | ss_hot | model | met |
 
 Rows marked n/a at a corner are run at fewer corners:
 
@@ -157,7 +158,7 @@ Rows marked n/a at a corner are run at fewer corners:
 
 | Row | Samples at tt | Figure | Value | Limit | Label | Status |
 |---|---|---|---|---|---|---|
-| Differential output offset after calibration, mismatch run | 20 | worst sample (tt sample 19), least 0.2536 mV | 4.012 mV | at most 12 | extracted core | met |
+| Differential output offset after calibration, mismatch run | 20 | worst sample (tt sample 2), least 0.03611 mV | 3.752 mV | at most 12 | extracted core | met |
 | Balance comparator input offset, sigma | 30 | sigma | 1.503 mV | at most 3 | schematic | met |
 
 ## Area
@@ -184,7 +185,9 @@ Noise figure against frequency at the four corners, from the noise bench (extrac
 
 Start-up record at tt from the startup bench (extracted core), drawn by the bench's post script: outputs, comparator clock, cmp, cal_done and trim code.
 
-Trim curve at tt: not measured, because the model bench has not run (spec/model/tt/trim_curve.csv is missing).
+![offset against trim code at tt](trim_curve_tt.png)
+
+Offset against trim code at tt from the model bench, circuit (extracted core) beside model.
 
 ![drawn dfb_core and trim_dac](layout_core.png)
 
@@ -194,38 +197,15 @@ Drawn layout of dfb_core (left) and trim_dac (right), drawn by tools/plot_layout
 
 These are the rows of signoff/pending, which the sign-off reads as open.
 
-Rows of the specification not built yet (the model, the logic bench and the flow come next):
+Exception:
 
 | Item | Reason |
 |---|---|
-| lna:spec:model_gain_agreement | the Verilog-A model and its command bench are not built yet |
-| lna:spec:logic_bench | the command bench of the search around the model's balance sign is not built yet; the Icarus self-check in tests/cases/sar_tb.sv runs in make test and passes 652 checks, but it is not the locked row's bench |
-| lna:spec:logic_reset | the reset test as a command bench is not built yet; the Icarus self-check checks for unknown outputs in and after reset |
-| lna:spec:setup_slack | the OpenROAD flow of the search is not built yet |
-| lna:spec:hold_slack | the OpenROAD flow of the search is not built yet |
-| lna:spec:route_violations | the OpenROAD flow of the search is not built yet |
-
-Stretch rows, printed and gating nothing:
-
-| Item | Reason |
-|---|---|
-| iip3 | stretch row from the model, which is not built yet |
-
-Parts of the specification not built yet:
-
-| Item | Reason |
-|---|---|
-| model | model/lna.va (gain, poles, input impedance, noise, cubic term, trim-code offset curve with continuous code inputs), its OpenVAF build, its parameters from block runs at each corner and its d_cosim start-up rerun |
-| make_model | make model, OpenVAF build and start-up rerun on the model, exits with an error until the model exists |
-| make_datasheet | make datasheet, every figure labelled model, schematic or extracted, exits with an error until the model exists |
-| fault_model | the second planted circuit fault, which must move a figure of the model |
-| fault_logic | the planted logic fault |
 | rule_scripts | exception, not to be built: the specification asks for a script of the project's own that measures LU.b (N+ within 20 um of a substrate tie) and the wide-metal spacing rules. The kit's KLayout DRC deck that signoff runs on every drawn leaf checks both rules (the planted layout fault core_ties_short is caught there as LU.b), and the project writes no check that the sign-off makes, so no such script is written |
 
-Crossings outside CI (make crossings, ac, noise, op, loop, bias_loop and comparator benches, extracted core, one run each):
+Crossings outside CI (ac, noise, op, loop and bias_loop benches through benches/crossings.toml, extracted core, one run each; the design notes, section Crossings, hold the three attempts):
 
 | Item | Reason |
 |---|---|
-| crossing_ff_cold_wcs_bandwidth | ff MOS with wcs passives at 1.32 V and -20 C: bandwidth 1.185 GHz against at least 1.2 GHz, with the gain at 20.3 dB and the boost at 2.46 dB; op_load_k3 0.455 against at most 0.45. Found at the end of this revision, no attempt yet |
-| crossing_ss_hot_bcs_boost | ss MOS with bcs passives at 1.08 V and 85 C: dfb_boost 1.24 dB against at least 1.5 dB, output_imbalance 1.13 dB against at most 1 dB, op_cs_margin 0.019 V against at least 0.05 V, vb4 loop DC gain 15.5 dB against at least 20 dB, op_trim_reach_high 28.7 mV against at least 30 mV (gain 16.3 dB and NF 4.29 dB still met). The low rppd lowers the output drop, the load gm and the cascode gate. Found at the end of this revision, no attempt yet |
-| crossing_ff_hot_low_margins | ff MOS at 1.08 V and 85 C with bcs passives: op_cs_margin 0.015 V against at least 0.05 V, op_bias_mnc0_margin -27 mV and op_bias_m2r_margin -3 mV against at least 0, op_trim_reach_high 29.3 mV against at least 30 mV (gain 16.7 dB, NF 4.34 dB, boost 1.61 dB still met). Found at the end of this revision, no attempt yet |
+| crossing_ss_hot_bcs_boost | ss MOS with bcs passives at 1.08 V and 85 C: dfb_boost 1.17 dB against at least 1.5 dB (best of the attempts 1.31 dB, with the load drop at 0.31 V, which cut the bandwidth at ff_cold_wcs to 1.162 GHz), op_cs_margin 0.019 V against at least 0.05 V (best 0.052 V on the schematic with a 350 um cascode, not drawn), bias_loop3_gain 15.3 dB and bias_loop4_gain 15.5 dB against at least 20 dB. Gain 16.20 dB, NF 4.27 dB, S11, bandwidth, imbalance (0.9995 dB) and trim reach (30.4 mV) are met. The load drop and the cascode gate follow the rppd corner, so the boost moves with about the square of the sheet resistance; a reference that does not follow it was not built. The attempts are in the design notes, section Crossings |
+| crossing_ff_hot_low_margins | ff MOS at 1.08 V and 85 C with bcs passives: op_cs_margin 0.015 V against at least 0.05 V (best 0.048 V on the schematic with a 350 um cascode, not drawn), op_bias_mnc0_margin -0.027 V against at least 0 (best -0.005 V with rbn at 3.0 um, which took mn5 at ss_hot to -0.005 V), op_bias_m2r_margin -0.003 V against at least 0. Gain 16.57 dB, NF 4.34 dB, S11, bandwidth, boost and trim reach are met. The attempts are in the design notes, section Crossings |
