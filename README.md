@@ -184,7 +184,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On a clean clone with an empty HOME it took 16 min 47 s on 8 cores (106 CPU minutes), of which the spec check of signoff/lna.toml took 802 s and its three planted faults 65 s; the figures above are those of that run. The start-up record, about 150 s a run on the extracted core (166 s at most), is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record, 332 s, is the longest single run. On 2 cores the CPU time alone would take about 55 minutes.
+CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On a clean clone with an empty HOME it took 14 min 43 s on 8 cores (92 CPU minutes) in its last run (commit a1b70e9), of which the spec check of signoff/lna.toml took 700 s and its three planted faults 59 s; the run before it (16 min 47 s) gave the same values.csv, and the figures above are those of both runs. The start-up record, about 150 s a run on the extracted core (166 s at most), is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record, 332 s, is the longest single run. On 2 cores the CPU time alone would take about 55 minutes.
 
 ## Tools
 

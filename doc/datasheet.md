@@ -20,13 +20,13 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit c01ea9a. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit a1b70e9. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
-| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 07:30 UTC |
-| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 07:30 UTC |
-| `signoff run signoff/lna.toml` | PASS | 2026-12-24 07:45 UTC |
+| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 07:55 UTC |
+| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 07:55 UTC |
+| `signoff run signoff/lna.toml` | PASS | 2026-12-24 08:08 UTC |
 
 The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it.
 

@@ -99,7 +99,7 @@ The load drop follows the rppd corner, so each rppd carries the same current, an
 A drop reference that does not follow the sheet resistance (for example a current that falls as the rppd rises, added to the present one) and a cascode bias that follows M2's saturation voltage rather than an rppd would address both hot low-rppd corners. Neither was built in this revision. The remaining misses stand in signoff/pending with these figures.
 
 ### Start-up record on the extracted core
-The start-up deck took about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. With the sine step clamp (Benches, below) a startup run takes 148 s on average and 166 s at most in the whole sign-off run (24 runs, clean-clone CI), the sim run 332 s and an overload run up to 100 s. The startup run is still over the 3 minutes of the plan's CPU budget for the schematic; the whole CI took 16 min 47 s on 8 cores.
+The start-up deck took about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. With the sine step clamp (Benches, below) a startup run takes 148 s on average and 166 s at most in the whole sign-off run (24 runs, clean-clone CI), the sim run 332 s and an overload run up to 100 s. The startup run is still over the 3 minutes of the plan's CPU budget for the schematic; the whole CI took 14 min 43 s on 8 cores.
 
 ## Budgets that the first cut moved
 The plan's budgets were checked against the circuit. Where the circuit disagrees, it is followed.
