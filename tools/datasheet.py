@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, spec_tables
+from measure import MeasureError, spec_tables, wrdata
 
 CONFIG = "signoff/lna.toml"
 PENDING = "signoff/pending"
@@ -287,6 +287,11 @@ def make_plots(spec, doc, report, labels):
     python = sys.executable
     run_tool([python, "tools/plot_ac.py", "--runs", str(spec / "ac"), "--output", str(doc / "ac_corners.png")])
     run_tool([python, "tools/plot_noise.py", "--runs", str(spec / "noise"), "--output", str(doc / "nf_corners.png")])
+    try:
+        (sweep,) = wrdata.require(wrdata.read(spec / "noise" / "tt" / "noise.dat"), ["frequency"])
+    except MeasureError as error:
+        raise DatasheetError(f"noise sweep at tt: {error}") from None
+    sweep = sweep.real
     startup = spec / "startup" / "tt" / "startup.png"
     if not startup.is_file():
         raise DatasheetError(f"{startup} is missing")
@@ -305,8 +310,8 @@ def make_plots(spec, doc, report, labels):
         f"({labels['ac']}). The band is shaded and the limits are dotted.", "",
         "![noise figure against frequency](nf_corners.png)", "",
         f"Noise figure against frequency at the four corners, from the noise bench ({labels['noise']}), computed "
-        f"as the bench computes its 900 MHz figure. The bench sweeps only 0.8, 0.9 and 1.0 GHz, so the plot does not "
-        f"cover the lower part of the band. The dotted line is the limit and the dashed line the stretch goal.", "",
+        f"as the bench computes its 900 MHz figure, at the {sweep.size} points of its sweep from {sweep[0] / 1e9:g} "
+        f"to {sweep[-1] / 1e9:g} GHz. The dotted line is the limit and the dashed line the stretch goal.", "",
         "![start-up record at tt](startup_tt.png)", "",
         f"Start-up record at tt from the startup bench ({labels['startup']}), drawn by the bench's post script: "
         f"outputs, comparator clock, cmp, cal_done and trim code.", "",
