@@ -20,7 +20,7 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit a1b70e9. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit ed18a2d. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
@@ -179,7 +179,7 @@ Gain (v(outp) - v(outn)) / v(rfin) and S11 against frequency at the four corners
 
 ![noise figure against frequency](nf_corners.png)
 
-Noise figure against frequency at the four corners, from the noise bench (extracted core), computed as the bench computes its 900 MHz figure. The bench sweeps only 0.8, 0.9 and 1.0 GHz, so the plot does not cover the lower part of the band. The dotted line is the limit and the dashed line the stretch goal.
+Noise figure against frequency at the four corners, from the noise bench (extracted core), computed as the bench computes its 900 MHz figure, at the 25 points of its sweep from 0.3 to 1.5 GHz. The dotted line is the limit and the dashed line the stretch goal.
 
 ![start-up record at tt](startup_tt.png)
 
