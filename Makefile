@@ -7,7 +7,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include rtl/logic.mk
 
-.PHONY: all deps sim size test unit layout flow crossings model datasheet clean
+.PHONY: all deps sim size test unit layout flow crossings rc model datasheet clean
 
 all: logic
 
@@ -57,6 +57,19 @@ crossings: deps logic layout
 	  $(SIGNOFF) sim benches/crossings.toml ac noise op loop bias_loop comparator --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || exit 1; \
 	done
+
+# ac and noise at the four corners with dfb_core extracted with wire resistance, beside the
+# capacitance-only extraction of the sign-off, outside CI; the comparison is build/rc/rc_table.md.
+# A missed row ends signoff sim with status 1, so the table script judges both runs, and a run
+# that crashed leaves values missing, which the script refuses
+RC_CORNERS := tt,ss_cold,ss_hot,ff_cold
+rc: deps logic layout
+	@mkdir -p build/rc
+	sed 's|^layout = "build/layout/dfb_core.gds"$$|&\nparasitics = "rc"|' signoff/lna.toml > build/rc/lna_rc.toml
+	grep -q '^parasitics = "rc"$$' build/rc/lna_rc.toml
+	-$(SIGNOFF) sim build/rc/lna_rc.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/resistance
+	-$(SIGNOFF) sim signoff/lna.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/capacitance
+	$(PYTHON) tools/rc_table.py build/rc/capacitance build/rc/resistance --output build/rc/rc_table.md
 
 # Verilog-A model: OpenVAF build, then the model bench at the typical corner, which compiles its own
 # copy into its run folder and reruns the start-up search on the model

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Compares the ac and noise rows of dfb_core extracted with wire resistance against capacitance only.
+
+Reads spec/values.csv of two `signoff sim` runs (make rc), prints a table of both at
+every corner with the differences, and writes it as markdown for the datasheet. Exits 1 when the wiring
+costs more than the budget (NF 0.2 dB, gain 0.5 dB) or a binding row misses with wire resistance.
+"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, spec_tables
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+ROWS = [("gain", "Gain at 900 MHz, dB"), ("noise_figure", "Noise figure at 900 MHz, dB"),
+        ("s11", "Worst S11, 0.4 to 0.9 GHz, dB"), ("bandwidth", "Upper -3 dB frequency, GHz"),
+        ("dfb_boost", "Gain boost of the double feedback, dB")]
+BINDING = ("gain", "noise_figure", "s11", "bandwidth")
+BUDGET = {"noise_figure": 0.2, "gain": 0.5}
+
+
+def limits(config):
+    """{row: (minimum, maximum)} of the compared rows, from a configuration and its includes."""
+    parts = [tomllib.loads(Path(config).read_text())]
+    include = parts[0].get("include", [])
+    parts += [tomllib.loads((ROOT / name).read_text()) for name in ([include] if isinstance(include, str) else include)]
+    found = {row["name"]: (row.get("min"), row.get("max")) for part in parts for row in part.get("spec", [])}
+    missing = [name for name, _ in ROWS if name not in found]
+    if missing:
+        raise MeasureError(f"{config}: no row {', '.join(missing)}")
+    return found
+
+
+def figures(run):
+    """{row: {corner: value}} of a run folder."""
+    spec = Path(run) / "spec"
+    found = {}
+    for value in spec_tables.read_values(spec / "values.csv"):
+        found.setdefault(value.row, {})[value.where] = value.value
+    for name, _ in ROWS:
+        if name not in found:
+            raise MeasureError(f"{spec}: no values of row {name}")
+        missing = [corner for corner in CORNERS if corner not in found[name]]
+        if missing:
+            raise MeasureError(f"{spec}: row {name} has no value at {', '.join(missing)}")
+    return found
+
+
+def within(value, bounds):
+    minimum, maximum = bounds
+    return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
+
+
+def compare(capacitance, resistance, limits):
+    """Lines of the markdown table and the list of misses."""
+    lines = ["| Row | " + " | ".join(f"{corner} C / RC" for corner in CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    misses = []
+    for name, about in ROWS:
+        cells = []
+        for corner in CORNERS:
+            c_value, rc_value = capacitance[name][corner], resistance[name][corner]
+            cells.append(f"{c_value:.4g} / {rc_value:.4g}")
+            if name in BUDGET and abs(rc_value - c_value) > BUDGET[name]:
+                misses.append(f"{name} at {corner} moves {rc_value - c_value:+.3f} with wire resistance, "
+                              f"budget {BUDGET[name]}")
+            if name in BINDING and not within(rc_value, limits[name]):
+                minimum, maximum = limits[name]
+                bound = f"at least {minimum}" if minimum is not None else f"at most {maximum}"
+                misses.append(f"{name} at {corner} is {rc_value:.4g} with wire resistance, {bound}")
+        lines.append(f"| {about} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("capacitance", help="signoff sim folder of the capacitance-only run")
+    parser.add_argument("resistance", help="signoff sim folder of the run with wire resistance")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "lna.toml"), help="configuration with the limits")
+    parser.add_argument("--output", required=True, help="markdown table to write")
+    arguments = parser.parse_args()
+    try:
+        bounds = limits(arguments.config)
+        capacitance = figures(arguments.capacitance)
+        resistance = figures(arguments.resistance)
+    except (MeasureError, OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"rc_table: {error}")
+    lines, misses = compare(capacitance, resistance, bounds)
+    Path(arguments.output).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    for miss in misses:
+        print(f"rc: {miss}")
+    print("rc: wiring within budget at every corner" if not misses else f"rc: {len(misses)} misses")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
