@@ -156,25 +156,29 @@ def msb_settling(folder):
 
 
 def startup(folder):
-    """Supply ramp of 500 ns with the double feedback held, bias outputs against their final level."""
+    """Supply ramp of 500 ns with the double feedback held: bias outputs against their final level, and
+    each load replica's drain against the drop reference, which is where its amplifier must regulate."""
     outputs = ("vb_cg", "vb_cs", "vb_casc", "vb3", "vb4", "vb_dac")
+    loops = ("xbias.vref", "xbias.r3", "xbias.r4")
     body = ("vdd vdd 0 pwl(0 0 500n {vdd})\nvbias vdd vdd_bias 0\n"
             + ANALOG.format(tag="", supply="vdd_bias", bias="bias_gen", hold="vdd", code=MID_CODE))
-    vectors = " ".join(f"v({name})" for name in outputs)
-    control = (f"save {vectors} i(vbias)\ntran 0.5n 3u 0 2n\nset wr_vecnames\nset wr_singlescale\n"
-               f"wrdata ramp.dat {vectors} i(vbias)")
+    names = [f"v({name})" for name in outputs + loops]
+    control = (f"save {' '.join(names)} i(vbias)\ntran 0.5n 3u 0 2n\nset wr_vecnames\nset wr_singlescale\n"
+               f"wrdata ramp.dat {' '.join(names)} i(vbias)")
     simulate(folder, "ramp", "start-up", body, control)
     data = wrdata.read(folder / "ramp.dat")
-    wrdata.require(data, ["time", "i(vbias)"] + [f"v({name})" for name in outputs])
+    wrdata.require(data, ["time", "i(vbias)"] + names)
     t = data["time"].real
     settle = 0.0
     for name in outputs:
         trace = data[f"v({name})"].real
         final = timedomain.average(t, trace, 2.8e-6, 3e-6)
         settle = max(settle, timedomain.settle_time(t, trace, final, 1e-3, 500e-9))
+    reference = timedomain.average(t, data["v(xbias.vref)"].real, 2.8e-6, 3e-6)
+    error = max(abs(timedomain.average(t, data[f"v({name})"].real, 2.8e-6, 3e-6) - reference) for name in loops[1:])
     # vbias carries the supply current of bias_gen and the reference current
     current = timedomain.average(t, data["i(vbias)"].real, 2.8e-6, 3e-6)
-    return {"startup_settle_ns": settle * 1e9, "bias_current_ua": current * 1e6}
+    return {"startup_settle_ns": settle * 1e9, "bias_current_ua": current * 1e6, "load_loop_error_mv": error * 1e3}
 
 
 def main():

@@ -8,9 +8,9 @@ dac_current: trim dac current into a diode load at the ends of the code
 
 vdd vdd 0 {vdd}
 
-* dac gate from a 56u/2u pmos diode at 50 uA, as in the bias block
-xmpd vb_dac vb_dac vdd vdd sg13_lv_pmos w=56u l=2u ng=14 ad=10.64p as=10.64p pd=61.32u ps=61.32u
-iref vb_dac 0 50u
+* dac gate as in bias_gen: the 10u/2u diode of five units at 10.5 uA
+xmdac vb_dac vb_dac vdd vdd sg13_lv_pmos w=10u l=2u ng=5 ad=1.9p as=1.9p pd=11.9u ps=11.9u
+iref vb_dac 0 10.5u
 
 * code 00000 and code 11111, half unit dumped in both
 xfull vdd 0 vb_dac 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 out_full trim_dac
@@ -26,7 +26,8 @@ xload_zero load_zero load_zero 0 0 sg13_lv_nmos w=30u l=0.15u ng=6 ad=5.7p as=5.
 op
 let full_ua = i(vsense_full)*1e6
 let zero_ua = i(vsense_zero)*1e6
+let unit_ua = full_ua/31
 let load_v = v(load_full)
-print full_ua zero_ua load_v
+print full_ua zero_ua unit_ua load_v
 .endc
 .end
