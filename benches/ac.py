@@ -80,6 +80,7 @@ def figures(wide, band):
         "gain_emf_db": rf.gain_db(freq, diff / band["v(src)"], F_RF),
         "s11_max_db": rf.worst_db(freq, rf.s11_db(band["v(in)"], band["v(src)"]), 0.4e9, 0.9e9),
         "bw_ghz": rf.bandwidth_hz(wide_freq, wide_gain, 0.1e9, 1e9) / 1e9,
+        "bw_emf_ghz": rf.bandwidth_hz(wide_freq, (wide["v(outp)"] - wide["v(outn)"]) / wide["v(src)"], 0.1e9, 1e9) / 1e9,
         "dfb_boost_db": gain_db - rf.gain_db(freq, gain_cut, F_RF),
         "imbalance_db": rf.imbalance_db(freq, band["v(outp)"], band["v(outn)"], F_RF),
         "phase_error_deg": rf.phase_error_deg(freq, band["v(outp)"], band["v(outn)"], F_RF),
