@@ -67,6 +67,7 @@ rc: deps logic layout
 	@mkdir -p build/rc
 	sed 's|^layout = "build/layout/dfb_core.gds"$$|&\nparasitics = "rc"|' signoff/lna.toml > build/rc/lna_rc.toml
 	grep -q '^parasitics = "rc"$$' build/rc/lna_rc.toml
+	git describe --always --dirty > build/rc/commit
 	-$(SIGNOFF) sim build/rc/lna_rc.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/resistance
 	-$(SIGNOFF) sim signoff/lna.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/capacitance
 	$(PYTHON) tools/rc_table.py build/rc/capacitance build/rc/resistance --output build/rc/rc_table.md

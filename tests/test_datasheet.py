@@ -42,3 +42,20 @@ def test_garbled_trim_curve_raises(tmp_path, text):
 def test_missing_trim_curve_raises(tmp_path):
     with pytest.raises(ValueError, match="cannot be read"):
         plot_trim.read_curve(tmp_path / "trim_curve.csv")
+
+
+def test_wiring_section_needs_make_rc(tmp_path):
+    import datasheet
+    with pytest.raises(datasheet.DatasheetError, match="run make rc first"):
+        datasheet.wiring_section(tmp_path)
+
+
+def test_wiring_section_names_its_run(tmp_path):
+    import datasheet
+    from test_rc_table import run_folder
+    run_folder(tmp_path / "capacitance")
+    run_folder(tmp_path / "resistance", {("noise_figure", "ss_hot"): 0.3})
+    (tmp_path / "commit").write_text("abc1234\n")
+    lines = datasheet.wiring_section(tmp_path)
+    assert any(line.startswith("Run: `make rc` at commit abc1234") for line in lines)
+    assert any(line.startswith("- noise_figure at ss_hot moves +0.300") for line in lines)

@@ -19,6 +19,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, spec_tables, wrdata
 
+sys.path.insert(0, str(ROOT / "tools"))
+import rc_table
+
 CONFIG = "signoff/lna.toml"
 PENDING = "signoff/pending"
 LAYOUT = "build/layout"
@@ -353,9 +356,37 @@ def read_pending(path):
     return groups
 
 
+# wire resistance
+
+def wiring_section(folder):
+    """The ac and noise rows with dfb_core extracted with wire resistance, beside capacitance only (make rc)."""
+    try:
+        revision = (folder / "commit").read_text().strip()
+        capacitance = rc_table.figures(folder / "capacitance")
+        resistance = rc_table.figures(folder / "resistance")
+        bounds = rc_table.limits(ROOT / CONFIG)
+    except FileNotFoundError as error:
+        raise DatasheetError(f"{error.filename} is missing; run make rc first") from None
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    table, misses = rc_table.compare(capacitance, resistance, bounds)
+    stamp = datetime.datetime.fromtimestamp((folder / "resistance" / "spec" / "values.csv").stat().st_mtime,
+                                            datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = ["The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four corners "
+             "with dfb_core extracted with wire resistance as well (a copy of signoff/lna.toml with parasitics = \"rc\" "
+             "on that cell), beside the same benches on the capacitance-only extraction. Each cell gives the figure "
+             "extracted with capacitance only (C) and extracted with wire resistance (RC). The wiring budget is 0.2 dB "
+             "of noise figure and 0.5 dB of gain, with every binding row met.", "",
+             f"Run: `make rc` at commit {revision}, finished {stamp}.", ""]
+    lines += table
+    lines += ["", "Misses of the budget:" if misses else "Every figure is within the budget at every corner."]
+    lines += [f"- {miss}" for miss in misses]
+    return lines
+
+
 # datasheet
 
-def write(run, output):
+def write(run, output, rc_run):
     corners, rows, benches = load_config()
     reports = {name: load_report(run, name) for name in RUNS}
     spec = run / "lna" / "spec"
@@ -453,6 +484,8 @@ def write(run, output):
         lines.append(f"| {row.get('about', row['name'])} | {row['samples']} | {figure} | {shown} | "
                      f"{entry.limit if entry else ''} | {labels[row['name']]} | {status_cell(entry, row, why, benches)} |")
 
+    lines += ["", "## Wiring resistance", ""] + wiring_section(rc_run)
+
     lines += ["", "## Area", "", "| Cell | Area (um2) | From |", "|---|---|---|"]
     total = 0.0
     for cell in DRAWN:
@@ -482,9 +515,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff", help="folder that holds the trim_dac, dfb_core and lna runs")
     parser.add_argument("--output", default="doc/datasheet.md")
+    parser.add_argument("--rc", default="build/rc", help="folder of make rc")
     options = parser.parse_args()
     try:
-        write((ROOT / options.run).resolve(), (ROOT / options.output).resolve())
+        write((ROOT / options.run).resolve(), (ROOT / options.output).resolve(), (ROOT / options.rc).resolve())
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 
