@@ -11,7 +11,7 @@ The first AC deck tied the 50 ohm source straight to rfin, so 4 mA of the CG cur
 The first sizes put M3 and M4 in saturation (gm/gds of 1.5 to 3) as soon as their gates were driven from a fixed voltage. The gain peaked at 28 dB and S11 rose above -6 dB. A load's gm/gds in triode is close to Vsd/(Vov - Vsd), so it must be set by a replica that tracks Vov, not by width alone. The loads are now driven from a triode replica (one finger of M3 under a PMOS level shift), which holds gm/gds near 0.5.
 
 ### Triode load noise is three times its channel conductance
-The first cut gave NF 7.09 dB (noise bench) against the specification's 4.5 dB. The noise bench's per-device shares showed M3 and M4 at 54 % of the output noise. A lone PMOS at the load's bias (Vsd 0.22 V, 2.2 mA) was simulated by hand with .noise: its drain noise was 4kT times 21.7 mS, with gds at 6.9 mS. PSP gives the short triode device about 3 gds of thermal noise, where the plan's budget assumed 1 to 1.5 gds. Because gain and noise both scale as Vsd over Vov, and k at most 0.5 fixes Vov at three times Vsd inside a 1.2 V supply, the load noise cannot fall much without a larger supply or current. Three attempts are recorded in the noise_figure row of signoff/pending.
+The first cut gave NF 7.09 dB (noise bench) against the specification's 4.5 dB. The noise bench's per-device shares showed M3 and M4 at 54 % of the output noise. A lone PMOS at the load's bias (Vsd 0.22 V, 2.2 mA) was simulated by hand with .noise: its drain noise was 4kT times 21.7 mS, with gds at 6.9 mS. PSP gives the short triode device about 3 gds of thermal noise, where the plan's budget assumed 1 to 1.5 gds. Because gain and noise both scale as Vsd over Vov, and k at most 0.5 fixes Vov at three times Vsd inside a 1.2 V supply, the load noise cannot fall much without a larger supply or current. The revised core (below) met the row by putting an rppd across each load, so the PMOS carries a small part of the load current.
 
 ### The CS replica ran 20 % hot
 I(M2) came out at 3.73 mA against 3.1 mA. The cause is channel-length modulation: the replica diode sits at Vds = Vgs (0.5 V), the core device at 0.85 V. The replica feed was reduced, and L2 is 0.15 um with 90 fingers so that gds2 stays near a sixth of gds4. The replica error still moves with the corner, which is one source of the systematic offset that the trim removes.
@@ -37,7 +37,7 @@ The op bench gave Vsd - Vsdsat of -11 mV for the long PMOS that feeds vb_cg. The
 ### Power-up started a relaxation oscillation
 The first op transient took 4 min 50 s, because both outputs swung rail to rail at about 25 MHz after the supply ramp and never stopped. The two triode loads, coupled through Cc3 and Cc4, form an astable multivibrator. The small-signal loop gain was only 0.11 (loop bench), but when one output rises by its own Vsd and that step reaches the other load's gate, that load cannot carry its current once gm/gds is above about 0.4. Its output then collapses and the swing regenerates. Hand analysis gives the condition Vov > 3.4 Vsd for a load to survive the step. A lower gm/gds (0.36) stopped it at tt but left 15 dB of gain, and moving vb_load's decoupling to vss only shortened it. In the startup bench the oscillation still ran through the supply ramp at tt and never stopped at ss_cold, where gm/gds reaches 1.2.
 
-The fix holds the double feedback off until the bias has settled. Two NMOS switches in dfb_core tie the load gates to vb_load while dfb_hold is high. The search drives dfb_hold high in reset and releases it after 8 of its 24 wait cycles, so the loads are coupled only once the operating point is reached, which is a stable point at every corner (loop gain at most 0.64). The startup bench now shows no oscillation at any corner (doc/startup_tt.png), and the op bench holds the feedback the same way for 800 ns. The limit cycle itself still exists beside the operating point, which is listed as large_signal_stability in signoff/pending.
+The fix holds the double feedback off until the bias has settled. Two NMOS switches in dfb_core tie the load gates to vb_load while dfb_hold is high. The search drives dfb_hold high in reset and releases it after 8 of its 24 wait cycles, so the loads are coupled only once the operating point is reached, which is a stable point at every corner (loop gain at most 0.64). The startup bench now shows no oscillation at any corner (doc/startup_tt.png), and the op bench holds the feedback the same way for 800 ns. The limit cycle itself still exists beside the operating point. In the revised core the rppd across each load keeps k at most 0.45, and the overload bench (rows overload_recovery and no_limit_cycle) shows recovery from strong bursts and supply steps at every corner.
 
 ### Capacitive attenuation of the coupling cut the bandwidth
 A 1 pF capacitor from each load gate to vdd halves the coupled step and would allow a larger gm/gds. The series pair of Cc and that capacitor put 0.5 pF on each output, and the bandwidth fell to 1.0 GHz. It was removed.
