@@ -74,16 +74,20 @@ def fill(cell, name, x1, y1, x2, y2, size, space, margin):
     for column in range(columns):
         for row in range(rows):
             rect(cell, name, left + column * pitch, bottom + row * pitch, left + column * pitch + size, bottom + row * pitch + size)
+    return columns * rows
 
 
 def via(cell, lower, upper, x1, y1, x2, y2):
-    """Stacked cuts from metal lower to metal upper over a box, with the metals drawn over it."""
+    """Stacked cuts from metal lower to metal upper over a box, with the metals drawn over it.
+    Returns the fewest cuts of any level."""
     box = pya.DBox(x1, y1, x2, y2)
     first, last = METALS.index(lower), METALS.index(upper)
+    counts = []
     for index in range(first, last + 1):
         rect(cell, METALS[index], x1, y1, x2, y2)
         if index < last:
-            join(cell, METALS[index], box, box)
+            counts.append(join(cell, METALS[index], box, box))
+    return min(counts, default=0)
 
 
 def tie(cell, x1, y1, x2, y2, substrate):
@@ -128,9 +132,8 @@ def join(cell, lower, a, b):
     """Cuts from metal lower to the one above it where the boxes a (lower) and b (upper) overlap."""
     box = overlap(a, b)
     if CUTS[lower] == "tv1":
-        fill(cell, "tv1", box.left, box.bottom, box.right, box.top, 0.42, 0.42, 0.42)
-    else:
-        fill(cell, CUTS[lower], box.left, box.bottom, box.right, box.top, 0.19, 0.29, 0.05)
+        return fill(cell, "tv1", box.left, box.bottom, box.right, box.top, 0.42, 0.42, 0.42)
+    return fill(cell, CUTS[lower], box.left, box.bottom, box.right, box.top, 0.19, 0.29, 0.05)
 
 
 def wire(cell, metal, x1, y1, x2, y2):
@@ -210,12 +213,13 @@ def capacitor_cell(name, width, length):
     return cell, {"top": top, "bottom": bottom}, pya.DBox(0, 0, width, length)
 
 
-def capacitor(parent, values, x, y, turn=0, mirror=False):
-    """Places a capacitor, split into equal parallel parts where one would pass the largest MIM area (MIM.g),
-    so that the lower left corner of its MIM lies at (x, y). The parts are stacked along the side that
-    carries the terminals. Returns the terminals of each part."""
+def capacitor(parent, values, x, y, turn=0, mirror=False, parts=1, apart=2.0):
+    """Places a capacitor, split into equal parallel parts where one would pass the largest MIM area (MIM.g)
+    or where more parts are asked for, so that the lower left corner of its MIM lies at (x, y). The parts
+    are stacked along the side that carries the terminals, apart by the given space. Returns the terminals
+    of each part."""
     width, length = um(values["w"]), um(values["l"])
-    parts = math.ceil(width * length / LARGEST_MIM_UM2 - 1e-9)
+    parts = max(parts, math.ceil(width * length / LARGEST_MIM_UM2 - 1e-9))
     part_width = round(width / parts, 2)
     cell, ports, mim = capacitor_cell(f"cap_{part_width:g}x{length:g}", part_width, length)
     rotation = pya.DTrans(turn, mirror, 0, 0)
@@ -226,10 +230,10 @@ def capacitor(parent, values, x, y, turn=0, mirror=False):
         shift = pya.DVector(x - box.left, y - box.bottom)
         if turn in (1, 3):
             shift += pya.DVector(0, offset)
-            offset += box.height() + 2.0
+            offset += box.height() + apart
         else:
             shift += pya.DVector(offset, 0)
-            offset += box.width() + 2.0
+            offset += box.width() + apart
         placing = pya.DTrans(shift) * rotation
         parent.insert(pya.DCellInstArray(cell.cell_index(), placing))
         found.append({key: placing * terminal for key, terminal in ports.items()})
@@ -393,48 +397,126 @@ def share(values, fingers):
     return {"w": f"{um(values['w']) / int(values['ng']) * fingers:.6g}u", "l": values["l"]}
 
 
+# design currents of the straps and via rows, mA; every one is checked where it is drawn against the
+# kit's DC densities (technology LEF)
+CURRENT_MA = {
+    "vdd strap": 7.1, "vdd riser": 7.1, "load supply": 7.1,
+    "vss strap": 7.1, "cs sources": 6.0, "cs source column": 1.0,
+    "cs drain column": 1.0, "d2 bus": 6.0, "cascode source": 6.0, "cascode drain": 6.0,
+    "outn trunk": 6.0, "outn to load": 6.0,
+    "cg source column": 0.2, "rfin strap": 1.1, "sink": 1.1,
+    "cg drain column": 0.2, "outp strap": 1.1, "outp riser": 1.1,
+}
+MA_PER_UM = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "tm1": 15.0}
+MA_PER_CUT = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 1.4}
+
+
+def rated(name, metals, width):
+    """A strap of the given width on one or more metals in parallel carries its design current."""
+    limit = width * sum(MA_PER_UM[metal] for metal in metals.split("+"))
+    assert limit >= CURRENT_MA[name], f"{name}: {width:.2f} um of {metals} carries {limit:.2f} mA, under its {CURRENT_MA[name]} mA"
+    ratings.append((name, metals, f"{width:.2f} um", limit))
+
+
+def rated_cuts(name, cut, count):
+    limit = count * MA_PER_CUT[cut]
+    assert limit >= CURRENT_MA[name], f"{name}: {count} {cut} cuts carry {limit:.2f} mA, under its {CURRENT_MA[name]} mA"
+    ratings.append((name, cut, f"{count} cuts", limit))
+
+
+ratings = []
+
+
 def dfb_core(sizes):
     devices = sizes["dfb_core"]
     top = layout.create_cell("dfb_core")
     cg, cs, cascode = devices["xm1"], devices["xm2"], devices["xm2c"]
 
-    # cg and cs interdigitated in one row, sources low, drains high
-    pairs = next(count for count in (6, 4, 3, 2, 1) if int(cg["ng"]) % (2 * count) == 0 == int(cs["ng"]) % (2 * count))
+    # cg and cs interdigitated in mirrored order, so that their centroids coincide; sources low, drains high
+    half = ["cg", "cs"] * 3
+    order = half + half[::-1]
+    pieces = order.count("cg")
+    assert int(cg["ng"]) % pieces == 0 == int(cs["ng"]) % pieces
     x, segments = 0.0, []
-    for _ in range(pairs):
-        for role, values, side in (("cg", cg, "high"), ("cs", cs, "low")):
-            fingers = int(values["ng"]) // pairs
-            straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side)
-            segments.append((role, straps))
-            x = straps["active"].right + 0.6
+    for role in order:
+        values, side = (cg, "high") if role == "cg" else (cs, "low")
+        fingers = int(values["ng"]) // pieces
+        straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side)
+        segments.append((role, fingers, straps))
+        x = straps["active"].right + 0.6
     end = x - 0.6
-    width = segments[0][1]["active"].height()
-    bus = {"rfin": wire(top, "m3", -6, 0.2, end, 1.1), "vss": wire(top, "m3", -1, 1.4, end, 2.3),
-           "outp": wire(top, "m3", 0, 2.7, end, 3.6), "d2": wire(top, "m3", 0, 3.9, end, 4.8)}
-    for role, straps in segments:
-        join(top, "m2", straps["S"], bus["rfin" if role == "cg" else "vss"])
-        join(top, "m2", straps["D"], bus["outp" if role == "cg" else "d2"])
-    gate_cg = wire(top, "m2", segments[0][1]["G"].left, width + 0.2, end + 1.5, width + 0.9)
-    gate_cs = wire(top, "m2", -8.5, -0.9, end, -0.2)
+    width = segments[0][2]["active"].height()
+    centroids = {}
+    for role in ("cg", "cs"):
+        chosen = [(fingers, straps["active"].center().x) for name, fingers, straps in segments if name == role]
+        centroids[role] = sum(fingers * middle for fingers, middle in chosen) / sum(fingers for fingers, _ in chosen)
+    print(f"dfb_core centroids: m1 {centroids['cg']:.3f} um, m2 {centroids['cs']:.3f} um")
+    assert abs(centroids["cg"] - centroids["cs"]) < 0.01, centroids
+    middle = grid(end / 2)
 
-    # cascode above the middle of the row, its source on a Metal3 plate down to the d2 bus;
-    # the two gate buses go down to their decoupling capacitors on either side of it
+    # heights of the straps below and above the row
+    vss_band = (-22.0, -11.4)
+    tie_band = (-12.0, -11.4)
+    rfin_band = (-9.4, -3.4)
+    g2_band = (-2.6, -0.2)
+    drain_band = (2.7, 4.8)
+    vb_cg_band = (5.45, 7.0)
+    d2_band = (7.4, 9.8)
+    outp_band = (2.5, 6.5)
+
+    # columns: sources down to rfin and vss, drains up to outp and d2
+    columns = {"cg": [], "cs": []}
+    for role, fingers, straps in segments:
+        source, drain = straps["S"], straps["D"]
+        if role == "cs":
+            column = wire(top, "m3", source.left, vss_band[1], source.right, source.top)
+            rated("cs source column", "m3", column.width())
+            rated_cuts("cs source column", "v2", join(top, "m2", source, column))
+            plate = wire(top, "m3", drain.left, drain.bottom, drain.right, d2_band[1])
+            rated("cs drain column", "m3", plate.width())
+            rated_cuts("cs drain column", "v2", join(top, "m2", drain, plate))
+        else:
+            column = wire(top, "m3", source.left, rfin_band[0], source.right, source.top)
+            rated("cg source column", "m3", column.width())
+            rated_cuts("cg source column", "v2", join(top, "m2", source, column))
+            rated_cuts("cg source column", "v4", via(top, "m3", "m5", source.left, rfin_band[0], source.right, rfin_band[1]))
+            rated_cuts("cg source column", "tv1", join(top, "m5", pya.DBox(source.left, rfin_band[0], source.right, rfin_band[1]),
+                                                      pya.DBox(source.left, rfin_band[0], source.right, rfin_band[1])))
+            rated_cuts("cg drain column", "v4", via(top, "m2", "m5", drain.left, drain.bottom, drain.right, drain.top))
+            rated_cuts("cg drain column", "tv1", join(top, "m5", drain, drain))
+            via(top, "m2", "m4", straps["G"].left, vb_cg_band[0], straps["G"].right, straps["G"].top + 0.9)
+        columns[role].append(column)
+
+    # outp on TopMetal1 over the drains
+    outp_strap = wire(top, "tm1", 0.0, outp_band[0], end, outp_band[1])
+    rated("outp strap", "tm1", outp_strap.height())
+
+    # gate buses: g2 below the row, vb_cg above it on Metal2 with a Metal4 line over it
+    first_cs = next(straps for role, _, straps in segments if role == "cs")
+    last_cs = next(straps for role, _, straps in reversed(segments) if role == "cs")
+    wire(top, "m2", 0.2, vb_cg_band[0] - 0.25, end - 0.2, vb_cg_band[1] - 0.2)
+
+    # d2 bus on Metal3 and Metal4 under the cascode
+    d2_bus = wire(top, "m3", first_cs["D"].left, d2_band[0], last_cs["D"].right, d2_band[1])
+    d2_upper = wire(top, "m4", first_cs["D"].left, d2_band[0] + 0.2, last_cs["D"].right, d2_band[1])
+    rated("d2 bus", "m3+m4", d2_upper.height())
+    rated_cuts("d2 bus", "v3", join(top, "m3", d2_bus, d2_upper))
+
+    # cascode above the row, its source strap straight on the d2 bus
     fingers = int(cascode["ng"])
-    probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
     row = width + 2.5
-    # centred over the row, but no further left than 42 um, so that the load group's bias lines
-    # to its left stay clear of the rfin riser
+    # no further left than 42 um, so that the load group's bias lines to its left stay clear
+    probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
     left = max(round((end - probe.width()) / 2, 2), 42.36)
-    rise_dec, rise_casc = min(39.0, grid(left - 3.4)), max(80.0, grid(left + probe.width() + 3.0))
     straps = mos(top, "nmos", left, row, cascode, fingers, "high")
-    plate = wire(top, "m3", straps["S"].left, 3.9, straps["S"].right, straps["S"].top)
-    join(top, "m2", straps["S"], plate)
-    bus["outn"] = wire(top, "m3", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
-    join(top, "m2", straps["D"], bus["outn"])
-    gate_casc = wire(top, "m2", straps["G"].left, straps["G"].bottom, rise_casc + 1.5, straps["G"].top)
+    rated_cuts("cascode source", "v2", join(top, "m2", straps["S"], d2_bus))
+    outn_bus = wire(top, "m3", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
+    rated_cuts("cascode drain", "v2", join(top, "m2", straps["D"], outn_bus))
+    wire(top, "m4", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
+    rated_cuts("cascode drain", "v3", join(top, "m3", outn_bus, outn_bus))
+    rated("cascode drain", "m3+m4", outn_bus.height())
     cascode_box = straps["active"]
-
-    low = (-2.2, -1.6)
+    gate_casc = straps["G"]
     high = (gate_casc.top + 0.8, gate_casc.top + 1.4)
 
     # loads in one well, sources low on a vdd bus, drains high, each rppd beside its pmos
@@ -446,33 +528,38 @@ def dfb_core(sizes):
     ring(top, well.left + 0.5, well.bottom + 0.5, well.right - 0.5, well.top - 0.5, 0.5, substrate=False)
     feed_cs = resistor(top, grid(well.left - 1.48 - um(devices["xrp4"]["w"])), 20.3, devices["xrp4"])
     feed_cg = resistor(top, well.right + 1.5, 20.3, devices["xrp3"])
-    supply = wire(top, "m3", feed_cs[0].left - 1.0, 19.7, feed_cg[0].right + 1.0, 21.3)
+    anchor = feed_cs[0].left - 0.02
+    rise_cg = grid(feed_cg[0].right + 2.0)
+
+    # cross-coupling capacitors and the outn pole capacitor above the loads
+    coupling_cs = capacitor(top, devices["xcc4"], anchor - 11.5, 34.0)[0]
+    coupling_cg = capacitor(top, devices["xcc3"], rise_cg - 8.0, 34.0)[0]
+    pole_x = coupling_cg["bottom"].left + um(devices["xcc3"]["w"]) + 3.0
+    pole = capacitor(top, devices["xcn"], pole_x, 34.0, turn=2, mirror=True)[0]
+    pole_right = pole_x + um(devices["xcn"]["w"])
+
+    # supply bus under the load sources, out to a riser right of the capacitors and up to the vdd strap
+    riser_x = grid(pole_right + 2.0)
+    supply = wire(top, "m3", feed_cs[0].left - 1.0, 17.5, riser_x + 4.0, 21.3)
+    rated("load supply", "m3", supply.height())
     for load in (load_cs, load_cg):
         join(top, "m2", load["S"], supply)
     for left in (well.left + 0.5, well.right - 1.0):
         via(top, "m1", "m3", left, 19.8, left + 0.5, 21.2)
     for low_end, _ in (feed_cs, feed_cg):
         via(top, "m1", "m3", low_end.left, low_end.bottom, low_end.right, low_end.top)
+    rated_cuts("vdd riser", "v3", via(top, "m3", "m5", riser_x, supply.bottom, riser_x + 4.0, supply.top))
     drain_cs = wire(top, "m2", feed_cs[1].left, load_cs["D"].bottom, load_cs["D"].right, load_cs["D"].top)
     join(top, "m1", feed_cs[1], drain_cs)
     drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
     join(top, "m1", feed_cg[1], drain_cg)
-    label(top, "m3", "vdd", supply.left + 0.5, 20.5)
-
-    # cross-coupling capacitors and the outn pole capacitor above the loads
-    rise_cg = grid(feed_cg[0].right + 2.0)
-    anchor = feed_cs[0].left - 0.02
-    coupling_cs = capacitor(top, devices["xcc4"], anchor - 11.5, 34.0)[0]
-    coupling_cg = capacitor(top, devices["xcc3"], rise_cg - 8.0, 34.0)[0]
-    pole_x = coupling_cg["bottom"].left + um(devices["xcc3"]["w"]) + 3.0
-    pole = capacitor(top, devices["xcn"], pole_x, 34.0, turn=2, mirror=True)[0]
 
     # outn: cascode drain bus up to the cs load, and on to cc3 and cn
-    trunk = wire(top, "m4", load_cs["D"].left + 0.2, bus["outn"].bottom, load_cs["D"].left + 1.7, drain_cs.top)
+    trunk = wire(top, "m4", load_cs["D"].left - 1.8, outn_bus.bottom, load_cs["D"].left + 1.7, drain_cs.top)
+    rated("outn trunk", "m4", trunk.width())
     pad = wire(top, "m3", trunk.left, drain_cs.bottom, trunk.right, drain_cs.top)
-    join(top, "m2", drain_cs, pad)
-    join(top, "m3", pad, trunk)
-    join(top, "m3", bus["outn"], trunk)
+    rated_cuts("outn to load", "v2", join(top, "m2", drain_cs, pad))
+    rated_cuts("outn to load", "v3", join(top, "m3", pad, trunk))
     step = grid(feed_cs[1].left + 4.5)
     riser = wire(top, "m4", step, drain_cs.bottom, step + 1.0, 27.6)
     pad = wire(top, "m3", step, drain_cs.bottom, step + 1.0, drain_cs.top)
@@ -480,29 +567,21 @@ def dfb_core(sizes):
     join(top, "m3", pad, riser)
     across_n = wire(top, "m3", step, 26.8, grid(pole["top"].center().x) + 1.0, 27.6)
     join(top, "m3", across_n, riser)
-    label(top, "m3", "outn", rise_cg + 5.0, 27.2)
+    label(top, "m2", "outn", (trunk.left + drain_cs.right) / 2, drain_cs.center().y)
 
-    # outp: cg drain bus up to the cg load and cc4
-    trunk = wire(top, "m4", well.right - 1.5, bus["outp"].bottom, well.right - 0.5, 29.0)
-    join(top, "m3", bus["outp"], trunk)
+    # outp: TopMetal1 from the cg drains up to the cg load and cc4
+    rise_p = grid(well.right - 2.5)
+    outp_riser = wire(top, "tm1", rise_p, outp_band[0], rise_p + 2.0, 29.0)
+    rated("outp riser", "tm1", outp_riser.width())
     # the pad keeps the Metal3 space to the vdd bus below when the load fingers are short
-    pad = wire(top, "m3", trunk.left, max(drain_cg.bottom, supply.top + 0.25), trunk.right, drain_cg.top)
-    join(top, "m2", drain_cg, pad)
-    join(top, "m3", pad, trunk)
+    rated_cuts("outp riser", "v2", via(top, "m2", "m5", rise_p, max(drain_cg.bottom, supply.top + 0.25), rise_p + 2.0, drain_cg.top))
+    rated_cuts("outp riser", "tv1", join(top, "m5", outp_riser, pya.DBox(rise_p, drain_cg.bottom, rise_p + 2.0, drain_cg.top)))
     rise_cs = grid(coupling_cs["top"].center().x) - 0.5
-    across_p = wire(top, "m3", rise_cs, 28.2, trunk.right, 29.0)
-    join(top, "m3", across_p, trunk)
-    label(top, "m3", "outp", trunk.left - 3.0, 28.6)
-
-    # Metal4 straps from the vss bus to the substrate ties below and above the rows
-    risers = (rise_dec + 0.5, rise_casc + 0.5, trunk.center().x)
-    for place_x in [3.0 + 9.5 * index for index in range(int((end - 4.0) / 9.5) + 1)]:
-        if cascode_box.left - 1.5 < place_x < cascode_box.right + 1.5 or min(abs(place_x - x) for x in risers) < 1.6:
-            continue
-        strap = wire(top, "m4", place_x - 0.5, low[0], place_x + 0.5, high[1])
-        for band in (low, high):
-            via(top, "m1", "m4", place_x - 0.3, band[0], place_x + 0.3, band[1])
-        join(top, "m3", bus["vss"], strap)
+    across_p = wire(top, "m3", rise_cs, 28.2, rise_p + 2.0, 29.0)
+    via(top, "m3", "m4", rise_p, across_p.bottom, rise_p + 2.0, across_p.top)
+    join(top, "m4", across_p, wire(top, "m5", rise_p, 26.0, rise_p + 2.0, 29.0))
+    join(top, "m5", outp_riser, pya.DBox(rise_p, 26.0, rise_p + 2.0, 29.0))
+    label(top, "m3", "outp", rise_p + 1.0, across_p.center().y)
 
     # hold switches and gate bias resistors
     hold_cs = mos(top, "nmos", anchor - 5.0, 20.5, devices["xs4"], 1, "low")
@@ -552,54 +631,110 @@ def dfb_core(sizes):
     riser = wire(top, "m4", rise_cs, across_p.bottom, rise_cs + 1.0, coupling_cs["top"].center().y)
     join(top, "m3", across_p, riser)
     for terminal in (coupling_cg["top"], pole["top"]):
-        middle = grid(terminal.center().x)
-        riser = wire(top, "m4", middle - 0.5, across_n.bottom, middle + 0.5, terminal.center().y)
+        centre = grid(terminal.center().x)
+        riser = wire(top, "m4", centre - 0.5, across_n.bottom, centre + 0.5, terminal.center().y)
         join(top, "m3", across_n, riser)
 
-    # vss column on the right: ties, vss bus and the pole capacitor bottom plate
-    right = max(grid(end + 7.5), grid(pole["bottom"].right + 3.7))
-    for band in (low, high):
-        tie(top, -2, band[0], right + 2.5, band[1], True)
-        via(top, "m1", "m4", right + 0.1, band[0], right + 1.4, band[1])
-    column = wire(top, "m4", right, low[0], right + 1.5, pole["bottom"].top)
-    join(top, "m3", wire(top, "m3", end, bus["vss"].bottom, right + 1.5, bus["vss"].top), column)
-    wire(top, "m4", pole["bottom"].left, pole["bottom"].bottom, right + 1.5, pole["bottom"].top)
-    label(top, "m3", "vss", -0.5, 1.85)
+    # input: sink right of the row, the two halves of the input capacitor at both ends of the row,
+    # gate resistor under the left half
+    sink = resistor(top, grid(end + 2.5 + um(devices["xr5"]["w"])), rfin_band[0] - 0.5, devices["xr5"], turn=True)
+    rated_cuts("sink", "v1", via(top, "m1", "m5", sink[0].left, rfin_band[0], sink[0].right + 0.6, rfin_band[1]))
+    rfin_strap = wire(top, "m5", -1.0, rfin_band[0], sink[0].right + 0.6, rfin_band[1])
+    rated("rfin strap", "m5", rfin_strap.height())
+    sink_column = wire(top, "m3", sink[1].left - 0.6, vss_band[0], sink[1].right, high[1])
+    rated_cuts("sink", "v1", via(top, "m1", "m3", sink[1].left - 0.6, rfin_band[0], sink[1].right, rfin_band[1]))
+    cin = devices["xcin"]
+    cin_width = um(cin["w"]) / 2
+    cin_left = grid(-4.0 - cin_width)
+    cin_right = grid(max(sink[1].right, riser_x + 4.0) + 3.0)
+    halves = capacitor(top, cin, cin_left, 0.0, apart=cin_right - cin_left - cin_width)
+    assert len(halves) == 2
+    rfin_top = wire(top, "tm1", halves[0]["top"].left, rfin_band[0], halves[1]["top"].right, rfin_band[1])
+    rated("rfin strap", "tm1", rfin_top.height())
+    rated_cuts("sink", "tv1", join(top, "m5", pya.DBox(sink[0].left, rfin_band[0], sink[0].right + 0.6, rfin_band[1]), rfin_top))
+    g2_bus = wire(top, "m2", halves[0]["bottom"].left, g2_band[0], halves[1]["bottom"].right, g2_band[1])
+    for half_terminals in halves:
+        bottom = half_terminals["bottom"]
+        via(top, "m2", "m4", bottom.left, max(bottom.bottom, g2_band[0]), bottom.right, min(bottom.top, g2_band[1]))
+    gate_feed = resistor(top, grid(halves[0]["bottom"].right - 1.0), rfin_band[0] + 0.6, devices["xrg2"], turn=True)
+    far, near = gate_feed
+    via(top, "m1", "m2", near.left, near.bottom, near.right, near.top)
+    wire(top, "m2", near.left - 0.1, near.bottom, near.right + 0.1, g2_bus.bottom)
+    via(top, "m1", "m3", far.left, far.bottom, far.right, far.top)
+    label(top, "m3", "vb_cs", far.center().x, far.center().y)
 
-    # decoupling of vb_cg and vb_casc under the rows, bottom plates to the lower ties
-    decoupling = capacitor(top, devices["xcdec"], 20.0, -58.0, turn=2)[0]
-    cascode_decoupling = capacitor(top, devices["xcdc"], 76.0, -36.0, turn=2)[0]
-    for gate, x, terminal in ((gate_cg, rise_dec, decoupling["top"]), (gate_casc, rise_casc, cascode_decoupling["top"])):
-        via(top, "m2", "m4", x, gate.bottom, x + 1.0, gate.top)
-        wire(top, "m4", x, terminal.center().y, x + 1.0, gate.top)
-    for terminal in (decoupling["bottom"], cascode_decoupling["bottom"]):
-        x = grid(terminal.left + 3.0)
-        via(top, "m1", "m4", x - 0.3, low[0], x + 0.3, low[1])
-        wire(top, "m4", x - 0.5, terminal.center().y, x + 0.5, low[1])
-    label(top, "m2", "vb_cg", end, gate_cg.center().y)
-    label(top, "m2", "vb_casc", gate_casc.right - 0.5, gate_casc.center().y)
+    # substrate ties under the row and over the cascode, both on the vss strap through the end columns
+    tie_left = -2.2
+    tie_right = max(sink_column.right, pole_right)
+    for band in (tie_band, high):
+        tie(top, tie_left, band[0], tie_right, band[1], True)
+    via(top, "m1", "m3", tie_left, tie_band[0], tie_right, tie_band[1])
+    left_column = wire(top, "m3", tie_left, vss_band[0], tie_left + 1.0, high[1])
+    for column in (left_column, sink_column):
+        via(top, "m1", "m3", column.left, high[0], column.right, high[1])
 
-    # input: sink and cs gate resistor below, input capacitor to the left
-    sink = resistor(top, -6.0, -15.7, devices["xr5"])
-    via(top, "m1", "m3", sink[1].left, sink[1].bottom, -4.5, sink[1].top)
-    via(top, "m1", "m4", 2.6, sink[0].bottom, 3.4, sink[0].top)
-    wire(top, "m4", 2.5, sink[0].bottom, 3.5, low[0])
-    gate_feed = resistor(top, 12.0, -21.0, devices["xrg2"], turn=True)
-    via(top, "m1", "m3", gate_feed[1].left, gate_feed[1].bottom + 0.1, gate_feed[1].right + 0.5, gate_feed[1].top - 0.1)
-    label(top, "m3", "vb_cs", gate_feed[1].right + 0.2, gate_feed[1].center().y)
-    via(top, "m1", "m4", gate_feed[0].left, gate_feed[0].bottom + 0.1, gate_feed[0].right, gate_feed[0].top - 0.1)
-    parts = capacitor(top, devices["xcin"], -14.0 - um(devices["xcin"]["l"]), -41.8, turn=1)
-    via(top, "m2", "m4", -8.5, gate_cs.bottom, -7.0, gate_cs.top)
-    gates, inputs = [gate_feed[0].bottom, gate_cs.top], [sink[1].bottom, bus["rfin"].top]
-    for part in parts:
-        gate_y, input_y = grid(part["bottom"].center().y), grid(part["top"].center().y)
-        gates.append(wire(top, "m4", part["bottom"].left, gate_y - 1.0, -7.0, gate_y + 1.0).bottom)
-        stub = wire(top, "m3", part["top"].left, input_y - 0.8, -4.5, input_y + 0.8)
-        join(top, "m3", stub, part["top"])
-        inputs.append(stub.top)
-    wire(top, "m4", -8.5, min(gates), -7.0, max(gates) + 2.0)
-    wire(top, "m3", -6.0, min(inputs), -4.5, max(inputs))
-    label(top, "m3", "rfin", -5.25, 10.0)
+    # decoupling of vb_cg in two halves beyond the input capacitor, so that its gate bus is fed from
+    # both ends; vb_casc decoupling above the right half
+    decoupling = {"w": f"{um(devices['xcdec']['w']) / 2:.6g}u", "l": devices["xcdec"]["l"]}
+    decoupling_width = um(decoupling["w"])
+    decoupling_left = grid(cin_left - 4.0 - decoupling_width)
+    decoupling_right = grid(cin_right + cin_width + 4.0)
+    ends = [capacitor(top, decoupling, decoupling_left, 10.0)[0],
+            capacitor(top, decoupling, decoupling_right, 10.0, turn=2, mirror=True)[0]]
+    vb_cg_line = wire(top, "m4", ends[0]["top"].left, vb_cg_band[0], ends[1]["top"].right, vb_cg_band[1])
+    label(top, "m4", "vb_cg", ends[0]["top"].left + 1.0, vb_cg_line.center().y)
+    cascode_width = um(devices["xcdc"]["w"])
+    cascode_decoupling = capacitor(top, devices["xcdc"], decoupling_right, 10.0 + um(decoupling["l"]) + 7.0, turn=2, mirror=True)[0]
+    casc_top = cascode_decoupling["top"]
+    # the gate bus is doubled on Metal3 only, since the outn trunk crosses it on Metal4
+    turn = cascode_box.right + 1.0
+    via(top, "m2", "m3", gate_casc.left, gate_casc.bottom, gate_casc.right, gate_casc.top)
+    wire(top, "m3", gate_casc.right - 1.0, gate_casc.bottom, turn + 1.5, gate_casc.top)
+    feed = wire(top, "m4", turn, 10.6, casc_top.right, gate_casc.top)
+    join(top, "m3", pya.DBox(turn, gate_casc.bottom, turn + 1.5, gate_casc.top), feed)
+    wire(top, "m4", casc_top.left, feed.bottom, casc_top.right, casc_top.top)
+    label(top, "m3", "vb_casc", gate_casc.center().x, gate_casc.center().y)
+    outer = [ends[0]["bottom"], ends[1]["bottom"], cascode_decoupling["bottom"]]
+    for terminal in outer:
+        wire(top, "m4", terminal.left, vss_band[1], terminal.right, terminal.top)
+    pole_drop = wire(top, "m4", pole_right - 5.0, high[0], pole_right - 1.0, pole["bottom"].top)
+    via(top, "m1", "m4", pole_drop.left, high[0], pole_drop.right, high[1])
+
+    # vss strap along the bottom edge on Metal3 to TopMetal1, the cs source columns straight on it
+    strap_left, strap_right = decoupling_left, max(terminal.right for terminal in outer) + 0.6
+    for metal in ("m3", "m4", "m5", "tm1"):
+        wire(top, metal, strap_left, vss_band[0], strap_right, vss_band[1])
+    rated("vss strap", "m4", vss_band[1] - vss_band[0])
+    for column in columns["cs"]:
+        rated_cuts("cs source column", "v3", via(top, "m3", "tm1", column.left, vss_band[0] + 0.5, column.right, vss_band[1] - 1.0))
+    label(top, "m4", "vss", middle, grid(sum(vss_band) / 2))
+    for column in columns["cs"]:
+        label(top, "m4", "vss", grid(column.center().x), grid(sum(vss_band) / 2))
+
+    # vdd strap along the top edge on Metal5 and TopMetal1, fed by the riser right of the capacitors
+    strap_top = grid(max(cascode_decoupling["top"].top + cascode_width, 10.0 + um(cin["l"]), 34.0 + um(devices["xcc3"]["l"])) + 3.0)
+    vdd_band = (strap_top, strap_top + 6.0)
+    for metal in ("m5", "tm1"):
+        wire(top, metal, strap_left, vdd_band[0], strap_right, vdd_band[1])
+    rated("vdd strap", "m5", vdd_band[1] - vdd_band[0])
+    vdd_riser = wire(top, "m5", riser_x, supply.bottom, riser_x + 4.0, vdd_band[1])
+    wire(top, "tm1", riser_x, supply.bottom, riser_x + 4.0, vdd_band[1])
+    rated("vdd riser", "m5", vdd_riser.width())
+    rated_cuts("vdd riser", "tv1", join(top, "m5", vdd_riser, pya.DBox(riser_x, supply.bottom, riser_x + 4.0, supply.top)))
+    rated_cuts("vdd strap", "tv1", join(top, "m5", pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1]),
+                                        pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1])))
+    label(top, "tm1", "vdd", riser_x + 2.0, sum(vdd_band) / 2)
+    for place_x in (strap_left + 5.0, middle, strap_right - 5.0):
+        label(top, "tm1", "vdd", grid(place_x), sum(vdd_band) / 2)
+
+    # rfin pin on the strap under the middle of the row
+    label(top, "tm1", "rfin", middle, grid(sum(rfin_band) / 2))
+    for terminal in halves:
+        label(top, "tm1", "rfin", grid(terminal["top"].center().x), grid(sum(rfin_band) / 2))
+
+    print("dfb_core current density:")
+    for name, layer_name, size, limit in ratings:
+        print(f"  {name:18s} {layer_name:6s} {size:>10s}  {CURRENT_MA[name]:4.1f} mA of {limit:6.1f} mA")
     return top
 
 
