@@ -464,17 +464,16 @@ def dfb_core(sizes):
     d2_band = (7.4, 9.8)
     outp_band = (2.5, 6.5)
 
-    # columns: sources down to rfin and vss, drains up to outp and d2
+    # columns: sources down to vss and rfin, drains up to d2 and outp
     columns = {"cg": [], "cs": []}
+    targets = {"cg": ("rfin", "outp"), "cs": ("vss", "d2")}
     for role, fingers, straps in segments:
         source, drain = straps["S"], straps["D"]
-        if role == "cs":
+        source_net, drain_net = targets[role]
+        if source_net == "vss":
             column = wire(top, "m3", source.left, vss_band[1], source.right, source.top)
             rated("cs source column", "m3", column.width())
             rated_cuts("cs source column", "v2", join(top, "m2", source, column))
-            plate = wire(top, "m3", drain.left, drain.bottom, drain.right, d2_band[1])
-            rated("cs drain column", "m3", plate.width())
-            rated_cuts("cs drain column", "v2", join(top, "m2", drain, plate))
         else:
             column = wire(top, "m3", source.left, rfin_band[0], source.right, source.top)
             rated("cg source column", "m3", column.width())
@@ -482,9 +481,13 @@ def dfb_core(sizes):
             rated_cuts("cg source column", "v4", via(top, "m3", "m5", source.left, rfin_band[0], source.right, rfin_band[1]))
             rated_cuts("cg source column", "tv1", join(top, "m5", pya.DBox(source.left, rfin_band[0], source.right, rfin_band[1]),
                                                       pya.DBox(source.left, rfin_band[0], source.right, rfin_band[1])))
+        if drain_net == "d2":
+            plate = wire(top, "m3", drain.left, drain.bottom, drain.right, d2_band[1])
+            rated("cs drain column", "m3", plate.width())
+            rated_cuts("cs drain column", "v2", join(top, "m2", drain, plate))
+        else:
             rated_cuts("cg drain column", "v4", via(top, "m2", "m5", drain.left, drain.bottom, drain.right, drain.top))
             rated_cuts("cg drain column", "tv1", join(top, "m5", drain, drain))
-            via(top, "m2", "m4", straps["G"].left, vb_cg_band[0], straps["G"].right, straps["G"].top + 0.9)
         columns[role].append(column)
 
     # outp on TopMetal1 over the drains
@@ -494,7 +497,9 @@ def dfb_core(sizes):
     # gate buses: g2 below the row, vb_cg above it on Metal2 with a Metal4 line over it
     first_cs = next(straps for role, _, straps in segments if role == "cs")
     last_cs = next(straps for role, _, straps in reversed(segments) if role == "cs")
-    wire(top, "m2", 0.2, vb_cg_band[0] - 0.25, end - 0.2, vb_cg_band[1] - 0.2)
+    vb_cg_bus = wire(top, "m2", -1.0, vb_cg_band[0] - 0.25, end + 1.0, vb_cg_band[1] - 0.2)
+    for place_x in (vb_cg_bus.left + 0.2, vb_cg_bus.right - 1.2):
+        via(top, "m2", "m4", place_x, vb_cg_band[0], place_x + 1.0, vb_cg_bus.top)
 
     # d2 bus on Metal3 and Metal4 under the cascode
     d2_bus = wire(top, "m3", first_cs["D"].left, d2_band[0], last_cs["D"].right, d2_band[1])
@@ -628,12 +633,11 @@ def dfb_core(sizes):
     label(top, "m3", "vb3", x + 0.4, 23.4)
 
     # outputs up to the top plates of cc4, cc3 and cn
-    riser = wire(top, "m4", rise_cs, across_p.bottom, rise_cs + 1.0, coupling_cs["top"].center().y)
-    join(top, "m3", across_p, riser)
-    for terminal in (coupling_cg["top"], pole["top"]):
+    across = {"outp": across_p, "outn": across_n}
+    for terminal, net in ((coupling_cs["top"], "outp"), (coupling_cg["top"], "outn"), (pole["top"], "outn")):
         centre = grid(terminal.center().x)
-        riser = wire(top, "m4", centre - 0.5, across_n.bottom, centre + 0.5, terminal.center().y)
-        join(top, "m3", across_n, riser)
+        riser = wire(top, "m4", centre - 0.5, across[net].bottom, centre + 0.5, terminal.center().y)
+        join(top, "m3", across[net], riser)
 
     # input: sink right of the row, the two halves of the input capacitor at both ends of the row,
     # gate resistor under the left half
