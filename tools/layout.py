@@ -497,9 +497,9 @@ def dfb_core(sizes):
     # gate buses: g2 below the row, vb_cg above it on Metal2 with a Metal4 line over it
     first_cs = next(straps for role, _, straps in segments if role == "cs")
     last_cs = next(straps for role, _, straps in reversed(segments) if role == "cs")
-    vb_cg_bus = wire(top, "m2", -1.0, vb_cg_band[0] - 0.25, end + 1.0, vb_cg_band[1] - 0.2)
-    for place_x in (vb_cg_bus.left + 0.2, vb_cg_bus.right - 1.2):
-        via(top, "m2", "m4", place_x, vb_cg_band[0], place_x + 1.0, vb_cg_bus.top)
+    wire(top, "m2", -0.6, vb_cg_band[0] - 0.25, end + 0.6, vb_cg_band[1])
+    for place_x in (-2.6, end + 0.6):
+        via(top, "m2", "m4", place_x, 3.0, place_x + 2.0, vb_cg_band[1])
 
     # d2 bus on Metal3 and Metal4 under the cascode
     d2_bus = wire(top, "m3", first_cs["D"].left, d2_band[0], last_cs["D"].right, d2_band[1])
@@ -576,17 +576,18 @@ def dfb_core(sizes):
 
     # outp: TopMetal1 from the cg drains up to the cg load and cc4
     rise_p = grid(well.right - 2.5)
-    outp_riser = wire(top, "tm1", rise_p, outp_band[0], rise_p + 2.0, 29.0)
+    outp_riser = wire(top, "tm1", rise_p, outp_band[0], rise_p + 3.0, 29.0)
     rated("outp riser", "tm1", outp_riser.width())
     # the pad keeps the Metal3 space to the vdd bus below when the load fingers are short
-    rated_cuts("outp riser", "v2", via(top, "m2", "m5", rise_p, max(drain_cg.bottom, supply.top + 0.25), rise_p + 2.0, drain_cg.top))
-    rated_cuts("outp riser", "tv1", join(top, "m5", outp_riser, pya.DBox(rise_p, drain_cg.bottom, rise_p + 2.0, drain_cg.top)))
+    landing = pya.DBox(rise_p, max(drain_cg.bottom, supply.top + 0.25), rise_p + 3.0, drain_cg.top)
+    rated_cuts("outp riser", "v2", via(top, "m2", "m5", landing.left, landing.bottom, landing.right, landing.top))
+    rated_cuts("outp riser", "tv1", join(top, "m5", outp_riser, landing))
     rise_cs = grid(coupling_cs["top"].center().x) - 0.5
-    across_p = wire(top, "m3", rise_cs, 28.2, rise_p + 2.0, 29.0)
-    via(top, "m3", "m4", rise_p, across_p.bottom, rise_p + 2.0, across_p.top)
-    join(top, "m4", across_p, wire(top, "m5", rise_p, 26.0, rise_p + 2.0, 29.0))
-    join(top, "m5", outp_riser, pya.DBox(rise_p, 26.0, rise_p + 2.0, 29.0))
-    label(top, "m3", "outp", rise_p + 1.0, across_p.center().y)
+    across_p = wire(top, "m3", rise_cs, 28.2, rise_p + 3.0, 29.0)
+    via(top, "m3", "m4", rise_p, across_p.bottom, rise_p + 3.0, across_p.top)
+    join(top, "m4", across_p, wire(top, "m5", rise_p, 26.0, rise_p + 3.0, 29.0))
+    join(top, "m5", outp_riser, pya.DBox(rise_p, 26.0, rise_p + 3.0, 29.0))
+    label(top, "tm1", "outp", rise_p + 1.5, grid(drain_cg.center().y))
 
     # hold switches and gate bias resistors
     hold_cs = mos(top, "nmos", anchor - 5.0, 20.5, devices["xs4"], 1, "low")
@@ -641,7 +642,7 @@ def dfb_core(sizes):
 
     # input: sink right of the row, the two halves of the input capacitor at both ends of the row,
     # gate resistor under the left half
-    sink = resistor(top, grid(end + 2.5 + um(devices["xr5"]["w"])), rfin_band[0] - 0.5, devices["xr5"], turn=True)
+    sink = resistor(top, grid(end + 4.5 + um(devices["xr5"]["l"]) + 0.43), rfin_band[0] - 0.5, devices["xr5"], turn=True)
     rated_cuts("sink", "v1", via(top, "m1", "m5", sink[0].left, rfin_band[0], sink[0].right + 0.6, rfin_band[1]))
     rfin_strap = wire(top, "m5", -1.0, rfin_band[0], sink[0].right + 0.6, rfin_band[1])
     rated("rfin strap", "m5", rfin_strap.height())
@@ -668,7 +669,7 @@ def dfb_core(sizes):
     label(top, "m3", "vb_cs", far.center().x, far.center().y)
 
     # substrate ties under the row and over the cascode, both on the vss strap through the end columns
-    tie_left = -2.2
+    tie_left = -4.2
     tie_right = max(sink_column.right, pole_right)
     for band in (tie_band, high):
         tie(top, tie_left, band[0], tie_right, band[1], True)
@@ -686,6 +687,8 @@ def dfb_core(sizes):
     ends = [capacitor(top, decoupling, decoupling_left, 10.0)[0],
             capacitor(top, decoupling, decoupling_right, 10.0, turn=2, mirror=True)[0]]
     vb_cg_line = wire(top, "m4", ends[0]["top"].left, vb_cg_band[0], ends[1]["top"].right, vb_cg_band[1])
+    wire(top, "m4", ends[0]["top"].left, 1.0, -0.6, vb_cg_band[1])
+    wire(top, "m4", end + 0.6, 1.0, ends[1]["top"].right, vb_cg_band[1])
     label(top, "m4", "vb_cg", ends[0]["top"].left + 1.0, vb_cg_line.center().y)
     cascode_width = um(devices["xcdc"]["w"])
     cascode_decoupling = capacitor(top, devices["xcdc"], decoupling_right, 10.0 + um(decoupling["l"]) + 7.0, turn=2, mirror=True)[0]
@@ -693,10 +696,12 @@ def dfb_core(sizes):
     # the gate bus is doubled on Metal3 only, since the outn trunk crosses it on Metal4
     turn = cascode_box.right + 1.0
     via(top, "m2", "m3", gate_casc.left, gate_casc.bottom, gate_casc.right, gate_casc.top)
-    wire(top, "m3", gate_casc.right - 1.0, gate_casc.bottom, turn + 1.5, gate_casc.top)
+    wire(top, "m3", gate_casc.right - 1.0, gate_casc.bottom, turn, gate_casc.top)
+    landing = wire(top, "m3", turn, 10.6, turn + 3.0, gate_casc.top)
     feed = wire(top, "m4", turn, 10.6, casc_top.right, gate_casc.top)
-    join(top, "m3", pya.DBox(turn, gate_casc.bottom, turn + 1.5, gate_casc.top), feed)
-    wire(top, "m4", casc_top.left, feed.bottom, casc_top.right, casc_top.top)
+    join(top, "m3", landing, feed)
+    wire(top, "m4", end + 1.2, 9.0, casc_top.right, gate_casc.top)
+    wire(top, "m4", casc_top.left, 9.0, casc_top.right, casc_top.top)
     label(top, "m3", "vb_casc", gate_casc.center().x, gate_casc.center().y)
     outer = [ends[0]["bottom"], ends[1]["bottom"], cascode_decoupling["bottom"]]
     for terminal in outer:
