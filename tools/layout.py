@@ -499,7 +499,7 @@ def dfb_core(sizes):
     last_cs = next(straps for role, _, straps in reversed(segments) if role == "cs")
     wire(top, "m2", -0.6, vb_cg_band[0] - 0.25, end + 0.6, vb_cg_band[1])
     for place_x in (-2.6, end + 0.6):
-        via(top, "m2", "m4", place_x, 3.0, place_x + 2.0, vb_cg_band[1])
+        via(top, "m2", "m4", place_x, 1.0, place_x + 2.0, vb_cg_band[1])
 
     # d2 bus on Metal3 and Metal4 under the cascode
     d2_bus = wire(top, "m3", first_cs["D"].left, d2_band[0], last_cs["D"].right, d2_band[1])
@@ -678,11 +678,13 @@ def dfb_core(sizes):
     for column in (left_column, sink_column):
         via(top, "m1", "m3", column.left, high[0], column.right, high[1])
 
-    # decoupling of vb_cg in two halves beyond the input capacitor, so that its gate bus is fed from
-    # both ends; vb_casc decoupling above the right half
-    decoupling = {"w": f"{um(devices['xcdec']['w']) / 2:.6g}u", "l": devices["xcdec"]["l"]}
-    decoupling_width = um(decoupling["w"])
-    decoupling_left = grid(cin_left - 4.0 - decoupling_width)
+    # decoupling of vb_cg and vb_casc in two halves each beyond the input capacitor, so that both gate
+    # buses are fed from both ends
+    def halved(values):
+        return {"w": f"{um(values['w']) / 2:.6g}u", "l": values["l"]}
+
+    decoupling = halved(devices["xcdec"])
+    decoupling_left = grid(cin_left - 4.0 - um(decoupling["w"]))
     decoupling_right = grid(cin_right + cin_width + 4.0)
     ends = [capacitor(top, decoupling, decoupling_left, 10.0)[0],
             capacitor(top, decoupling, decoupling_right, 10.0, turn=2, mirror=True)[0]]
@@ -690,20 +692,25 @@ def dfb_core(sizes):
     wire(top, "m4", ends[0]["top"].left, 1.0, -0.6, vb_cg_band[1])
     wire(top, "m4", end + 0.6, 1.0, ends[1]["top"].right, vb_cg_band[1])
     label(top, "m4", "vb_cg", ends[0]["top"].left + 1.0, vb_cg_line.center().y)
-    cascode_width = um(devices["xcdc"]["w"])
-    cascode_decoupling = capacitor(top, devices["xcdc"], decoupling_right, 10.0 + um(decoupling["l"]) + 7.0, turn=2, mirror=True)[0]
-    casc_top = cascode_decoupling["top"]
+    cascode_decoupling = halved(devices["xcdc"])
+    upper = 10.0 + um(decoupling["l"]) + 7.0
+    # the right half is flush with the outer edge, so that its vss drop misses the vb_cg plate below
+    flush = decoupling_right + um(decoupling["w"]) - um(cascode_decoupling["w"])
+    cascode_ends = [capacitor(top, cascode_decoupling, decoupling_left, upper)[0],
+                    capacitor(top, cascode_decoupling, flush, upper, turn=2, mirror=True)[0]]
+
     # the gate bus is doubled on Metal3 only, since the outn trunk crosses it on Metal4
-    turn = cascode_box.right + 1.0
     via(top, "m2", "m3", gate_casc.left, gate_casc.bottom, gate_casc.right, gate_casc.top)
-    wire(top, "m3", gate_casc.right - 1.0, gate_casc.bottom, turn, gate_casc.top)
-    landing = wire(top, "m3", turn, 10.6, turn + 3.0, gate_casc.top)
-    feed = wire(top, "m4", turn, 10.6, casc_top.right, gate_casc.top)
-    join(top, "m3", landing, feed)
-    wire(top, "m4", end + 1.2, 9.0, casc_top.right, gate_casc.top)
-    wire(top, "m4", casc_top.left, 9.0, casc_top.right, casc_top.top)
+    for side, terminal in enumerate(cascode_ends):
+        turn = cascode_box.right + 1.0 if side else cascode_box.left - 4.0
+        wire(top, "m3", min(turn, gate_casc.left), gate_casc.bottom, max(turn, gate_casc.right), gate_casc.top)
+        landing = wire(top, "m3", turn, 10.6, turn + 3.0, gate_casc.top)
+        outside = terminal["top"].right if side else terminal["top"].left
+        join(top, "m3", landing, wire(top, "m4", min(turn, outside), 10.6, max(turn + 3.0, outside), gate_casc.top))
+        wire(top, "m4", end + 1.2 if side else -0.6, 9.6, outside, gate_casc.top)
+        wire(top, "m4", terminal["top"].left, 9.6, terminal["top"].right, terminal["top"].top)
     label(top, "m3", "vb_casc", gate_casc.center().x, gate_casc.center().y)
-    outer = [ends[0]["bottom"], ends[1]["bottom"], cascode_decoupling["bottom"]]
+    outer = [ends[0]["bottom"], ends[1]["bottom"]] + [terminal["bottom"] for terminal in cascode_ends]
     for terminal in outer:
         wire(top, "m4", terminal.left, vss_band[1], terminal.right, terminal.top)
     pole_drop = wire(top, "m4", pole_right - 5.0, high[0], pole_right - 1.0, pole["bottom"].top)
@@ -721,7 +728,7 @@ def dfb_core(sizes):
         label(top, "m4", "vss", grid(column.center().x), grid(sum(vss_band) / 2))
 
     # vdd strap along the top edge on Metal5 and TopMetal1, fed by the riser right of the capacitors
-    strap_top = grid(max(cascode_decoupling["top"].top + cascode_width, 10.0 + um(cin["l"]), 34.0 + um(devices["xcc3"]["l"])) + 3.0)
+    strap_top = grid(max(upper + um(cascode_decoupling["l"]), 10.0 + um(cin["l"]), 34.0 + um(devices["xcc3"]["l"])) + 3.0)
     vdd_band = (strap_top, strap_top + 6.0)
     for metal in ("m5", "tm1"):
         wire(top, metal, strap_left, vdd_band[0], strap_right, vdd_band[1])
