@@ -141,9 +141,9 @@ def wire(cell, metal, x1, y1, x2, y2):
     return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True):
+def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True, contacts=1):
     """A MOS PCell with Metal2 straps: sources over one half of the fingers and drains over the other,
-    and a poly bar contacted at every finger on one side, with its own Metal2 strap."""
+    and a poly bar contacted at every finger on one side, in one or more rows, with its own Metal2 strap."""
     device = pcell(kind, w=values["w"], l=values["l"], ng=str(fingers))
     place(cell, device, x, y)
     active = shapes_of(device, "activ", x, y)[0]
@@ -162,19 +162,23 @@ def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True):
         straps[role] = wire(cell, "m2", chosen[0].center().x - 0.145, band[0], chosen[-1].center().x + 0.145, band[1])
 
     edge, sign = (y + width, 1) if gate_side == "high" else (y, -1)
-    near, far = edge + sign * 0.23, edge + sign * 0.53
+    more = 0.36 * (contacts - 1)
+    near, far = edge + sign * 0.23, edge + sign * (0.53 + more)
     for gate in gates:
         rect(cell, "poly", gate.left, edge + sign * 0.1, gate.right, near + sign * 0.05)
         middle = gate.center().x
-        rect(cell, "cont", middle - 0.08, edge + sign * 0.3, middle + 0.08, edge + sign * 0.46)
+        for row in range(contacts):
+            rect(cell, "cont", middle - 0.08, edge + sign * (0.3 + 0.36 * row), middle + 0.08, edge + sign * (0.46 + 0.36 * row))
     rect(cell, "poly", gates[0].left - 0.1, near, gates[-1].right + 0.1, far)
     left, right = gates[0].center().x - 0.13, gates[-1].center().x + 0.13
     if right - left < 0.5:
         left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
-    rect(cell, "m1", left, edge + sign * 0.25, right, edge + sign * 0.51)
-    fill(cell, "v1", left + 0.015, min(edge + sign * 0.25, edge + sign * 0.51), right - 0.015,
-         max(edge + sign * 0.25, edge + sign * 0.51), 0.19, 0.22, 0.035)
-    straps["G"] = wire(cell, "m2", left, edge + sign * 0.2, right, edge + sign * 0.9)
+    # a second contact row gets a second via row too
+    bar = 0.51 + more + 0.1 * (contacts > 1)
+    rect(cell, "m1", left, edge + sign * 0.25, right, edge + sign * bar)
+    fill(cell, "v1", left + 0.015, min(edge + sign * 0.25, edge + sign * bar), right - 0.015,
+         max(edge + sign * 0.25, edge + sign * bar), 0.19, 0.22, 0.035)
+    straps["G"] = wire(cell, "m2", left, edge + sign * 0.2, right, edge + sign * (0.9 + more))
     straps["active"] = active
     return straps
 
@@ -441,7 +445,7 @@ def dfb_core(sizes):
     for role in order:
         values, side = (cg, "high") if role == "cg" else (cs, "low")
         fingers = int(values["ng"]) // pieces
-        straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side)
+        straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side, contacts=2)
         segments.append((role, fingers, straps))
         x = straps["active"].right + 0.6
     end = x - 0.6
