@@ -402,10 +402,11 @@ def share(values, fingers):
 
 
 # design currents of the straps and via rows, mA; every one is checked where it is drawn against the
-# kit's DC densities (technology LEF)
+# kit's DC densities (technology LEF). The supply straps carry the core's upper current limit of 9 mA
+# rather than its planned 7.1 mA, which the core bench already exceeds at tt.
 CURRENT_MA = {
-    "vdd strap": 7.1, "vdd riser": 7.1, "load supply": 7.1,
-    "vss strap": 7.1, "cs sources": 6.0, "cs source column": 1.0,
+    "vdd strap": 9.0, "vdd riser": 9.0, "load supply": 9.0,
+    "vss strap": 9.0, "cs source column": 1.0,
     "cs drain column": 1.0, "d2 bus": 6.0, "cascode source": 6.0, "cascode drain": 6.0,
     "outn trunk": 6.0, "outn to load": 6.0,
     "cg source column": 0.2, "rfin strap": 1.1, "sink": 1.1,
@@ -549,15 +550,20 @@ def dfb_core(sizes):
 
     # supply bus under the load sources, out to a riser right of the capacitors and up to the vdd strap
     riser_x = grid(pole_right + 2.0)
-    supply = wire(top, "m3", feed_cs[0].left - 1.0, 17.5, riser_x + 4.0, 21.3)
-    rated("load supply", "m3", supply.height())
+    riser_width = 5.0
+    supply = wire(top, "m3", feed_cs[0].left - 1.0, 17.5, riser_x + riser_width, 21.3)
+    wire(top, "m5", supply.left, supply.bottom, supply.right, supply.top)
+    rated("load supply", "m3+m5", supply.height())
+    # Metal4 is crossed by the outn trunk, the g3 riser and the cn drop, so the two layers meet only clear of them
+    for place_x in (supply.left, grid(rise_cg + 2.5)):
+        via(top, "m3", "m5", place_x, supply.bottom, place_x + 4.0, supply.top)
     for load in (load_cs, load_cg):
         join(top, "m2", load["S"], supply)
     for left in (well.left + 0.5, well.right - 1.0):
         via(top, "m1", "m3", left, 19.8, left + 0.5, 21.2)
     for low_end, _ in (feed_cs, feed_cg):
         via(top, "m1", "m3", low_end.left, low_end.bottom, low_end.right, low_end.top)
-    rated_cuts("vdd riser", "v3", via(top, "m3", "m5", riser_x, supply.bottom, riser_x + 4.0, supply.top))
+    rated_cuts("vdd riser", "v3", via(top, "m3", "m5", riser_x, supply.bottom, riser_x + riser_width, supply.top))
     drain_cs = wire(top, "m2", feed_cs[1].left, load_cs["D"].bottom, load_cs["D"].right, load_cs["D"].top)
     join(top, "m1", feed_cs[1], drain_cs)
     drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
@@ -655,7 +661,7 @@ def dfb_core(sizes):
     cin = devices["xcin"]
     cin_width = um(cin["w"]) / 2
     cin_left = grid(-4.0 - cin_width)
-    cin_right = grid(max(sink[1].right, riser_x + 4.0) + 3.0)
+    cin_right = grid(max(sink[1].right, riser_x + riser_width) + 3.0)
     halves = capacitor(top, cin, cin_left, 0.0, apart=cin_right - cin_left - cin_width)
     assert len(halves) == 2
     rfin_top = wire(top, "tm1", halves[0]["top"].left, rfin_band[0], halves[1]["top"].right, rfin_band[1])
@@ -737,13 +743,13 @@ def dfb_core(sizes):
     for metal in ("m5", "tm1"):
         wire(top, metal, strap_left, vdd_band[0], strap_right, vdd_band[1])
     rated("vdd strap", "m5", vdd_band[1] - vdd_band[0])
-    vdd_riser = wire(top, "m5", riser_x, supply.bottom, riser_x + 4.0, vdd_band[1])
-    wire(top, "tm1", riser_x, supply.bottom, riser_x + 4.0, vdd_band[1])
+    vdd_riser = wire(top, "m5", riser_x, supply.bottom, riser_x + riser_width, vdd_band[1])
+    wire(top, "tm1", riser_x, supply.bottom, riser_x + riser_width, vdd_band[1])
     rated("vdd riser", "m5", vdd_riser.width())
-    rated_cuts("vdd riser", "tv1", join(top, "m5", vdd_riser, pya.DBox(riser_x, supply.bottom, riser_x + 4.0, supply.top)))
+    rated_cuts("vdd riser", "tv1", join(top, "m5", vdd_riser, pya.DBox(riser_x, supply.bottom, riser_x + riser_width, supply.top)))
     rated_cuts("vdd strap", "tv1", join(top, "m5", pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1]),
                                         pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1])))
-    label(top, "tm1", "vdd", riser_x + 2.0, sum(vdd_band) / 2)
+    label(top, "tm1", "vdd", riser_x + riser_width / 2, sum(vdd_band) / 2)
     for place_x in (strap_left + 5.0, middle, strap_right - 5.0):
         label(top, "tm1", "vdd", grid(place_x), sum(vdd_band) / 2)
 
