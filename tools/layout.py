@@ -561,13 +561,14 @@ def dfb_core(sizes):
         join(top, "m2", load["S"], supply)
     for left in (well.left + 0.5, well.right - 1.0):
         via(top, "m1", "m3", left, 19.8, left + 0.5, 21.2)
+    # the resistor heads get Metal1 outward of their bars, for two rows of cuts
     for low_end, _ in (feed_cs, feed_cg):
-        via(top, "m1", "m3", low_end.left, low_end.bottom, low_end.right, low_end.top)
+        via(top, "m1", "m3", low_end.left, low_end.top - 0.8, low_end.right, low_end.top)
     rated_cuts("vdd riser", "v3", via(top, "m3", "m5", riser_x, supply.bottom, riser_x + riser_width, supply.top))
     drain_cs = wire(top, "m2", feed_cs[1].left, load_cs["D"].bottom, load_cs["D"].right, load_cs["D"].top)
-    join(top, "m1", feed_cs[1], drain_cs)
+    join(top, "m1", wire(top, "m1", feed_cs[1].left, feed_cs[1].bottom, feed_cs[1].right, feed_cs[1].bottom + 0.8), drain_cs)
     drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
-    join(top, "m1", feed_cg[1], drain_cg)
+    join(top, "m1", wire(top, "m1", feed_cg[1].left, feed_cg[1].bottom, feed_cg[1].right, feed_cg[1].bottom + 0.8), drain_cg)
 
     # outn: cascode drain bus up to the cs load, and on to cc3 and cn
     trunk = wire(top, "m4", load_cs["D"].left - 1.8, outn_bus.bottom, load_cs["D"].left + 1.7, drain_cs.top)
@@ -743,14 +744,18 @@ def dfb_core(sizes):
     for metal in ("m5", "tm1"):
         wire(top, metal, strap_left, vdd_band[0], strap_right, vdd_band[1])
     rated("vdd strap", "m5", vdd_band[1] - vdd_band[0])
-    vdd_riser = wire(top, "m5", riser_x, supply.bottom, riser_x + riser_width, vdd_band[1])
-    wire(top, "tm1", riser_x, supply.bottom, riser_x + riser_width, vdd_band[1])
-    rated("vdd riser", "m5", vdd_riser.width())
-    rated_cuts("vdd riser", "tv1", join(top, "m5", vdd_riser, pya.DBox(riser_x, supply.bottom, riser_x + riser_width, supply.top)))
+    # a second riser left of cc4 sits next to the cs load, which draws most of the current
+    near_x = grid(anchor - 11.5 - 0.6 - 1.5 - 8.0)
+    wire(top, "m5", near_x, supply.bottom, supply.left, supply.top)
+    for left, right in ((riser_x, riser_x + riser_width), (near_x, near_x + 8.0)):
+        vdd_riser = wire(top, "m5", left, supply.bottom, right, vdd_band[1])
+        wire(top, "tm1", left, supply.bottom, right, vdd_band[1])
+        rated("vdd riser", "m5", vdd_riser.width())
+        rated_cuts("vdd riser", "tv1", join(top, "m5", vdd_riser, pya.DBox(left, supply.bottom, right, supply.top)))
     rated_cuts("vdd strap", "tv1", join(top, "m5", pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1]),
                                         pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1])))
-    label(top, "tm1", "vdd", riser_x + riser_width / 2, sum(vdd_band) / 2)
-    for place_x in (strap_left + 5.0, middle, strap_right - 5.0):
+    label(top, "tm1", "vdd", near_x + 4.0, sum(vdd_band) / 2)
+    for place_x in (strap_left + 5.0, middle, riser_x + riser_width / 2, strap_right - 5.0):
         label(top, "tm1", "vdd", grid(place_x), sum(vdd_band) / 2)
 
     # rfin pin on the strap under the middle of the row
