@@ -151,14 +151,14 @@ def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True, contacts=
     gates = shapes_of(device, "poly", x, y)
     width = active.height()
     low, high = (y + 0.2, y + width / 2 - 0.2), (y + width / 2 + 0.2, y + width - 0.2)
-    straps = {}
+    straps = {"cuts": [], "strip": min(strip.width() for strip in strips)}
     for role, first in (("S", 0), ("D", 1)):
         band = low if (role == "S") == source_low else high
         chosen = strips[first::2]
         for strip in chosen:
             middle = strip.center().x
             rect(cell, "m1", middle - 0.145, band[0], middle + 0.145, band[1])
-            fill(cell, "v1", middle - 0.145, band[0], middle + 0.145, band[1], 0.19, 0.22, 0.05)
+            straps["cuts"].append(fill(cell, "v1", middle - 0.145, band[0], middle + 0.145, band[1], 0.19, 0.22, 0.05))
         straps[role] = wire(cell, "m2", chosen[0].center().x - 0.145, band[0], chosen[-1].center().x + 0.145, band[1])
 
     edge, sign = (y + width, 1) if gate_side == "high" else (y, -1)
@@ -401,15 +401,16 @@ def share(values, fingers):
     return {"w": f"{um(values['w']) / int(values['ng']) * fingers:.6g}u", "l": values["l"]}
 
 
-# design currents of the straps and via rows, mA; every one is checked where it is drawn against the
-# kit's DC densities (technology LEF). The supply straps carry the core's upper current limit of 9 mA
-# rather than its planned 7.1 mA, which the core bench already exceeds at tt.
+# design currents of the straps and via rows, mA, checked where each is drawn against the kit's DC
+# densities from its technology LEF. The supply straps are rated for the 9 mA limit of the core current
+# rather than the planned 7.1 mA, because the core bench draws more than that at tt.
 CURRENT_MA = {
     "vdd strap": 9.0, "vdd riser": 9.0, "load supply": 9.0,
     "vss strap": 9.0, "cs source column": 1.0,
     "cs drain column": 1.0, "d2 bus": 6.0, "cascode source": 6.0, "cascode drain": 6.0,
     "outn trunk": 6.0, "outn to load": 6.0,
     "cg source column": 0.2, "rfin strap": 1.1, "sink": 1.1,
+    "cs finger strip": 0.1, "cg finger strip": 0.07,
     "cg drain column": 0.2, "outp strap": 1.1, "outp riser": 1.1,
 }
 MA_PER_UM = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "tm1": 15.0}
@@ -464,7 +465,6 @@ def dfb_core(sizes):
     tie_band = (-12.0, -11.4)
     rfin_band = (-9.4, -3.4)
     g2_band = (-2.6, -0.2)
-    drain_band = (2.7, 4.8)
     vb_cg_band = (5.45, 7.0)
     d2_band = (7.4, 9.8)
     outp_band = (2.5, 6.5)
@@ -475,6 +475,8 @@ def dfb_core(sizes):
     for role, fingers, straps in segments:
         source, drain = straps["S"], straps["D"]
         source_net, drain_net = targets[role]
+        rated(f"{role} finger strip", "m1", straps["strip"])
+        rated_cuts(f"{role} finger strip", "v1", min(straps["cuts"]))
         if source_net == "vss":
             column = wire(top, "m3", source.left, vss_band[1], source.right, source.top)
             rated("cs source column", "m3", column.width())
@@ -499,7 +501,7 @@ def dfb_core(sizes):
     outp_strap = wire(top, "tm1", 0.0, outp_band[0], end, outp_band[1])
     rated("outp strap", "tm1", outp_strap.height())
 
-    # gate buses: g2 below the row, vb_cg above it on Metal2 with a Metal4 line over it
+    # vb_cg bus over the cg gates, fed at both ends of the row
     first_cs = next(straps for role, _, straps in segments if role == "cs")
     last_cs = next(straps for role, _, straps in reversed(segments) if role == "cs")
     wire(top, "m2", -0.6, vb_cg_band[0] - 0.25, end + 0.6, vb_cg_band[1])
@@ -738,7 +740,7 @@ def dfb_core(sizes):
     for column in columns["cs"]:
         label(top, "m4", "vss", grid(column.center().x), grid(sum(vss_band) / 2))
 
-    # vdd strap along the top edge on Metal5 and TopMetal1, fed by the riser right of the capacitors
+    # vdd strap along the top edge on Metal5 and TopMetal1, with a riser on either side of the capacitors
     strap_top = grid(max(upper + um(cascode_decoupling["l"]), 10.0 + um(cin["l"]), 34.0 + um(devices["xcc3"]["l"])) + 3.0)
     vdd_band = (strap_top, strap_top + 6.0)
     for metal in ("m5", "tm1"):
@@ -752,8 +754,6 @@ def dfb_core(sizes):
         wire(top, "tm1", left, supply.bottom, right, vdd_band[1])
         rated("vdd riser", "m5", vdd_riser.width())
         rated_cuts("vdd riser", "tv1", join(top, "m5", vdd_riser, pya.DBox(left, supply.bottom, right, supply.top)))
-    rated_cuts("vdd strap", "tv1", join(top, "m5", pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1]),
-                                        pya.DBox(strap_left, vdd_band[0], strap_right, vdd_band[1])))
     label(top, "tm1", "vdd", near_x + 4.0, sum(vdd_band) / 2)
     for place_x in (strap_left + 5.0, middle, riser_x + riser_width / 2, strap_right - 5.0):
         label(top, "tm1", "vdd", grid(place_x), sum(vdd_band) / 2)
@@ -763,9 +763,13 @@ def dfb_core(sizes):
     for terminal in halves:
         label(top, "tm1", "rfin", grid(terminal["top"].center().x), grid(sum(rfin_band) / 2))
 
-    print("dfb_core current density:")
+    print("dfb_core current density, the narrowest of each:")
+    worst = {}
     for name, layer_name, size, limit in ratings:
-        print(f"  {name:18s} {layer_name:6s} {size:>10s}  {CURRENT_MA[name]:4.1f} mA of {limit:6.1f} mA")
+        if (name, layer_name) not in worst or limit < worst[name, layer_name][1]:
+            worst[name, layer_name] = (size, limit)
+    for (name, layer_name), (size, limit) in worst.items():
+        print(f"  {name:18s} {layer_name:6s} {size:>10s}  {CURRENT_MA[name]:5.2f} mA, rated {limit:6.1f} mA")
     return top
 
 
