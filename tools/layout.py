@@ -502,15 +502,13 @@ def dfb_core(sizes):
     rated("outp strap", "tm1", outp_strap.height())
 
     # vb_cg bus over the cg gates, fed at both ends of the row
-    first_cs = next(straps for role, _, straps in segments if role == "cs")
-    last_cs = next(straps for role, _, straps in reversed(segments) if role == "cs")
     wire(top, "m2", -0.6, vb_cg_band[0] - 0.25, end + 0.6, vb_cg_band[1])
     for place_x in (-2.6, end + 0.6):
         via(top, "m2", "m4", place_x, 1.0, place_x + 2.0, vb_cg_band[1])
 
-    # d2 bus on Metal3 and Metal4 under the cascode
-    d2_bus = wire(top, "m3", first_cs["D"].left, d2_band[0], last_cs["D"].right, d2_band[1])
-    d2_upper = wire(top, "m4", first_cs["D"].left, d2_band[0] + 0.2, last_cs["D"].right, d2_band[1])
+    # d2 bus on Metal3 and Metal4 under the cascode, over the whole row
+    d2_bus = wire(top, "m3", 0.0, d2_band[0], end, d2_band[1])
+    d2_upper = wire(top, "m4", 0.0, d2_band[0] + 0.2, end, d2_band[1])
     rated("d2 bus", "m3+m4", d2_upper.height())
     rated_cuts("d2 bus", "v3", join(top, "m3", d2_bus, d2_upper))
 
