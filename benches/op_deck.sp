@@ -1,46 +1,37 @@
-op: operating point at codes 00000, 10000 and 11111, from a transient (run by benches/op.py)
+op: operating point at codes 10000, 00000 and 11111 on one copy, from a transient (run by benches/op.py)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../circuits/lna_top.spice
 .param vdd=1.2
 
-* supply ramp, then 2 us to settle
+* supply ramp, then 2 us to settle at code 10000
 vdd vdd 0 pwl(0 0 100n {vdd})
-iref0 vdd iref0 50u
-iref1 vdd iref1 50u
-iref2 vdd iref2 50u
+iref vdd iref 50u
 
 * double feedback held until the bias has settled, as the calibration logic does
 vhold hold_src 0 pwl(0 0 1n {vdd} 800n {vdd} 800.5n 0)
 rhold hold_src hold 1k
 
-* three copies, one a code
-xlo vdd 0 rfin0 outp0 outn0 iref0 hold clk0 cmp0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 lna_analog
-xmid vdd 0 rfin1 outp1 outn1 iref1 hold clk1 cmp1 vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 lna_analog
-xhi vdd 0 rfin2 outp2 outn2 iref2 hold clk2 cmp2 vdd vdd vdd vdd vdd 0 0 0 0 0 vdd 0 lna_analog
-rclk0 clk0 0 100
-rclk1 clk1 0 100
-rclk2 clk2 0 100
+* one copy, so that every code of a mismatch sample sits on the same die: code 10000 up to 2.11 us,
+* 00000 up to 3.11 us, then 11111; each code is read at the end of its hold
+vd4 d4 0 pwl(0 0 100n {vdd} 2.11u {vdd} 2.111u 0 3.11u 0 3.111u {vdd})
+vd3 d3 0 pwl(0 0 3.11u 0 3.111u {vdd})
+vd4b d4_b 0 pwl(0 0 2.11u 0 2.111u {vdd} 3.11u {vdd} 3.111u 0)
+vd3b d3_b 0 pwl(0 0 100n {vdd} 3.11u {vdd} 3.111u 0)
+xmid vdd 0 rfin outp outn iref hold clk cmp d4 d3 d3 d3 d3 d4_b d3_b d3_b d3_b d3_b vdd 0 lna_analog
+rclk clk 0 100
 
-* 50 ohm ports through the dc block, mixer loads
-rs0 rfin0 in0 50
-cblock0 in0 0 100p
-rs1 rfin1 in1 50
-cblock1 in1 0 100p
-rs2 rfin2 in2 50
-cblock2 in2 0 100p
-xcl0p outp0 0 cap_cmim w=11.55u l=11.55u
-xcl0n outn0 0 cap_cmim w=11.55u l=11.55u
-xcl1p outp1 0 cap_cmim w=11.55u l=11.55u
-xcl1n outn1 0 cap_cmim w=11.55u l=11.55u
-xcl2p outp2 0 cap_cmim w=11.55u l=11.55u
-xcl2n outn2 0 cap_cmim w=11.55u l=11.55u
+* 50 ohm port through the dc block, mixer loads
+rs rfin in 50
+cblock in 0 100p
+xclp outp 0 cap_cmim w=11.55u l=11.55u
+xcln outn 0 cap_cmim w=11.55u l=11.55u
 .option num_threads=1
 
 .control
 * outputs and the core at mid code
-save v(outp0) v(outn0) v(outp1) v(outn1) v(outp2) v(outn2) v(rfin1) v(vdd) v(xmid.vb3) v(xmid.vb4)
+save v(outp) v(outn) v(rfin) v(vdd) v(xmid.vb3) v(xmid.vb4) v(xmid.vb_casc)
 save @n.xmid.xcore.xm1.nsg13_lv_nmos[vds] @n.xmid.xcore.xm1.nsg13_lv_nmos[vdss] @n.xmid.xcore.xm1.nsg13_lv_nmos[ids]
 save @n.xmid.xcore.xm2.nsg13_lv_nmos[vds] @n.xmid.xcore.xm2.nsg13_lv_nmos[vdss]
 save @n.xmid.xcore.xm2c.nsg13_lv_nmos[vds] @n.xmid.xcore.xm2c.nsg13_lv_nmos[vdss] @n.xmid.xcore.xm2c.nsg13_lv_nmos[ids]
@@ -84,19 +75,20 @@ save @n.xmid.xbias.xa3.xmo.nsg13_lv_pmos[vds] @n.xmid.xbias.xa3.xmo.nsg13_lv_pmo
 save @n.xmid.xbias.xa4.xml2.nsg13_lv_pmos[vds] @n.xmid.xbias.xa4.xml2.nsg13_lv_pmos[vdss]
 save @n.xmid.xbias.xa4.xmo.nsg13_lv_pmos[vds] @n.xmid.xbias.xa4.xmo.nsg13_lv_pmos[vdss]
 
-tran 2n 2.1u
+tran 2n 4.1u
 
 * outputs
-meas tran off_lo find v(outp0) at=2.1u
-meas tran off_lo_n find v(outn0) at=2.1u
-meas tran off_mid find v(outp1) at=2.1u
-meas tran off_mid_n find v(outn1) at=2.1u
-meas tran off_hi find v(outp2) at=2.1u
-meas tran off_hi_n find v(outn2) at=2.1u
-meas tran vrfin find v(rfin1) at=2.1u
+meas tran off_mid find v(outp) at=2.1u
+meas tran off_mid_n find v(outn) at=2.1u
+meas tran off_lo find v(outp) at=3.1u
+meas tran off_lo_n find v(outn) at=3.1u
+meas tran off_hi find v(outp) at=4.1u
+meas tran off_hi_n find v(outn) at=4.1u
+meas tran vrfin find v(rfin) at=2.1u
 meas tran vdd_v find v(vdd) at=2.1u
 meas tran vb3_v find v(xmid.vb3) at=2.1u
 meas tran vb4_v find v(xmid.vb4) at=2.1u
+meas tran vb_casc_v find v(xmid.vb_casc) at=2.1u
 
 * core
 meas tran m1_vds find @n.xmid.xcore.xm1.nsg13_lv_nmos[vds] at=2.1u
@@ -243,7 +235,7 @@ let a3_out_vsd_v = abs(a3_out_vds)
 let a4_out_vsd_v = abs(a4_out_vds)
 
 print offset_00000_mv offset_10000_mv offset_11111_mv trim_range_mv reach_low_mv reach_high_mv rfin_v
-print k3 k4 k3_alone k4_alone i4_over_i3 vb3_v vb4_v
+print k3 k4 k3_alone k4_alone i4_over_i3 vb3_v vb4_v vb_casc_v
 print m1_margin_v m2_margin_v m2c_margin_v feed_margin_v
 print mn0_margin_v mnc0_margin_v mn1_margin_v mnc1_margin_v mn2_margin_v mnc2_margin_v mn3_margin_v mnc3_margin_v mn4_margin_v mnc4_margin_v mn5_margin_v mnc5_margin_v m2r_margin_v m2cr_margin_v m1l_margin_v mp0_margin_v mpc0_margin_v mpcs_margin_v mpccs_margin_v mpcc_margin_v a3_tail_margin_v a3_tail_casc_margin_v a3_pair_p_margin_v a3_pair_n_margin_v a4_tail_margin_v a4_tail_casc_margin_v a4_pair_p_margin_v a4_pair_n_margin_v a3_load_margin_v a3_out_margin_v a4_load_margin_v a4_out_margin_v
 print a3_out_vsd_v a4_out_vsd_v a3_pulldown_vds_v a4_pulldown_vds_v
