@@ -4,7 +4,7 @@
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
 * nmos reference: the drop on rbn holds every mirror device at the vds of mn0
-xrbn iref vng vss rppd w=0.5u l=4.13u b=0
+xrbn iref vng vss rppd w=0.5u l=4.29u b=0
 xmnc0 vng iref an0 vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 xmn0 an0 vng vss vss sg13_lv_nmos w=25u l=4u ng=10 ad=4.75p as=4.75p pd=28.8u ps=28.8u
 
@@ -12,7 +12,7 @@ xmn0 an0 vng vss vss sg13_lv_nmos w=25u l=4u ng=10 ad=4.75p as=4.75p pd=28.8u ps
 xmn1 an1 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
 xmnc1 vpc iref an1 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 xrbp vp vpc vss rppd w=0.5u l=13.84u b=0
-xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=15.2p pd=86.08u ps=86.08u
+xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 xmp0 bp0 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
 * weak-inversion pmos reference, 20 uA, for the cg feed and the cascode-gate feed; they keep only
@@ -31,7 +31,7 @@ xr5rb s1ra vss vss rppd w=0.875u l=11u b=0
 * cascode gate: diode at 10 uA/um, under half the current density of m2c, over 27 kohm, d2 near 0.24 V
 xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=50u l=2u ng=10 ad=9.5p as=9.5p pd=53.8u ps=53.8u
 xmcb vb_casc vb_casc cb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-xrc cb vss vss rppd w=0.5u l=52u b=0
+xrc cb vss vss rppd w=0.5u l=50.9u b=0
 
 * cs gate: 1/20 replica of m2 with its cascode, fed 265 uA plus the trim dac; the replicas are
 * single-finger instances because the kit draws one length error for each instance
@@ -54,7 +54,7 @@ xrcs trim_in vb_cs vss rppd w=8u l=0.5u b=0
 * load reference: vdd less 0.3 V at typical, following the rppd corner
 xmn3 an3 vng vss vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.95p as=0.95p pd=5.76u ps=5.76u
 xmnc3 vref iref an3 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u
-xrref vdd vref vss rppd w=0.5u l=58.1u b=0
+xrref vdd vref vss rppd w=0.5u l=63.5u b=0
 
 * m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
 * level of outp; the r5 copies are 2.7 % long to make up for the single 7.5u finger of the m1 copy, and
@@ -80,7 +80,7 @@ xrp4b r4a r4b vss rppd w=0.55125u l=2.02u b=0
 xrp4c r4b r4c vss rppd w=0.55125u l=2.02u b=0
 xrp4d r4c r4d vss rppd w=0.55125u l=2.02u b=0
 xrp4e r4d r4 vss rppd w=0.55125u l=2.02u b=0
-xmn4 an4 vng vss vss sg13_lv_nmos w=38.2u l=4u ng=15 ad=7.258p as=7.258p pd=43.9u ps=43.9u
+xmn4 an4 vng vss vss sg13_lv_nmos w=37.7u l=4u ng=15 ad=7.163p as=7.163p pd=43.4u ps=43.4u
 xmnc4 r4 iref an4 vss sg13_lv_nmos w=150u l=0.5u ng=30 ad=28.5p as=28.5p pd=161.4u ps=161.4u
 
 * load gate amplifiers
@@ -89,7 +89,7 @@ xa4 vdd vss vref r4 vb4 vng iref load_amp
 
 * dac gate: five units as a diode at 10.5 uA, so a unit carries 2.1 uA
 xmn5 an5 vng vss vss sg13_lv_nmos w=5.25u l=4u ng=2 ad=0.998p as=0.998p pd=6.01u ps=6.01u
-xmnc5 vb_dac iref an5 vss sg13_lv_nmos w=18u l=0.5u ng=4 ad=3.42p as=3.42p pd=19.52u ps=19.52u
+xmnc5 vb_dac iref an5 vss sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=4.56p pd=25.52u ps=25.52u
 xmdac vb_dac vb_dac vdd vdd sg13_lv_pmos w=10u l=2u ng=5 ad=1.9p as=1.9p pd=11.9u ps=11.9u
 
 * decoupling
@@ -120,9 +120,9 @@ xw16 iref vss cparasitic c=20f
 * and vb4 fall to about 0.15 V
 .subckt load_amp vdd vss inp inn out vng vnc
 xmt at vng vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u
-xmtc tail vnc at vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=1.52p pd=8.76u ps=8.76u
-xmi1 o1 inp tail vss sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
-xmi2 v1 inn tail vss sg13_lv_nmos w=16u l=2u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
+xmtc tail vnc at vss sg13_lv_nmos w=12u l=0.5u ng=2 ad=2.28p as=2.28p pd=12.76u ps=12.76u
+xmi1 o1 inp tail vss sg13_lv_nmos w=32u l=2u ng=8 ad=6.08p as=6.08p pd=35.04u ps=35.04u
+xmi2 v1 inn tail vss sg13_lv_nmos w=32u l=2u ng=8 ad=6.08p as=6.08p pd=35.04u ps=35.04u
 xml1 o1 o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
 xml2 v1 o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=3.04p pd=17.52u ps=17.52u
 xmo out v1 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=9.12p as=9.12p pd=51.04u ps=51.04u
