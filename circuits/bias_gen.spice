@@ -3,7 +3,8 @@
 
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
-* nmos reference: the drop on rbn holds every mirror device at the vds of mn0
+* nmos reference: the drop on rbn holds every mirror device at the vds of mn0; 4.29u splits the
+* headroom so that mn0 to mn5 and their cascodes all keep 33 mV or more at ss_hot
 xrbn iref vng vss rppd w=0.5u l=4.29u b=0
 xmnc0 vng iref an0 vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 xmn0 an0 vng vss vss sg13_lv_nmos w=25u l=4u ng=10 ad=4.75p as=4.75p pd=28.8u ps=28.8u
@@ -12,12 +13,13 @@ xmn0 an0 vng vss vss sg13_lv_nmos w=25u l=4u ng=10 ad=4.75p as=4.75p pd=28.8u ps
 xmn1 an1 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
 xmnc1 vpc iref an1 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 xrbp vp vpc vss rppd w=0.5u l=13.84u b=0
+* 100u rather than 80u lowers its vsg and gives mp0 its 30 mV at ff_cold
 xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 xmp0 bp0 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
 * weak-inversion pmos reference, 20 uA, for the cg feed and the cascode-gate feed; they keep only
-* 0.17 V and 0.14 V at ss_cold, so they cannot be cascoded. At 5 uA its gate line took over 100 ns
-* to settle after a supply step, and the feeds moved vb_cg and vb_casc with it
+* 59 mV and 35 mV over vdsat at ss_cold, so they cannot be cascoded. At 5 uA its gate line took over
+* 100 ns to settle after a supply step, and the feeds moved vb_cg and vb_casc with it
 xmn2 an2 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
 xmnc2 vpw iref an2 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 xmpw0 vpw vpw vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
@@ -28,7 +30,8 @@ xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=1.425p as=1.425p pd
 xr5ra s1r s1ra vss rppd w=0.875u l=11u b=0
 xr5rb s1ra vss vss rppd w=0.875u l=11u b=0
 
-* cascode gate: diode at 10 uA/um, under half the current density of m2c, over 27 kohm, d2 near 0.24 V
+* cascode gate: diode at 10 uA/um, under half the current density of m2c, over 26.5 kohm, d2 near
+* 0.24 V; 2 % shorter than 27 kohm so that mpcc keeps 35 mV at ss_cold while m2 keeps 53 mV at ff_cold
 xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=50u l=2u ng=10 ad=9.5p as=9.5p pd=53.8u ps=53.8u
 xmcb vb_casc vb_casc cb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 xrc cb vss vss rppd w=0.5u l=50.9u b=0
@@ -51,7 +54,8 @@ xrgr trim_in vgr vss rppd w=0.5u l=57.1u b=0
 xcgr vgr vss cap_cmim w=25.8u l=25.8u
 xrcs trim_in vb_cs vss rppd w=8u l=0.5u b=0
 
-* load reference: vdd less 0.3 V at typical, following the rppd corner
+* load reference: vdd less 0.33 V at typical, following the rppd corner. At 0.30 V the loads carried
+* so much that vb4 sat at 0.08 V at ss_cold, where the amplifier output stage had lost its gain
 xmn3 an3 vng vss vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.95p as=0.95p pd=5.76u ps=5.76u
 xmnc3 vref iref an3 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u
 xrref vdd vref vss rppd w=0.5u l=63.5u b=0
@@ -72,8 +76,9 @@ xm1l0 r3 vb_cg s1l vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=1.425p as=1.425p pd=7
 xr5la s1l s1la vss rppd w=0.852u l=11u b=0
 xr5lb s1la vss vss rppd w=0.852u l=11u b=0
 
-* m4 replica, 1/80, fed 76.4 uA: i2 at mid code over 80, without the dac, plus 1.9 % so that code
-* 10000 sits near zero offset and the reach to 00000 and to 11111 is balanced
+* m4 replica, 1/80, fed 75.4 uA: i2 at mid code over 80, without the dac, plus 0.5 % so that code
+* 10000 sits near zero offset and the reach to 00000 and to 11111 is balanced. Its threshold spread
+* moves vb4 by 13 mV rms at ss_cold; a 1/40 replica would not fit the 600 uA of the bias block
 xm4r r4 vb4 vdd vdd sg13_lv_pmos w=0.3125u l=0.13u ng=1 ad=0.0594p as=0.0594p pd=0.69u ps=0.69u
 xrp4a vdd r4a vss rppd w=0.55125u l=2.02u b=0
 xrp4b r4a r4b vss rppd w=0.55125u l=2.02u b=0
@@ -87,7 +92,8 @@ xmnc4 r4 iref an4 vss sg13_lv_nmos w=150u l=0.5u ng=30 ad=28.5p as=28.5p pd=161.
 xa3 vdd vss vref r3 vb3 vng iref load_amp
 xa4 vdd vss vref r4 vb4 vng iref load_amp
 
-* dac gate: five units as a diode at 10.5 uA, so a unit carries 2.1 uA
+* dac gate: five units as a diode at 10.5 uA, so a unit carries 2.1 uA; mnc5 at 0.44 uA/um, under the
+* density of mnc0, so that mn5 keeps its margin at ss_hot
 xmn5 an5 vng vss vss sg13_lv_nmos w=5.25u l=4u ng=2 ad=0.998p as=0.998p pd=6.01u ps=6.01u
 xmnc5 vb_dac iref an5 vss sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=4.56p pd=25.52u ps=25.52u
 xmdac vb_dac vb_dac vdd vdd sg13_lv_pmos w=10u l=2u ng=5 ad=1.9p as=1.9p pd=11.9u ps=11.9u
@@ -116,10 +122,12 @@ xw16 iref vss cparasitic c=20f
 .ends bias_gen
 
 * load-gate amplifier: nmos pair, then a pmos common-source output over an nmos pull-down gated
-* from the reference cascode bias; the pull-down enters triode at the slow corners, where vb3
-* and vb4 fall to about 0.15 V
+* from the reference cascode bias. The pull-down sits in triode by design, so the output stage gain
+* follows the output level; vb3 and vb4 are held near 0.24 V and 0.17 V at ss_cold for that reason
 .subckt load_amp vdd vss inp inn out vng vnc
 xmt at vng vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.38p as=0.38p pd=2.38u ps=2.38u
+* wide pair and tail cascode: the pair inputs sit at vdd less the 0.33 V drop, so the tail needs
+* every millivolt at ss_hot
 xmtc tail vnc at vss sg13_lv_nmos w=12u l=0.5u ng=2 ad=2.28p as=2.28p pd=12.76u ps=12.76u
 xmi1 o1 inp tail vss sg13_lv_nmos w=32u l=2u ng=8 ad=6.08p as=6.08p pd=35.04u ps=35.04u
 xmi2 v1 inn tail vss sg13_lv_nmos w=32u l=2u ng=8 ad=6.08p as=6.08p pd=35.04u ps=35.04u
