@@ -767,7 +767,7 @@ def dfb_core(sizes):
         if (name, layer_name) not in worst or limit < worst[name, layer_name][1]:
             worst[name, layer_name] = (size, limit)
     for (name, layer_name), (size, limit) in worst.items():
-        print(f"  {name:18s} {layer_name:6s} {size:>10s}  {CURRENT_MA[name]:5.2f} mA, rated {limit:6.1f} mA")
+        print(f"  {name:18s} {layer_name:6s} {size:>10s}  {CURRENT_MA[name]:5.2f} mA, rated {limit:6.2f} mA")
     return top
 
 
