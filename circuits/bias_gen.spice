@@ -54,11 +54,20 @@ xrgr trim_in vgr vss rppd w=0.5u l=57.1u b=0
 xcgr vgr vss cap_cmim w=25.8u l=25.8u
 xrcs trim_in vb_cs vss rppd w=8u l=0.5u b=0
 
-* load reference: vdd less 0.33 V at typical, following the rppd corner. At 0.30 V the loads carried
-* so much that vb4 sat at 0.08 V at ss_cold, where the amplifier output stage had lost its gain
-xmn3 an3 vng vss vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.95p as=0.95p pd=5.76u ps=5.76u
-xmnc3 vref iref an3 vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u
-xrref vdd vref vss rppd w=0.5u l=63.5u b=0
+* load reference: vdd less about 0.33 V at typical. The drop is 5 uA over rref||rdiv, which follows
+* the rppd corner, plus 0.34 of the vsg of mpref, which does not. mpref sits near its zero-tc point
+* and its share rises with the pmos threshold, so the drop is largest at ss, where the loads need
+* it for their gate level, and smallest at ff, where the boost costs bandwidth. At 0.30 V the loads
+* carried so much that vb4 sat at 0.08 V at ss_cold, where the amplifier output stage had lost its gain
+xmn3 an3 vng vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ad=0.475p as=0.475p pd=2.88u ps=2.88u
+xmnc3 vref iref an3 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+xrref vdd vref vss rppd w=0.5u l=53.5u b=0
+xrdiv vref dref vss rppd w=0.5u l=105u b=0
+* 5u rather than 2u so that dref stays above 0.3 V at ss_hot, where the l = 4u sink needs 0.26 V;
+* about 14 uA in it at tt once the divider takes its share
+xmpref dref dref vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+* 20 uA sink, not cascoded for the same headroom
+xmn6 dref vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
 
 * m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
 * level of outp; the r5 copies are 2.7 % long to make up for the single 7.5u finger of the m1 copy, and
@@ -119,6 +128,7 @@ xw13 vpc vss cparasitic c=10f
 xw14 vpw vss cparasitic c=10f
 xw15 vng vss cparasitic c=20f
 xw16 iref vss cparasitic c=20f
+xw17 dref vss cparasitic c=10f
 .ends bias_gen
 
 * load-gate amplifier: nmos pair, then a pmos common-source output over an nmos pull-down gated

@@ -50,7 +50,7 @@ Longer loads cut their flicker share at 900 MHz and gave NF 6.1 to 6.6 dB, but t
 The revised core follows the plan's second budget: an rppd across each triode load, the CG at 1.1 mA, a cascoded CS stage at 6 mA, the trim DAC moved into the CS replica of the bias block, and load-gate biases from replica loops. The notes below are the failures met on the way, in the order they were met.
 
 ### The feasibility point left the outputs 60 mV apart
-Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop, vdd less 0.30 V times the rppd corner factor, so each rppd carries the same current at every corner and the offset before trim is left to mismatch.
+Point Bst of the feasibility runs was tuned for branch currents with ideal gate sources. Its outp load (Rp3 of 331 ohm carrying 0.94 mA) dropped 0.31 V, its outn load 0.25 V, so the outputs sat about 60 mV apart before any mismatch, twice the trim reach. Both loads are now held by the bias block to the same drop (its reference is described under Crossings), so the outputs sit together at every corner and the offset before trim is left to mismatch.
 
 ### M3 could not carry its share at the slow corners
 With Rp3 at 1.5u/2u (about 390 ohm) the CG load PMOS must carry about 0.33 mA at every corner. At 3u/0.2u its gate had to go below 0 V at ss_cold and ss_hot in the ideal-bias exploration deck. It was 8u/0.2u, and the bias loop put its gate at 0.23 to 0.40 V over the corners (op bench). It is 7u/0.2u since the crossings below.
@@ -96,7 +96,28 @@ The load drop follows the rppd corner, so each rppd carries the same current, an
 3. M3 from 8 um to 7 um (replica from 0.3 to 0.26 um), drop at 0.30 V. ff_cold_wcs reached 1.223 GHz with k3 at 0.405, ss_hot_bcs came to an imbalance of 0.9995 dB and a reach of 30.4 mV, and at the sign-off corners the boost is 1.53 dB at ss_hot (the least), recovery at ss_hot 186.5 ns, and NF at tt 3.42 dB. This change is kept. It moved the outp drain strap of the drawn load nearer the vdd bus, so the layout script now keeps the Metal3 pad 0.25 um above it (DRC M3.b).
 4. Margins of M2 and the bias mirrors at the low-rppd hot corners. The cascode gate is a diode over 27 kohm of rppd, so M2's drain follows the rppd corner, and the feed of that diode keeps only 29 mV at ss_cold. Lengthening that rppd by 7.7 % raised M2's margin at ss_hot_bcs from 19 to 37 mV and at ff_hot_low from 15 to 33 mV, but left the feed 10 mV at ss_cold. A 350 um cascode (from 250 um, replica scaled) gave 52 mV at ss_hot_bcs and 48 mV at ff_hot_low on the schematic, at 1.49 against 1.51 GHz of bandwidth at ss_cold; the layout script shorted outp to vb_casc with the longer cascode row, so it was not drawn. A shorter rbn (4.13 to 3.0 um) brought mnc0 at ff_hot_low from -27 to -5 mV but left mn5 at -4.8 mV at ss_hot, a sign-off corner. None of these is kept.
 
-A drop reference that does not follow the sheet resistance (for example a current that falls as the rppd rises, added to the present one) and a cascode bias that follows M2's saturation voltage rather than an rppd would address both hot low-rppd corners. Neither was built in this revision. The remaining misses stand in signoff/pending with these figures.
+The load drop reference was then rebuilt so that it no longer follows the sheet resistance alone. The drop is 5 uA over the rppd pair of the reference, which follows the rppd corner, plus 0.34 of the source-gate voltage of a PMOS diode (mpref, 5 um by 2 um at about 14 uA), taken through an rppd divider, which does not. The diode sits near its zero-temperature-coefficient point, so its share follows the PMOS threshold of the loads. The drop is largest at ss, where the load gates need it, and smallest at ff, where the boost costs bandwidth. At the sign-off corners every row of the op, ac, noise, loop and bias_loop benches is met (`signoff sim signoff/lna.toml op ac noise loop bias_loop --corner CORNER`, extracted core).
+
+| Corner | vb3 | vb4 | Lowest bias margin | Gain | S11 | BW | Boost | NF |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.354 V | 0.389 V | 35.4 mV (mn0) | 18.72 dB | -9.60 dB | 1.497 GHz | 1.785 dB | 3.29 dB |
+| ss_cold | 0.236 V | 0.166 V | 35.1 mV (mpcc) | 19.91 dB | -9.25 dB | 1.255 GHz | 1.912 dB | 2.59 dB |
+| ss_hot | 0.224 V | 0.192 V | 32.6 mV (mn1) | 18.30 dB | -9.06 dB | 1.369 GHz | 1.583 dB | 3.59 dB |
+| ff_cold | 0.504 V | 0.586 V | 34.3 mV (mpcs) | 19.02 dB | -10.19 dB | 1.646 GHz | 1.988 dB | 3.05 dB |
+
+Eight mismatch samples at ss_cold (op bench) put vb4 at 0.131 V at least and vb3 at 0.194 V. Recovery at ss_hot is 152.4 ns (overload bench, one run). The bias block draws 593.8 uA at tt (bias_loop bench) against its 600 uA row. The new sink adds 20 uA and the reference branch gives up 5 uA. The crossing corners gave the following (op and ac benches through `signoff sim benches/crossings.toml`).
+
+| Corner | Before | After |
+|---|---|---|
+| ff_cold_wcs | bandwidth 1.176 GHz, boost 2.29 dB | bandwidth 1.218 GHz, boost 2.35 dB, every row met |
+| ss_hot_bcs | boost 1.335 dB, M2 margin 14 mV, vb3 0.162 V, vb4 0.167 V | boost 1.254 dB, M2 margin 12.5 mV, vb3 0.30 V, vb4 0.30 V, mn3 and mn4 margins 29.5 and 29.2 mV |
+| ff_hot_low | M2 margin 9.6 mV, mnc0 margin -30 mV, boost 1.63 dB | M2 margin 9.2 mV, mnc0 margin -30 mV, boost 1.626 dB |
+
+At ss_hot_bcs the drop rose by about 12 %, yet the boost fell. With the larger drop the rppd carries more of the load current, so M3 and M4 carry less and their gates rise from 0.16 V to 0.30 V. Their gm then falls faster than the load conductance. The boost there is near its peak over the drop with the old reference, so no drop reaches 1.5 dB at that corner, and the estimate of item 2 does not hold. The mn3 and mn4 margins at ss_hot_bcs fell by 1.5 mV, just under their 30 mV rows, because the drains of their cascodes (vref and r4) sit lower with the larger drop.
+
+The first cut of the new reference used a 2 um by 2 um diode. It left dref at 0.19 V at ss_hot, where the L = 4 um sink under it needs 0.26 V, so the sink sat 64 mV into triode (op deck of the ss_hot run with the sink probed). The 5 um diode has a lower source-gate voltage and keeps the sink 65 mV above its saturation voltage there.
+
+The cascode gate was not rebuilt. At ss_hot the M2 margin (58.5 mV against 50 mV) and the margin of the feed mpcc (36.4 mV against 30 mV) leave vb_casc a window of only 14.9 mV, and at ss_cold vb_casc can rise by 5 mV at most. A new bias must still raise vb_casc by 37 mV at ss_hot_bcs and by 40 mV at ff_hot_low, so it must remove at least 31 mV of the 53 mV that the rppd corner now moves it between wcs and bcs, while it drifts from ss_cold to ss_hot by no more than 41 mV beyond the present bias. A triode NMOS with its gate on vb_casc, in place of all or part of the rppd under the diode, drifted 50 to 70 mV more than the rppd (exploration deck of the diode stack with an ideal feed, not kept). A divider from an NMOS diode near its zero-temperature-coefficient point would fit those limits but needs about 20 uA more, which the 600 uA budget of the bias block does not leave. The remaining misses stand in signoff/pending.
 
 ### Start-up record on the extracted core
 The start-up deck took about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. With the sine step clamp (Benches, below) a startup run takes 148 s on average and 166 s at most in the whole sign-off run (24 runs, clean-clone CI), the sim run 332 s and an overload run up to 100 s. The startup run is still over the 3 minutes of the plan's CPU budget for the schematic; the whole CI took 14 min 43 s on 8 cores.
