@@ -34,6 +34,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 test: unit logic logic-check layout
+	cat signoff/pending
 	$(SIGNOFF) run signoff/trim_dac.toml
 	$(SIGNOFF) run signoff/dfb_core.toml
 	$(SIGNOFF) run signoff/lna.toml

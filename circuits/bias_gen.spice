@@ -4,7 +4,7 @@
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
 * nmos reference: the drop on rbn holds every mirror device at the vds of mn0; 4.29u splits the
-* headroom so that mn0 to mn5 and their cascodes all keep 33 mV or more at ss_hot
+* headroom so that mn0 to mn5 and their cascodes all keep 32 mV or more at ss_hot
 xrbn iref vng vss rppd w=0.5u l=4.29u b=0
 xmnc0 vng iref an0 vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 xmn0 an0 vng vss vss sg13_lv_nmos w=25u l=4u ng=10 ad=4.75p as=4.75p pd=28.8u ps=28.8u

@@ -7,7 +7,7 @@
 * 36 fingers of 5u at 1.1 mA: gm1 + gmb1 near 20 mS; a wider m1 loads outp and rfin with more
 * drain and wiring capacitance than its gm is worth
 xm1 outp vb_cg rfin vss sg13_lv_nmos w=180u l=0.13u ng=36 ad=34.2p as=34.2p pd=193.7u ps=193.7u
-* cg sink, 280 ohm: v(rfin) near 0.34 V at ss_cold, so vb_cg stays under 0.94 V and its feed keeps its headroom
+* cg sink, 280 ohm: v(rfin) near 0.30 V at ss_cold, so vb_cg stays under 0.94 V and its feed keeps its headroom
 xr5 rfin vss vss rppd w=10.5u l=11u b=0
 
 * cs stage, cascoded so that the miller capacitance of m2 leaves the input

@@ -2,7 +2,7 @@
 
 sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier for the 400 to 900 MHz telemetry receiver of a wearable sensor patch, on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim), from one 1.08 to 1.32 V supply. A common-gate (CG) stage and a cascoded common-source (CS) stage share the single-ended 50 ohm input. Each output load is a triode PMOS with an rppd across it: the rppd carries most of the current and sets the output conductance, and the PMOS supplies the feedback transconductance. Each load's gate is driven from the other stage's output through a cap_cmim coupling capacitor, biased through rppd. This double feedback raises the gain, while the channel noise of the CG device still appears in phase at both outputs and cancels differentially. Cancellation rests on balance, so at power-up a 5-bit successive-approximation search sets a PMOS current DAC that trims the CS stage current through its replica in the bias block, until a StrongARM comparator sees the two output DC levels equal. No trim device sits on the RF outputs.
 
-The circuit is transistor level throughout: four analog blocks as hand-written SPICE subcircuits (the DAC typed out by a short script), the search in synthesisable SystemVerilog run by Icarus inside ngspice through d_cosim, and kit logic cells (sg13g2) at every boundary between them. The core and the DAC are drawn with the kit's PCells and are signed off from their extracted netlists.
+The circuit is transistor level throughout: four analog blocks as hand-written SPICE subcircuits (the DAC typed out by a short script), the search in synthesisable SystemVerilog run by Icarus inside ngspice through d_cosim, and kit logic cells (sg13g2) at every boundary between them. The core and the DAC are drawn with the kit's PCells and are signed off from their extracted netlists, which hold wiring capacitance only.
 
 ## Block diagram
 
@@ -35,7 +35,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. That run ends in SIGNOFF PASS for all three configurations. signoff/pending holds the rows that miss at two crossings of the corners outside CI and one written exception (the rule scripts). doc/datasheet.md, written by `make datasheet`, gives every row of the last whole run at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
+The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. That run ends in SIGNOFF PASS for all three configurations. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the model's distortion and checks, the flow's corners, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet`, gives every row of the last whole run at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
@@ -73,7 +73,13 @@ The figures come from the whole `signoff run signoff/lna.toml` of this revision 
 
 Over the 20 mismatch samples the offset before calibration ran from -15.1 to +18.1 mV and the codes from 9 to 24. The project's own rows (operating-point margins of every mirror, cascode and loop device, the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current) are met at every corner; signoff/lna.toml lists them.
 
-The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, as signoff prints them, are 25839 um2 for dfb_core and 6404 um2 for trim_dac (32243 um2 in all). doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
+The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, as signoff prints them, are AREA_CORE um2 for dfb_core and AREA_DAC um2 for trim_dac (AREA_ALL um2 in all). doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
+
+## Wiring of the core
+
+M1 and M2 share one row of twelve segments in mirrored order, so their centroids coincide (both at 46.080 um). M2's sources drop on Metal3 columns straight to a 10.6 um Metal4 vss strap along the bottom edge, and M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it. outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge, and the vb_cg and vb_casc gate buses are fed from both ends. The layout script holds the design current of every strap and via row of the CS and CG paths and the supplies, asserts each against the kit's DC current densities (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via cut, 1.4 mA a TopVia1 cut), and prints the table. The sign-off does not check current density, so this is the project's own check. The supply straps are rated for 9 mA.
+
+The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit RUN_COMMIT the wiring cost RC_NF_TT dB of NF at tt and RC_NF_SSHOT dB at ss_hot, and at most RC_GAIN dB of gain at any corner, against a budget of 0.2 dB and 0.5 dB, with every binding row met. The datasheet gives that run's figures in a column of their own.
 
 ![drawn core and trim DAC](doc/layout_core.png)
 
@@ -162,7 +168,7 @@ The figures below come from the model bench in the whole sign-off run of this re
 | Calibration cycles, model | 46 | 46 | 46 | 46 |
 | Offset before / after calibration, model, mV | 0.36 / -0.88 | 3.02 / 0.74 | 0.53 / -0.82 | 0.65 / -0.49 |
 
-The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, and every nonlinearity other than that of the four transconductors. Its IIP3 is therefore an upper estimate, and no two-tone run of the transistors has been made to compare it with.
+The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, and every nonlinearity other than the gate-voltage terms of the four transconductors. Its IIP3 is therefore an upper estimate. A transistor two-tone run of lna_analog at tt (code 10000, tones at 895 and 905 MHz from 50 ohm, run outside CI) gave -3.4 dBm at -30 dBm a tone and -2.7 dBm at -24 dBm, about 9 dB under the model, because the drain-voltage terms of the triode loads, the CG device and the cascode are missing. That is an open item in signoff/pending (model_distortion).
 
 ## Use
 
@@ -172,6 +178,7 @@ The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 
 | `make size ALPHA=1.5` | closed-form gain and input impedance from ngspice operating points, beside the simulated values |
 | `make layout` | draws dfb_core and trim_dac with the kit's PCells into build/layout/ (tools/layout.py in KLayout) |
 | `make flow` | the search through the stock OpenROAD flow and the kit's DRC deck, as the flow bench runs it, into build/flow/; prints the slacks and the violation count |
+| `make rc` | the ac and noise benches at the four corners with dfb_core extracted with wire resistance, beside the capacitance-only extraction, outside CI; writes build/rc/rc_table.md and fails when the wiring costs more than 0.2 dB of NF or 0.5 dB of gain or a binding row misses |
 | `make crossings` | the block benches once at the corners between the sign-off corners (benches/crossings.toml), outside CI; the figures are in doc/design_notes.md and the misses in signoff/pending |
 | `make test` | the measurement tests, the logic checks, the drawn core and the whole sign-off run of the three configurations |
 | `make model` | compiles model/lna.va with OpenVAF into build/model/, then runs the model bench at tt, which prints the model's figures beside the extracted core's and those of the start-up rerun on the model |

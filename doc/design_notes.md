@@ -77,17 +77,13 @@ With 1.8 uA units the reach from mid code to 00000 or 11111 was 29 mV at ss_cold
 After a 5 % supply dip the outputs took 221 to 261 ns to settle within 2 mV at the slow corners (overload bench). A probe of the bias nodes showed vb_cg and vb_casc recovering with a 70 to 100 ns tail. Holding either in the probe deck removed the tail, and the source was the gate line of the weak-inversion PMOS reference that feeds both: at 5 uA its diode could not recharge the gates of the feeds quickly, and a 0.3 mV error there moved vb_cg by over 3 mV. The reference now runs at 20 uA, and the load-loop compensation went from 0.45 to 0.3 pF. Recovery is now 130 to 192 ns at every corner (overload bench, extracted core). A smaller compensation capacitor (0.2 pF) alone made ss_cold worse (242 ns) through ringing.
 
 ### Bias legs without a cascode
-Every NMOS mirror output in bias_gen is cascoded, as is the PMOS feed of the CS replica. Two PMOS feeds sit too close to vdd for a cascode: the feed of the M1 replica (vb_cg near 0.87 V at ss_cold) and the feed of the cascode gate (vb_casc near 0.95 V). At ss_cold, 1.08 V, their Vsd - Vsdsat is 0.17 V and 0.14 V (op bench, extracted core), and the project rows op_feed_margin and op_bias_mpcc_margin hold them above zero at every corner. The pull-down NMOS of each load-gate amplifier is a gate-biased load that sits in triode by design, at 0.20 V (vb4) and 0.28 V (vb3) at ss_cold.
+Every NMOS mirror output in bias_gen is cascoded, as is the PMOS feed of the CS replica. Two PMOS feeds sit too close to vdd for a cascode: the feed of the M1 replica (vb_cg near 0.87 V at ss_cold) and the feed of the cascode gate (vb_casc near 0.95 V). At ss_cold, 1.08 V, their Vsd - Vsdsat is 59 mV and 35 mV (op bench, extracted core), and the project rows op_feed_margin and op_bias_mpcc_margin hold them at 30 mV or more at every corner, as the op_bias rows hold every other bias device. The pull-down NMOS of each load-gate amplifier is a gate-biased load that sits in triode by design, at 0.17 V (vb4) and 0.24 V (vb3) at ss_cold.
+
+### Load gates under their floor at ss_cold
+With the load drop at 0.30 V the loads carried so much current at ss_cold that the vb4 amplifier's output sat at 0.08 V (op bench, extracted core), under the plan's 0.1 V floor, and the vb4 loop's DC gain fell to 29.5 dB. One of 8 mismatch samples of the op bench there put vb4 at 0.045 V. The output stage is a PMOS over a triode pull-down, so its gain falls with the output level. The load drop went to 0.33 V at typical, with wider cascodes and input pairs in bias_gen for the saturation margins, vb_casc 6 mV lower and the M4 replica feed retuned for the offset at mid code. The project rows op_load_gate_vb3 and op_load_gate_vb4, and their _mismatch rows at ss_cold, hold both gates at 0.1 V or more. With the drop reference of the present revision (Crossings, below) the op bench gives vb3 and vb4 of 0.236 V and 0.166 V at ss_cold, and 0.194 V and 0.131 V at the least over 8 mismatch samples there. The vb4 loop's DC gain at ss_cold is 39.5 dB (bias_loop bench).
 
 ### Crossings
-The block benches ran at four corners between the sign-off corners (benches/crossings.toml, extracted core, no mismatch). The first runs, with M3 at 8 um, missed rows at three of them. The table gives the runs of this revision, with M3 at 7 um (ac, noise, op, loop and bias_loop through `signoff sim benches/crossings.toml`; the comparator bench was not rerun).
-
-| Corner | Gain | NF | S11 | BW | Boost | Balance | Misses |
-|---|---|---|---|---|---|---|---|
-| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 19.81 dB | 2.72 dB | -10.17 dB | 1.29 GHz | 1.94 dB | -0.41 dB, -9.0 deg | none |
-| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 16.57 dB | 4.34 dB | -10.67 dB | 1.94 GHz | 1.52 dB | 0.49 dB, -5.6 deg | M2 margin 15 mV, mnc0 and m2r margins below zero |
-| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 16.20 dB | 4.27 dB | -10.96 dB | 1.98 GHz | 1.17 dB | 1.00 dB, -6.8 deg | boost, M2 margin 19 mV, load loop gains 15.3 and 15.5 dB |
-| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.18 dB | 2.79 dB | -9.63 dB | 1.22 GHz | 2.34 dB | -0.85 dB, -7.7 deg | none |
+The block benches ran at four corners between the sign-off corners (benches/crossings.toml, extracted core, no mismatch). The first runs, with M3 at 8 um, missed rows at three of them. The changes tried on them are below, and the table at the end gives the runs of the present revision.
 
 The load drop follows the rppd corner, so each rppd carries the same current, and the triode loads' gm follows the drop while their rppd conductance falls. The boost therefore moves with nearly the square of the sheet resistance: 1.2 dB apart between the low and the high rppd corner at equal MOS corners. The cold fast corner with high rppd gives the most gain and boost, which cost bandwidth (1.185 GHz with M3 at 8 um), and the hot corners with low rppd give the least, with every output drop, the load gates and the cascode gate lower. Four changes were tried on these rows.
 
@@ -109,7 +105,7 @@ Eight mismatch samples at ss_cold (op bench) put vb4 at 0.131 V at least and vb3
 
 | Corner | Before | After |
 |---|---|---|
-| ff_cold_wcs | bandwidth 1.176 GHz, boost 2.29 dB | bandwidth 1.218 GHz, boost 2.35 dB, every row met |
+| ff_cold_wcs | bandwidth 1.176 GHz, boost 2.29 dB | bandwidth 1.218 GHz, boost 2.35 dB, every op and ac row met |
 | ss_hot_bcs | boost 1.335 dB, M2 margin 14 mV, vb3 0.162 V, vb4 0.167 V | boost 1.254 dB, M2 margin 12.5 mV, vb3 0.30 V, vb4 0.30 V, mn3 and mn4 margins 29.5 and 29.2 mV |
 | ff_hot_low | M2 margin 9.6 mV, mnc0 margin -30 mV, boost 1.63 dB | M2 margin 9.2 mV, mnc0 margin -30 mV, boost 1.626 dB |
 
@@ -118,6 +114,32 @@ At ss_hot_bcs the drop rose by about 12 %, yet the boost fell. With the larger d
 The first cut of the new reference used a 2 um by 2 um diode. It left dref at 0.19 V at ss_hot, where the L = 4 um sink under it needs 0.26 V, so the sink sat 64 mV into triode (op deck of the ss_hot run with the sink probed). The 5 um diode has a lower source-gate voltage and keeps the sink 65 mV above its saturation voltage there.
 
 The cascode gate was not rebuilt. At ss_hot the M2 margin (58.5 mV against 50 mV) and the margin of the feed mpcc (36.4 mV against 30 mV) leave vb_casc a window of only 14.9 mV, and at ss_cold vb_casc can rise by 5 mV at most. A new bias must still raise vb_casc by 37 mV at ss_hot_bcs and by 40 mV at ff_hot_low, so it must remove at least 31 mV of the 53 mV that the rppd corner now moves it between wcs and bcs, while it drifts from ss_cold to ss_hot by no more than 41 mV beyond the present bias. A triode NMOS with its gate on vb_casc, in place of all or part of the rppd under the diode, drifted 50 to 70 mV more than the rppd (exploration deck of the diode stack with an ideal feed, not kept). A divider from an NMOS diode near its zero-temperature-coefficient point would fit those limits but needs about 20 uA more, which the 600 uA budget of the bias block does not leave. The remaining misses stand in signoff/pending.
+
+`make crossings` on the present revision (ac, noise, op, loop, bias_loop and comparator benches, extracted core) gave:
+
+| Corner | Gain | NF | S11 | BW | Boost | Balance | Misses |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 20.25 dB | 2.63 dB | -9.56 dB | 1.21 GHz | 2.01 dB | -0.62 dB, -8.4 deg | none |
+| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 17.17 dB | 4.16 dB | -9.89 dB | 1.79 GHz | 1.63 dB | 0.43 dB, -5.4 deg | M2 margin 9 mV, mnc0 and m2r margins below zero, mn0, mp0 and mpcs under 30 mV |
+| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 17.08 dB | 3.96 dB | -10.04 dB | 1.78 GHz | 1.25 dB | 0.71 dB, -6.6 deg | boost, M2 margin 13 mV, mn0 to mn5, m2r, mp0 and mpcs under 30 mV |
+| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.23 dB | 2.77 dB | -9.26 dB | 1.22 GHz | 2.35 dB | -0.89 dB, -7.2 deg | bias current 601.8 uA against the 600 uA of the typical corner |
+
+The stretch row noise_figure_typical belongs to the typical corner and is printed as missed at the two hot corners.
+
+### Wire resistance of the first drawn core
+The sign-off extracts capacitance only, so the first drawn core was also run with dfb_core extracted with wire resistance (a copy of signoff/lna.toml with parasitics = "rc" on dfb_core, ac and noise benches). NF came out at 4.50 dB at tt and 4.79 dB at ss_hot, the gain at tt fell from 18.1 to 16.1 dB and the boost to 1.44 dB. The vss pin was one label at the end of a 0.9 um bus, so each M2 source finger saw about 7 ohm of source degeneration, and the M1 sources saw about 9 ohm in series with rfin. The core is now drawn to a budget for each net. M2's sources rise straight down on Metal3 columns to a 10.6 um Metal4 vss strap along the bottom edge, M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it, outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge with a second riser beside the CS load, and the vb_cg and vb_casc gate buses are fed from both ends of the row. `make rc` now gives NF 3.39 dB at tt and 3.65 dB at ss_hot against 3.32 dB and 3.57 dB with capacitance only, and a gain 0.07 to 0.11 dB lower at the four corners (figures of the run named in the datasheet's wiring section).
+
+### The CS current ran at twice the kit's density
+In the first drawn core the 6 mA of the CS path ran through a 1.5 um Metal4 trunk, 4 mA/um against the 2 mA/um of the kit's technology LEF, and through 12 Via3 cuts at each end, 4.8 mA against 6 mA. The sign-off does not check current density. The layout script now holds a table of the design current of every strap and via row on the CS and CG paths and the supplies, and asserts the width or cut count of each against the kit's DC densities (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a cut up to Via4 and 1.4 mA a TopVia1 cut) as it draws. The supply straps are rated for the 9 mA limit of the core current. `make layout` prints the table. The outn trunk is now 3.5 um of Metal4 (7 mA) with 28 cuts on each via level (11.2 mA).
+
+### M1 and M2 centroids 7.7 um apart
+The first drawn row placed M1 and M2 side by side in interleaved groups whose centroids lay 7.7 um apart, so a gradient across the row moved their currents in opposite directions. The row is now twelve segments in mirrored order (M1, M2, M1, ... M2, M1), and the layout script asserts that the centroids coincide. Both lie at 46.080 um (make layout).
+
+### Mismatch samples of the op bench on three dies
+The op bench drew its codes 10000, 00000 and 11111 on three copies of lna_analog, so each code of a mismatch sample sat on a different die, and the reach and offsets of one sample were not monotonic in the code (+8.9 mV at 00000 against +14.5 mV at 10000 in one sample). The bench now holds one copy and steps the code, so every figure of a sample comes from one die.
+
+### DAC bench biased by the wrong diode
+The DAC bench biased its units from a 56u/2u diode at 50 uA, which gave 1.79 uA a unit, where bias_gen sets 2.1 uA. The trim_dac row (31 units, at most 61 uA) passed only at that bias. The bench now biases the DAC from the five-unit diode of bias_gen at 10.5 uA, and the row dac_full_scale allows 58.6 to 71.6 uA for the real unit. The extracted DAC gives 64.2 to 65.7 uA over the four corners.
 
 ### Start-up record on the extracted core
 The start-up deck took about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. With the sine step clamp (Benches, below) a startup run takes 148 s on average and 166 s at most in the whole sign-off run (24 runs, clean-clone CI), the sim run 332 s and an overload run up to 100 s. The startup run is still over the 3 minutes of the plan's CPU budget for the schematic; the whole CI took 14 min 43 s on 8 cores.
