@@ -5,6 +5,11 @@ SIGNOFF ?= signoff
 ALPHA ?= 1.5
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
+# Debian's own Python is externally managed, so the packages go into a virtual environment, which
+# comes first on the PATH of every recipe and of the bench commands that signoff starts
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+
 include rtl/logic.mk
 
 .PHONY: all deps sim size test unit layout flow crossings rc model datasheet clean
@@ -15,7 +20,8 @@ all: logic
 deps: build/deps.stamp
 
 build/deps.stamp: requirements.txt
-	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -r requirements.txt
 	@mkdir -p build
 	@touch $@
 
