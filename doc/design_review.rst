@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. Each row names the bench or run that now covers the finding and the figure that it gave.
+The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. Each row names the bench or run that now covers the finding and the figure that it gave.
 
-Figures come from the whole ``signoff run signoff/lna.toml`` of this revision at the four corners (tt, ss_cold, ss_hot, ff_cold). In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
+Figures come from the whole sign-off run of commit b3098a3 (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold). In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,49 +20,49 @@ Figures come from the whole ``signoff run signoff/lna.toml`` of this revision at
      - blocks noise_figure
      - First cut: higher gm1 and gm2, rppd sink. It still gave 6.6 dB, because PSP gives the short triode loads about 3 gds of noise. Revised core: an rppd across each load carries most of its current, the CG runs at 1.1 mA, the CS is cascoded and the DAC left the outputs.
      - noise bench, F-1 shares by device group at every corner
-     - NF 3.42 dB at tt, 3.67 dB at ss_hot, 2.67 to 3.22 dB elsewhere (extracted). F-1 at ss_hot 1.33: Rp3 0.29, M3 0.25, M2 0.23, R5 0.20, M1 0.15, Rp4 0.08, M4 0.07, Rg2 0.02, bias 0.02.
+     - NF 3.29 dB at tt, 3.59 dB at ss_hot, 2.59 to 3.05 dB elsewhere (extracted). F-1 at ss_hot 1.29: Rp3 0.30, M2 0.24, R5 0.20, M3 0.20, M1 0.15, Rp4 0.08, M4 0.06, Rg2 0.02, bias 0.02.
    * - R2
      - The trim range was sized with the RF output resistance, while at DC the loop is open and the outputs sit near 60 to 80 ohm, so the range falls short.
      - blocks offset_after_trim
      - Unit sized from the DC resistance at the lowest corner; in the revised core the DAC feeds the CS replica, one 2.1 uA unit moving I2 by about 42 uA.
      - op bench at codes 00000, 10000, 11111 at every corner; project rows op_trim_reach_low and op_trim_reach_high (at least 30 mV)
-     - Reach at least 35.3 mV up and 33.2 mV down (ff_cold); range 68.5 to 79.9 mV, so one step is 2.2 to 2.6 mV.
+     - Reach at least 41.4 mV down (ss_cold) and 34.1 mV up (ff_cold); range 76.2 to 85.1 mV, so one step is 2.5 to 2.7 mV.
    * - R3
      - Both loads share one gate bias, so balance needs W4/W3 equal to I(M4)/I(M3); otherwise the outputs start 25 to 45 mV apart.
      - blocks offset_after_trim
      - Revised core: each load has its own gate bias from a replica loop that holds its drop at the same reference, so the ratio no longer sets the balance.
      - op bench, offset at code 10000 (project row op_offset_mid, within 15 mV)
-     - -4.3 to -0.5 mV at the four corners.
+     - -2.3 to +2.5 mV at the four corners.
    * - R4
      - vb_cg = V(rfin) + Vgs1 leaves no room for a cascoded feed at ss_cold, the sink leaves saturation and the CG current drops.
      - blocks gain, s11, noise, offset at ss_cold
      - One long weak-inversion PMOS feeds the M1 replica, not cascoded; 280 ohm sink.
      - op bench margins of M1 and of the feed at every corner
-     - M1 margin 0.28 V or more; feed margin 0.059 V at ss_cold, 0.25 V at tt.
+     - M1 margin 0.26 V or more; feed margin 0.059 V at ss_cold, 0.25 V at tt.
    * - R5
      - Triode loads near gm/gds = 1 cancel the CG input conductance, S11 fails and rfin can get a right-half-plane pole.
      - blocks s11, stability
      - rppd across each load, so gm over the load's whole conductance stays low; loads biased from replicas referenced to vdd.
      - loop bench (min_input_conductance_ms); op rows op_load_k3 and op_load_k4 (at most 0.45)
-     - Least input conductance 13.1 mS (ss_hot); k3 0.27 to 0.36, k4 0.27 to 0.32; worst S11 -9.6 dB (ss_hot).
+     - Least input conductance 12.6 mS (ss_hot); k3 0.30 to 0.36, k4 0.29 to 0.34; worst S11 -9.06 dB (ss_hot).
    * - R6
      - The CG current is fixed, so outp follows vdd while outn follows it only in part; the offset moves with the supply.
      - blocks offset_after_trim at ss and ff
      - Both loads held by loops to the same drop below vdd, so both outputs follow vdd.
      - op bench mid-code offset, startup offset_before_mv at every corner, overload bench supply steps
-     - Offset before trim 0.36 to 3.0 mV in magnitude at the four corners; offset shift after the 5 % supply steps at most 0.03 mV.
+     - Offset before trim 0.92 to 3.77 mV in magnitude at the four corners; offset shift after the 5 % supply steps at most 0.035 mV.
    * - R7
      - Gain times bandwidth is about 2 gm1/(2 pi C), so a high gain at the slow corner leaves too little bandwidth.
      - blocks bandwidth at ss
      - Gain held near 18 to 20 dB; M1 narrowed to 180 um and M4 to 25 um once the drawn wiring was known.
      - ac bench at every corner
-     - 19.6 dB and 1.31 GHz at ss_cold, 18.1 dB and 1.62 GHz at tt.
+     - 19.9 dB and 1.26 GHz at ss_cold, 18.7 dB and 1.50 GHz at tt.
    * - R8
      - The search keeps a bit while outp is above outn, so it truncates and the residual lies between 0 and one step.
      - degrades offset margin
      - A half unit steered by cal_done (see R12).
      - startup bench offset_after_mv; logic bench, every code and offsets 0.1, 0.5 and 0.9 of a step above it
-     - After trim at most 0.86 mV at the four corners and 3.75 mV over 20 mismatch samples.
+     - After trim at most 0.88 mV at the four corners and 3.18 mV over 20 mismatch samples.
    * - R9
      - With the latch clocked from clk and both signals through bridges, the logic reads the decision of the previous edge.
      - breaks calibration if missed
@@ -74,29 +74,29 @@ Figures come from the whole ``signoff run signoff/lna.toml`` of this revision at
      - breaks the CI time
      - Fine steps during the burst only, 2 ns maximum step elsewhere: first breakpoints every 46.3 ps, now a sine at twice the tone frequency on an RC node of its own, whose truncation error holds the step near 45 ps without breakpoints.
      - run times of the whole sign-off run
-     - A start-up run takes 148 s on average and 166 s at most on the extracted core, and the sim run 332 s; the whole CI took 14 min 43 s on 8 cores.
+     - A start-up run took 158 s on average and 173 s at most of wall time on the extracted core, and the sim run 408 s; the whole CI took 19 min 6 s on 8 cores and 121 minutes of CPU time.
    * - S1
      - rst_n may be released as the supply ramp ends, and with eight wait cycles the top bits are decided while the bias may still be settling.
      - can end outside the offset limit
      - 24 wait cycles (46 cycles to cal_done against 48); rst_n is released no earlier than vdd reaching 1.08 V. The double feedback is held for the first eight wait cycles.
      - project row first_strobe_after_settle; startup bench at every corner
-     - First strobe 1400 ns after the ramp, bias settled by 452 ns.
+     - First strobe 1400 ns after the ramp, bias settled by 451 ns.
    * - R11
      - No noise margin at ss_hot once the gate stack, the load bias floor and a real Cin and Rg2 are counted: F-1 grows to about 1.6 there.
      - blocks noise_figure at ss_hot
      - F-1 budget of 1.3 at tt and 1.6 at ss_hot on the schematic; Cin 10 pF with Rg2 2.6 kohm counted; the bit settling is met by a matching lead on the CS replica gate instead of a smaller Rg2.
      - noise bench at ss_hot with the real bias block, shares printed; bias_loop bench MSB settling
-     - F-1 1.30 at ss_hot on the schematic (3.62 dB, ``signoff sim`` with ``--schematic``), 1.33 extracted (3.67 dB), Rg2 share 0.02; MSB settling 80 to 92 ns against 150 ns.
+     - F-1 1.24 at ss_hot on the schematic (3.50 dB, ``signoff sim`` with ``--schematic`` on the same commit), 1.29 extracted (3.59 dB), Rg2 share 0.02; MSB settling 79 to 91 ns against 150 ns.
    * - R12
      - The half unit moves the residual the wrong way if it joins the replica at cal_done; the comparator's share of the offset budget is 6 mV, not 4.5 mV.
      - blocks offset_after_trim at the high-resistance corner
      - The units enter the CS replica as the complement of the code, and the half unit sits in the replica during the search and is dumped at cal_done, so outn rises by half a step.
      - startup offset_after_mv at every corner and over 20 mismatch samples; comparator bench sigma
-     - After trim 0.48 to 0.86 mV at the four corners against half a step of 1.1 to 1.3 mV; comparator sigma 1.50 mV.
+     - After trim 0.06 to 0.88 mV at the four corners against half a step of 1.2 to 1.4 mV; comparator sigma 1.50 mV.
    * - R13
      - CG gate stack at ss_cold: rfin near 0.46 V puts vb_cg near 1.02 V and the PMOS feed out of saturation.
      - breaks op_feed_margin
-     - 280 ohm sink and a narrower M1, so V(rfin) is 0.31 V and vb_cg about 0.87 V at ss_cold; the feed runs in weak inversion.
+     - 280 ohm sink and a narrower M1, so V(rfin) is 0.30 V at ss_cold; the feed runs in weak inversion.
      - op bench at every corner, row op_feed_margin
      - Feed Vsd - Vsdsat 0.059 V at ss_cold, 0.064 V at ss_hot.
    * - R14
@@ -104,10 +104,40 @@ Figures come from the whole ``signoff run signoff/lna.toml`` of this revision at
      - breaks the k limit at ss_cold
      - Each load gate comes from an amplifier whose output stage is a PMOS source over a triode NMOS pull-down, inside a replica loop; its stability is shown by the bias_loop bench.
      - op bench (vb3, vb4, the output devices' margins, k with and without the rppd); bias_loop bench (phase margin, loop gain)
-     - vb4 0.080 V and vb3 0.16 V at ss_cold, with each PMOS output at least 0.76 V above its Vsdsat at every corner; phase margin 65 to 75 degrees and DC loop gain at least 24.9 dB at every corner.
+     - vb4 0.166 V and vb3 0.236 V at ss_cold (see R19), with each PMOS output at least 0.63 V above its Vsdsat at every corner; phase margin 61.9 to 70.6 degrees and DC loop gain at least 33.6 dB (ss_hot) at every corner.
    * - R15
      - A strong input burst after calibration starts the relaxation oscillation of the cross-coupled loads at the slow corners.
      - the receiver goes deaf until reset
-     - rppd across each load, so k with it is 0.27 to 0.36; bias reference fast enough to recover from a supply step.
+     - rppd across each load, so k with it is 0.29 to 0.36; bias reference fast enough to recover from a supply step.
      - overload bench: bursts from -30 to 0 dBm at 0.4 and 0.9 GHz and 5 % supply steps, at every corner; rows overload_recovery and no_limit_cycle
-     - Recovery 129 to 187 ns against 200 ns, no limit cycle at any corner, offset shift at most 0.03 mV.
+     - Recovery 132 to 160 ns against 200 ns, no limit cycle at any corner, offset shift at most 0.035 mV.
+   * - R16
+     - Wiring resistance. With dfb_core extracted with wire resistance, NF was 4.50 dB at tt and 4.79 dB at ss_hot and the gain at tt 16.1 dB, because the vss pin was one label at the end of a 0.9 um bus (about 7 ohm to each M2 source finger) and the M1 sources sat about 9 ohm from rfin.
+     - blocks noise_figure at ss_hot once resistance is counted
+     - Core redrawn to a wiring budget per net: M2 sources straight down to a vss strap along the bottom edge, M1 sources to an rfin strap on Metal5 and TopMetal1, outp on TopMetal1, vdd strap along the top edge, gate buses fed from both ends.
+     - ``make rc``: ac and noise at the four corners with dfb_core extracted with wire resistance, beside capacitance only, judged against 0.2 dB of NF and 0.5 dB of gain with every binding row met (outside CI)
+     - At commit b3098a3: NF 3.36 dB at tt and 3.67 dB at ss_hot (0.07 and 0.08 dB over capacitance only), gain at most 0.12 dB lower (ss_cold), every binding row met, the tightest the bandwidth at ss_cold at 1.203 GHz.
+   * - R17
+     - Current density. The 6 mA CS path ran through a 1.5 um Metal4 trunk (4 mA/um against 2 mA/um) with 12 Via3 cuts at each end (4.8 mA against 6 mA).
+     - long-term reliability of the core
+     - Every strap and via row of the CS and CG paths and the supplies has a design current in the layout script, asserted against the kit's DC densities as it is drawn; the outn trunk is 3.5 um of Metal4 with 28 cuts on each via level.
+     - assertions of tools/layout.py, run by ``make layout`` in every CI build (38 ratings printed)
+     - Every rating at or above its design current; the least headroom is the vdd riser, 10 mA rated for 9 mA, then the outn trunk, 7 mA for 6 mA.
+   * - R18
+     - Model distortion. The model's IIP3 is +5.9 dBm, where a transistor two-tone run gave -3.4 dBm at -30 dBm a tone and -2.7 dBm at -24 dBm, because the model carries the gate-voltage terms only.
+     - the model is wrong on a figure that it covers
+     - Not built in this revision.
+     - signoff/pending, row model_distortion
+     - Model IIP3 5.9 dBm at tt (model bench); the transistor figures are those of the review's run, outside CI.
+   * - R19
+     - Load-gate bias floor. vb4 was 0.08 V at ss_cold, under the 0.1 V floor of R14, with its loop gain at 29.5 dB, and 0.045 V in one of 8 mismatch samples; bias feeds kept 0.03 to 0.06 V while the notes said 0.14 to 0.17 V; the op bench drew its three codes on three dies.
+     - degrades the bias loops at ss_cold; untrue documents
+     - Load drop raised, then taken from a reference that follows the rppd corner only in part; wider cascodes and pairs in bias_gen; the op bench steps the code on one copy of lna_analog.
+     - op rows op_load_gate_vb3 and op_load_gate_vb4 at every corner and their _mismatch rows over 8 samples at ss_cold; op_bias rows of at least 30 mV on every bias device
+     - vb4 at least 0.166 V and vb3 at least 0.224 V at the four corners, 0.131 V and 0.194 V over the 8 samples; least bias margin 32.6 mV (mn1, ss_hot); vb4 loop gain 39.5 dB at ss_cold.
+   * - R20
+     - Checks that cannot fail. gain_error_db is signed under a lone maximum; the model's start-up rerun has no row; the DAC bench biased a unit at 1.79 uA where the circuit gives 2.1 uA.
+     - a broken model or DAC would pass
+     - DAC bench biased by the five-unit diode of bias_gen, its row set from the real unit. The magnitude of the gain error and the rows on the model's start-up are not built in this revision.
+     - trim_dac row dac_full_scale (58.6 to 71.6 uA); signoff/pending, row model_checks
+     - Full scale 64.2 to 65.7 uA over the four corners (``signoff run signoff/trim_dac.toml``).

@@ -27,7 +27,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 | Block | File | Contents |
 |---|---|---|
 | dfb_core | circuits/dfb_core.spice | M1 (180 um) and its 280 ohm rppd sink, M2 (600 um) with its cascode M2c, M3 with Rp3 and M4 with Rp4, Cc3 and Cc4 with their rppd gate bias and hold switches, Cin (10 pF) and Rg2 (2.6 kohm), Cn (0.4 pF), decoupling of vb_cg and vb_casc; drawn |
-| bias_gen | circuits/bias_gen.spice | cascoded mirrors from iref, a 1/24 replica of M1 over 24 times R5 for vb_cg, a 1/20 replica of M2 with its cascode for vb_cs, the cascode gate, and a replica loop for each load gate (a scaled load with its rppd, held at vdd less 0.30 V times the rppd corner factor by a two-stage amplifier) |
+| bias_gen | circuits/bias_gen.spice | cascoded mirrors from iref, a 1/24 replica of M1 over 24 times R5 for vb_cg, a 1/20 replica of M2 with its cascode for vb_cs, the cascode gate, and a replica loop for each load gate (a scaled load with its rppd, held at vdd less a drop of about 0.33 V at typical by a two-stage amplifier; the drop is an rppd current plus a divided PMOS diode voltage, so it follows the rppd corner only in part) |
 | trim_dac | circuits/trim_dac.spice | 31 unit PMOS sources of 2.1 uA and a half unit, each steered into the CS replica (trim_in) or dumped, with a ring of dummies (typed out by tools/gen_trim_dac.py); drawn |
 | balance_comparator | circuits/balance_comparator.spice | rppd and cmim low-pass on each input, StrongARM latch, SR latch, output driver |
 | lna_top | circuits/lna_top.spice | lna_analog (the four blocks), cal_logic (bridges, d_cosim and kit buffers) and the kit and2 that gates the comparator clock |
@@ -35,57 +35,68 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole `signoff run signoff/lna.toml` of this revision at the four corners of the specification, run by `make test`. The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts (capacitance only), with bias_gen, the comparator and the logic as schematic. The schematic columns are `signoff sim signoff/lna.toml ac noise --schematic` runs of the same revision, in which the drawn leaves carry no estimated wire loads. That run ends in SIGNOFF PASS for all three configurations. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the model's distortion and checks, the flow's corners, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet`, gives every row of the last whole run at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
+The figures come from the whole sign-off run of commit b3098a3 at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on the same commit, in which the drawn leaves carry no wiring. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the model's distortion and checks, the flow's corners, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items. It lists the two drawn GDS files as different from those of the run, because `make rc` drew them again after it; two drawings of one commit differ only in the write timestamps of their GDS records (108 bytes, compared with cmp).
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
-| Gain at 900 MHz, dB (ac) | at least 16 | 18.66 / 18.14 | 20.21 / 19.57 | 18.54 / 17.97 | 18.73 / 18.26 |
-| Noise figure at 900 MHz, dB (noise) | at most 4.5 | 3.37 / 3.42 | 2.63 / 2.67 | 3.62 / 3.68 | 3.18 / 3.22 |
-| Worst S11, 0.4 to 0.9 GHz, dB (ac) | at most -8 | -11.09 / -10.32 | -10.39 / -9.76 | -10.27 / -9.60 | -11.82 / -11.02 |
-| Upper -3 dB frequency, GHz (ac) | at least 1.2 | 1.94 / 1.62 | 1.55 / 1.31 | 1.70 / 1.43 | 2.21 / 1.82 |
-| Gain boost of the double feedback, dB (ac) | at least 1.5 | 1.81 / 1.67 | 2.08 / 1.89 | 1.68 / 1.53 | 2.00 / 1.86 |
-| outp against outn, dB (ac) | within 1 | 0.08 / -0.08 | -0.21 / -0.44 | -0.06 / -0.26 | 0.20 / 0.07 |
-| Phase from antiphase, degrees (ac) | within 10 | -5.0 / -7.3 | -6.3 / -8.9 | -4.9 / -7.2 | -4.6 / -6.8 |
+| Gain at 900 MHz, dB (ac) | at least 16 | 19.32 / 18.72 | 20.59 / 19.91 | 18.93 / 18.30 | 19.60 / 19.02 |
+| Noise figure at 900 MHz, dB (noise) | at most 4.5 | 3.21 / 3.29 | 2.53 / 2.59 | 3.50 / 3.59 | 2.98 / 3.05 |
+| Worst S11, 0.4 to 0.9 GHz, dB (ac) | at most -8 | -10.62 / -9.60 | -10.16 / -9.25 | -10.00 / -9.06 | -11.23 / -10.19 |
+| Upper -3 dB frequency, GHz (ac) | at least 1.2 | 1.78 / 1.50 | 1.48 / 1.26 | 1.62 / 1.37 | 1.98 / 1.65 |
+| Upper -3 dB frequency of the gain from the source EMF, GHz (ac, stretch) | none | 1.25 / 1.06 | 1.03 / 0.89 | 1.13 / 0.97 | 1.39 / 1.18 |
+| Gain boost of the double feedback, dB (ac) | at least 1.5 | 1.96 / 1.79 | 2.12 / 1.91 | 1.75 / 1.58 | 2.16 / 1.99 |
+| outp against outn, dB (ac) | within 1 | -0.08 / -0.26 | -0.52 / -0.76 | -0.28 / -0.48 | 0.26 / 0.09 |
+| Phase from antiphase, degrees (ac) | within 10 | -4.9 / -6.9 | -5.8 / -7.9 | -4.5 / -6.4 | -5.0 / -7.0 |
+
+The bandwidth row takes the gain from v(rfin), as the gain row does. The gain from the source EMF is 6 dB lower at match and falls earlier, because the input's own pole sits in it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.059 | 0.090 | 0.060 | 0.062 |
-| Least input conductance, mS (loop) | at least 0 | 15.0 | 14.2 | 13.1 | 17.2 |
-| Recovery after bursts up to 0 dBm and 5 % supply steps, ns (overload) | at most 200 | 146 | 167 | 187 | 129 |
+| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.073 | 0.097 | 0.067 | 0.078 |
+| Least input conductance, mS (loop) | at least 0 | 14.3 | 13.7 | 12.6 | 16.2 |
+| Recovery after bursts up to 0 dBm and 5 % supply steps, ns (overload) | at most 200 | 146 | 160 | 152 | 132 |
 | Limit cycle after the overload record (overload) | none | none | none | none | none |
 | Bias settling after the ramp, ns (startup) | at most 1000 | 451 | 451 | 451 | 451 |
 | Calibration cycles from reset release (startup) | at most 48 | 46 | 46 | 46 | 46 |
-| Offset before calibration, code 10000, mV (startup, stretch) | none | 0.36 | -3.02 | 0.53 | 0.65 |
-| Offset after calibration, mV (startup) | at most 12 | -0.86 | 0.76 | -0.78 | -0.48 |
-| Tone gain after calibration, dB (startup) | at least 16 | 18.13 | 19.62 | 17.96 | 18.25 |
-| Offset after calibration, 20 mismatch samples at tt, mV | at most 12 | 3.75 worst | | | |
-| Tone gain, full record, dB (sim) | at least 16 | 18.13 | | | |
-| Supply power, reference included, mW (sim) | at most 12 | 9.37 | | | |
+| Offset before calibration, code 10000, mV (startup, stretch) | none | 3.20 | -0.92 | 2.28 | 3.77 |
+| Offset after calibration, mV (startup) | at most 12 | -0.73 | 0.40 | 0.88 | 0.06 |
+| Tone gain after calibration, dB (startup) | at least 16 | 18.69 | 19.92 | 18.29 | 18.99 |
+| Offset after calibration, 20 mismatch samples at tt, mV | at most 12 | 3.18 worst | | | |
+| Tone gain, full record, dB (sim) | at least 16 | 18.69 | | | |
+| Supply power, reference included, mW (sim) | at most 12 | 9.30 | | | |
 | Comparator offset sigma, 30 samples at tt, mV | at most 3 | 1.50 | | | |
-| Noise figure at tt, dB (stretch) | at most 3.5 | 3.42 extracted | | | |
-| Model gain against the extracted core at 900 MHz, dB (model) | at most 1 | 0.032 | 0.032 | 0.036 | 0.025 |
+| Noise figure at tt, dB (stretch) | at most 3.5 | 3.29 extracted | | | |
+| Model gain against the extracted core at 900 MHz, dB (model) | at most 1 | 0.011 | 0.005 | 0.012 | 0.007 |
 | IIP3 at 900 MHz, dBm (model, stretch) | at least -14 | 5.9 | | | |
-| Largest trim step error of the model's curve, LSB (model) | at most 0.5 | 0.005 | 0.006 | 0.006 | 0.004 |
+| Largest trim step error of the model's curve, LSB (model) | at most 0.5 | 0.005 | 0.006 | 0.007 | 0.005 |
 | Failed checks of the logic bench, of 3071 (logic) | at most 0 | 0 | | | |
 | Unknown outputs in the reset test, of 8013 samples (logic) | at most 0 | 0 | | | |
 | Setup slack at the slow corner, hold slack at the fast corner, ns (flow) | at least 0 | 9.626, 0.117 | | | |
 | Routing and DRC violations of the search (flow) | at most 0 | 0 | | | |
 
-Over the 20 mismatch samples the offset before calibration ran from -15.1 to +18.1 mV and the codes from 9 to 24. The project's own rows (operating-point margins of every mirror, cascode and loop device, the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current) are met at every corner; signoff/lna.toml lists them.
+Over the 20 mismatch samples the offset before calibration ran from -30.7 to +23.6 mV and the codes from 3 to 24. The project's own rows are met at every corner: operating-point margins of at least 30 mV for every mirror, cascode and loop device (the least is 32.6 mV, mn1 at ss_hot), load-gate biases vb3 and vb4 of at least 0.1 V (the least is 0.166 V, vb4 at ss_cold, and 0.131 V over 8 mismatch samples of the op bench there), the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current, and the DAC's full scale at its real unit (64.2 to 65.7 uA over the four corners). signoff/lna.toml lists them.
 
-The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, as signoff prints them, are AREA_CORE um2 for dfb_core and AREA_DAC um2 for trim_dac (AREA_ALL um2 in all). doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
+The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, as signoff prints them, are 35239 um2 for dfb_core and 6404 um2 for trim_dac (41643 um2 in all). doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
 
 ## Wiring of the core
 
 M1 and M2 share one row of twelve segments in mirrored order, so their centroids coincide (both at 46.080 um). M2's sources drop on Metal3 columns straight to a 10.6 um Metal4 vss strap along the bottom edge, and M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it. outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge, and the vb_cg and vb_casc gate buses are fed from both ends. The layout script holds the design current of every strap and via row of the CS and CG paths and the supplies, asserts each against the kit's DC current densities (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via cut, 1.4 mA a TopVia1 cut), and prints the table. The sign-off does not check current density, so this is the project's own check. The supply straps are rated for 9 mA.
 
-The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit RUN_COMMIT the wiring cost RC_NF_TT dB of NF at tt and RC_NF_SSHOT dB at ss_hot, and at most RC_GAIN dB of gain at any corner, against a budget of 0.2 dB and 0.5 dB, with every binding row met. The datasheet gives that run's figures in a column of their own.
+The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit b3098a3 the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
+
+| Row, extracted with wire resistance | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Gain at 900 MHz, dB | 18.65 | 19.79 | 18.22 | 18.96 |
+| Noise figure at 900 MHz, dB | 3.36 | 2.67 | 3.67 | 3.12 |
+| Worst S11, 0.4 to 0.9 GHz, dB | -9.57 | -9.25 | -9.04 | -10.16 |
+| Upper -3 dB frequency, GHz | 1.43 | 1.20 | 1.31 | 1.57 |
+| Gain boost of the double feedback, dB | 1.74 | 1.85 | 1.54 | 1.94 |
 
 ![drawn core and trim DAC](doc/layout_core.png)
 
 More plots come from the whole run and are drawn by `make datasheet`: doc/ac_corners.png, the gain and S11 against frequency at the four corners, doc/nf_corners.png, the noise figure from 0.3 to 1.5 GHz at the four corners, doc/startup_tt.png, the outputs, comparator clock, cmp, cal_done and trim code of the start-up record at tt, and doc/trim_curve_tt.png, the offset against trim code of the extracted core and of the model at tt.
 
-The closed-form check of the source paper's equations is `make size`. At tt it printed a differential gain of 21.0 dB from equation (5), 20.3 dB once the simulated coupling dividers at the three driven gates are applied, against 19.5 dB simulated at 100 MHz on the schematic; and an input impedance of 65.8 ohm (equation (6) in parallel with the sink) against 64.9 ohm simulated.
+The closed-form check of the source paper's equations is `make size`. At tt on commit b3098a3 it printed a differential gain of 21.9 dB from equation (5), 21.2 dB once the simulated coupling dividers at the three driven gates are applied, against 20.3 dB simulated at 100 MHz on the schematic; and an input impedance of 69.4 ohm (equation (6) in parallel with the sink) against 68.1 ohm simulated.
 
 ## Ports of lna_top
 
@@ -154,19 +165,20 @@ The model bench (`signoff sim signoff/lna.toml model`, command benches/model.py)
 
 The model is then run in the same ports and loads as the ac and noise benches, in a two-tone transient (890 and 910 MHz at -30 dBm each), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
 
-The figures below come from the model bench in the whole sign-off run of this revision (clean-clone CI), one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
+The figures below come from the model bench in the whole sign-off run of commit b3098a3, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain at 900 MHz, model / extracted core, dB | 18.17 / 18.14 | 19.61 / 19.57 | 18.01 / 17.97 | 18.28 / 18.26 |
-| Noise figure at 900 MHz, model / extracted core, dB | 3.38 / 3.42 | 2.64 / 2.67 | 3.64 / 3.68 | 3.17 / 3.22 |
-| Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -10.14 / -10.32 | -9.55 / -9.76 | -9.44 / -9.60 | -10.81 / -11.02 |
-| Upper -3 dB frequency, model / extracted core, GHz | 1.613 / 1.615 | 1.304 / 1.306 | 1.423 / 1.427 | 1.823 / 1.823 |
-| IIP3 at 900 MHz, model, dBm | 5.9 | 4.8 | 5.9 | 6.9 |
-| LSB of the trim, model, mV | 2.38 | 2.54 | 2.58 | 2.21 |
-| Largest trim step error, model, LSB | 0.005 | 0.006 | 0.006 | 0.004 |
+| Gain at 900 MHz, model / extracted core, dB | 18.73 / 18.72 | 19.91 / 19.91 | 18.31 / 18.30 | 19.02 / 19.02 |
+| Noise figure at 900 MHz, model / extracted core, dB | 3.25 / 3.29 | 2.57 / 2.59 | 3.55 / 3.59 | 3.01 / 3.05 |
+| Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -9.42 / -9.60 | -9.04 / -9.25 | -8.90 / -9.06 | -9.98 / -10.19 |
+| Upper -3 dB frequency, model / extracted core, GHz | 1.482 / 1.497 | 1.247 / 1.255 | 1.355 / 1.369 | 1.630 / 1.645 |
+| IIP3 at 900 MHz, model, dBm | 5.9 | 4.5 | 6.1 | 6.1 |
+| LSB of the trim, model, mV | 2.60 | 2.72 | 2.75 | 2.46 |
+| Largest trim step error, model, LSB | 0.005 | 0.006 | 0.007 | 0.005 |
 | Calibration cycles, model | 46 | 46 | 46 | 46 |
-| Offset before / after calibration, model, mV | 0.36 / -0.88 | 3.02 / 0.74 | 0.53 / -0.82 | 0.65 / -0.49 |
+| Final code, model / extracted core (startup bench) | 17 / 17 | 15 / 15 | 16 / 16 | 17 / 17 |
+| Offset before / after calibration, model, mV | 3.20 / -0.71 | 0.93 / 0.45 | 2.28 / 0.84 | 3.77 / 0.07 |
 
 The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, and every nonlinearity other than the gate-voltage terms of the four transconductors. Its IIP3 is therefore an upper estimate. A transistor two-tone run of lna_analog at tt (code 10000, tones at 895 and 905 MHz from 50 ohm, run outside CI) gave -3.4 dBm at -30 dBm a tone and -2.7 dBm at -24 dBm, about 9 dB under the model, because the drain-voltage terms of the triode loads, the CG device and the cascode are missing. That is an open item in signoff/pending (model_distortion).
 
@@ -191,7 +203,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI, and then runs `make test`. On a clean clone with an empty HOME it took 14 min 43 s on 8 cores (92 CPU minutes) in its last run (commit a1b70e9), of which the spec check of signoff/lna.toml took 700 s and its three planted faults 59 s; the run before it (16 min 47 s) gave the same values.csv, and the figures above are those of both runs. The start-up record, about 150 s a run on the extracted core (166 s at most), is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record, 332 s, is the longest single run. On 2 cores the CPU time alone would take about 55 minutes.
+CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit b3098a3, it took 19 min 6 s on 8 cores and 121 minutes of CPU time (7171 s user, 76 s system), of which the spec check of signoff/lna.toml took 917 s and its three planted faults 76 s. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 61 minutes.
 
 ## Tools
 
@@ -205,7 +217,7 @@ CI (.ci/run) installs make and patch from Debian, the Python packages from PyPI,
 | Yosys with read_slang | synthesis check of the search |
 | OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD and KLayout | the flow of the search and the DRC of its layout |
 | IHP SG13G2 PDK under PDK_ROOT | models, PCells, kit cells |
-| Python 3.11 with numpy, matplotlib and pytest | measurement code, bench scripts, plots |
+| Python 3 with numpy, matplotlib and pytest, in a virtual environment under build/venv that `make deps` creates | measurement code, bench scripts, plots |
 
 ## Layout of the repository
 

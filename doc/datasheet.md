@@ -20,15 +20,15 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit ed18a2d. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit b3098a3. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
-| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 07:55 UTC |
-| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 07:55 UTC |
-| `signoff run signoff/lna.toml` | PASS | 2026-12-24 08:08 UTC |
+| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 17:09 UTC |
+| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 17:09 UTC |
+| `signoff run signoff/lna.toml` | PASS | 2026-12-24 17:26 UTC |
 
-The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it.
+The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). These differ from this checkout: build/layout/dfb_core.gds, build/layout/trim_dac.gds.
 
 ## Labels
 
@@ -49,24 +49,24 @@ Each corner column gives the figure at that corner, and Worst and Where give the
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Label | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Differential voltage gain at 900 MHz | at least 16 | dB | 18.14 | 19.57 | 17.97 | 18.26 | 17.97 | ss_hot | extracted core | met |
-| Noise figure at 900 MHz | at most 4.5 | dB | 3.417 | 2.67 | 3.675 | 3.222 | 3.675 | ss_hot | extracted core | met |
-| Worst S11 from 0.4 to 0.9 GHz | at most -8 | dB | -10.32 | -9.758 | -9.604 | -11.02 | -9.604 | ss_hot | extracted core | met |
-| Upper -3 dB frequency with 200 fF loads | at least 1.2 | GHz | 1.615 | 1.306 | 1.427 | 1.823 | 1.306 | ss_cold | extracted core | met |
-| Peak magnitude of the cross-coupled load loop gain | at most 1 |  | 0.0594 | 0.0896 | 0.05995 | 0.06229 | 0.0896 | ss_cold | extracted core | met |
-| Least real part of the input admittance, 1 MHz to 10 GHz | at least 0 | mS | 15.04 | 14.15 | 13.09 | 17.16 | 13.09 | ss_hot | extracted core | met |
-| Bias settling after the supply ramp | at most 1000 | ns | 451.1 | 451.3 | 451.3 | 451 | 451.3 | ss_cold | extracted core | met |
+| Differential voltage gain at 900 MHz | at least 16 | dB | 18.72 | 19.91 | 18.3 | 19.02 | 18.3 | ss_hot | extracted core | met |
+| Noise figure at 900 MHz | at most 4.5 | dB | 3.286 | 2.594 | 3.589 | 3.052 | 3.589 | ss_hot | extracted core | met |
+| Worst S11 from 0.4 to 0.9 GHz | at most -8 | dB | -9.599 | -9.246 | -9.056 | -10.19 | -9.056 | ss_hot | extracted core | met |
+| Upper -3 dB frequency with 200 fF loads | at least 1.2 | GHz | 1.497 | 1.255 | 1.369 | 1.646 | 1.255 | ss_cold | extracted core | met |
+| Peak magnitude of the cross-coupled load loop gain | at most 1 |  | 0.07326 | 0.09653 | 0.06743 | 0.07844 | 0.09653 | ss_cold | extracted core | met |
+| Least real part of the input admittance, 1 MHz to 10 GHz | at least 0 | mS | 14.26 | 13.69 | 12.62 | 16.17 | 12.62 | ss_hot | extracted core | met |
+| Bias settling after the supply ramp | at most 1000 | ns | 451.1 | 451.3 | 451.3 | 451.4 | 451.4 | ff_cold | extracted core | met |
 | Calibration time from reset release | at most 48 | cycles | 46 | 46 | 46 | 46 | 46 | tt | extracted core | met |
-| Differential output offset after calibration | at most 12 | mV | 0.8592 | 0.7611 | 0.7824 | 0.4819 | 0.8592 | tt | extracted core | met |
-| Differential output offset after calibration, mismatch run | at most 12 | mV | 3.752 (worst of 20) | n/a | n/a | n/a | 3.752 | tt sample 2 | extracted core | met |
-| Differential output offset at mid code, before calibration | no limit | mV | 0.3551 | 3.016 | 0.5289 | 0.6484 | 0.3551 | tt | extracted core | measured (stretch) |
-| Gain of a 900 MHz tone after calibration, whole circuit | at least 16 | dB | 18.13 | 19.62 | 17.96 | 18.25 | 17.96 | ss_hot | extracted core | met |
-| Gain of the -40 dBm 900 MHz tone, full record | at least 16 | dB | 18.13 | n/a | n/a | n/a | 18.13 | tt | extracted core | met |
-| Supply power, reference current included | at most 12 | mW | 9.366 | n/a | n/a | n/a | 9.366 | tt | extracted core | met |
+| Differential output offset after calibration | at most 12 | mV | 0.7339 | 0.4008 | 0.8829 | 0.06094 | 0.8829 | ss_hot | extracted core | met |
+| Differential output offset after calibration, mismatch run | at most 12 | mV | 3.18 (worst of 20) | n/a | n/a | n/a | 3.18 | tt sample 10 | extracted core | met |
+| Differential output offset at mid code, before calibration | no limit | mV | 3.197 | 0.9242 | 2.282 | 3.774 | 3.197 | tt | extracted core | measured (stretch) |
+| Gain of a 900 MHz tone after calibration, whole circuit | at least 16 | dB | 18.69 | 19.92 | 18.29 | 18.99 | 18.29 | ss_hot | extracted core | met |
+| Gain of the -40 dBm 900 MHz tone, full record | at least 16 | dB | 18.69 | n/a | n/a | n/a | 18.69 | tt | extracted core | met |
+| Supply power, reference current included | at most 12 | mW | 9.298 | n/a | n/a | n/a | 9.298 | tt | extracted core | met |
 | Balance comparator input offset, sigma | at most 3 | mV | 1.503 (sigma of 30 samples) | n/a | n/a | n/a | 1.503 | tt, sigma of 30 samples | schematic | met |
-| Model gain against the transistor core at 900 MHz | at most 1 | dB | 0.03202 | 0.03167 | 0.0361 | 0.0247 | 0.0361 | ss_hot | model | met |
-| IIP3 at 900 MHz, model | at least -14 | dBm | 5.933 | n/a | n/a | n/a | 5.933 | tt | model | met (stretch) |
-| Noise figure at 900 MHz, typical | at most 3.5 | dB | 3.417 | n/a | n/a | n/a | 3.417 | tt | extracted core | met (stretch) |
+| Model gain against the transistor core at 900 MHz | at most 1 | dB | 0.01106 | 0.004813 | 0.01229 | 0.006608 | 0.01229 | ss_hot | model | met |
+| IIP3 at 900 MHz, model | at least -14 | dBm | 5.919 | n/a | n/a | n/a | 5.919 | tt | model | met (stretch) |
+| Noise figure at 900 MHz, typical | at most 3.5 | dB | 3.286 | n/a | n/a | n/a | 3.286 | tt | extracted core | met (stretch) |
 | Self-checking logic bench failures | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
 | Unknown outputs after reset | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
 | Setup slack, slow corner | at least 0 | ns | 9.626 | n/a | n/a | n/a | 9.626 | tt | routed logic | met |
@@ -93,81 +93,107 @@ These rows are the project's own, on operating-point margins, the bias loops, th
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Label | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Vds - Vdsat of the common-gate device at mid code | at least 0 | V | 0.4565 | 0.3306 | 0.281 | 0.6341 | 0.281 | ss_hot | extracted core | met |
-| Vsd - Vsdsat of the long pmos that feeds the common-gate gate | at least 0 | V | 0.253 | 0.05866 | 0.0641 | 0.4435 | 0.05866 | ss_cold | extracted core | met |
-| gm of M3 over gds of M3 plus the conductance of Rp3 | at most 0.45 |  | 0.2767 | 0.3584 | 0.289 | 0.2686 | 0.3584 | ss_cold | extracted core | met |
-| gm of M4 over gds of M4 plus the conductance of Rp4 | at most 0.45 |  | 0.2769 | 0.3204 | 0.2712 | 0.2959 | 0.3204 | ss_cold | extracted core | met |
-| Offset at code 00000, the most positive offset that the search can cancel | at least 30 | mV | 37.62 | 36.68 | 40.78 | 35.32 | 35.32 | ff_cold | extracted core | met |
-| Offset at code 11111 with its sign turned, the most negative offset that the search can cancel | at least 30 | mV | 36.15 | 41.96 | 39.08 | 33.19 | 33.19 | ff_cold | extracted core | met |
-| Systematic offset at code 10000 | at least -15, at most 15 | mV | -0.8599 | -4.321 | -0.7852 | -0.482 | -4.321 | ss_cold | extracted core | met |
-| Vds - Vdsat of M2 | at least 0.05 | V | 0.06422 | 0.09059 | 0.06487 | 0.05859 | 0.05859 | ff_cold | extracted core | met |
-| Vds - Vdsat of the cascode M2c | at least 0.05 | V | 0.484 | 0.3518 | 0.3111 | 0.6581 | 0.3111 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn0, nmos reference mirror device | at least 0 | V | 0.032 | 0.03551 | 0.02955 | 0.03257 | 0.02955 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc0, nmos reference cascode | at least 0 | V | 0.06675 | 0.1519 | 0.04762 | 0.07637 | 0.04762 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn1, mirror device of the pmos reference sink | at least 0 | V | 0.04063 | 0.03264 | 0.02884 | 0.04676 | 0.02884 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc1, cascode of the pmos reference sink | at least 0 | V | 0.2381 | 0.09165 | 0.03684 | 0.4435 | 0.03684 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn2, mirror device of the weak-inversion pmos reference sink | at least 0 | V | 0.04724 | 0.04036 | 0.03926 | 0.05082 | 0.03926 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc2, cascode of the weak-inversion pmos reference sink | at least 0 | V | 0.3999 | 0.2638 | 0.212 | 0.5919 | 0.212 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn3, mirror device of the load reference sink | at least 0 | V | 0.05131 | 0.04613 | 0.04441 | 0.05367 | 0.04441 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc3, cascode of the load reference sink | at least 0 | V | 0.5203 | 0.4228 | 0.3149 | 0.7155 | 0.3149 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn4, mirror device of the M4 replica sink | at least 0 | V | 0.05048 | 0.0453 | 0.04336 | 0.05298 | 0.04336 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc4, cascode of the M4 replica sink | at least 0 | V | 0.5213 | 0.423 | 0.3145 | 0.7165 | 0.3145 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn5, mirror device of the DAC gate sink | at least 0 | V | 0.0341 | 0.02767 | 0.02162 | 0.04086 | 0.02162 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc5, cascode of the DAC gate sink | at least 0 | V | 0.2738 | 0.1489 | 0.07026 | 0.4792 | 0.07026 | ss_hot | extracted core | met |
-| Vds - Vdsat of mp0, pmos reference mirror device | at least 0 | V | 0.03333 | 0.0554 | 0.03281 | 0.03119 | 0.03119 | ff_cold | extracted core | met |
-| Vds - Vdsat of mpc0, pmos reference cascode | at least 0 | V | 0.1487 | 0.2256 | 0.1259 | 0.1538 | 0.1259 | ss_hot | extracted core | met |
-| Vds - Vdsat of mpcs, mirror device of the CS replica feed | at least 0 | V | 0.03555 | 0.05572 | 0.03415 | 0.03426 | 0.03415 | ss_hot | extracted core | met |
-| Vds - Vdsat of mpccs, cascode of the CS replica feed | at least 0 | V | 0.3816 | 0.1997 | 0.199 | 0.5648 | 0.199 | ss_hot | extracted core | met |
-| Vds - Vdsat of mpcc, feed of the cascode gate, not cascoded | at least 0 | V | 0.2208 | 0.02946 | 0.03029 | 0.4145 | 0.02946 | ss_cold | extracted core | met |
-| Vds - Vdsat of m2r, M2 replica | at least 0 | V | 0.04945 | 0.08778 | 0.05739 | 0.03885 | 0.03885 | ff_cold | extracted core | met |
-| Vds - Vdsat of m2cr, M2c replica | at least 0 | V | 0.1063 | 0.1806 | 0.1027 | 0.1066 | 0.1027 | ss_hot | extracted core | met |
-| Vds - Vdsat of m1l, M1 copy under the M3 replica | at least 0 | V | 0.4498 | 0.3174 | 0.2696 | 0.6319 | 0.2696 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_tail, tail mirror device of the vb3 amplifier | at least 0 | V | 0.03945 | 0.03177 | 0.02906 | 0.04463 | 0.02906 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_tail_casc, tail cascode of the vb3 amplifier | at least 0 | V | 0.2508 | 0.1027 | 0.06537 | 0.437 | 0.06537 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_pair_p, vb3 amplifier input, reference side | at least 0 | V | 0.1177 | 0.1371 | 0.1127 | 0.1256 | 0.1127 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_pair_n, vb3 amplifier input, replica side | at least 0 | V | 0.11 | 0.1314 | 0.1225 | 0.1146 | 0.11 | tt | extracted core | met |
-| Vds - Vdsat of a3_load, vb3 amplifier mirror load | at least 0 | V | 0.2438 | 0.3356 | 0.2087 | 0.2456 | 0.2087 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_out, vb3 amplifier pmos output | at least 0 | V | 0.8413 | 0.8229 | 0.8112 | 0.8399 | 0.8112 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_tail, tail mirror device of the vb4 amplifier | at least 0 | V | 0.03945 | 0.03177 | 0.02906 | 0.04463 | 0.02906 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_tail_casc, tail cascode of the vb4 amplifier | at least 0 | V | 0.2508 | 0.1026 | 0.06534 | 0.437 | 0.06534 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_pair_p, vb4 amplifier input, reference side | at least 0 | V | 0.1177 | 0.1371 | 0.1127 | 0.1256 | 0.1127 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_pair_n, vb4 amplifier input, replica side | at least 0 | V | 0.1092 | 0.1467 | 0.1339 | 0.1137 | 0.1092 | tt | extracted core | met |
-| Vds - Vdsat of a4_load, vb4 amplifier mirror load | at least 0 | V | 0.2445 | 0.3204 | 0.1974 | 0.2465 | 0.1974 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_out, vb4 amplifier pmos output | at least 0 | V | 0.8157 | 0.9065 | 0.8534 | 0.7641 | 0.7641 | ff_cold | extracted core | met |
-| Phase margin of the vb3 loop with the core load, hold switches closed and open | at least 45 | deg | 70.85 | 71.79 | 74.79 | 68.97 | 68.97 | ff_cold | extracted core | met |
-| Phase margin of the vb4 loop with the core load, hold switches closed and open | at least 45 | deg | 67.99 | 71.32 | 73.49 | 65.14 | 65.14 | ff_cold | extracted core | met |
-| DC loop gain of the vb3 loop | at least 20 | dB | 44.01 | 38.65 | 28.11 | 54.5 | 28.11 | ss_hot | extracted core | met |
-| DC loop gain of the vb4 loop | at least 20 | dB | 48.34 | 29.46 | 24.94 | 56.51 | 24.94 | ss_hot | extracted core | met |
-| vb_cs and g2 within a quarter unit of their final level after a 16-unit step | at most 150 | ns | 89.93 | 79.93 | 91.62 | 86.27 | 91.62 | ss_hot | extracted core | met |
-| Bias outputs within 1 mV of their final level after a 500 ns supply ramp | at most 600 | ns | 222.4 | 321.7 | 399.4 | 160.9 | 399.4 | ss_hot | extracted core | met |
-| Supply current of bias_gen with the reference after the supply ramp, so no zero-current state | at least 400 | uA | 578.8 | 568.3 | 567.7 | 585 | 567.7 | ss_hot | extracted core | met |
-| Supply current of bias_gen with the reference | at most 600 | uA | 578.8 | n/a | n/a | n/a | 578.8 | tt | extracted core | met |
-| First comparator strobe after the end of the supply ramp, with rst_n released at 1.08 V | at least 1000 | ns | 1400 | 1401 | 1401 | 1400 | 1400 | tt | extracted core | met |
-| Gain at 900 MHz over that of the same core with its cross coupling cut and its loading kept | at least 1.5 | dB | 1.669 | 1.886 | 1.53 | 1.86 | 1.53 | ss_hot | extracted core | met |
-| 20 log \|v(outp)\| / \|v(outn)\| at 900 MHz | at least -1, at most 1 | dB | -0.08487 | -0.4419 | -0.2647 | 0.06967 | -0.4419 | ss_cold | extracted core | met |
-| Phase of v(outp) against -v(outn) at 900 MHz | at least -10, at most 10 | deg | -7.304 | -8.876 | -7.224 | -6.766 | -8.876 | ss_cold | extracted core | met |
-| Worst time for both outputs to return within 2 mV and their difference within 1 mV of their level before a 20 ns burst of up to 0 dBm or a 5 % supply step | at most 200 | ns | 146.1 | 166.6 | 186.5 | 128.7 | 186.5 | ss_hot | extracted core | met |
+| Vds - Vdsat of the common-gate device at mid code | at least 0 | V | 0.4269 | 0.3056 | 0.2586 | 0.5995 | 0.2586 | ss_hot | extracted core | met |
+| Vsd - Vsdsat of mpcg, the long pmos that feeds the common-gate gate, not cascoded | at least 0.03 | V | 0.253 | 0.05867 | 0.06413 | 0.4436 | 0.05867 | ss_cold | extracted core | met |
+| gm of M3 over gds of M3 plus the conductance of Rp3 | at most 0.45 |  | 0.3168 | 0.3622 | 0.3045 | 0.3288 | 0.3622 | ss_cold | extracted core | met |
+| gm of M4 over gds of M4 plus the conductance of Rp4 | at most 0.45 |  | 0.3012 | 0.3446 | 0.2919 | 0.3082 | 0.3446 | ss_cold | extracted core | met |
+| Gate bias of M3 at mid code, so that the pull-down of the vb3 amplifier keeps its gain | at least 0.1 | V | 0.3537 | 0.2356 | 0.2239 | 0.5044 | 0.2239 | ss_hot | extracted core | met |
+| Gate bias of M4 at mid code, so that the pull-down of the vb4 amplifier keeps its gain | at least 0.1 | V | 0.3891 | 0.1658 | 0.1922 | 0.5855 | 0.1658 | ss_cold | extracted core | met |
+| Gate bias of M3 at mid code, every mismatch sample | at least 0.1 | V | n/a | 0.1936 (worst of 8) | n/a | n/a | 0.1936 | ss_cold sample 1 | extracted core | met |
+| Gate bias of M4 at mid code, every mismatch sample | at least 0.1 | V | n/a | 0.1309 (worst of 8) | n/a | n/a | 0.1309 | ss_cold sample 5 | extracted core | met |
+| Offset at code 00000, the most positive offset that the search can cancel | at least 30 | mV | 43.7 | 41.45 | 44.99 | 42.02 | 41.45 | ss_cold | extracted core | met |
+| Offset at code 11111 with its sign turned, the most negative offset that the search can cancel | at least 30 | mV | 36.99 | 42.95 | 40.15 | 34.15 | 34.15 | ff_cold | extracted core | met |
+| Systematic offset at code 10000 | at least -15, at most 15 | mV | 1.867 | -2.325 | 0.8805 | 2.516 | 2.516 | ff_cold | extracted core | met |
+| Vds - Vdsat of M2 | at least 0.05 | V | 0.05771 | 0.0846 | 0.05846 | 0.05256 | 0.05256 | ff_cold | extracted core | met |
+| Vds - Vdsat of the cascode M2c | at least 0.05 | V | 0.4565 | 0.3296 | 0.2918 | 0.6249 | 0.2918 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn0, nmos reference mirror device | at least 0.03 | V | 0.03541 | 0.03928 | 0.03328 | 0.03564 | 0.03328 | ss_hot | extracted core | met |
+| Vds - Vdsat of mnc0, nmos reference cascode | at least 0.03 | V | 0.06326 | 0.148 | 0.04378 | 0.07322 | 0.04378 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn1, mirror device of the pmos reference sink | at least 0.03 | V | 0.0441 | 0.03641 | 0.03259 | 0.04992 | 0.03259 | ss_hot | extracted core | met |
+| Vds - Vdsat of mnc1, cascode of the pmos reference sink | at least 0.03 | V | 0.235 | 0.0881 | 0.0334 | 0.4406 | 0.0334 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn2, mirror device of the weak-inversion pmos reference sink | at least 0.03 | V | 0.05074 | 0.04417 | 0.04306 | 0.054 | 0.04306 | ss_hot | extracted core | met |
+| Vds - Vdsat of mnc2, cascode of the weak-inversion pmos reference sink | at least 0.03 | V | 0.3965 | 0.2601 | 0.2083 | 0.5888 | 0.2083 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn3, mirror device of the load reference sink | at least 0.03 | V | 0.05376 | 0.04906 | 0.04704 | 0.05602 | 0.04704 | ss_hot | extracted core | met |
+| Vds - Vdsat of mnc3, cascode of the load reference sink | at least 0.03 | V | 0.4835 | 0.3915 | 0.2859 | 0.674 | 0.2859 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn4, mirror device of the M4 replica sink | at least 0.03 | V | 0.05354 | 0.04884 | 0.04675 | 0.05583 | 0.04675 | ss_hot | extracted core | met |
+| Vds - Vdsat of mnc4, cascode of the M4 replica sink | at least 0.03 | V | 0.4842 | 0.3919 | 0.2861 | 0.6747 | 0.2861 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn5, mirror device of the DAC gate sink | at least 0.03 | V | 0.05281 | 0.04579 | 0.04255 | 0.05743 | 0.04255 | ss_hot | extracted core | met |
+| Vds - Vdsat of mnc5, cascode of the DAC gate sink | at least 0.03 | V | 0.256 | 0.1319 | 0.0506 | 0.4633 | 0.0506 | ss_hot | extracted core | met |
+| Vds - Vdsat of mp0, pmos reference mirror device | at least 0.03 | V | 0.04167 | 0.06273 | 0.04238 | 0.03854 | 0.03854 | ff_cold | extracted core | met |
+| Vds - Vdsat of mpc0, pmos reference cascode | at least 0.03 | V | 0.1427 | 0.2206 | 0.1188 | 0.1487 | 0.1188 | ss_hot | extracted core | met |
+| Vds - Vdsat of mpcs, mirror device of the CS replica feed | at least 0.03 | V | 0.03558 | 0.05576 | 0.03419 | 0.03429 | 0.03419 | ss_hot | extracted core | met |
+| Vds - Vdsat of mpccs, cascode of the CS replica feed | at least 0.03 | V | 0.3814 | 0.1995 | 0.1988 | 0.5647 | 0.1988 | ss_hot | extracted core | met |
+| Vds - Vdsat of mpcc, feed of the cascode gate, not cascoded | at least 0.03 | V | 0.2268 | 0.0351 | 0.03637 | 0.42 | 0.0351 | ss_cold | extracted core | met |
+| Vds - Vdsat of m2r, M2 replica | at least 0.03 | V | 0.04453 | 0.08299 | 0.05241 | 0.03435 | 0.03435 | ff_cold | extracted core | met |
+| Vds - Vdsat of m2cr, M2c replica | at least 0.03 | V | 0.1118 | 0.1858 | 0.1082 | 0.1116 | 0.1082 | ss_hot | extracted core | met |
+| Vds - Vdsat of m1l, M1 copy under the M3 replica | at least 0.03 | V | 0.4168 | 0.2901 | 0.2452 | 0.5939 | 0.2452 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_tail, tail mirror device of the vb3 amplifier | at least 0.03 | V | 0.06332 | 0.05477 | 0.05645 | 0.06555 | 0.05477 | ss_cold | extracted core | met |
+| Vds - Vdsat of a3_tail_casc, tail cascode of the vb3 amplifier | at least 0.03 | V | 0.2206 | 0.07581 | 0.04365 | 0.4016 | 0.04365 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_pair_p, vb3 amplifier input, reference side | at least 0.03 | V | 0.1286 | 0.1456 | 0.1127 | 0.1439 | 0.1127 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_pair_n, vb3 amplifier input, replica side | at least 0.03 | V | 0.1178 | 0.1346 | 0.1093 | 0.1309 | 0.1093 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_load, vb3 amplifier mirror load | at least 0.03 | V | 0.2469 | 0.341 | 0.222 | 0.2478 | 0.222 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_out, vb3 amplifier pmos output | at least 0.03 | V | 0.7322 | 0.7468 | 0.7248 | 0.716 | 0.716 | ff_cold | extracted core | met |
+| Vds - Vdsat of a4_tail, tail mirror device of the vb4 amplifier | at least 0.03 | V | 0.06332 | 0.05477 | 0.05645 | 0.06555 | 0.05477 | ss_cold | extracted core | met |
+| Vds - Vdsat of a4_tail_casc, tail cascode of the vb4 amplifier | at least 0.03 | V | 0.2206 | 0.0758 | 0.04364 | 0.4016 | 0.04364 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_pair_p, vb4 amplifier input, reference side | at least 0.03 | V | 0.1286 | 0.1456 | 0.1127 | 0.1439 | 0.1127 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_pair_n, vb4 amplifier input, replica side | at least 0.03 | V | 0.1174 | 0.1387 | 0.1128 | 0.13 | 0.1128 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_load, vb4 amplifier mirror load | at least 0.03 | V | 0.2474 | 0.3369 | 0.2185 | 0.2487 | 0.2185 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_out, vb4 amplifier pmos output | at least 0.03 | V | 0.6967 | 0.8175 | 0.757 | 0.6347 | 0.6347 | ff_cold | extracted core | met |
+| Phase margin of the vb3 loop with the core load, hold switches closed and open | at least 45 | deg | 65.47 | 67.67 | 70.59 | 61.87 | 61.87 | ff_cold | extracted core | met |
+| Phase margin of the vb4 loop with the core load, hold switches closed and open | at least 45 | deg | 64.29 | 67.07 | 68.79 | 62.1 | 62.1 | ff_cold | extracted core | met |
+| DC loop gain of the vb3 loop; the pull-down NMOS of its amplifier sits in triode by design and has no margin row | at least 20 | dB | 53.81 | 49.4 | 35.86 | 57.33 | 35.86 | ss_hot | extracted core | met |
+| DC loop gain of the vb4 loop; the pull-down NMOS of its amplifier sits in triode by design and has no margin row | at least 20 | dB | 54.56 | 39.51 | 33.6 | 57.23 | 33.6 | ss_hot | extracted core | met |
+| vb_cs and g2 within a quarter unit of their final level after a 16-unit step | at most 150 | ns | 90.22 | 78.74 | 91.03 | 88.82 | 91.03 | ss_hot | extracted core | met |
+| Bias outputs within 1 mV of their final level after a 500 ns supply ramp | at most 600 | ns | 201.2 | 293.9 | 351.3 | 169.6 | 351.3 | ss_hot | extracted core | met |
+| Supply current of bias_gen after the supply ramp; the reference is the bench's current source, so this row shows that the mirrors carry their share, not that a reference starts | at least 400 | uA | 593.8 | 586 | 584.7 | 600.8 | 584.7 | ss_hot | extracted core | met |
+| Worst distance of the two load replica drains from the drop reference after the supply ramp, so both load-gate amplifiers regulate rather than rest at a rail | at most 3 | mV | 0.529 | 0.45 | 0.1781 | 0.5945 | 0.5945 | ff_cold | extracted core | met |
+| Supply current of bias_gen with the reference | at most 600 | uA | 593.8 | n/a | n/a | n/a | 593.8 | tt | extracted core | met |
+| First comparator strobe after the end of the supply ramp, with rst_n released at 1.08 V | at least 1000 | ns | 1400 | 1401 | 1401 | 1401 | 1400 | tt | extracted core | met |
+| Upper -3 dB frequency of the gain from the source EMF, 200 fF loads; the bandwidth row takes the gain from v(rfin) | no limit | GHz | 1.063 | 0.8886 | 0.9658 | 1.179 | 1.063 | tt | extracted core | measured (stretch) |
+| Gain at 900 MHz over that of the same core with its cross coupling cut and its loading kept | at least 1.5 | dB | 1.785 | 1.912 | 1.583 | 1.988 | 1.583 | ss_hot | extracted core | met |
+| 20 log \|v(outp)\| / \|v(outn)\| at 900 MHz | at least -1, at most 1 | dB | -0.264 | -0.7555 | -0.4837 | 0.09289 | -0.7555 | ss_cold | extracted core | met |
+| Phase of v(outp) against -v(outn) at 900 MHz | at least -10, at most 10 | deg | -6.914 | -7.926 | -6.381 | -7.018 | -7.926 | ss_cold | extracted core | met |
+| Worst time for both outputs to return within 2 mV and their difference within 1 mV of their level before a 20 ns burst of up to 0 dBm or a 5 % supply step | at most 200 | ns | 146.3 | 159.8 | 152.4 | 131.9 | 159.8 | ss_cold | extracted core | met |
 | 1 where either output still swings over 20 mV peak to peak in the last 100 ns of the overload record | at most 0 |  | 0 | 0 | 0 | 0 | 0 | tt | extracted core | met |
-| Largest step of the model's trim curve over its mean step, less one, from the DAC's extracted layout | at most 0.5 | LSB | 0.004797 | 0.006093 | 0.006142 | 0.004285 | 0.006142 | ss_hot | model | met |
+| Largest step of the model's trim curve over its mean step, less one, from the DAC's extracted layout | at most 0.5 | LSB | 0.005442 | 0.00628 | 0.006693 | 0.004534 | 0.006693 | ss_hot | model | met |
 
 Rows marked n/a at a corner are run at fewer corners:
 
+- Gate bias of M3 at mid code, every mismatch sample: 8 mismatch samples at the typical corner
+- Gate bias of M4 at mid code, every mismatch sample: 8 mismatch samples at the typical corner
 - Supply current of bias_gen with the reference: the current budget of the bias block is set at the typical corner
 
 ## Mismatch
 
 | Row | Samples at tt | Figure | Value | Limit | Label | Status |
 |---|---|---|---|---|---|---|
-| Differential output offset after calibration, mismatch run | 20 | worst sample (tt sample 2), least 0.03611 mV | 3.752 mV | at most 12 | extracted core | met |
+| Differential output offset after calibration, mismatch run | 20 | worst sample (tt sample 10), least 0.1072 mV | 3.18 mV | at most 12 | extracted core | met |
 | Balance comparator input offset, sigma | 30 | sigma | 1.503 mV | at most 3 | schematic | met |
+| Gate bias of M3 at mid code, every mismatch sample | 8 | worst sample (ss_cold sample 1), least 0.1936 V | 0.1936 V | at least 0.1 | extracted core | met |
+| Gate bias of M4 at mid code, every mismatch sample | 8 | worst sample (ss_cold sample 5), least 0.1309 V | 0.1309 V | at least 0.1 | extracted core | met |
+
+## Wiring resistance
+
+The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four corners with dfb_core extracted with wire resistance as well (a copy of signoff/lna.toml with parasitics = "rc" on that cell), beside the same benches on the capacitance-only extraction. Each cell gives the figure extracted with capacitance only (C) and extracted with wire resistance (RC). The wiring budget is 0.2 dB of noise figure and 0.5 dB of gain, with every binding row met.
+
+Run: `make rc` at commit b3098a3, finished 2026-12-24 17:27 UTC.
+
+| Row | tt C / RC | ss_cold C / RC | ss_hot C / RC | ff_cold C / RC |
+|---|---|---|---|---|
+| Gain at 900 MHz, dB | 18.72 / 18.65 | 19.91 / 19.79 | 18.3 / 18.22 | 19.02 / 18.96 |
+| Noise figure at 900 MHz, dB | 3.286 / 3.358 | 2.594 / 2.665 | 3.589 / 3.666 | 3.052 / 3.119 |
+| Worst S11, 0.4 to 0.9 GHz, dB | -9.599 / -9.574 | -9.246 / -9.254 | -9.056 / -9.038 | -10.19 / -10.16 |
+| Upper -3 dB frequency, GHz | 1.497 / 1.428 | 1.255 / 1.203 | 1.369 / 1.31 | 1.646 / 1.566 |
+| Gain boost of the double feedback, dB | 1.785 / 1.741 | 1.912 / 1.851 | 1.583 / 1.543 | 1.988 / 1.941 |
+
+Every figure is within the budget at every corner.
 
 ## Area
 
 | Cell | Area (um2) | From |
 |---|---|---|
-| dfb_core | 25839 | LVS of the drawn layout, `signoff run signoff/dfb_core.toml` |
+| dfb_core | 35239 | LVS of the drawn layout, `signoff run signoff/dfb_core.toml` |
 | trim_dac | 6404 | LVS of the drawn layout, `signoff run signoff/trim_dac.toml` |
-| both | 32242 | sum |
+| both | 41643 | sum |
 
 bias_gen, balance_comparator and the logic are not drawn yet, so they have no area.
 
@@ -191,7 +217,7 @@ Offset against trim code at tt from the model bench, circuit (extracted core) be
 
 ![drawn dfb_core and trim_dac](layout_core.png)
 
-Drawn layout of dfb_core (left) and trim_dac (right), drawn by tools/plot_layout.py from build/layout. These are the files that the run extracted.
+Drawn layout of dfb_core (left) and trim_dac (right), drawn by tools/plot_layout.py from build/layout. These files were drawn again after the run, so their hashes differ from the ones that the run recorded, which the time stamps in a GDS file alone can cause.
 
 ## Open items
 
@@ -207,5 +233,15 @@ Crossings outside CI (ac, noise, op, loop and bias_loop benches through benches/
 
 | Item | Reason |
 |---|---|
-| crossing_ss_hot_bcs_boost | ss MOS with bcs passives at 1.08 V and 85 C: dfb_boost 1.17 dB against at least 1.5 dB (best of the attempts 1.31 dB, with the load drop at 0.31 V, which cut the bandwidth at ff_cold_wcs to 1.162 GHz), op_cs_margin 0.019 V against at least 0.05 V (best 0.052 V on the schematic with a 350 um cascode, not drawn), bias_loop3_gain 15.3 dB and bias_loop4_gain 15.5 dB against at least 20 dB. Gain 16.20 dB, NF 4.27 dB, S11, bandwidth, imbalance (0.9995 dB) and trim reach (30.4 mV) are met. The load drop and the cascode gate follow the rppd corner, so the boost moves with about the square of the sheet resistance; a reference that does not follow it was not built. The attempts are in the design notes, section Crossings |
-| crossing_ff_hot_low_margins | ff MOS at 1.08 V and 85 C with bcs passives: op_cs_margin 0.015 V against at least 0.05 V (best 0.048 V on the schematic with a 350 um cascode, not drawn), op_bias_mnc0_margin -0.027 V against at least 0 (best -0.005 V with rbn at 3.0 um, which took mn5 at ss_hot to -0.005 V), op_bias_m2r_margin -0.003 V against at least 0. Gain 16.57 dB, NF 4.34 dB, S11, bandwidth, boost and trim reach are met. The attempts are in the design notes, section Crossings |
+| crossing_ss_hot_bcs_boost | ss MOS with bcs passives at 1.08 V and 85 C: dfb_boost 1.254 dB against at least 1.5 dB (best of the attempts 1.335 dB, with the load drop following the rppd corner alone), op_cs_margin 0.0125 V against at least 0.05 V (best 0.052 V on the schematic with a 350 um cascode, not drawn), and the bias margins against at least 0.03 V: mn0 0.015 V, mn1 0.016 V, mn2 0.025 V, mn3 0.0295 V, mn4 0.0292 V, mn5 0.024 V, m2r 0.006 V, mp0 0.019 V, mpcs 0.011 V, because the drops on rbn, rbp and rc follow the sheet resistance. The load loops (44.6 and 44.5 dB), gain 17.08 dB, NF 3.96 dB, S11, bandwidth, imbalance (0.71 dB) and trim reach (35.9 mV) are met. The boost there is near its peak over the load drop, so no drop reaches 1.5 dB, and a cascode gate that does not follow the rppd corner did not fit the bias budget. The attempts are in the design notes, section Crossings. noise_figure_typical, a row of the typical corner, is printed as missed here (3.96 dB) |
+| crossing_ff_hot_low_low_margins | ff MOS at 1.08 V and 85 C with bcs passives: op_cs_margin 0.0092 V against at least 0.05 V (best 0.048 V on the schematic with a 350 um cascode, not drawn), op_bias_mnc0_margin -0.030 V against at least 0.03 V (best -0.005 V with rbn at 3.0 um, which took mn5 at ss_hot to -0.005 V), op_bias_m2r_margin -0.007 V, mn0 0.029 V, mp0 0.018 V and mpcs 0.012 V against at least 0.03 V. Gain 17.17 dB, NF 4.16 dB, S11, bandwidth, boost (1.63 dB) and trim reach (31.3 mV) are met. The attempts are in the design notes, section Crossings. noise_figure_typical, a row of the typical corner, is printed as missed here (4.16 dB) |
+| crossing_ff_cold_wcs_bias_current | ff MOS at 1.32 V and -20 C with wcs passives: bias_current 601.8 uA against at most 600 uA, the current budget of the bias block, which is set at the typical corner (593.8 uA at tt); the sink of the load drop reference draws about 20 uA there. Every other row is met, the bandwidth at 1.218 GHz |
+
+Parts of the plan not built yet:
+
+| Item | Reason |
+|---|---|
+| model_distortion | the Verilog-A model carries the gate-voltage terms of the four transconductors only. A transistor two-tone run of lna_analog at tt (code 10000, tones at 895 and 905 MHz from 50 ohm) gave IIP3 of -3.4 dBm at -30 dBm a tone and -2.7 dBm at -24 dBm, slope 2.8, where the model gives +5.9 dBm. The drain-voltage terms of M3, M4, M1 and M2c, the twotone bench in CI and the row holding the model within 2 dB of it are not built |
+| model_checks | model.gain_error_db is printed signed, so a model far below the transistors passes its row; the model's start-up rerun has no row on its final code or its offset after calibration |
+| flow_corners | the flow bench reports setup slack at the slow corner and hold slack at the fast corner only, not both at both |
+| gain_steps | the digitally stepped gain settings (0, -6 and -12 dB, gain[1:0] and step_ready) are not built |
