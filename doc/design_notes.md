@@ -115,7 +115,7 @@ The first cut of the new reference used a 2 um by 2 um diode. It left dref at 0.
 
 The cascode gate was not rebuilt. At ss_hot the M2 margin (58.5 mV against 50 mV) and the margin of the feed mpcc (36.4 mV against 30 mV) leave vb_casc a window of only 14.9 mV, and at ss_cold vb_casc can rise by 5 mV at most. A new bias must still raise vb_casc by 37 mV at ss_hot_bcs and by 40 mV at ff_hot_low, so it must remove at least 31 mV of the 53 mV that the rppd corner now moves it between wcs and bcs, while it drifts from ss_cold to ss_hot by no more than 41 mV beyond the present bias. A triode NMOS with its gate on vb_casc, in place of all or part of the rppd under the diode, drifted 50 to 70 mV more than the rppd (exploration deck of the diode stack with an ideal feed, not kept). A divider from an NMOS diode near its zero-temperature-coefficient point would fit those limits but needs about 20 uA more, which the 600 uA budget of the bias block does not leave. The remaining misses stand in signoff/pending.
 
-`make crossings` on the present revision (ac, noise, op, loop, bias_loop and comparator benches, extracted core) gave:
+The signoff sim command of `make crossings`, run with -j 4 on the circuits of commit b3098a3 (ac, noise, op, loop, bias_loop and comparator benches, extracted core), gave:
 
 | Corner | Gain | NF | S11 | BW | Boost | Balance | Misses |
 |---|---|---|---|---|---|---|---|
@@ -204,3 +204,8 @@ The 20 kohm filter gave 39.6 dB at 900 MHz at ff_cold, under the 40 dB of the pl
 A global maximum step fine enough for a 900 MHz tone (under 55 ps) would make the whole start-up record slow, so the steps are held fine during the burst alone, with a 2 ns maximum step elsewhere.
 
 The first clamp was a pulse train on a resistor with a breakpoint every 46.3 ps. ngspice cuts the step to a tenth of the breakpoint spacing after each breakpoint, and the 1 ps edges gave four breakpoints a period, so the burst took about 500 time points a nanosecond. On the extracted core that was half of the 23,000 points of a startup run, and 80 % of the 102,000 points of the sim run (893 s, the longest run of the whole sign-off). The clamp is now a 1 V sine at twice the tone frequency on an RC node of its own, switched on and off with the tone. Its truncation error holds the step at 32 to 47 ps with no breakpoints (tested on an RC low-pass at 900 MHz: the fitted amplitude is 0.03 dB and 0.14 degrees from the exact answer). At tt the startup run went from 22,953 to 11,858 points and 181 s of CPU, with the same code, offsets and a tone gain of 18.25 dB against 18.26 dB, and the overload run at ss_hot took 100 s against up to 444 s, with recovery at 190.7 ns against 191 ns (signoff sim, extracted core).
+
+## Build
+
+### Debian's Python is externally managed
+On a clean clone with an empty HOME and the system PATH, `make deps` stopped at once: pip refused to install into Debian's Python 3.13 (externally-managed-environment, PEP 668). Earlier clean-clone runs had found another Python first on the PATH. `make deps` now creates a virtual environment under build/venv and installs the packages there, and the Makefile puts its bin folder first on the PATH of every recipe, so the bench commands that signoff starts use it too. .ci/run installs python3-venv from Debian.
