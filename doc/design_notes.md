@@ -208,4 +208,4 @@ The first clamp was a pulse train on a resistor with a breakpoint every 46.3 ps.
 ## Build
 
 ### Debian's Python is externally managed
-On a clean clone with an empty HOME and the system PATH, `make deps` stopped at once: pip refused to install into Debian's Python 3.13 (externally-managed-environment, PEP 668). Earlier clean-clone runs had found another Python first on the PATH. `make deps` now creates a virtual environment under build/venv and installs the packages there, and the Makefile puts its bin folder first on the PATH of every recipe, so the bench commands that signoff starts use it too. .ci/run installs python3-venv from Debian.
+On a clean clone with an empty HOME and the system PATH, `make deps` stopped at once: pip refused to install into Debian's Python 3.13 (externally-managed-environment, PEP 668). Earlier clean-clone runs did not meet this, and the PATH they ran with was not recorded. `make deps` now creates a virtual environment under build/venv and installs the packages there, and the Makefile puts its bin folder first on the PATH of every recipe, so the bench commands that signoff starts use it too. .ci/run installs python3-venv from Debian.
