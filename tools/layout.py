@@ -779,7 +779,9 @@ def main():
 
 
 def write(cell):
+    # no write time in the records, so that drawing a commit again gives the same file and the same hash
     options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
     options.select_cell(cell.cell_index())
     layout.write(str(OUT / f"{cell.name}.gds"), options)
 
