@@ -4,6 +4,7 @@ import csv
 import dataclasses
 import math
 import re
+import tomllib
 from pathlib import Path
 
 from ._checks import MeasureError
@@ -46,6 +47,19 @@ def _text(path):
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+
+def read_config(path, root):
+    """A signoff configuration and the files that it includes (named from root), parsed, includes first."""
+    def parse(one):
+        try:
+            return tomllib.loads(_text(one))
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{one}: cannot be read ({error})") from None
+
+    config = parse(path)
+    includes = config.get("include", [])
+    return [parse(Path(root) / name) for name in ([includes] if isinstance(includes, str) else includes)] + [config]
 
 
 def _number(path, number, name, text, blank_ok):

@@ -47,7 +47,7 @@ def test_missing_trim_curve_raises(tmp_path):
 def test_wiring_section_needs_make_rc(tmp_path):
     import datasheet
     with pytest.raises(datasheet.DatasheetError, match="run make rc first"):
-        datasheet.wiring_section(tmp_path)
+        datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
 
 
 def test_wiring_section_names_its_run(tmp_path):
@@ -56,6 +56,6 @@ def test_wiring_section_names_its_run(tmp_path):
     run_folder(tmp_path / "capacitance")
     run_folder(tmp_path / "resistance", {("noise_figure", "ss_hot"): 0.3})
     (tmp_path / "commit").write_text("abc1234\n")
-    lines = datasheet.wiring_section(tmp_path)
+    lines = datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
     assert any(line.startswith("Run: `make rc` at commit abc1234") for line in lines)
     assert any(line.startswith("- noise_figure at ss_hot moves +0.300") for line in lines)

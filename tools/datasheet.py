@@ -11,7 +11,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,19 +61,11 @@ class DatasheetError(Exception):
 
 # configuration
 
-def load_toml(path):
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path.relative_to(ROOT)} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path.relative_to(ROOT)} cannot be read: {error}") from None
-
-
 def load_config():
-    config = load_toml(ROOT / CONFIG)
-    includes = config.get("include", [])
-    parts = [load_toml(ROOT / name) for name in ([includes] if isinstance(includes, str) else includes)]
+    try:
+        *parts, config = spec_tables.read_config(ROOT / CONFIG, ROOT)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
     specified = {row["name"] for part in parts for row in part.get("spec", [])}
     rows = [row for part in parts + [config] for row in part.get("spec", [])]
     corners = [corner["name"] for part in parts + [config] for corner in part.get("corner", [])]
@@ -358,13 +349,13 @@ def read_pending(path):
 
 # wire resistance
 
-def wiring_section(folder):
+def wiring_section(folder, rows):
     """The ac and noise rows with dfb_core extracted with wire resistance, beside capacitance only (make rc)."""
     try:
         revision = (folder / "commit").read_text().strip()
         capacitance = rc_table.figures(folder / "capacitance")
         resistance = rc_table.figures(folder / "resistance")
-        bounds = rc_table.limits(ROOT / CONFIG)
+        bounds = rc_table.limits_of(rows, CONFIG)
     except FileNotFoundError as error:
         raise DatasheetError(f"{error.filename} is missing; run make rc first") from None
     except MeasureError as error:
@@ -484,7 +475,7 @@ def write(run, output, rc_run):
         lines.append(f"| {row.get('about', row['name'])} | {row['samples']} | {figure} | {shown} | "
                      f"{entry.limit if entry else ''} | {labels[row['name']]} | {status_cell(entry, row, why, benches)} |")
 
-    lines += ["", "## Wiring resistance", ""] + wiring_section(rc_run)
+    lines += ["", "## Wiring resistance", ""] + wiring_section(rc_run, rows)
 
     lines += ["", "## Area", "", "| Cell | Area (um2) | From |", "|---|---|---|"]
     total = 0.0

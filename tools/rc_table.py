@@ -8,7 +8,6 @@ costs more than the budget (NF 0.2 dB, gain 0.5 dB) or a binding row misses with
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,16 +23,19 @@ BINDING = ("gain", "noise_figure", "s11", "bandwidth")
 BUDGET = {"noise_figure": 0.2, "gain": 0.5}
 
 
-def limits(config):
-    """{row: (minimum, maximum)} of the compared rows, from a configuration and its includes."""
-    parts = [tomllib.loads(Path(config).read_text())]
-    include = parts[0].get("include", [])
-    parts += [tomllib.loads((ROOT / name).read_text()) for name in ([include] if isinstance(include, str) else include)]
-    found = {row["name"]: (row.get("min"), row.get("max")) for part in parts for row in part.get("spec", [])}
+def limits_of(rows, source):
+    """{row: (minimum, maximum)} of spec rows, which must hold the compared ones."""
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in rows}
     missing = [name for name, _ in ROWS if name not in found]
     if missing:
-        raise MeasureError(f"{config}: no row {', '.join(missing)}")
+        raise MeasureError(f"{source}: no row {', '.join(missing)}")
     return found
+
+
+def limits(config):
+    """{row: (minimum, maximum)} of the compared rows, from a configuration and its includes."""
+    parts = spec_tables.read_config(config, ROOT)
+    return limits_of([row for part in parts for row in part.get("spec", [])], config)
 
 
 def figures(run):
@@ -88,7 +90,7 @@ def main():
         bounds = limits(arguments.config)
         capacitance = figures(arguments.capacitance)
         resistance = figures(arguments.resistance)
-    except (MeasureError, OSError, tomllib.TOMLDecodeError) as error:
+    except (MeasureError, OSError) as error:
         sys.exit(f"rc_table: {error}")
     lines, misses = compare(capacitance, resistance, bounds)
     Path(arguments.output).write_text("\n".join(lines) + "\n")
