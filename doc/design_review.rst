@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. Each row names the bench or run that now covers the finding and the figure that it gave.
+The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. G1 to G4 come from the review of the planned gain steps, which are not built yet. Each row names the bench or run that now covers the finding and the figure that it gave.
 
 Figures come from the whole sign-off run of commit b3098a3 (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold). In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
 
@@ -141,3 +141,27 @@ Figures come from the whole sign-off run of commit b3098a3 (``make test`` in .ci
      - DAC bench biased by the five-unit diode of bias_gen, its row set from the real unit. The magnitude of the gain error and the rows on the model's start-up are not built in this revision.
      - trim_dac row dac_full_scale (58.6 to 71.6 uA); signoff/pending, row model_checks
      - Full scale 64.2 to 65.7 uA over the four corners (``signoff run signoff/trim_dac.toml``).
+   * - G1
+     - Offset against balance in the low gain steps: shunts sized for 900 MHz balance leave a systematic DC offset of 17 to 31 mV, and shunts sized for equal DC drops leave 1.0 to 2.6 dB of imbalance.
+     - blocks the offset or the balance row of the steps
+     - Not built in this revision.
+     - signoff/pending, row gain_steps
+     - none yet
+   * - G2
+     - Switch size against bandwidth: switches small enough for the bandwidth at ss_cold are a quarter of the step-2 shunt and spread by a factor of two over the corners.
+     - blocks bandwidth at ss_cold, or uses most of the step and balance budgets
+     - Not built in this revision.
+     - signoff/pending, row gain_steps
+     - none yet
+   * - G3
+     - The specification asks for a script of the project's own that measures LU.b and the wide-metal spacing.
+     - blocks a release
+     - Not adopted: the sign-off's KLayout DRC deck checks both rules on every drawn leaf, and the project writes no check that the sign-off makes.
+     - signoff/pending, row rule_scripts (a written exception); the planted fault core_ties_short, caught as LU.b by ``signoff run signoff/dfb_core.toml``
+     - core_ties_short caught in the dfb_core run (faults 2 of 2).
+   * - G4
+     - The plan's budget table gave M1, M3 and M4 sizes that differ from the drawn core by up to a factor of two.
+     - cosmetic
+     - The plan's table follows the circuit; circuits/dfb_core.spice holds the sizes with their reasons.
+     - none needed
+     - M1 180 um, M3 7 um with 390 ohm, M4 25 um (circuits/dfb_core.spice).

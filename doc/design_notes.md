@@ -209,3 +209,6 @@ The first clamp was a pulse train on a resistor with a breakpoint every 46.3 ps.
 
 ### Debian's Python is externally managed
 On a clean clone with an empty HOME and the system PATH, `make deps` stopped at once: pip refused to install into Debian's Python 3.13 (externally-managed-environment, PEP 668). Earlier clean-clone runs did not meet this, and the PATH they ran with was not recorded. `make deps` now creates a virtual environment under build/venv and installs the packages there, and the Makefile puts its bin folder first on the PATH of every recipe, so the bench commands that signoff starts use it too. .ci/run installs python3-venv from Debian.
+
+### Drawn GDS changed by drawing it again
+After the whole sign-off run, `make rc` drew the layout again, and the datasheet then listed both GDS files as different from those the run had recorded, although the geometry was the same. KLayout writes the time of writing into the GDS library and structure records, so two drawings of one commit differed in 108 bytes. The layout script now writes the GDS without timestamps, and two drawings are identical byte for byte.
