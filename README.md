@@ -35,7 +35,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole sign-off run of commit b3098a3 at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on the same commit, in which the drawn leaves carry no wiring. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the model's distortion and checks, the flow's corners, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items. It lists the two drawn GDS files as different from those of the run, because `make rc` drew them again after it; two drawings of one commit differ only in the write timestamps of their GDS records (108 bytes, compared with cmp).
+The figures come from the whole sign-off run of commit 8d87fcb at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on the same commit, in which the drawn leaves carry no wiring. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the model's distortion and checks, the flow's corners, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The drawn leaves pass DRC with zero errors and match LVS in their own configurat
 
 M1 and M2 share one row of twelve segments in mirrored order, so their centroids coincide (both at 46.080 um). M2's sources drop on Metal3 columns straight to a 10.6 um Metal4 vss strap along the bottom edge, and M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it. outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge, and the vb_cg and vb_casc gate buses are fed from both ends. The layout script holds the design current of every strap and via row of the CS and CG paths and the supplies, asserts each against the kit's DC current densities (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via cut, 1.4 mA a TopVia1 cut), and prints the table. The sign-off does not check current density, so this is the project's own check. The supply straps are rated for 9 mA.
 
-The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit b3098a3 the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
+The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit 8d87fcb the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
 
 | Row, extracted with wire resistance | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -165,7 +165,7 @@ The model bench (`signoff sim signoff/lna.toml model`, command benches/model.py)
 
 The model is then run in the same ports and loads as the ac and noise benches, in a two-tone transient (890 and 910 MHz at -30 dBm each), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
 
-The figures below come from the model bench in the whole sign-off run of commit b3098a3, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
+The figures below come from the model bench in the whole sign-off run of commit 8d87fcb, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -203,7 +203,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit b3098a3, it took 19 min 6 s on 8 cores and 121 minutes of CPU time (7171 s user, 76 s system), of which the spec check of signoff/lna.toml took 917 s and its three planted faults 76 s. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 61 minutes.
+CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit 8d87fcb, it took 19 min 57 s on 8 cores and 124 minutes of CPU time (7352 s user, 75 s system), of which the spec check of signoff/lna.toml took 954 s and its three planted faults 81 s. The run of commit b3098a3, whose circuits, benches and layout are the same, took 19 min 6 s and gave the same values.csv. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 62 minutes.
 
 ## Tools
 

@@ -20,15 +20,15 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit b3098a3. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit 8d87fcb. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
-| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 17:09 UTC |
-| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 17:09 UTC |
-| `signoff run signoff/lna.toml` | PASS | 2026-12-24 17:26 UTC |
+| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 17:46 UTC |
+| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 17:47 UTC |
+| `signoff run signoff/lna.toml` | PASS | 2026-12-24 18:04 UTC |
 
-The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). These differ from this checkout: build/layout/dfb_core.gds, build/layout/trim_dac.gds.
+The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it.
 
 ## Labels
 
@@ -175,7 +175,7 @@ Rows marked n/a at a corner are run at fewer corners:
 
 The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four corners with dfb_core extracted with wire resistance as well (a copy of signoff/lna.toml with parasitics = "rc" on that cell), beside the same benches on the capacitance-only extraction. Each cell gives the figure extracted with capacitance only (C) and extracted with wire resistance (RC). The wiring budget is 0.2 dB of noise figure and 0.5 dB of gain, with every binding row met.
 
-Run: `make rc` at commit b3098a3, finished 2026-12-24 17:27 UTC.
+Run: `make rc` at commit 8d87fcb, finished 2026-12-24 18:06 UTC.
 
 | Row | tt C / RC | ss_cold C / RC | ss_hot C / RC | ff_cold C / RC |
 |---|---|---|---|---|
@@ -217,7 +217,7 @@ Offset against trim code at tt from the model bench, circuit (extracted core) be
 
 ![drawn dfb_core and trim_dac](layout_core.png)
 
-Drawn layout of dfb_core (left) and trim_dac (right), drawn by tools/plot_layout.py from build/layout. These files were drawn again after the run, so their hashes differ from the ones that the run recorded, which the time stamps in a GDS file alone can cause.
+Drawn layout of dfb_core (left) and trim_dac (right), drawn by tools/plot_layout.py from build/layout. These are the files that the run extracted.
 
 ## Open items
 
