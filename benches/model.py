@@ -15,12 +15,10 @@ import numpy as np
 from measure import MeasureError, devices, linearity, ngspice, rf, timedomain, trim, wrdata
 from measure import netlist as spice
 from measure import noise as noise_values
+from benches import twotone
 
 F_RF = 900e6
 F_LONE = 100e6
-TONES = (890e6, 910e6)
-PRODUCTS = (870e6, 930e6)
-TONE_EMF = 0.02
 REFERENCE_CODE = 16
 SWEEP = (-0.1, 0.1, 0.005)
 
@@ -39,10 +37,20 @@ PARAMETERS = ["ids", "gm", "gmb", "gds", "cgg", "cgd", "cdg", "cgs", "csg", "cdd
               "sid", "sfl"]
 INNER = {"n": "nsg13_lv_nmos", "p": "nsg13_lv_pmos"}
 
-# lone copies for the cubic terms: nets that move with the sweep, and the sign of the drive against it
-SWEPT = {"m1": (["rfin", "outp"], -1), "m2": (["g2"], 1), "m3": (["g3"], -1), "m4": (["g4"], -1)}
+# lone copies for the polynomial terms: how each net that moves follows the gate drive u and the drain
+# drive v of its device (vgs and vds, or vsg and vsd, about the operating point)
+DRIVES = {"m1": {"rfin": (-1, 0), "outp": (-1, 1)}, "m2": {"g2": (1, 0)}, "m2c": {"d2": (-1, 0), "outn": (-1, 1)},
+          "m3": {"g3": (-1, 0), "outp": (0, -1)}, "m4": {"g4": (-1, 0), "outn": (0, -1)}}
 # the net whose source carries the device current, and the sign that turns it into the model's current
-CURRENT = {"m1": ("outp", -1), "m2": ("d2", -1), "m3": ("outp", 1), "m4": ("outn", 1)}
+CURRENT = {"m1": ("outp", -1), "m2": ("d2", -1), "m2c": ("outn", -1), "m3": ("outp", 1), "m4": ("outn", 1)}
+SUFFIX = {"m1": "1", "m2": "2", "m2c": "2c", "m3": "3", "m4": "4"}
+# terms of each order in u and v, as the model names them
+TERMS = {(2, 0): "kgg", (1, 1): "kgd", (0, 2): "kdd", (3, 0): "kggg", (2, 1): "kggd", (1, 2): "kgdd", (0, 3): "kddd"}
+DRAIN_SWEEP = (-0.15, 0.15, 0.015)
+# the model's soft limit on each drive: past the 0.17 V that the outputs swing at -24 dBm a tone,
+# 6 dB above the upper two-tone level, so that it holds the dc solution near the operating point
+# and leaves the signal alone
+LIMIT = 0.3
 
 # the same small-signal runs on the circuit and on the model, into files named with the prefix
 SMALL_SIGNAL = """set wr_vecnames
@@ -98,15 +106,16 @@ wrdata trim_in.dat v(outp) v(outn)
 LONE = """model: lone copies of the core's devices at their operating point
 .include {header}
 .include {cells}
-vsweep sweep 0 dc 0
+vgate gate 0 dc 0
+vdrain drain 0 dc 0
 {lone}
 .option num_threads=1
 
 .control
 set wr_vecnames
 set wr_singlescale
-dc vsweep {start} {stop} {step}
-wrdata sweep.dat {sweep_currents}
+dc vgate {start} {stop} {step} vdrain {drain_start} {drain_stop} {drain_step}
+wrdata sweep.dat v(gate) v(drain) {sweep_currents}
 ac lin 1 {f_lone} {f_lone}
 wrdata lone.dat {ac_currents}
 .endc
@@ -121,9 +130,8 @@ vdd vdd 0 {vdd}
 {codes}
 nlna vdd 0 rfin outp outn d4 d3 d2 d1 d0 centre lna
 
-* 50 ohm port with two tones in series, noiseless
-vsrc src mid dc 0 ac 1 sin(0 {emf} {f1} 0 0 0)
-vtwo mid 0 dc 0 sin(0 {emf} {f2} 0 0 0)
+* 50 ohm port, noiseless
+vsrc src 0 dc 0 ac 1
 rs src in 50 noisy=0
 cblock in rfin 100p
 
@@ -131,13 +139,16 @@ cblock in rfin 100p
 cl1 outp 0 {c_load}
 cl2 outn 0 {c_load}
 
+* a copy of the model for each two-tone level, with its own port and loads
+{two_tone}
+
 .control
 pre_osdi {osdi}
 op
 print v(rfin) v(outp) v(outn) > model_op.txt
 {small_signal}
-tran 10p 250n 0 10p
-wrdata model_tran.dat v(outp) v(outn) v(rfin)
+tran {step:g} {stop:g} 0 {step:g}
+wrdata model_tran.dat {tone_outputs}
 
 * every code with the half unit out
 dc vcode 0 {last} 1
@@ -145,6 +156,14 @@ wrdata model_trim.dat v(outp) v(outn)
 .endc
 .end
 """
+
+TONE_COPY = """nlna_{tag} vdd 0 rfin_{tag} outp_{tag} outn_{tag} d4 d3 d2 d1 d0 centre lna
+vtone1_{tag} src_{tag} mid_{tag} dc 0 sin(0 {emf:.6g} {f1:g} 0 0 0)
+vtone2_{tag} mid_{tag} 0 dc 0 sin(0 {emf:.6g} {f2:g} 0 0 0)
+rs_{tag} src_{tag} in_{tag} 50 noisy=0
+cblock_{tag} in_{tag} rfin_{tag} 100p
+cl1_{tag} outp_{tag} 0 {c_load}
+cl2_{tag} outn_{tag} 0 {c_load}"""
 
 STARTUP = """model start-up: the search through d_cosim against the model's balance sign
 .temp {temp}
@@ -248,15 +267,18 @@ def lone_deck(cells, core, voltages):
     groups = spice.noise_groups(core)
     lines, sweep_currents, ac_probes = [], [], {}
 
-    def source(name, node, net, swept=False, ac=False):
-        base = "sweep" if swept else "0"
+    def source(name, node, net, drive=None, ac=False):
+        base = "0"
+        if drive:
+            base = f"{name}_drive"
+            lines.append(f"b{name} {base} 0 v={drive[0]}*v(gate)+{drive[1]}*v(drain)")
         lines.append(f"v{name} {node} {base} dc {voltages[net]:.9g}" + (" ac 1" if ac else ""))
 
-    for group, (nets, _) in SWEPT.items():
+    for group, drives in DRIVES.items():
         members = [item for item in core.elements if groups[item.name] == group]
         used = sorted({spice.base(node) for item in members for node in item.nodes} - {"vss"})
         for net in used:
-            source(f"{group}_{net}", f"{group}_{net}", net, swept=net in nets)
+            source(f"{group}_{net}", f"{group}_{net}", net, drive=drives.get(net))
         for item in members:
             nodes = ["0" if spice.base(node) == "vss" else f"{group}_{spice.base(node)}" for node in item.nodes]
             lines.append(" ".join([f"x{group}_{item.name}", *nodes, item.model, *item.rest]))
@@ -298,7 +320,8 @@ def lone_deck(cells, core, voltages):
     lines.append("xload load 0 cap_cmim w=11.55u l=11.55u")
     ac_probes["i(vload)"] = ("load", None, "cap_cmim")
     deck = LONE.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, lone="\n".join(lines), start=SWEEP[0],
-                       stop=SWEEP[1], step=SWEEP[2], f_lone=f"{F_LONE:g}", sweep_currents=" ".join(sweep_currents),
+                       stop=SWEEP[1], step=SWEEP[2], drain_start=DRAIN_SWEEP[0],
+                       drain_stop=DRAIN_SWEEP[1], drain_step=DRAIN_SWEEP[2], f_lone=f"{F_LONE:g}", sweep_currents=" ".join(sweep_currents),
                        ac_currents=" ".join(ac_probes))
     return deck, sweep_currents, ac_probes
 
@@ -369,7 +392,7 @@ def parameters(folder, core, fingers):
             return sum(abs(devices.summed(values, [finger], name)) for finger in fingers[group])
         return devices.summed(values, fingers[group], name)
 
-    card = {"u_max": max(-SWEEP[0], SWEEP[1]), "vdd_op": voltages["vdd"], "v_rfin": voltages["rfin"], "v_outp": voltages["outp"],
+    card = {"limit": LIMIT, "vdd_op": voltages["vdd"], "v_rfin": voltages["rfin"], "v_outp": voltages["outp"],
             "v_outn": voltages["outn"], "v_g2": voltages["g2"], "v_d2": voltages["d2"], "v_cg": voltages["vb_cg"],
             "v_casc": voltages["vb_casc"], "vsg3": voltages["vdd"] - voltages["g3"],
             "vsg4": voltages["vdd"] - voltages["g4"]}
@@ -398,20 +421,23 @@ def parameters(folder, core, fingers):
 
 def lone_results(folder, card, caps, sweep_currents, ac_probes):
     sweep = wrdata.read(folder / "sweep.dat")
-    wrdata.require(sweep, ["v-sweep"] + sweep_currents)
-    drive = sweep["v-sweep"].real
-    linear = {"m1": card["gm1"] + card["gmb1"], "m2": card["gm2"], "m3": card["gm3"], "m4": card["gm4"]}
-    for index, (group, (_, sign)) in enumerate(SWEPT.items(), start=1):
+    wrdata.require(sweep, ["v(gate)", "v(drain)"] + sweep_currents)
+    gate, drain = sweep["v(gate)"].real, sweep["v(drain)"].real
+    linear = {"m1": (card["gm1"] + card["gmb1"], card["gds1"]), "m2": (card["gm2"], 0.0),
+              "m2c": (card["gm2c"] + card["gmb2c"], card["gds2c"]), "m3": (card["gm3"], card["gds3"]),
+              "m4": (card["gm4"], card["gds4"])}
+    for group, drives in DRIVES.items():
         net, direction = CURRENT[group]
-        x = sign * drive
-        y = direction * sweep[f"i(v{group}_{net})"].real
-        order = np.argsort(x)
-        first, second, third = devices.taylor(x[order], y[order])
-        # the sweep's slope must match the operating point's gm, or the lone copy is not the device
-        if not math.isclose(first, linear[group], rel_tol=0.05):
-            raise MeasureError(f"model: the dc sweep of {group} gives {first:.4g} S against gm {linear[group]:.4g} S")
-        card[f"k2_{index}"] = second
-        card[f"k3_{index}"] = third
+        current = direction * sweep[f"i(v{group}_{net})"].real
+        terms = devices.taylor2(gate, drain, current)
+        # the sweep's slopes must match the operating point's gm and gds, or the lone copy is not the device
+        for found, expected, name in zip((terms[(1, 0)], terms[(0, 1)]), linear[group], ("gm", "gds")):
+            if not math.isclose(found, expected, rel_tol=0.05, abs_tol=0.02 * linear[group][0]):
+                raise MeasureError(f"model: the dc sweep of {group} gives {name} {found:.4g} S against {expected:.4g} S")
+        drain_moves = any(drive[1] for drive in drives.values())
+        for power, name in TERMS.items():
+            if drain_moves or power[1] == 0:
+                card[f"{name}_{SUFFIX[group]}"] = terms[power]
 
     lone = wrdata.read(folder / "lone.dat")
     wrdata.require(lone, ["frequency"] + list(ac_probes))
@@ -475,9 +501,13 @@ def model_card(card):
 
 
 def model_deck(card, osdi, vdd, temp, c_load):
-    return MODEL.format(temp=temp, card=model_card(card), vdd=f"{vdd:g}", codes=code_pins(vdd), emf=TONE_EMF,
-                        f1=f"{TONES[0]:g}", f2=f"{TONES[1]:g}", c_load=f"{c_load:.6g}", osdi=osdi, last=trim.CODES - 1,
-                        small_signal=SMALL_SIGNAL.format(prefix="model_"))
+    copies = [TONE_COPY.format(tag=index, emf=linearity.tone_emf(level), f1=twotone.TONES[0], f2=twotone.TONES[1],
+                               c_load=f"{c_load:.6g}") for index, level in enumerate(twotone.LEVELS_DBM)]
+    outputs = " ".join(f"v(outp_{index}) v(outn_{index})" for index in range(len(twotone.LEVELS_DBM)))
+    return MODEL.format(temp=temp, card=model_card(card), vdd=f"{vdd:g}", codes=code_pins(vdd), c_load=f"{c_load:.6g}",
+                        osdi=osdi, last=trim.CODES - 1, small_signal=SMALL_SIGNAL.format(prefix="model_"),
+                        two_tone="\n".join(copies), tone_outputs=outputs, step=twotone.MAX_STEP,
+                        stop=twotone.SETTLE + twotone.WINDOW)
 
 
 def small_signal(band, wide, gain_table, density):
@@ -506,14 +536,19 @@ def tables(folder, prefix=""):
     return found
 
 
-def iip3(folder):
+def two_tone(folder):
+    """IIP3 of the model at each two-tone level, and the slope of its third-order products."""
     data = wrdata.read(folder / "model_tran.dat")
-    wrdata.require(data, ["time", "v(outp)", "v(outn)"])
+    names = [f"v({side}_{index})" for index in range(len(twotone.LEVELS_DBM)) for side in ("outp", "outn")]
+    wrdata.require(data, ["time"] + names)
     t = data["time"].real
-    diff = data["v(outp)"].real - data["v(outn)"].real
-    # 150 ns for the coupling and gate-bias corners to settle, then ten periods of the 10 MHz grid
-    amplitudes = linearity.tone_amplitudes(t, diff, TONES + PRODUCTS, 150e-9, 250e-9)
-    return linearity.iip3_dbm(linearity.tone_dbm(TONE_EMF), amplitudes[:2], amplitudes[2:])
+    levels = []
+    for index, level in enumerate(twotone.LEVELS_DBM):
+        diff = data[f"v(outp_{index})"].real - data[f"v(outn_{index})"].real
+        amplitudes = linearity.tone_amplitudes(t, diff, twotone.TONES + twotone.PRODUCTS, twotone.SETTLE,
+                                               twotone.SETTLE + twotone.WINDOW)
+        levels.append((level, amplitudes[:2], amplitudes[2:]))
+    return linearity.two_level_iip3(*levels)
 
 
 def model_curve(folder):
@@ -548,16 +583,11 @@ def startup(folder, card, osdi, vdd, temp, c_load):
             "model_offset_before_signed_mv": before * 1e3, "model_offset_after_signed_mv": after * 1e3, "model_code": code}
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    cells = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+def characterise(folder, cells, vdd):
+    """The model card from the transistor runs at the corner, the mixer load, and the circuit's trim offsets."""
     core = spice.subcircuit(cells.read_text(), "dfb_core")
     analog = spice.subcircuit((ROOT / "circuits" / "lna_top.spice").read_text(), "lna_analog").text()
     fingers = core_fingers(core)
-
-    # transistors
     ngspice.run(folder, "circuit", circuit_deck(cells, analog, core, vdd, fingers))
     card, caps, voltages = parameters(folder, core, fingers)
     deck, sweep_currents, ac_probes = lone_deck(cells, core, voltages)
@@ -566,10 +596,23 @@ def main():
     offsets = trim_offsets(folder)
     trim_card(card, offsets)
     (folder / "lna_model.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in sorted(card.items())))
+    return card, c_load, offsets
 
-    # model
+
+def run_model(folder, card, vdd, temp, c_load):
     osdi = compile_model(folder)
     ngspice.run(folder, "model", model_deck(card, osdi, vdd, temp, c_load))
+    return osdi
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    cells = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    card, c_load, offsets = characterise(folder, cells, vdd)
+    osdi = run_model(folder, card, vdd, temp, c_load)
+
     circuit = small_signal(*tables(folder))
     model = small_signal(*tables(folder, "model_"))
     curve = model_curve(folder)
@@ -577,7 +620,9 @@ def main():
     fit_error = float(np.max(np.abs(curve - measured)))
     rows = [f"{code},{circuit_v * 1e3:.4f},{model_v * 1e3:.4f}" for code, (circuit_v, model_v) in enumerate(zip(measured, curve))]
     (folder / "trim_curve.csv").write_text("code,circuit_mv,model_mv\n" + "\n".join(rows) + "\n")
-    figures = {"gain_error_db": model[0] - circuit[0], "iip3_dbm": iip3(folder),
+    tones = two_tone(folder)
+    figures = {"gain_error_db": abs(model[0] - circuit[0]), "gain_error_signed_db": model[0] - circuit[0],
+               "iip3_dbm": tones["iip3_low_dbm"], "iip3_high_dbm": tones["iip3_high_dbm"], "im3_slope": tones["im3_slope"],
                "gain_model_db": model[0], "gain_circuit_db": circuit[0],
                "s11_model_db": model[1], "s11_circuit_db": circuit[1],
                "bw_model_ghz": model[2], "bw_circuit_ghz": circuit[2],
@@ -586,6 +631,11 @@ def main():
                "trim_monotonic": trim.monotonic(curve), "trim_fit_error_mv": fit_error * 1e3,
                "lsb_circuit_mv": trim.lsb(measured) * 1e3, "trim_dnl_circuit_lsb": trim.dnl_lsb(measured)}
     figures.update(startup(folder, card, osdi, vdd, temp, c_load))
+
+    # the transistors' code: the search run on the circuit's curve with the half unit in, as it is while searching
+    figures["circuit_code"] = trim.search([offsets[(code, True)] for code in range(trim.CODES)])
+    figures["code_error"] = abs(figures["model_code"] - figures["circuit_code"])
+    figures["model_offset_after_lsb"] = figures["model_offset_after_mv"] / figures["lsb_circuit_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

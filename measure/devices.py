@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from ._checks import MeasureError, ascending, same_length, scalar, vector
+from ._checks import MeasureError, same_length, scalar, vector
 
 
 def summed(values, fingers, parameter):
@@ -18,23 +18,6 @@ def summed(values, fingers, parameter):
             raise MeasureError(f"no value for {probe}")
         total += scalar(probe, values[probe])
     return total
-
-
-def taylor(x, y, order=3, degree=5):
-    """Coefficients c1 .. c_order of y(x) - y(0) = c1 x + c2 x^2 + ... about x = 0.
-
-    A polynomial of the given degree is fitted over the whole sweep, which must hold x = 0 inside it."""
-    x = vector("x", x, minimum=degree + 2)
-    y = vector("y", y, minimum=degree + 2)
-    same_length(("x", "y"), x, y)
-    ascending("x", x, strict=True)
-    if not x[0] < 0 < x[-1]:
-        raise MeasureError(f"the sweep [{x[0]}, {x[-1]}] does not hold x = 0 inside it")
-    if not 1 <= order <= degree:
-        raise MeasureError(f"order {order} outside 1 .. {degree}")
-    scale = max(-x[0], x[-1])
-    fitted = np.polynomial.polynomial.polyfit(x / scale, y, degree)
-    return [float(fitted[power] / scale ** power) for power in range(1, order + 1)]
 
 
 def reciprocal(c_ab, c_ba):
@@ -53,3 +36,30 @@ def admittance_parts(current, frequency):
     if not (math.isfinite(current.real) and math.isfinite(current.imag)):
         raise MeasureError(f"non-finite current {current}")
     return current.real, current.imag / (2 * math.pi * frequency)
+
+
+def taylor2(x, y, z, order=3, degree=5):
+    """Coefficients {(i, j): c} of z(x, y) - z(0, 0) = sum of c x^i y^j over 1 <= i + j <= order, about the origin.
+
+    A polynomial of the given total degree is fitted over a whole grid, which must hold the origin inside it."""
+    x = vector("x", x, minimum=1)
+    y = vector("y", y, minimum=1)
+    z = vector("z", z, minimum=1)
+    same_length(("x", "y", "z"), x, y, z)
+    if not 1 <= order <= degree:
+        raise MeasureError(f"order {order} outside 1 .. {degree}")
+    powers = [(i, total - i) for total in range(degree + 1) for i in range(total, -1, -1)]
+    spans = []
+    for name, values in (("x", x), ("y", y)):
+        low, high = float(np.min(values)), float(np.max(values))
+        if not low < 0 < high:
+            raise MeasureError(f"the {name} sweep [{low}, {high}] does not hold 0 inside it")
+        if np.unique(values).size < degree + 2:
+            raise MeasureError(f"{np.unique(values).size} levels of {name}, too few for degree {degree}")
+        spans.append(max(-low, high))
+    design = np.column_stack([(x / spans[0]) ** i * (y / spans[1]) ** j for i, j in powers])
+    if np.linalg.matrix_rank(design) < len(powers):
+        raise MeasureError("the grid does not fix every coefficient of the polynomial")
+    fitted, *_ = np.linalg.lstsq(design, z, rcond=None)
+    return {(i, j): float(value / (spans[0] ** i * spans[1] ** j))
+            for (i, j), value in zip(powers, fitted) if 1 <= i + j <= order}

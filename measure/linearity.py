@@ -59,3 +59,30 @@ def tone_dbm(emf_peak, rs=50.0):
     """Available power of a sine source of peak EMF emf_peak behind rs, in dBm."""
     emf = positive("emf_peak", emf_peak)
     return 10 * math.log10(emf ** 2 / (8 * positive("rs", rs)) / 1e-3)
+
+
+def tone_emf(pin_dbm, rs=50.0):
+    """Peak EMF of a sine source behind rs whose available power is pin_dbm."""
+    power = 1e-3 * 10 ** (scalar("pin_dbm", pin_dbm) / 10)
+    return math.sqrt(8 * positive("rs", rs) * power)
+
+
+def two_level_iip3(low, high):
+    """IIP3 at each of two input levels, and the slope of the third-order products between them.
+
+    low and high are (pin_dbm, fundamentals, products) as iip3_dbm takes them, with low at the lower
+    available power. The slope is the change of a product in dB per dB of input, taken on each side
+    (2 f1 - f2 and 2 f2 - f1), and the side farther from the cubic slope of 3 is returned, so that a
+    side swamped by a numerical floor (slope near 0) or by fifth-order terms shows."""
+    levels = []
+    for name, level in (("low", low), ("high", high)):
+        try:
+            pin_dbm, fundamentals, products = level
+        except (TypeError, ValueError):
+            raise MeasureError(f"the {name} level is not (pin_dbm, fundamentals, products): {level!r}") from None
+        levels.append((scalar(f"{name} pin_dbm", pin_dbm), iip3_dbm(pin_dbm, fundamentals, products), products))
+    (pin_low, iip3_low, products_low), (pin_high, iip3_high, products_high) = levels
+    if pin_high <= pin_low:
+        raise MeasureError(f"the high level {pin_high} dBm is not above the low level {pin_low} dBm")
+    slopes = [20 * math.log10(upper / lower) / (pin_high - pin_low) for lower, upper in zip(products_low, products_high)]
+    return {"iip3_low_dbm": iip3_low, "iip3_high_dbm": iip3_high, "im3_slope": max(slopes, key=lambda slope: abs(slope - 3))}

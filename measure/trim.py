@@ -58,3 +58,19 @@ def dnl_lsb(curve):
 def monotonic(curve):
     """1 when every step lowers the offset, else 0."""
     return int(bool(np.all(steps(curve) > 0)))
+
+
+def search(offsets):
+    """Code that the successive-approximation search reaches on a curve of offsets, one for each code.
+
+    From 10000 down to bit 0, each trial bit is kept when the offset at the trial code is positive (outp
+    above outn), because a kept bit lowers the offset."""
+    offsets = vector("offsets", offsets, minimum=CODES)
+    if offsets.size != CODES:
+        raise MeasureError(f"offsets: {offsets.size} codes, expected {CODES}")
+    code = 0
+    for bit in range(BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        if offsets[trial] > 0:
+            code = trial
+    return code

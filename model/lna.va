@@ -25,8 +25,13 @@ module lna_model(vdd, vss, rfin, outp, outn, trim4, trim3, trim2, trim1, trim0, 
   parameter real gm1 = 18m from [0:inf);
   parameter real gmb1 = 2m from [0:inf);
   parameter real gds1 = 1m from [0:inf);
-  parameter real k2_1 = 0;
-  parameter real k3_1 = 0;
+  parameter real kgg_1 = 0;
+  parameter real kgd_1 = 0;
+  parameter real kdd_1 = 0;
+  parameter real kggg_1 = 0;
+  parameter real kggd_1 = 0;
+  parameter real kgdd_1 = 0;
+  parameter real kddd_1 = 0;
   parameter real sid1 = 0 from [0:inf);
   parameter real sfl1 = 0 from [0:inf);
   parameter real g5 = 3.5m from (0:inf);
@@ -35,30 +40,47 @@ module lna_model(vdd, vss, rfin, outp, outn, trim4, trim3, trim2, trim1, trim0, 
   // cs device, its cascode and their gate biases
   parameter real gm2 = 78m from [0:inf);
   parameter real gds2 = 7m from [0:inf);
-  parameter real k2_2 = 0;
-  parameter real k3_2 = 0;
+  parameter real kgg_2 = 0;
+  parameter real kggg_2 = 0;
   parameter real sid2 = 0 from [0:inf);
   parameter real sfl2 = 0 from [0:inf);
   parameter real g_rg2 = 0.4m from (0:inf);
   parameter real gm2c = 60m from [0:inf);
   parameter real gmb2c = 6m from [0:inf);
   parameter real gds2c = 3m from [0:inf);
+  parameter real kgg_2c = 0;
+  parameter real kgd_2c = 0;
+  parameter real kdd_2c = 0;
+  parameter real kggg_2c = 0;
+  parameter real kggd_2c = 0;
+  parameter real kgdd_2c = 0;
+  parameter real kddd_2c = 0;
   parameter real sid2c = 0 from [0:inf);
   parameter real g_casc = 1m from (0:inf);
 
   // loads: triode pmos with its rppd, gate bias rb
   parameter real gm3 = 1m from [0:inf);
   parameter real gds3 = 1m from [0:inf);
-  parameter real k2_3 = 0;
-  parameter real k3_3 = 0;
+  parameter real kgg_3 = 0;
+  parameter real kgd_3 = 0;
+  parameter real kdd_3 = 0;
+  parameter real kggg_3 = 0;
+  parameter real kggd_3 = 0;
+  parameter real kgdd_3 = 0;
+  parameter real kddd_3 = 0;
   parameter real sid3 = 0 from [0:inf);
   parameter real sfl3 = 0 from [0:inf);
   parameter real g_rp3 = 2.5m from (0:inf);
   parameter real g_rb3 = 50u from (0:inf);
   parameter real gm4 = 5m from [0:inf);
   parameter real gds4 = 3m from [0:inf);
-  parameter real k2_4 = 0;
-  parameter real k3_4 = 0;
+  parameter real kgg_4 = 0;
+  parameter real kgd_4 = 0;
+  parameter real kdd_4 = 0;
+  parameter real kggg_4 = 0;
+  parameter real kggd_4 = 0;
+  parameter real kgdd_4 = 0;
+  parameter real kddd_4 = 0;
   parameter real sid4 = 0 from [0:inf);
   parameter real sfl4 = 0 from [0:inf);
   parameter real g_rp4 = 14m from (0:inf);
@@ -95,10 +117,31 @@ module lna_model(vdd, vss, rfin, outp, outn, trim4, trim3, trim2, trim1, trim0, 
   parameter real dv0 = 0;
   parameter real dv_half = 0;
 
-  // span of the dc sweeps that gave the cubic terms
-  parameter real u_max = 0.1 from (0:inf);
+  // drive past which the polynomial terms stop growing
+  parameter real limit = 0.3 from (0:inf);
 
-  real supply, kt4, shift, u1, u2, u2c, u3, u4;
+  real supply, kt4, shift, u1, v1, u2, u2c, v2c, u3, v3, u4, v4;
+
+  // second and third order terms of a drain current in its gate drive u and drain drive v
+  analog function real bend;
+    input u, v, kgg, kgd, kdd, kggg, kggd, kgdd, kddd;
+    real u, v, kgg, kgd, kdd, kggg, kggd, kgdd, kddd;
+    begin
+      bend = kgg * u * u + kgd * u * v + kdd * v * v
+           + kggg * u * u * u + kggd * u * u * v + kgdd * u * v * v + kddd * v * v * v;
+    end
+  endfunction
+
+  // a drive taken through a soft limit; the eighth power keeps the knee sharp, so the drive is changed
+  // by under 1 % up to 0.6 of the limit
+  analog function real soft;
+    input x, span;
+    real x, span, r;
+    begin
+      r = (x / span) * (x / span);
+      soft = x / pow(1 + r * r * r * r, 0.125);
+    end
+  endfunction
 
   analog begin
     supply = max(V(vdd, vss), 0.1);
@@ -108,13 +151,15 @@ module lna_model(vdd, vss, rfin, outp, outn, trim4, trim3, trim2, trim1, trim0, 
     shift = dv4 * (1 - V(trim4, vss) / supply) - dv3 * V(trim3, vss) / supply - dv2 * V(trim2, vss) / supply
           - dv1 * V(trim1, vss) / supply - dv0 * V(trim0, vss) / supply + dv_half * (1 - V(centre, vss) / supply);
 
-    // the polynomial terms are taken through a soft limit at the sweep's span, which keeps their first three
-    // coefficients and stops them from making a second dc solution far from the operating point
+    // the polynomial terms are taken through a soft limit, which stops them from making a second dc
+    // solution far from the operating point. u is the gate drive (vgs or vsg), v the drain drive
+    // (vds or vsd), each about its operating point.
 
     // cg device and the bias of its gate
-    u1 = u_max * tanh((V(vb_cg, rfin) - (v_cg - v_rfin)) / u_max);
-    I(outp, rfin) <+ gm1 * V(vb_cg, rfin) - gm1 * (v_cg - v_rfin) + k2_1 * u1 * u1 + k3_1 * u1 * u1 * u1 - gmb1 * (V(rfin, vss) - v_rfin)
-                   + gds1 * (V(outp, rfin) - (v_outp - v_rfin));
+    u1 = soft(V(vb_cg, rfin) - (v_cg - v_rfin), limit);
+    v1 = soft(V(outp, rfin) - (v_outp - v_rfin), limit);
+    I(outp, rfin) <+ gm1 * V(vb_cg, rfin) - gm1 * (v_cg - v_rfin) - gmb1 * (V(rfin, vss) - v_rfin)
+                   + gds1 * (V(outp, rfin) - (v_outp - v_rfin)) + bend(u1, v1, kgg_1, kgd_1, kdd_1, kggg_1, kggd_1, kgdd_1, kddd_1);
     I(outp, rfin) <+ white_noise(sid1, "m1") + flicker_noise(sfl1, 1, "m1_flicker");
     I(vb_cg, vss) <+ g_cg * (V(vb_cg, vss) - v_cg);
 
@@ -122,26 +167,32 @@ module lna_model(vdd, vss, rfin, outp, outn, trim4, trim3, trim2, trim1, trim0, 
     I(rfin, vss) <+ g5 * (V(rfin, vss) - v_rfin) + white_noise(kt4 * g5, "r5");
 
     // cs device, driven through cin and biased through rg2
-    u2 = u_max * tanh((V(g2, vss) - v_g2 - shift) / u_max);
-    I(d2, vss) <+ gm2 * (V(g2, vss) - v_g2) + k2_2 * u2 * u2 + k3_2 * u2 * u2 * u2 + gds2 * (V(d2, vss) - v_d2);
+    u2 = soft(V(g2, vss) - v_g2 - shift, limit);
+    I(d2, vss) <+ gm2 * (V(g2, vss) - v_g2) + kgg_2 * u2 * u2 + kggg_2 * u2 * u2 * u2 + gds2 * (V(d2, vss) - v_d2);
     I(d2, vss) <+ white_noise(sid2, "m2") + flicker_noise(sfl2, 1, "m2_flicker");
     I(g2, vss) <+ g_rg2 * (V(g2, vss) - v_g2 - shift) + white_noise(kt4 * g_rg2, "rg2");
 
     // cascode and the bias of its gate
-    u2c = V(vb_casc, d2) - (v_casc - v_d2);
-    I(outn, d2) <+ gm2c * u2c - gmb2c * (V(d2, vss) - v_d2) + gds2c * (V(outn, d2) - (v_outn - v_d2));
+    u2c = soft(V(vb_casc, d2) - (v_casc - v_d2), limit);
+    v2c = soft(V(outn, d2) - (v_outn - v_d2), limit);
+    I(outn, d2) <+ gm2c * (V(vb_casc, d2) - (v_casc - v_d2)) - gmb2c * (V(d2, vss) - v_d2) + gds2c * (V(outn, d2) - (v_outn - v_d2))
+                 + bend(u2c, v2c, kgg_2c, kgd_2c, kdd_2c, kggg_2c, kggd_2c, kgdd_2c, kddd_2c);
     I(outn, d2) <+ white_noise(sid2c, "m2c");
     I(vb_casc, vss) <+ g_casc * (V(vb_casc, vss) - v_casc);
 
     // outp load
-    u3 = u_max * tanh((V(vdd, g3) - vsg3) / u_max);
-    I(vdd, outp) <+ gm3 * (V(vdd, g3) - vsg3) + k2_3 * u3 * u3 + k3_3 * u3 * u3 * u3 + (gds3 + g_rp3) * (V(vdd, outp) - (vdd_op - v_outp));
+    u3 = soft(V(vdd, g3) - vsg3, limit);
+    v3 = soft(V(vdd, outp) - (vdd_op - v_outp), limit);
+    I(vdd, outp) <+ gm3 * (V(vdd, g3) - vsg3) + (gds3 + g_rp3) * (V(vdd, outp) - (vdd_op - v_outp))
+                   + bend(u3, v3, kgg_3, kgd_3, kdd_3, kggg_3, kggd_3, kgdd_3, kddd_3);
     I(vdd, outp) <+ white_noise(sid3, "m3") + flicker_noise(sfl3, 1, "m3_flicker") + white_noise(kt4 * g_rp3, "rp3");
     I(vdd, g3) <+ g_rb3 * (V(vdd, g3) - vsg3) + white_noise(kt4 * g_rb3, "rb3");
 
     // outn load
-    u4 = u_max * tanh((V(vdd, g4) - vsg4) / u_max);
-    I(vdd, outn) <+ gm4 * (V(vdd, g4) - vsg4) + k2_4 * u4 * u4 + k3_4 * u4 * u4 * u4 + (gds4 + g_rp4) * (V(vdd, outn) - (vdd_op - v_outn));
+    u4 = soft(V(vdd, g4) - vsg4, limit);
+    v4 = soft(V(vdd, outn) - (vdd_op - v_outn), limit);
+    I(vdd, outn) <+ gm4 * (V(vdd, g4) - vsg4) + (gds4 + g_rp4) * (V(vdd, outn) - (vdd_op - v_outn))
+                   + bend(u4, v4, kgg_4, kgd_4, kdd_4, kggg_4, kggd_4, kgdd_4, kddd_4);
     I(vdd, outn) <+ white_noise(sid4, "m4") + flicker_noise(sfl4, 1, "m4_flicker") + white_noise(kt4 * g_rp4, "rp4");
     I(vdd, g4) <+ g_rb4 * (V(vdd, g4) - vsg4) + white_noise(kt4 * g_rb4, "rb4");
 

@@ -1,5 +1,7 @@
 import importlib.util
 import math
+import os
+import subprocess
 import sys
 
 import numpy as np
@@ -21,6 +23,7 @@ ac = load("ac")
 logic = load("logic")
 loop = load("loop")
 post = load("post")
+twotone = load("twotone")
 
 
 def write_table(path, scale, vectors):
@@ -309,6 +312,50 @@ def test_logic_tool_failures_raise(tmp_path):
     with pytest.raises(MeasureError, match="exit code 3"):
         logic.tool([sys.executable, "-c", "import sys; print('failures = 0'); sys.exit(3)"], tmp_path, tmp_path / "exit.log")
     assert (tmp_path / "exit.log").read_text() == "failures = 0\n"
+
+
+# twotone
+
+def twotone_record(tmp_path, name, pin, gain, products):
+    t = np.arange(0, twotone.SETTLE + twotone.WINDOW + 1e-12, twotone.MAX_STEP)
+    rfin = 0.6 + sum(pin * np.sin(2 * math.pi * freq * t + 0.2 * index) for index, freq in enumerate(twotone.TONES))
+    output = sum(gain * pin * np.sin(2 * math.pi * freq * t + 0.5 * index) for index, freq in enumerate(twotone.TONES))
+    output = output + sum(amplitude * np.sin(2 * math.pi * freq * t) for amplitude, freq in zip(products, twotone.PRODUCTS))
+    # a settling tail that the window must leave out
+    output = output + 0.05 * np.exp(-t / 10e-9)
+    vectors = {"v(rfin)": rfin, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2}
+    return write_table(tmp_path / name, ("time", t), vectors)
+
+
+def test_twotone_figures_of_known_records(tmp_path):
+    # products 40 dB down at the low level put the intercept 20 dB above it; 6 dB higher, one side rises
+    # 18 dB and the other 12 dB
+    low_dbm, high_dbm = twotone.LEVELS_DBM
+    assert high_dbm - low_dbm == pytest.approx(6, abs=0.01)
+    low = twotone_record(tmp_path, "low.dat", 0.01, 8.0, [0.8e-3, 0.8e-3])
+    high = twotone_record(tmp_path, "high.dat", 0.02, 8.0, [6.4e-3, 3.2e-3])
+    figures = twotone.figures([twotone.tones(low), twotone.tones(high)])
+    assert figures["iip3_low_dbm"] == pytest.approx(low_dbm + 20, abs=0.01)
+    assert figures["iip3_dbm"] == figures["iip3_low_dbm"]
+    assert figures["iip3_high_dbm"] == pytest.approx(high_dbm + 10 * math.log10(0.16 / 6.4e-3), abs=0.01)
+    assert figures["im3_slope"] == pytest.approx(2, abs=0.01)
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(8), abs=0.01)
+
+
+def test_twotone_refuses_a_record_without_rfin(tmp_path):
+    t = np.arange(0, twotone.SETTLE + twotone.WINDOW, twotone.MAX_STEP)
+    path = write_table(tmp_path / "short.dat", ("time", t), {"v(outp)": np.sin(t), "v(outn)": np.cos(t)})
+    with pytest.raises(MeasureError, match="v\\(rfin\\)"):
+        twotone.tones(path)
+
+
+def test_twotone_fails_when_its_runs_fail(tmp_path):
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_HEADER": str(tmp_path / "header.spice")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "twotone.py")], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "twotone: ngspice failed" in done.stderr
 
 
 # ngspice runs

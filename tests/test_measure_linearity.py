@@ -56,3 +56,62 @@ def test_iip3_refuses_missing_or_garbled_tones(fundamentals, products):
 
 def test_tone_dbm_of_a_20_mv_emf():
     assert linearity.tone_dbm(0.02) == pytest.approx(-30)
+
+
+def test_tone_emf_inverts_tone_dbm():
+    assert linearity.tone_emf(-30) == pytest.approx(0.02)
+    assert linearity.tone_dbm(linearity.tone_emf(-24)) == pytest.approx(-24)
+
+
+def cubic_level(emf, a1=10.0, a3=-40 / 3, stop=100e-9, step=10e-12):
+    t = np.arange(0, stop + step / 2, step)
+    x = emf * (np.sin(2 * math.pi * FREQS[0] * t) + np.sin(2 * math.pi * FREQS[1] * t + 0.7))
+    amplitudes = linearity.tone_amplitudes(t, 0.3 + a1 * x + a3 * x ** 3, FREQS, 0, stop)
+    return linearity.tone_dbm(emf), amplitudes[:2], amplitudes[2:]
+
+
+def test_two_levels_of_a_cubic():
+    # a1 x + a3 x^3 has its input intercept at an amplitude of sqrt(4 a1 / (3 |a3|)), here 1 V of emf
+    found = linearity.two_level_iip3(cubic_level(linearity.tone_emf(-30)), cubic_level(linearity.tone_emf(-24)))
+    assert found["iip3_low_dbm"] == pytest.approx(linearity.tone_dbm(1.0), abs=0.05)
+    assert found["iip3_high_dbm"] == pytest.approx(linearity.tone_dbm(1.0), abs=0.1)
+    assert found["im3_slope"] == pytest.approx(3, abs=1e-3)
+
+
+def synthetic_levels(slopes, span=6.0):
+    low = (-30.0, [1.0, 1.0], [3e-3, 2e-3])
+    high = (-30.0 + span, [2.0, 2.0], [product * 10 ** (slope * span / 20) for product, slope in zip(low[2], slopes)])
+    return low, high
+
+
+@pytest.mark.parametrize("slope", [3.0, 1.0, 2.0])
+def test_two_levels_give_the_product_slope(slope):
+    assert linearity.two_level_iip3(*synthetic_levels([slope, slope]))["im3_slope"] == pytest.approx(slope)
+
+
+@pytest.mark.parametrize("slopes, worst", [([3.0, 2.0], 2.0), ([2.0, 3.0], 2.0), ([2.9, 3.5], 3.5), ([3.5, 2.9], 3.5)])
+def test_two_levels_take_the_side_farthest_from_3(slopes, worst):
+    assert linearity.two_level_iip3(*synthetic_levels(slopes))["im3_slope"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("products", [[0.01, 0.02], [0.02, 0.01]])
+def test_two_levels_take_the_worse_side_of_each_intercept(products):
+    low = (-30.0, [1.0, 1.0], products)
+    high = (-24.0, [2.0, 2.0], [8 * product for product in products])
+    found = linearity.two_level_iip3(low, high)
+    assert found["iip3_low_dbm"] == pytest.approx(-10 - 10 * math.log10(2))
+    assert found["iip3_high_dbm"] == pytest.approx(-24 + 10 * math.log10(2 / 0.16))
+
+
+@pytest.mark.parametrize("low, high", [
+    ((-30.0, [1.0, 1.0], [0.01, 0.01]), (-30.0, [1.0, 1.0], [0.01, 0.01])),
+    ((-24.0, [2.0, 2.0], [0.08, 0.08]), (-30.0, [1.0, 1.0], [0.01, 0.01])),
+    ((-30.0, [1.0, 1.0], [0.01]), (-24.0, [2.0, 2.0], [0.08, 0.08])),
+    ((-30.0, [1.0, 1.0], [0.01, 0.01]), (-24.0, [2.0, 2.0], [0.08, math.nan])),
+    ((-30.0, [1.0, 1.0], [0.01, 0.01]), (-24.0, [2.0, 2.0])),
+    ((-30.0, [1.0, 1.0], [0.01, 0.01]), None),
+    (("-30", [1.0, 1.0], [0.01, 0.01]), (-24.0, [2.0, 2.0], [0.08, 0.08])),
+])
+def test_two_levels_refuse_garbled_levels(low, high):
+    with pytest.raises(MeasureError):
+        linearity.two_level_iip3(low, high)

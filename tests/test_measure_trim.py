@@ -65,3 +65,21 @@ def test_a_curve_that_rises_is_refused():
 def test_a_short_or_garbled_curve_is_refused(values):
     with pytest.raises(MeasureError):
         trim.dnl_lsb(values)
+
+
+@pytest.mark.parametrize("crossing", [0, 5, 16, 24, 31])
+def test_search_lands_where_the_offset_changes_sign(crossing):
+    # offset positive up to the crossing code and negative after it
+    values = 2.4e-3 * (crossing + 0.5 - np.arange(32))
+    assert trim.search(values) == crossing
+
+
+def test_search_follows_the_sign_of_the_offset():
+    # an offset that never changes sign drives the search to one end
+    assert trim.search(curve(UNITS) - 0.1) == 0
+    assert trim.search(curve(UNITS) + 0.1) == 31
+
+
+def test_search_of_a_short_curve_is_refused():
+    with pytest.raises(MeasureError):
+        trim.search(np.zeros(16))
