@@ -62,15 +62,17 @@ def main():
          "-rd", "threads=1"],
         work / "drc.log")
 
-    setup = flow.worst_slack(flow.read_report(reports / "6_setup_slow.rpt"), "slow")
-    hold = flow.worst_slack(flow.read_report(reports / "6_hold_fast.rpt"), "fast")
+    slack = {(check, corner): flow.worst_slack(flow.read_report(reports / f"6_{check}_{corner}.rpt"), corner)
+             for check in ("setup", "hold") for corner in ("slow", "fast")}
     violations = (flow.route_violations(flow.read_report(reports / "5_route_drc.rpt"))
                   + flow.drc_errors(flow.read_report(reports / "6_drc.lyrdb")))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: {time.monotonic() - started:.0f} s wall, {used.ru_utime + used.ru_stime:.0f} s CPU", file=sys.stderr)
-    print(f"setup_slack_ns = {setup:.3f}")
-    print(f"hold_slack_ns = {hold:.3f}")
+    print(f"setup_slack_ns = {slack['setup', 'slow']:.3f}")
+    print(f"hold_slack_ns = {slack['hold', 'fast']:.3f}")
+    print(f"setup_slack_fast_ns = {slack['setup', 'fast']:.3f}")
+    print(f"hold_slack_slow_ns = {slack['hold', 'slow']:.3f}")
     print(f"violations = {violations}")
 
 
