@@ -257,6 +257,10 @@ DAC_MAP = ["43423434",
            "43432434"]
 
 
+def gate_of(kind):
+    return "centre" if kind == "h" else f"d{kind}"
+
+
 def track_y(index):
     return 0.25 + TRACK_PITCH * index
 
@@ -350,6 +354,18 @@ def trim_dac(sizes):
     assert sorted("".join(DAC_MAP)) == sorted("4" * 16 + "3" * 8 + "2" * 4 + "1" * 2 + "0h")
     assert all(DAC_MAP[row][column] == DAC_MAP[-1 - row][-1 - column] or DAC_MAP[row][column] in "0h"
                for row in range(len(DAC_MAP)) for column in range(len(DAC_MAP[0])))
+
+    # units of each gate net in the netlist
+    units = {}
+    for name, instance in sizes["trim_dac"].items():
+        net = instance["nodes"][3]
+        assert instance["nodes"] == ["vdd", "vss", "vb_dac", net, net + "_b", "trim_in"], (name, instance)
+        assert instance["model"] == ("trim_dac_half" if net == "centre" else "trim_dac_unit"), (name, instance)
+        units[net] = units.get(net, 0) + 1
+    places = [gate_of(kind) for kind in "".join(DAC_MAP)]
+    assert all(count <= places.count(net) for net, count in units.items()), units
+    # places are filled in reading order, so the last places of a short bit are the dummies
+    filled = dict.fromkeys(places, 0)
     top = layout.create_cell("trim_dac")
 
     spines = {net: -1.0 - 0.6 * index for index, net in enumerate(DAC_TRACKS)}
@@ -359,11 +375,16 @@ def trim_dac(sizes):
             x = column * width
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
             kind = DAC_MAP[row - 1][column - 1] if inner else "dummy"
+            if kind != "dummy":
+                net = gate_of(kind)
+                filled[net] += 1
+                if filled[net] > units.get(net, 0):
+                    kind = "dummy"
             cell, _, _, stubs = cells["half" if kind == "h" else "dummy" if kind == "dummy" else "unit"]
             place(top, cell, x, y)
             if kind == "dummy":
                 continue
-            gate = "centre" if kind == "h" else f"d{kind}"
+            gate = gate_of(kind)
             for net, stub in stubs.items():
                 track = {"d": gate, "d_b": gate + "_b", "out": "trim_in"}.get(net, net)
                 middle = y + track_y(DAC_TRACKS.index(track))
@@ -548,6 +569,17 @@ def dfb_core(sizes):
     pole = capacitor(top, devices["xcn"], pole_x, 34.0, turn=2, mirror=True)[0]
     pole_right = pole_x + um(devices["xcn"]["w"])
 
+    # each top plate gets a Metal4 riser down to a Metal3 bar of the output that the netlist ties it to
+    plates = [(coupling_cs["top"], devices["xcc4"]["nodes"][0]), (coupling_cg["top"], devices["xcc3"]["nodes"][0]),
+              (pole["top"], devices["xcn"]["nodes"][0])]
+    assert all(net in ("outp", "outn") for _, net in plates), plates
+
+    def output_bar(net, left, right, bottom, upper):
+        """A Metal3 bar from an output's own riser over the risers of every top plate on that output."""
+        centres = [grid(terminal.center().x) for terminal, plate_net in plates if plate_net == net]
+        return wire(top, "m3", min([left] + [centre - 0.5 for centre in centres]), bottom,
+                    max([right] + [centre + 1.0 for centre in centres]), upper)
+
     # supply bus under the load sources, out to a riser right of the capacitors and up to the vdd strap
     riser_x = grid(pole_right + 2.0)
     riser_width = 5.0
@@ -570,7 +602,7 @@ def dfb_core(sizes):
     drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
     join(top, "m1", wire(top, "m1", feed_cg[1].left, feed_cg[1].bottom, feed_cg[1].right, feed_cg[1].bottom + 0.8), drain_cg)
 
-    # outn: cascode drain bus up to the cs load, and on to cc3 and cn
+    # outn: cascode drain bus up to the cs load, and on to its top plates
     trunk = wire(top, "m4", load_cs["D"].left - 1.8, outn_bus.bottom, load_cs["D"].left + 1.7, drain_cs.top)
     rated("outn trunk", "m4", trunk.width())
     pad = wire(top, "m3", trunk.left, drain_cs.bottom, trunk.right, drain_cs.top)
@@ -581,11 +613,11 @@ def dfb_core(sizes):
     pad = wire(top, "m3", step, drain_cs.bottom, step + 1.0, drain_cs.top)
     join(top, "m2", drain_cs, pad)
     join(top, "m3", pad, riser)
-    across_n = wire(top, "m3", step, 26.8, grid(pole["top"].center().x) + 1.0, 27.6)
+    across_n = output_bar("outn", step, step + 1.0, 26.8, 27.6)
     join(top, "m3", across_n, riser)
     label(top, "m2", "outn", (trunk.left + drain_cs.right) / 2, drain_cs.center().y)
 
-    # outp: TopMetal1 from the cg drains up to the cg load and cc4
+    # outp: TopMetal1 from the cg drains up to the cg load and its top plates
     rise_p = grid(well.right - 2.5)
     outp_riser = wire(top, "tm1", rise_p, outp_band[0], rise_p + 3.0, 29.0)
     rated("outp riser", "tm1", outp_riser.width())
@@ -593,8 +625,7 @@ def dfb_core(sizes):
     landing = pya.DBox(rise_p, max(drain_cg.bottom, supply.top + 0.25), rise_p + 3.0, drain_cg.top)
     rated_cuts("outp riser", "v2", via(top, "m2", "m5", landing.left, landing.bottom, landing.right, landing.top))
     rated_cuts("outp riser", "tv1", join(top, "m5", outp_riser, landing))
-    rise_cs = grid(coupling_cs["top"].center().x) - 0.5
-    across_p = wire(top, "m3", rise_cs, 28.2, rise_p + 3.0, 29.0)
+    across_p = output_bar("outp", rise_p, rise_p + 3.0, 28.2, 29.0)
     via(top, "m3", "m4", rise_p, across_p.bottom, rise_p + 3.0, across_p.top)
     join(top, "m4", across_p, wire(top, "m5", rise_p, 26.0, rise_p + 3.0, 29.0))
     join(top, "m5", outp_riser, pya.DBox(rise_p, 26.0, rise_p + 3.0, 29.0))
@@ -644,9 +675,9 @@ def dfb_core(sizes):
     join(top, "m2", hold_cg["S"], line)
     label(top, "m3", "vb3", x + 0.4, 23.4)
 
-    # outputs up to the top plates of cc4, cc3 and cn
+    # outputs up to the top plates
     across = {"outp": across_p, "outn": across_n}
-    for terminal, net in ((coupling_cs["top"], "outp"), (coupling_cg["top"], "outn"), (pole["top"], "outn")):
+    for terminal, net in plates:
         centre = grid(terminal.center().x)
         riser = wire(top, "m4", centre - 0.5, across[net].bottom, centre + 0.5, terminal.center().y)
         join(top, "m3", across[net], riser)
