@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. G1 to G4 come from the review of the planned gain steps, which are not built yet. Each row names the bench or run that now covers the finding and the figure that it gave.
+The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. G1 to G4 come from the review of the planned gain steps, which are not built yet. R21 to R24 and W1 to W5 come from the review of the RF-grade core and of the plan's section on margin over the whole range, whose fixes are not built yet. Each row names the bench or run that now covers the finding and the figure that it gave.
 
-Figures come from the whole sign-off run of commit 8d87fcb (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold). In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
+Figures come from the whole sign-off run of commit 3f9eb2e (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold), whose circuits and drawn layout are those of commit 8d87fcb. In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ Figures come from the whole sign-off run of commit 8d87fcb (``make test`` in .ci
      - blocks noise_figure at ss_hot once resistance is counted
      - Core redrawn to a wiring budget per net: M2 sources straight down to a vss strap along the bottom edge, M1 sources to an rfin strap on Metal5 and TopMetal1, outp on TopMetal1, vdd strap along the top edge, gate buses fed from both ends.
      - ``make rc``: ac and noise at the four corners with dfb_core extracted with wire resistance, beside capacitance only, judged against 0.2 dB of NF and 0.5 dB of gain with every binding row met (outside CI)
-     - At commit 8d87fcb: NF 3.36 dB at tt and 3.67 dB at ss_hot (0.07 and 0.08 dB over capacitance only), gain at most 0.12 dB lower (ss_cold), every binding row met, the tightest the bandwidth at ss_cold at 1.203 GHz.
+     - At commit 3f9eb2e (and 8d87fcb before it): NF 3.36 dB at tt and 3.67 dB at ss_hot (0.07 and 0.08 dB over capacitance only), gain at most 0.12 dB lower (ss_cold), every binding row met, the tightest the bandwidth at ss_cold at 1.203 GHz.
    * - R17
      - Current density. The 6 mA CS path ran through a 1.5 um Metal4 trunk (4 mA/um against 2 mA/um) with 12 Via3 cuts at each end (4.8 mA against 6 mA).
      - long-term reliability of the core
@@ -126,9 +126,9 @@ Figures come from the whole sign-off run of commit 8d87fcb (``make test`` in .ci
    * - R18
      - Model distortion. The model's IIP3 is +5.9 dBm, where a transistor two-tone run gave -3.4 dBm at -30 dBm a tone and -2.7 dBm at -24 dBm, because the model carries the gate-voltage terms only.
      - the model is wrong on a figure that it covers
-     - Not built in this revision.
-     - signoff/pending, row model_distortion
-     - Model IIP3 5.9 dBm at tt (model bench); the transistor figures are those of the review's run, outside CI.
+     - Quadratic, cubic and cross terms of M1, M2c, M3 and M4 in gate and drain voltage from two-dimensional dc sweeps of lone devices at their operating point, M2 in its gate voltage; the soft limit of each drive moved to 0.3 V with a sharp knee, so that it leaves the signal alone. The two-tone levels are -36 and -30 dBm a tone, where the transistors' slope is near 3.
+     - twotone bench at tt in CI: rows twotone_slope (2.7 to 3.3) and model_iip3_agreement (at most 2 dB); the stretch row iip3 on the model and twotone_iip3 on the extracted core
+     - Extracted core: IIP3 -5.89 dBm at -36 dBm a tone and -5.59 dBm at -30 dBm, slope 2.89; model -5.29 and -5.18 dBm, 0.59 dB above, slope 2.95. Model IIP3 at the other corners -6.28 (ss_cold), -3.96 (ss_hot), -6.17 dBm (ff_cold).
    * - R19
      - Load-gate bias floor. vb4 was 0.08 V at ss_cold, under the 0.1 V floor of R14, with its loop gain at 29.5 dB, and 0.045 V in one of 8 mismatch samples; bias feeds kept 0.03 to 0.06 V while the notes said 0.14 to 0.17 V; the op bench drew its three codes on three dies.
      - degrades the bias loops at ss_cold; untrue documents
@@ -138,9 +138,9 @@ Figures come from the whole sign-off run of commit 8d87fcb (``make test`` in .ci
    * - R20
      - Checks that cannot fail. gain_error_db is signed under a lone maximum; the model's start-up rerun has no row; the DAC bench biased a unit at 1.79 uA where the circuit gives 2.1 uA.
      - a broken model or DAC would pass
-     - DAC bench biased by the five-unit diode of bias_gen, its row set from the real unit. The magnitude of the gain error and the rows on the model's start-up are not built in this revision.
-     - trim_dac row dac_full_scale (58.6 to 71.6 uA); signoff/pending, row model_checks
-     - Full scale 64.2 to 65.7 uA over the four corners (``signoff run signoff/trim_dac.toml``).
+     - DAC bench biased by the five-unit diode of bias_gen, its row set from the real unit. gain_error_db is a magnitude (the signed figure is printed beside it). The model bench runs the search on the trim curve that it measures on the extracted core and prints that code beside the model's final code; rows hold the difference within one code and the model's offset after calibration within one LSB at every corner.
+     - trim_dac row dac_full_scale (58.6 to 71.6 uA); model rows model_gain_agreement, model_startup_code and model_startup_offset at the four corners; a copy with the model's balance output reversed, run once at tt outside CI
+     - Full scale 64.2 to 65.7 uA over the four corners (``signoff run signoff/trim_dac.toml``). Gain error at most 0.012 dB, code difference 0 and offset after calibration at most 0.31 LSB at the four corners. The reversed copy ended on code 0 against 17 with 16.9 LSB left, and failed both start-up rows.
    * - G1
      - Offset against balance in the low gain steps: shunts sized for 900 MHz balance leave a systematic DC offset of 17 to 31 mV, and shunts sized for equal DC drops leave 1.0 to 2.6 dB of imbalance.
      - blocks the offset or the balance row of the steps
@@ -165,3 +165,57 @@ Figures come from the whole sign-off run of commit 8d87fcb (``make test`` in .ci
      - The plan's table follows the circuit; circuits/dfb_core.spice holds the sizes with their reasons.
      - none needed
      - M1 180 um, M3 7 um with 390 ohm, M4 25 um (circuits/dfb_core.spice).
+   * - R21
+     - Bandwidth at the crossings with wire resistance: 1.161 GHz at ss_cold_high and 1.164 GHz at ff_cold_wcs against 1.2 GHz, 1.203 GHz at ss_cold; capacitance-only 1.212 and 1.218 GHz.
+     - blocks the bandwidth row inside the specified range
+     - Not built in this revision.
+     - signoff/pending, row margin_whole_range
+     - none yet; the figures are those of the review, not rerun here
+   * - R22
+     - Boost spread: 1.23 dB at ss_hot_bcs, under its 1.5 dB row, to 2.35 dB at ff_cold_wcs, because a and b grow with about the square of the sheet resistance.
+     - blocks the boost row at a crossing; costs the bandwidth of R21
+     - Not built in this revision.
+     - signoff/pending, row margin_whole_range
+     - none yet; the figures are those of the review, not rerun here
+   * - R23
+     - Self-biased cascodes of bias_gen: mnc0 30 mV and m2r 7 mV into triode at ff_hot_low; mn0, mp0 and mpcs under 30 mV there; nine devices under 30 mV at ss_hot_bcs; M2 at 9 and 13 mV against 50 mV.
+     - mirror ratios and the bias currents move at the edges of the range
+     - Not built in this revision.
+     - signoff/pending, row margin_whole_range
+     - none yet; the figures are those of the review, not rerun here
+   * - R24
+     - Linearity lost unseen: the transistor IIP3 at tt fell from -3.4 to -5.6 dBm with the drop reference of the last revision, and no row held transistor linearity.
+     - a regression that no check sees
+     - Not built in this revision.
+     - twotone bench at tt (its figure is printed as the stretch row twotone_iip3); signoff/pending, row transistor_iip3
+     - The twotone bench, now a CI row at tt on the slope and the model's agreement, gave -5.89 dBm at -36 dBm a tone and -5.59 dBm at -30 dBm (extracted core); no row holds it at -4 dBm yet.
+   * - W1
+     - The boost cannot be biased up at ss_hot_bcs: the loads already sit at the peak of a over their gate bias there, and a loop that aims past it turns its sign.
+     - the first draft's fix would not reach the row and could latch the loads off
+     - Not built in this revision.
+     - signoff/pending, row margin_whole_range
+     - none yet; the figures are those of the review, not rerun here
+   * - W2
+     - Gain times bandwidth of about 12.4 GHz (11.8 with wire resistance) at the wcs corners leaves the 1.26 GHz budget 3 to 5 % short; the gain-step switches add up to 40 fF on outp.
+     - budgets that cannot hold together as drafted
+     - Not built in this revision.
+     - signoff/pending, row margin_whole_range
+     - none yet; the figures are those of the review, not rerun here
+   * - W3
+     - Reaching -4 dBm of IIP3 at tt by the drop alone would take the tt boost to about 1.5 dB and leave no spread for the other corners.
+     - two budgets in conflict
+     - Not built in this revision.
+     - signoff/pending, row transistor_iip3
+     - none yet; the figures are those of the review, not rerun here
+   * - W4
+     - In the reference leg the margins of mn0 and mnc0 sum to Vgs - vdss(mn0) - vdss(mnc0) whatever drives the cascode gate: -1.8 mV at ff_hot_low with mn0 at 25u/4u.
+     - the first draft's fix would not work and would not fit
+     - Not built in this revision.
+     - signoff/pending, row margin_whole_range
+     - none yet; the figures are those of the review, not rerun here
+   * - W5
+     - Holding b lower at ff_cold lowers outn's DC resistance from about 56 to 40 ohm, and the trim reach from 32 to about 23 mV.
+     - blocks the trim reach row at the fast corners
+     - Not built in this revision.
+     - signoff/pending, row margin_whole_range
+     - none yet; the figures are those of the review, not rerun here

@@ -59,3 +59,86 @@ def test_wiring_section_names_its_run(tmp_path):
     lines = datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
     assert any(line.startswith("Run: `make rc` at commit abc1234") for line in lines)
     assert any(line.startswith("- noise_figure at ss_hot moves +0.300") for line in lines)
+
+
+# logic timing
+
+FLOW_ROWS = {"setup_slack": "flow.setup_slack_ns", "hold_slack": "flow.hold_slack_ns",
+             "setup_slack_fast": "flow.setup_slack_fast_ns", "hold_slack_slow": "flow.hold_slack_slow_ns"}
+
+
+def flow_run(slacks):
+    from measure import spec_tables
+    rows = [{"name": name, "figure": figure} for name, figure in FLOW_ROWS.items()]
+    entries = {name: spec_tables.TableRow(name, "at least 0", value, "ns", "tt", value, value,
+                                          "met" if value >= 0 else "missed", False, False)
+               for name, value in slacks.items()}
+    values = [spec_tables.Value(name, "tt", value, "ns", "layout") for name, value in slacks.items()]
+    return rows, entries, values
+
+
+def timing_lines(rows, entries, values):
+    import datasheet
+    lines = datasheet.timing_table(rows, entries, values, {}, set())
+    assert lines[0] == "| Check | Limit | Unit | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C |"
+    return {line.split(" | ")[0].lstrip("| "): line for line in lines[2:]}
+
+
+def test_timing_table_gives_both_corners():
+    lines = timing_lines(*flow_run({"setup_slack": 9.626, "setup_slack_fast": 23.41,
+                                    "hold_slack": 0.117, "hold_slack_slow": 0.482}))
+    assert lines["Setup slack"] == "| Setup slack | at least 0 | ns | 9.626 (met) | 23.41 (met) |"
+    assert lines["Hold slack"] == "| Hold slack | at least 0 | ns | 0.482 (met) | 0.117 (met) |"
+
+
+def test_timing_table_shows_a_miss():
+    lines = timing_lines(*flow_run({"setup_slack": 9.626, "setup_slack_fast": 23.41,
+                                    "hold_slack": -0.042, "hold_slack_slow": 0.482}))
+    assert lines["Hold slack"].endswith("| 0.482 (met) | -0.042 (missed) |")
+
+
+def test_timing_row_missing_from_the_run():
+    rows, entries, values = flow_run({"setup_slack": 9.626, "hold_slack": 0.117, "hold_slack_slow": 0.482})
+    lines = timing_lines(rows, entries, values)
+    assert lines["Setup slack"].endswith("| 9.626 (met) | not measured because the row is not in this run's table |")
+
+
+def test_timing_table_reads_the_configured_rows():
+    import datasheet
+    rows = datasheet.load_config()[1]
+    figures = {row["figure"] for row in rows}
+    assert {"flow.setup_slack_ns", "flow.hold_slack_ns"} <= figures
+    lines = timing_lines(rows, *flow_run({"setup_slack": 9.626, "hold_slack": 0.117})[1:])
+    assert "| ns | 9.626 (met) |" in lines["Setup slack"] and lines["Hold slack"].endswith("| 0.117 (met) |")
+    for check, figure in (("Setup slack", "flow.setup_slack_fast_ns"), ("Hold slack", "flow.hold_slack_slow_ns")):
+        if figure not in figures:
+            assert f"signoff/lna.toml has no row on {figure}" in lines[check]
+
+
+def test_timing_figure_on_two_rows():
+    import datasheet
+    rows, entries, values = flow_run({"setup_slack": 9.626})
+    rows.append({"name": "setup_again", "figure": "flow.setup_slack_ns"})
+    with pytest.raises(datasheet.DatasheetError, match="share the figure flow.setup_slack_ns"):
+        datasheet.timing_table(rows, entries, values, {}, set())
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("model.iip3_dbm", "model"),
+    ("model.gain_circuit_db", "extracted core"),
+    ("model.circuit_code", "extracted core"),
+    ("model.code_error", "model against extracted core"),
+    ("twotone.iip3_dbm", "extracted core"),
+    ("twotone.model_iip3_low_dbm", "model"),
+    ("twotone.model_iip3_error_db", "model against extracted core"),
+    ("flow.hold_slack_ns", "routed logic"),
+])
+def test_labels_name_where_a_figure_comes_from(figure, expected):
+    import datasheet
+    assert datasheet.label({"name": "row", "figure": figure}, {}) == expected
+
+
+def test_a_figure_of_an_unknown_bench_has_no_label():
+    import datasheet
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.label({"name": "row", "figure": "spectrum.gain_db"}, {})

@@ -30,9 +30,14 @@ GENERATOR = "tools/datasheet.py"
 COMMAND = "make datasheet"
 PLOTS = ("ac_corners.png", "nf_corners.png", "startup_tt.png", "trim_curve_tt.png", "layout_core.png")
 
-CORE_BENCHES = {"ac", "noise", "loop", "op", "bias_loop", "overload", "startup", "sim", "model"}
+CORE_BENCHES = {"ac", "noise", "loop", "op", "bias_loop", "overload", "startup", "sim", "model", "twotone"}
 FIXED_LABELS = {"comparator": "schematic", "logic": "RTL", "flow": "routed logic"}
 EXTRACTED_MARK = r"^\* {cell}, extracted by "
+
+# flow figures by check and Liberty corner
+LOGIC_TIMING = (("Setup slack", {"slow": "flow.setup_slack_ns", "fast": "flow.setup_slack_fast_ns"}),
+                ("Hold slack", {"slow": "flow.hold_slack_slow_ns", "fast": "flow.hold_slack_ns"}))
+LIBERTY_CORNERS = (("slow", "slow, 1.08 V, 125 C"), ("fast", "fast, 1.32 V, -40 C"))
 
 DESIGN = """\
 sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier for 400 to 900 MHz on IHP SG13G2, \
@@ -153,7 +158,9 @@ def extracted_benches(spec):
 
 def label(row, extracted):
     bench, figure = row["figure"].split(".", 1)
-    if bench == "model" and "_circuit_" not in figure:
+    if bench in ("model", "twotone") and "error" in figure:
+        return "model against extracted core"
+    if bench == "model" and "circuit" not in figure or bench == "twotone" and figure.startswith("model_"):
         return "model"
     if bench in FIXED_LABELS:
         return FIXED_LABELS[bench]
@@ -236,6 +243,37 @@ def row_table(rows, corners, entries, values, labels, why, benches):
         cells += [worst_cell(entry, own), entry.where if entry else "",
                   labels[row["name"]], status_cell(entry, row, why, benches)]
         lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def timing_cell(figure, rows, entries, values, why, benches):
+    found = [row for row in rows if row["figure"] == figure]
+    if len(found) > 1:
+        raise DatasheetError(f"rows {', '.join(row['name'] for row in found)} share the figure {figure}")
+    if not found:
+        return "", f"not measured because {CONFIG} has no row on {figure}"
+    row = found[0]
+    entry = entries.get(row["name"])
+    status = status_cell(entry, row, why, benches)
+    if entry is None:
+        return "", status
+    if entry.worst is None:
+        return entry.limit, status
+    return entry.limit, f"{worst_cell(entry, [one for one in values if one.row == row['name']])} ({status})"
+
+
+def timing_table(rows, entries, values, why, benches):
+    """Setup and hold slack of the routed search at both Liberty corners of the flow, from the flow rows."""
+    lines = ["| Check | Limit | Unit | " + " | ".join(name for _, name in LIBERTY_CORNERS) + " |",
+             "|---" * (len(LIBERTY_CORNERS) + 3) + "|"]
+    for check, figures in LOGIC_TIMING:
+        cells = [timing_cell(figures[corner], rows, entries, values, why, benches) for corner, _ in LIBERTY_CORNERS]
+        limits = {corner: limit for (corner, _), (limit, _) in zip(LIBERTY_CORNERS, cells) if limit}
+        if len(set(limits.values())) > 1:
+            limit = " and ".join(f"{limit} ({corner})" for corner, limit in limits.items())
+        else:
+            limit = next(iter(limits.values()), "")
+        lines.append(f"| {check} | {limit} | ns | " + " | ".join(text for _, text in cells) + " |")
     return lines
 
 
@@ -437,6 +475,8 @@ def write(run, output, rc_run):
               "cells as schematic |",
               "| schematic | SPICE netlists only (the comparator bench simulates balance_comparator alone) |",
               "| model | the Verilog-A model |",
+              "| model against extracted core | the difference of a model figure from the same figure of the extracted "
+              "core at the same corner |",
               "| RTL | the search in Icarus |",
               "| routed logic | the OpenROAD flow of the search |",
               "| drawn layout | LVS of the drawn cell |", "",
@@ -446,16 +486,25 @@ def write(run, output, rc_run):
 
     specified = [row for row in rows if row["specified"]]
     own = [row for row in rows if not row["specified"]]
+    topics = ["operating-point margins", "the bias loops", "the trim reach", "the balance of the outputs"]
+    if any(row["figure"].startswith("flow.") for row in own):
+        topics.append("the slack of the logic at the second corner of each check")
+    topics = ", ".join(topics[:-1]) + " and " + topics[-1]
     sections = (("Specification", "Each corner column gives the figure at that corner, and Worst and Where give the "
                  "worst over the run as signoff reports it. A stretch row is printed and gates nothing.", specified),
-                ("Project rows", "These rows are the project's own, on operating-point margins, the bias loops, the "
-                 "trim reach and the balance of the outputs.", own))
+                ("Project rows", f"These rows are the project's own, on {topics}.", own))
     for title, intro, chosen in sections:
         lines += ["", f"## {title}", "", intro, ""]
         lines += row_table(chosen, corners, entries, values, labels, why, benches)
         notes = corner_notes(chosen, corners)
         if notes:
             lines += ["", "Rows marked n/a at a corner are run at fewer corners:", ""] + [f"- {note}" for note in notes]
+
+    lines += ["", "## Logic timing", "",
+              "The flow bench times the routed search at the slow and fast Liberty corners of the kit's cells, with "
+              "the 5 % derate, after extraction of the final layout. Each cell gives the worst slack over the path "
+              "groups at that corner and the status of its row, which signoff judges at tt.", ""]
+    lines += timing_table(rows, entries, values, why, benches)
 
     lines += ["", "## Mismatch", "", "| Row | Samples at tt | Figure | Value | Limit | Label | Status |",
               "|---|---|---|---|---|---|---|"]

@@ -35,7 +35,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole sign-off run of commit 8d87fcb at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on the same commit, in which the drawn leaves carry no wiring. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the model's distortion and checks, the flow's corners, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
+The figures come from the whole sign-off run of commit 3f9eb2e at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on commit 8d87fcb, in which the drawn leaves carry no wiring; circuits/ is the same at both commits, and the extracted figures of the two whole runs agree to the last printed digit. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the margin over the whole range, the transistor IIP3 row of at least -4 dBm, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
@@ -67,11 +67,17 @@ The bandwidth row takes the gain from v(rfin), as the gain row does. The gain fr
 | Comparator offset sigma, 30 samples at tt, mV | at most 3 | 1.50 | | | |
 | Noise figure at tt, dB (stretch) | at most 3.5 | 3.29 extracted | | | |
 | Model gain against the extracted core at 900 MHz, dB (model) | at most 1 | 0.011 | 0.005 | 0.012 | 0.007 |
-| IIP3 at 900 MHz, dBm (model, stretch) | at least -14 | 5.9 | | | |
-| Largest trim step error of the model's curve, LSB (model) | at most 0.5 | 0.005 | 0.006 | 0.007 | 0.005 |
+| IIP3 at 900 MHz, dBm (model, stretch) | at least -14 | -5.29 | | | |
+| IIP3 at 900 MHz, -36 dBm a tone, dBm (twotone, extracted core, stretch) | none | -5.89 | | | |
+| Slope of the third-order products, -36 to -30 dBm, dB/dB (twotone) | 2.7 to 3.3 | 2.89 | | | |
+| Model IIP3 against the extracted core, larger of the two levels, dB (twotone) | at most 2 | 0.59 | | | |
+| Largest trim step error of the model's curve, LSB (model) | at most 0.5 | 0.021 | 0.021 | 0.022 | 0.019 |
+| Model's final code against the search on the extracted core's trim curve, codes (model) | at most 1 | 0 | 0 | 0 | 0 |
+| Model's offset after its start-up rerun, LSB (model) | at most 1 | 0.27 | 0.17 | 0.31 | 0.03 |
 | Failed checks of the logic bench, of 3071 (logic) | at most 0 | 0 | | | |
 | Unknown outputs in the reset test, of 8013 samples (logic) | at most 0 | 0 | | | |
 | Setup slack at the slow corner, hold slack at the fast corner, ns (flow) | at least 0 | 9.626, 0.117 | | | |
+| Setup slack at the fast corner, hold slack at the slow corner, ns (flow) | at least 0 | 9.850, 0.359 | | | |
 | Routing and DRC violations of the search (flow) | at most 0 | 0 | | | |
 
 Over the 20 mismatch samples the offset before calibration ran from -30.7 to +23.6 mV and the codes from 3 to 24. The project's own rows are met at every corner: operating-point margins of at least 30 mV for every mirror, cascode and loop device (the least is 32.6 mV, mn1 at ss_hot), load-gate biases vb3 and vb4 of at least 0.1 V (the least is 0.166 V, vb4 at ss_cold, and 0.131 V over 8 mismatch samples of the op bench there), the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current, and the DAC's full scale at its real unit (64.2 to 65.7 uA over the four corners). signoff/lna.toml lists them.
@@ -82,7 +88,7 @@ The drawn leaves pass DRC with zero errors and match LVS in their own configurat
 
 M1 and M2 share one row of twelve segments in mirrored order, so their centroids coincide (both at 46.080 um). M2's sources drop on Metal3 columns straight to a 10.6 um Metal4 vss strap along the bottom edge, and M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it. outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge, and the vb_cg and vb_casc gate buses are fed from both ends. The layout script holds the design current of every strap and via row of the CS and CG paths and the supplies, asserts each against the kit's DC current densities (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via cut, 1.4 mA a TopVia1 cut), and prints the table. The sign-off does not check current density, so this is the project's own check. The supply straps are rated for 9 mA.
 
-The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit 8d87fcb the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
+The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit 3f9eb2e (the same figures as its run at commit 8d87fcb) the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
 
 | Row, extracted with wire resistance | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -131,19 +137,18 @@ sar_search is taken through the stock OpenROAD flow for ihp-sg13g2 (OpenROAD-flo
 | rst_n | at most 10 ns to the clear pins, no hold check | asynchronous, taken by the two-flop synchroniser |
 | every output | 10 fF, output delay 0 to 2 ns | an sg13g2_buf_1, or an sg13g2_buf_2 with an sg13g2_inv_1, and the sg13g2_and2_1 that gates the comparator clock |
 
-The bench prints the worst setup slack at the slow corner and the worst hold slack at the fast corner, each over every path group (recovery, removal and the rst_n bound included), from the flow's own report_checks after extraction. Its violation count adds the detailed router's remaining violations to the errors of the platform's full KLayout deck (sg13g2_maximal) on the final GDS. The deck's density rules are switched off, because they hold over a finished chip after its fill, and a block of 110 um can't meet them alone (with them on, the minimal deck of the platform reported 15 errors, one for each of its density rules). The flow runs on two threads and the deck on one. `signoff sim signoff/lna.toml flow --corner tt` gave:
+The bench prints the worst setup slack and the worst hold slack at both corners, each over every path group (recovery, removal and the rst_n bound included), from report_checks on the final database after extraction. The final report step of the flow writes the four reports through POST_FINAL_REPORT_TCL. Setup at the slow corner and hold at the fast corner are printed as setup_slack_ns and hold_slack_ns, and the other two as setup_slack_fast_ns and hold_slack_slow_ns. The violation count adds the detailed router's remaining violations to the errors of the platform's full KLayout deck (sg13g2_maximal) on the final GDS. The deck's density rules are switched off, because they hold over a finished chip after its fill, and a block of 110 um can't meet them alone (with them on, the minimal deck of the platform reported 15 errors, one for each of its density rules). The flow runs on two threads and the deck on one. In the whole sign-off run of commit 3f9eb2e the flow bench gave:
 
-| Figure | tt |
-|---|---|
-| setup_slack_ns, slow corner | 9.626 |
-| hold_slack_ns, fast corner | 0.117 |
-| violations | 0 |
+| Check | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| setup slack (ns) | 9.626 | 9.850 |
+| hold slack (ns) | 0.359 | 0.117 |
 
-That run took 92 s of wall time and 104 s of CPU time, of which the deck took about 46 s. Other runs on the loaded machine took up to 122 s and 136 s.
+It counted 0 violations and took 114 s of wall time and 111 s of CPU time. Each of the four slacks is a row of at least 0 ns (setup_slack, hold_slack, setup_slack_fast, hold_slack_slow).
 
 ## Model
 
-model/lna.va is a Verilog-A model of dfb_core and its trim, compiled by OpenVAF and loaded into ngspice through OSDI. It is the small-signal network of the core around its operating point at code 10000, on the nodes rfin, vb_cg, g2, d2, vb_casc, outp, outn, g3 and g4, with every branch written as its current at the operating point plus the change that its conductances and transconductances give. Each transconductor (M1, M2, M3 and M4) carries quadratic and cubic terms, taken through a soft limit at the span of the sweep that measured them. The noise sources sit where the devices are: the white and flicker drain noise of M1, M2, M3 and M4, the white drain noise of M2c, and the thermal noise of each rppd at the simulation temperature. The channel noise of M1 therefore appears in phase at both outputs and cancels differentially, as in the circuit. The code moves vb_cs by one step for each kept bit and for the half unit, so the offset settles through Rg2 and Cin as it does in the circuit.
+model/lna.va is a Verilog-A model of dfb_core and its trim, compiled by OpenVAF and loaded into ngspice through OSDI. It is the small-signal network of the core around its operating point at code 10000, on the nodes rfin, vb_cg, g2, d2, vb_casc, outp, outn, g3 and g4, with every branch written as its current at the operating point plus the change that its conductances and transconductances give. Its distortion comes from quadratic and cubic terms of each device's current in its gate and drain voltages: M1 (gate and drain), M2 (gate only, its drain is held by the cascode), M2c, M3 and M4 (gate and drain), the cross terms included. Each drive enters the terms through x/(1+(x/L)^8)^(1/8) with L = 0.3 V, a soft limit that leaves the drive within 1 % up to 0.18 V and bounds the terms beyond, so that the polynomials cannot give the nodes a second DC solution. The noise sources sit where the devices are: the white and flicker drain noise of M1, M2, M3 and M4, the white drain noise of M2c, and the thermal noise of each rppd at the simulation temperature. The channel noise of M1 therefore appears in phase at both outputs and cancels differentially, as in the circuit. The code moves vb_cs by one step for each kept bit and for the half unit, so the offset settles through Rg2 and Cin as it does in the circuit.
 
 | Pin | Meaning |
 |---|---|
@@ -157,15 +162,15 @@ The model bench (`signoff sim signoff/lna.toml model`, command benches/model.py)
 | Parameters | Source |
 |---|---|
 | gm, gmb, gds, drain noise, intrinsic, overlap and junction capacitances | operating point of lna_analog at code 10000, summed over the fingers found by net |
-| quadratic and cubic terms | dc sweeps of 0.1 V either way of lone copies of M1 (source and drain together), M2, M3 and M4 at their operating point |
+| quadratic and cubic terms | two-dimensional dc sweeps of lone copies of M1, M2c, M3 and M4 at their operating point, gate 0.1 V and drain 0.15 V either way, fitted by a polynomial of fifth total degree over the grid, whose terms up to third order the model takes; a gate sweep of M2 alone |
 | rppd conductances and their parasitic capacitance, cap_cmim values, the mixer load | 100 MHz admittance of lone copies at their operating point |
 | output admittance of vb_cg and vb_casc | a lone bias_gen with its DAC at code 10000 |
 | wire capacitances | the extracted netlist |
 | trim steps | dc sweeps of lna_analog over all 32 codes with the half unit out and in, fitted by least squares |
 
-The model is then run in the same ports and loads as the ac and noise benches, in a two-tone transient (890 and 910 MHz at -30 dBm each), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
+The model is then run in the same ports and loads as the ac and noise benches, in the two-tone transient of the twotone bench (895 and 905 MHz at -36 and -30 dBm a tone, IIP3 from each level by measure.linearity.two_level_iip3), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
 
-The figures below come from the model bench in the whole sign-off run of commit 8d87fcb, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
+The figures below come from the model bench in the whole sign-off run of commit 3f9eb2e, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -173,14 +178,20 @@ The figures below come from the model bench in the whole sign-off run of commit 
 | Noise figure at 900 MHz, model / extracted core, dB | 3.25 / 3.29 | 2.57 / 2.59 | 3.55 / 3.59 | 3.01 / 3.05 |
 | Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -9.42 / -9.60 | -9.04 / -9.25 | -8.90 / -9.06 | -9.98 / -10.19 |
 | Upper -3 dB frequency, model / extracted core, GHz | 1.482 / 1.497 | 1.247 / 1.255 | 1.355 / 1.369 | 1.630 / 1.645 |
-| IIP3 at 900 MHz, model, dBm | 5.9 | 4.5 | 6.1 | 6.1 |
+| IIP3 at 900 MHz, model, -36 / -30 dBm a tone, dBm | -5.29 / -5.18 | -6.28 / -6.17 | -3.96 / -3.90 | -6.17 / -6.03 |
+| Slope of the model's third-order products, dB/dB | 2.95 | 2.95 | 2.97 | 2.94 |
 | LSB of the trim, model, mV | 2.60 | 2.72 | 2.75 | 2.46 |
-| Largest trim step error, model, LSB | 0.005 | 0.006 | 0.007 | 0.005 |
+| Largest trim step error, model / extracted core, LSB | 0.021 / 0.010 | 0.021 / 0.011 | 0.022 / 0.009 | 0.019 / 0.011 |
 | Calibration cycles, model | 46 | 46 | 46 | 46 |
-| Final code, model / extracted core (startup bench) | 17 / 17 | 15 / 15 | 16 / 16 | 17 / 17 |
+| Final code, model / search on the extracted core's trim curve / extracted core (startup bench) | 17 / 17 / 17 | 15 / 15 / 15 | 16 / 16 / 16 | 17 / 17 / 17 |
+| Offset after calibration, model, LSB | 0.27 | 0.17 | 0.31 | 0.03 |
 | Offset before / after calibration, model, mV | 3.20 / -0.71 | 0.93 / 0.45 | 2.28 / 0.84 | 3.77 / 0.07 |
 
-The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, and every nonlinearity other than the gate-voltage terms of the four transconductors. Its IIP3 is therefore an upper estimate. A transistor two-tone run of lna_analog at tt (code 10000, tones at 895 and 905 MHz from 50 ohm, run outside CI) gave -3.4 dBm at -30 dBm a tone and -2.7 dBm at -24 dBm, about 9 dB under the model, because the drain-voltage terms of the triode loads, the CG device and the cascode are missing. That is an open item in signoff/pending (model_distortion).
+The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, the drain terms of M2, and the nonlinearity of the capacitances and of the rppd.
+
+The twotone bench (`signoff sim signoff/lna.toml twotone --corner tt`, command benches/twotone.py) drives lna_analog at code 10000 with 895 and 905 MHz from 50 ohm at -36 and -30 dBm a tone on the extracted core, and reads the tones and the third-order products over 200 ns after 100 ns of settling. In the run of commit 3f9eb2e it gave IIP3 of -5.89 dBm at -36 dBm and -5.59 dBm at -30 dBm, with a slope of 2.89 dB/dB and a tone gain of 18.68 dB. The same bench runs the model, with its parameters measured at tt in the same run, at the same two levels: -5.29 and -5.18 dBm, 0.59 dB above the transistors at the lower level (row model_iip3_agreement, at most 2 dB). The transistor run takes about four minutes of CPU, so it is a row at tt only, where the specification places its IIP3 row. The levels sit where the third-order products rule: at -30 and -24 dBm the slope fell to 2.65, because fifth-order products came within 24 dB of them (doc/design_notes.md, Model).
+
+The rows on the start-up rerun compare the model's final code with the code that the search reaches on the trim curve that the bench measures on the extracted core at the same corner (measure.trim.search), because the startup bench runs in a process of its own and its code is not at hand to the model bench. The startup bench's code is printed beside both as a stretch row; the three agree at all four corners of the run above. With the model's balance output reversed in a copy, outside CI, the rerun ended on code 0 against 17 at tt, 16.9 LSB from balance, and both rows failed.
 
 ## Use
 
@@ -203,7 +214,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit 8d87fcb, it took 19 min 57 s on 8 cores and 124 minutes of CPU time (7352 s user, 75 s system), of which the spec check of signoff/lna.toml took 954 s and its three planted faults 81 s. The run of commit b3098a3, whose circuits, benches and layout are the same, took 19 min 6 s and gave the same values.csv. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 62 minutes.
+CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit 3f9eb2e, it took 16 min 32 s on 8 cores and 93 minutes of CPU time (5535 s user, 65 s system), of which the spec check of signoff/lna.toml took 758 s and its three planted faults 109 s. The run of commit 8d87fcb, before the twotone bench and the model's drain terms, took 19 min 57 s and 124 minutes of CPU time; the later run holds more benches and took less CPU time, and the cause of that difference was not looked into. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 47 minutes.
 
 ## Tools
 

@@ -20,13 +20,13 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit 8d87fcb. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit 1cb04d5. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
-| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 17:46 UTC |
-| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 17:47 UTC |
-| `signoff run signoff/lna.toml` | PASS | 2026-12-24 18:04 UTC |
+| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 22:41 UTC |
+| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 22:41 UTC |
+| `signoff run signoff/lna.toml` | PASS | 2026-12-24 22:56 UTC |
 
 The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it.
 
@@ -37,6 +37,7 @@ The lna run recorded the hashes of 21 input files (decks, circuits, drawn layout
 | extracted core | whole analog chain, with dfb_core and trim_dac simulated from the netlists that signoff extracts from their drawn layouts (capacitance only), and bias_gen, balance_comparator and the kit logic cells as schematic |
 | schematic | SPICE netlists only (the comparator bench simulates balance_comparator alone) |
 | model | the Verilog-A model |
+| model against extracted core | the difference of a model figure from the same figure of the extracted core at the same corner |
 | RTL | the search in Icarus |
 | routed logic | the OpenROAD flow of the search |
 | drawn layout | LVS of the drawn cell |
@@ -64,8 +65,8 @@ Each corner column gives the figure at that corner, and Worst and Where give the
 | Gain of the -40 dBm 900 MHz tone, full record | at least 16 | dB | 18.69 | n/a | n/a | n/a | 18.69 | tt | extracted core | met |
 | Supply power, reference current included | at most 12 | mW | 9.298 | n/a | n/a | n/a | 9.298 | tt | extracted core | met |
 | Balance comparator input offset, sigma | at most 3 | mV | 1.503 (sigma of 30 samples) | n/a | n/a | n/a | 1.503 | tt, sigma of 30 samples | schematic | met |
-| Model gain against the transistor core at 900 MHz | at most 1 | dB | 0.01106 | 0.004813 | 0.01229 | 0.006608 | 0.01229 | ss_hot | model | met |
-| IIP3 at 900 MHz, model | at least -14 | dBm | 5.919 | n/a | n/a | n/a | 5.919 | tt | model | met (stretch) |
+| Model gain against the transistor core at 900 MHz | at most 1 | dB | 0.01106 | 0.004813 | 0.01229 | 0.006608 | 0.01229 | ss_hot | model against extracted core | met |
+| IIP3 at 900 MHz, model | at least -14 | dBm | -5.291 | n/a | n/a | n/a | -5.291 | tt | model | met (stretch) |
 | Noise figure at 900 MHz, typical | at most 3.5 | dB | 3.286 | n/a | n/a | n/a | 3.286 | tt | extracted core | met (stretch) |
 | Self-checking logic bench failures | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
 | Unknown outputs after reset | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
@@ -89,10 +90,12 @@ Rows marked n/a at a corner are run at fewer corners:
 
 ## Project rows
 
-These rows are the project's own, on operating-point margins, the bias loops, the trim reach and the balance of the outputs.
+These rows are the project's own, on operating-point margins, the bias loops, the trim reach, the balance of the outputs and the slack of the logic at the second corner of each check.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Label | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
+| Setup slack, fast corner | at least 0 | ns | 9.85 | n/a | n/a | n/a | 9.85 | tt | routed logic | met |
+| Hold slack, slow corner | at least 0 | ns | 0.359 | n/a | n/a | n/a | 0.359 | tt | routed logic | met |
 | Vds - Vdsat of the common-gate device at mid code | at least 0 | V | 0.4269 | 0.3056 | 0.2586 | 0.5995 | 0.2586 | ss_hot | extracted core | met |
 | Vsd - Vsdsat of mpcg, the long pmos that feeds the common-gate gate, not cascoded | at least 0.03 | V | 0.253 | 0.05867 | 0.06413 | 0.4436 | 0.05867 | ss_cold | extracted core | met |
 | gm of M3 over gds of M3 plus the conductance of Rp3 | at most 0.45 |  | 0.3168 | 0.3622 | 0.3045 | 0.3288 | 0.3622 | ss_cold | extracted core | met |
@@ -154,13 +157,35 @@ These rows are the project's own, on operating-point margins, the bias loops, th
 | Phase of v(outp) against -v(outn) at 900 MHz | at least -10, at most 10 | deg | -6.914 | -7.926 | -6.381 | -7.018 | -7.926 | ss_cold | extracted core | met |
 | Worst time for both outputs to return within 2 mV and their difference within 1 mV of their level before a 20 ns burst of up to 0 dBm or a 5 % supply step | at most 200 | ns | 146.3 | 159.8 | 152.4 | 131.9 | 159.8 | ss_cold | extracted core | met |
 | 1 where either output still swings over 20 mV peak to peak in the last 100 ns of the overload record | at most 0 |  | 0 | 0 | 0 | 0 | 0 | tt | extracted core | met |
-| Largest step of the model's trim curve over its mean step, less one, from the DAC's extracted layout | at most 0.5 | LSB | 0.005442 | 0.00628 | 0.006693 | 0.004534 | 0.006693 | ss_hot | model | met |
+| Final code of the calibration, whole circuit on transistors | no limit |  | 17 | 15 | 16 | 17 | 17 | tt | extracted core | measured (stretch) |
+| Final code of the start-up rerun on the model | no limit |  | 17 | 15 | 16 | 17 | 17 | tt | model | measured (stretch) |
+| Code that the search reaches on the transistors' trim curve at the same corner, half unit in | no limit |  | 17 | 15 | 16 | 17 | 17 | tt | extracted core | measured (stretch) |
+| Slope of the third-order products between the two levels of the transistor two-tone run, dB per dB, the side farther from 3 | at least 2.7, at most 3.3 |  | 2.89 | n/a | n/a | n/a | 2.89 | tt | extracted core | met |
+| IIP3 at 900 MHz, transistors, at the lower level | no limit | dBm | -5.885 | n/a | n/a | n/a | -5.885 | tt | extracted core | measured (stretch) |
+| Model IIP3 against the transistors at each of the two levels, the larger difference | at most 2 | dB | 0.5945 | n/a | n/a | n/a | 0.5945 | tt | model against extracted core | met |
+| Largest step of the model's trim curve over its mean step, less one, from the DAC's extracted layout | at most 0.5 | LSB | 0.02103 | 0.0212 | 0.02186 | 0.01926 | 0.02186 | ss_hot | model | met |
+| Final code of the search on the model, against the code that the search reaches on the transistors' trim curve with the half unit in, at the same corner | at most 1 | codes | 0 | 0 | 0 | 0 | 0 | tt | model against extracted core | met |
+| Offset of the model after its start-up rerun, in units of the transistors' LSB | at most 1 | LSB | 0.2725 | 0.1663 | 0.3062 | 0.03057 | 0.3062 | ss_hot | model | met |
 
 Rows marked n/a at a corner are run at fewer corners:
 
+- Setup slack, fast corner: the flow times its own fast corner with a 5% derate
+- Hold slack, slow corner: the flow times its own slow corner with a 5% derate
 - Gate bias of M3 at mid code, every mismatch sample: 8 mismatch samples at the typical corner
 - Gate bias of M4 at mid code, every mismatch sample: 8 mismatch samples at the typical corner
 - Supply current of bias_gen with the reference: the current budget of the bias block is set at the typical corner
+- Slope of the third-order products between the two levels of the transistor two-tone run, dB per dB, the side farther from 3: the transistor two-tone run takes about 90 s of CPU for each level, so it runs at the typical corner, where the specification places the IIP3 row
+- IIP3 at 900 MHz, transistors, at the lower level: the transistor two-tone run takes about 90 s of CPU for each level, so it runs at the typical corner, where the specification places the IIP3 row
+- Model IIP3 against the transistors at each of the two levels, the larger difference: the transistor two-tone run takes about 90 s of CPU for each level, so it runs at the typical corner, where the specification places the IIP3 row
+
+## Logic timing
+
+The flow bench times the routed search at the slow and fast Liberty corners of the kit's cells, with the 5 % derate, after extraction of the final layout. Each cell gives the worst slack over the path groups at that corner and the status of its row, which signoff judges at tt.
+
+| Check | Limit | Unit | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C |
+|---|---|---|---|---|
+| Setup slack | at least 0 | ns | 9.626 (met) | 9.85 (met) |
+| Hold slack | at least 0 | ns | 0.359 (met) | 0.117 (met) |
 
 ## Mismatch
 
@@ -175,7 +200,7 @@ Rows marked n/a at a corner are run at fewer corners:
 
 The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four corners with dfb_core extracted with wire resistance as well (a copy of signoff/lna.toml with parasitics = "rc" on that cell), beside the same benches on the capacitance-only extraction. Each cell gives the figure extracted with capacitance only (C) and extracted with wire resistance (RC). The wiring budget is 0.2 dB of noise figure and 0.5 dB of gain, with every binding row met.
 
-Run: `make rc` at commit 8d87fcb, finished 2026-12-24 18:06 UTC.
+Run: `make rc` at commit 3f9eb2e, finished 2026-12-24 23:00 UTC.
 
 | Row | tt C / RC | ss_cold C / RC | ss_hot C / RC | ff_cold C / RC |
 |---|---|---|---|---|
@@ -241,7 +266,6 @@ Parts of the plan not built yet:
 
 | Item | Reason |
 |---|---|
-| model_distortion | the Verilog-A model carries the gate-voltage terms of the four transconductors only. A transistor two-tone run of lna_analog at tt (code 10000, tones at 895 and 905 MHz from 50 ohm) gave IIP3 of -3.4 dBm at -30 dBm a tone and -2.7 dBm at -24 dBm, slope 2.8, where the model gives +5.9 dBm. The drain-voltage terms of M3, M4, M1 and M2c, the twotone bench in CI and the row holding the model within 2 dB of it are not built |
-| model_checks | model.gain_error_db is printed signed, so a model far below the transistors passes its row; the model's start-up rerun has no row on its final code or its offset after calibration |
-| flow_corners | the flow bench reports setup slack at the slow corner and hold slack at the fast corner only, not both at both |
 | gain_steps | the digitally stepped gain settings (0, -6 and -12 dB, gain[1:0] and step_ready) are not built |
+| margin_whole_range | the plan's section Margin over the whole range is not built: the bandwidth of at least 1.26 GHz with wire resistance at all eight corners (review R21 and W2: 1.161 GHz at ss_cold_high and 1.164 GHz at ff_cold_wcs in the review's run, not rerun here), the boost of at least 1.5 dB at all eight with stronger loads and a load bias (R22, W1), bias devices at a higher inversion level (R23, W4), the trim reach with a scaled DAC unit (W5), and make crossings and make rc at all eight corners with wire resistance |
+| transistor_iip3 | the plan's linearity budget, IIP3 of at least -4 dBm at tt on the transistor two-tone and printed at the edge corners (review R24 and W3), has no row yet; the twotone bench gave -5.89 dBm at -36 dBm a tone and -5.59 dBm at -30 dBm (whole sign-off run of 3f9eb2e, extracted core) |

@@ -65,7 +65,7 @@ With M1 at 36 fingers the layout script centred the cascode over a shorter row, 
 The noise bench set the 50 ohm port resistor with temp=16.85. ngspice 45 treated it as 317 K, which overstated the noise figure by about 0.2 dB (3.09 against 2.89 dB at tt in the interim run). The port resistor is now noiseless and its 4kT0Rs is added in the post script.
 
 ### The boost surgery refused the planted coupling fault
-The ac bench found the coupling capacitor of each load gate by looking for the opposite output. With Cc4 moved onto its own output (the planted fault) it found none and stopped, so the row would have failed as not measured, which catches nothing. The bench now cuts whichever output the MIM capacitor of a load gate sits on. The fault patch also changes the layout script, so the drawn core still matches its schematic and the extracted netlist carries the slip.
+The ac bench found the coupling capacitor of each load gate by looking for the opposite output. With Cc4 moved onto its own output (the planted fault) it found none and stopped, so the row would have failed as not measured, which catches nothing. The bench now cuts whichever output the MIM capacitor of a load gate sits on. The layout script takes the net of each top plate from the schematic, so under the fault patch the drawn core still matches its schematic and the extracted netlist carries the slip.
 
 ### The input capacitor is larger than one MIM may be
 Cin (81.6 um square, 6659 um2) exceeds the kit's largest MIM (rule MIM.g, 5625 um2). The layout script draws it as two parallel halves, which LVS merges back to the schematic's area.
@@ -176,7 +176,19 @@ With eight wait cycles and rst_n released as vdd passes 1.08 V, the first strobe
 ## Model
 
 ### The cubic terms gave the model a second operating point
-With the quadratic and cubic terms of M1 to M4 written as plain polynomials in the gate drive, the model's DC solution left the circuit's operating point at some corners, because the polynomials turn over a few hundred millivolts away and give the nodes a second solution. Each term now takes its drive through u_max tanh(u/u_max), with u_max the span of the sweep that measured it. That keeps the first three derivatives at the operating point and bounds the terms outside the sweep.
+With the quadratic and cubic terms of M1 to M4 written as plain polynomials in the gate drive, the model's DC solution left the circuit's operating point at some corners, because the polynomials turn over a few hundred millivolts away and give the nodes a second solution. Each term took its drive through u_max tanh(u/u_max), with u_max the span of the sweep that measured it. That kept the first three derivatives at the operating point and bounded the terms outside the sweep, but see the next note.
+
+### A soft limit at the sweep span distorted the signal
+With the drain-voltage terms added from the two-dimensional sweeps (gate drive within 0.1 V, drain within 0.15 V of the operating point), the tanh limit at the span of each sweep bent the drives that a -24 dBm tone already reaches at the outputs. The model bench gave an IIP3 of -3.18 dBm at tt and an IM3 slope of 1.13 between -30 and -24 dBm a tone, where the transistors gave a slope near 3: the limit, not the polynomial, made the products. Every drive now passes through x/(1+(x/L)^8)^(1/8) with L = 0.3 V, which changes a drive by under 1 % up to 0.18 V and still bounds the terms, so the DC solution stays at the operating point at all four corners (model bench, start-up rerun on the final code at each corner).
+
+### Two-tone levels
+At -30 and -24 dBm a tone the third-order products of the transistors rose with a slope of 2.65 (twotone bench at tt, extracted core), because fifth-order products were within 24 dB of them at -24 dBm; the intercepts from the two levels then differ by more than the 2 dB that the model row allows. At -36 and -30 dBm the slope is 2.89 and the two intercepts are -5.89 and -5.59 dBm. The bench and the model use -36 and -30 dBm.
+
+### A reversed balance sign fails the start-up rows
+In a scratch copy, the model's balance output was written as V(outn, outp) in place of V(outp, outn), so the search read every decision turned round. The model bench at tt (signoff sim, one run, outside CI) then ended the rerun on code 0 where the search on the transistors' trim curve reaches 17 (code_error 17 against at most 1), and the offset after calibration was 43.9 mV, 16.9 LSB (against at most 1). Both rows fail. The copy was discarded.
+
+### The model's code is compared with a search on the transistors' trim curve
+The startup bench and the model bench run in separate processes and share no results, so the model bench cannot read the startup bench's code at the same corner. It runs the same search (measure.trim.search, the SAR of rtl/sar_search.sv written out in Python, with the half unit in the replica) on the trim curve that it measures on the transistors at that corner, and prints that code as circuit_code beside the model's. The startup bench's code at each corner is printed as a stretch row beside both, so the three can be read together; in the whole sign-off run of commit 3f9eb2e the model, the search and the startup bench ended on the same code at each of the four corners (tt 17, ss_cold 15, ss_hot 16, ff_cold 17; extracted core and model).
 
 ### Noise plots are not always noise1
 After an operating point and several ac runs in the same deck, ngspice named the spectrum of the first noise run noise2. The model bench therefore reads each noise result with `setplot previous` right after its run. The noise bench's deck runs one ac before its noise runs and reads noise1 and noise3, which holds for that deck as written.
