@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. G1 to G4 come from the review of the planned gain steps, which are not built yet. R21 to R24 and W1 to W5 come from the review of the RF-grade core and of the plan's section on margin over the whole range, whose fixes are not built yet. Each row names the bench or run that now covers the finding and the figure that it gave.
 
-Figures come from the whole sign-off run of commit 3f9eb2e (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold), whose circuits and drawn layout are those of commit 8d87fcb. In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
+Figures come from the whole sign-off run of commit 350788a (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold), whose circuits and drawn layout are those of commit 8d87fcb. In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ Figures come from the whole sign-off run of commit 3f9eb2e (``make test`` in .ci
      - blocks noise_figure at ss_hot once resistance is counted
      - Core redrawn to a wiring budget per net: M2 sources straight down to a vss strap along the bottom edge, M1 sources to an rfin strap on Metal5 and TopMetal1, outp on TopMetal1, vdd strap along the top edge, gate buses fed from both ends.
      - ``make rc``: ac and noise at the four corners with dfb_core extracted with wire resistance, beside capacitance only, judged against 0.2 dB of NF and 0.5 dB of gain with every binding row met (outside CI)
-     - At commit 3f9eb2e (and 8d87fcb before it): NF 3.36 dB at tt and 3.67 dB at ss_hot (0.07 and 0.08 dB over capacitance only), gain at most 0.12 dB lower (ss_cold), every binding row met, the tightest the bandwidth at ss_cold at 1.203 GHz.
+     - At commit 350788a (and 8d87fcb before it): NF 3.36 dB at tt and 3.67 dB at ss_hot (0.07 and 0.08 dB over capacitance only), gain at most 0.12 dB lower (ss_cold), every binding row met, the tightest the bandwidth at ss_cold at 1.203 GHz.
    * - R17
      - Current density. The 6 mA CS path ran through a 1.5 um Metal4 trunk (4 mA/um against 2 mA/um) with 12 Via3 cuts at each end (4.8 mA against 6 mA).
      - long-term reliability of the core

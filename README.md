@@ -35,7 +35,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole sign-off run of commit 3f9eb2e at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on commit 8d87fcb, in which the drawn leaves carry no wiring; circuits/ is the same at both commits, and the extracted figures of the two whole runs agree to the last printed digit. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the margin over the whole range, the transistor IIP3 row of at least -4 dBm, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
+The figures come from the whole sign-off run of commit 350788a at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on commit 8d87fcb, in which the drawn leaves carry no wiring; circuits/ is the same at both commits, and the extracted figures of the two whole runs agree to the last printed digit. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the margin over the whole range, the transistor IIP3 row of at least -4 dBm, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The drawn leaves pass DRC with zero errors and match LVS in their own configurat
 
 M1 and M2 share one row of twelve segments in mirrored order, so their centroids coincide (both at 46.080 um). M2's sources drop on Metal3 columns straight to a 10.6 um Metal4 vss strap along the bottom edge, and M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it. outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge, and the vb_cg and vb_casc gate buses are fed from both ends. The layout script holds the design current of every strap and via row of the CS and CG paths and the supplies, asserts each against the kit's DC current densities (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via cut, 1.4 mA a TopVia1 cut), and prints the table. The sign-off does not check current density, so this is the project's own check. The supply straps are rated for 9 mA.
 
-The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit 3f9eb2e (the same figures as its run at commit 8d87fcb) the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
+The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit 350788a (the same figures as its run at commit 8d87fcb) the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
 
 | Row, extracted with wire resistance | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ sar_search is taken through the stock OpenROAD flow for ihp-sg13g2 (OpenROAD-flo
 | rst_n | at most 10 ns to the clear pins, no hold check | asynchronous, taken by the two-flop synchroniser |
 | every output | 10 fF, output delay 0 to 2 ns | an sg13g2_buf_1, or an sg13g2_buf_2 with an sg13g2_inv_1, and the sg13g2_and2_1 that gates the comparator clock |
 
-The bench prints the worst setup slack and the worst hold slack at both corners, each over every path group (recovery, removal and the rst_n bound included), from report_checks on the final database after extraction. The final report step of the flow writes the four reports through POST_FINAL_REPORT_TCL. Setup at the slow corner and hold at the fast corner are printed as setup_slack_ns and hold_slack_ns, and the other two as setup_slack_fast_ns and hold_slack_slow_ns. The violation count adds the detailed router's remaining violations to the errors of the platform's full KLayout deck (sg13g2_maximal) on the final GDS. The deck's density rules are switched off, because they hold over a finished chip after its fill, and a block of 110 um can't meet them alone (with them on, the minimal deck of the platform reported 15 errors, one for each of its density rules). The flow runs on two threads and the deck on one. In the whole sign-off run of commit 3f9eb2e the flow bench gave:
+The bench prints the worst setup slack and the worst hold slack at both corners, each over every path group (recovery, removal and the rst_n bound included), from report_checks on the final database after extraction. The final report step of the flow writes the four reports through POST_FINAL_REPORT_TCL. Setup at the slow corner and hold at the fast corner are printed as setup_slack_ns and hold_slack_ns, and the other two as setup_slack_fast_ns and hold_slack_slow_ns. The violation count adds the detailed router's remaining violations to the errors of the platform's full KLayout deck (sg13g2_maximal) on the final GDS. The deck's density rules are switched off, because they hold over a finished chip after its fill, and a block of 110 um can't meet them alone (with them on, the minimal deck of the platform reported 15 errors, one for each of its density rules). The flow runs on two threads and the deck on one. In the whole sign-off run of commit 350788a the flow bench gave:
 
 | Check | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
@@ -170,7 +170,7 @@ The model bench (`signoff sim signoff/lna.toml model`, command benches/model.py)
 
 The model is then run in the same ports and loads as the ac and noise benches, in the two-tone transient of the twotone bench (895 and 905 MHz at -36 and -30 dBm a tone, IIP3 from each level by measure.linearity.two_level_iip3), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
 
-The figures below come from the model bench in the whole sign-off run of commit 3f9eb2e, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
+The figures below come from the model bench in the whole sign-off run of commit 350788a, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -189,7 +189,7 @@ The figures below come from the model bench in the whole sign-off run of commit 
 
 The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, the drain terms of M2, and the nonlinearity of the capacitances and of the rppd.
 
-The twotone bench (`signoff sim signoff/lna.toml twotone --corner tt`, command benches/twotone.py) drives lna_analog at code 10000 with 895 and 905 MHz from 50 ohm at -36 and -30 dBm a tone on the extracted core, and reads the tones and the third-order products over 200 ns after 100 ns of settling. In the run of commit 3f9eb2e it gave IIP3 of -5.89 dBm at -36 dBm and -5.59 dBm at -30 dBm, with a slope of 2.89 dB/dB and a tone gain of 18.68 dB. The same bench runs the model, with its parameters measured at tt in the same run, at the same two levels: -5.29 and -5.18 dBm, 0.59 dB above the transistors at the lower level (row model_iip3_agreement, at most 2 dB). The transistor run takes about four minutes of CPU, so it is a row at tt only, where the specification places its IIP3 row. The levels sit where the third-order products rule: at -30 and -24 dBm the slope fell to 2.65, because fifth-order products came within 24 dB of them (doc/design_notes.md, Model).
+The twotone bench (`signoff sim signoff/lna.toml twotone --corner tt`, command benches/twotone.py) drives lna_analog at code 10000 with 895 and 905 MHz from 50 ohm at -36 and -30 dBm a tone on the extracted core, and reads the tones and the third-order products over 200 ns after 100 ns of settling. In the run of commit 350788a it gave IIP3 of -5.89 dBm at -36 dBm and -5.59 dBm at -30 dBm, with a slope of 2.89 dB/dB and a tone gain of 18.68 dB. The same bench runs the model, with its parameters measured at tt in the same run, at the same two levels: -5.29 and -5.18 dBm, 0.59 dB above the transistors at the lower level (row model_iip3_agreement, at most 2 dB). The transistor run takes about four minutes of CPU, so it is a row at tt only, where the specification places its IIP3 row. The levels sit where the third-order products rule: at -30 and -24 dBm the slope fell to 2.65, because fifth-order products came within 24 dB of them (doc/design_notes.md, Model).
 
 The rows on the start-up rerun compare the model's final code with the code that the search reaches on the trim curve that the bench measures on the extracted core at the same corner (measure.trim.search), because the startup bench runs in a process of its own and its code is not at hand to the model bench. The startup bench's code is printed beside both as a stretch row; the three agree at all four corners of the run above. With the model's balance output reversed in a copy, outside CI, the rerun ended on code 0 against 17 at tt, 16.9 LSB from balance, and both rows failed.
 
@@ -214,7 +214,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit 3f9eb2e, it took 16 min 32 s on 8 cores and 93 minutes of CPU time (5535 s user, 65 s system), of which the spec check of signoff/lna.toml took 758 s and its three planted faults 109 s. The run of commit 8d87fcb, before the twotone bench and the model's drain terms, took 19 min 57 s and 124 minutes of CPU time; the later run holds more benches and took less CPU time, and the cause of that difference was not looked into. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 47 minutes.
+CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit 350788a, it took 13 min 43 s on 8 cores and 84 minutes of CPU time (4971 s user, 56 s system), of which the spec check of signoff/lna.toml took 655 s and its three planted faults 66 s. The run of commit 8d87fcb, before the twotone bench and the model's drain terms, took 19 min 57 s and 124 minutes of CPU time; the later run holds more benches and took less CPU time, and the cause of that difference was not looked into. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 42 minutes.
 
 ## Tools
 

@@ -20,13 +20,13 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit 1cb04d5. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit 350788a. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
-| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 22:41 UTC |
-| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 22:41 UTC |
-| `signoff run signoff/lna.toml` | PASS | 2026-12-24 22:56 UTC |
+| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 23:37 UTC |
+| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 23:38 UTC |
+| `signoff run signoff/lna.toml` | PASS | 2026-12-24 23:50 UTC |
 
 The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it.
 
@@ -200,7 +200,7 @@ The flow bench times the routed search at the slow and fast Liberty corners of t
 
 The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four corners with dfb_core extracted with wire resistance as well (a copy of signoff/lna.toml with parasitics = "rc" on that cell), beside the same benches on the capacitance-only extraction. Each cell gives the figure extracted with capacitance only (C) and extracted with wire resistance (RC). The wiring budget is 0.2 dB of noise figure and 0.5 dB of gain, with every binding row met.
 
-Run: `make rc` at commit 3f9eb2e, finished 2026-12-24 23:00 UTC.
+Run: `make rc` at commit 350788a, finished 2026-12-24 23:55 UTC.
 
 | Row | tt C / RC | ss_cold C / RC | ss_hot C / RC | ff_cold C / RC |
 |---|---|---|---|---|
@@ -268,4 +268,4 @@ Parts of the plan not built yet:
 |---|---|
 | gain_steps | the digitally stepped gain settings (0, -6 and -12 dB, gain[1:0] and step_ready) are not built |
 | margin_whole_range | the plan's section Margin over the whole range is not built: the bandwidth of at least 1.26 GHz with wire resistance at all eight corners (review R21 and W2: 1.161 GHz at ss_cold_high and 1.164 GHz at ff_cold_wcs in the review's run, not rerun here), the boost of at least 1.5 dB at all eight with stronger loads and a load bias (R22, W1), bias devices at a higher inversion level (R23, W4), the trim reach with a scaled DAC unit (W5), and make crossings and make rc at all eight corners with wire resistance |
-| transistor_iip3 | the plan's linearity budget, IIP3 of at least -4 dBm at tt on the transistor two-tone and printed at the edge corners (review R24 and W3), has no row yet; the twotone bench gave -5.89 dBm at -36 dBm a tone and -5.59 dBm at -30 dBm (whole sign-off run of 3f9eb2e, extracted core) |
+| transistor_iip3 | the plan's linearity budget, IIP3 of at least -4 dBm at tt on the transistor two-tone and printed at the edge corners (review R24 and W3), has no row yet; the twotone bench gave -5.89 dBm at -36 dBm a tone and -5.59 dBm at -30 dBm (whole sign-off run of 350788a, extracted core) |

@@ -188,7 +188,7 @@ At -30 and -24 dBm a tone the third-order products of the transistors rose with 
 In a scratch copy, the model's balance output was written as V(outn, outp) in place of V(outp, outn), so the search read every decision turned round. The model bench at tt (signoff sim, one run, outside CI) then ended the rerun on code 0 where the search on the transistors' trim curve reaches 17 (code_error 17 against at most 1), and the offset after calibration was 43.9 mV, 16.9 LSB (against at most 1). Both rows fail. The copy was discarded.
 
 ### The model's code is compared with a search on the transistors' trim curve
-The startup bench and the model bench run in separate processes and share no results, so the model bench cannot read the startup bench's code at the same corner. It runs the same search (measure.trim.search, the SAR of rtl/sar_search.sv written out in Python, with the half unit in the replica) on the trim curve that it measures on the transistors at that corner, and prints that code as circuit_code beside the model's. The startup bench's code at each corner is printed as a stretch row beside both, so the three can be read together; in the whole sign-off run of commit 3f9eb2e the model, the search and the startup bench ended on the same code at each of the four corners (tt 17, ss_cold 15, ss_hot 16, ff_cold 17; extracted core and model).
+The startup bench and the model bench run in separate processes and share no results, so the model bench cannot read the startup bench's code at the same corner. It runs the same search (measure.trim.search, the SAR of rtl/sar_search.sv written out in Python, with the half unit in the replica) on the trim curve that it measures on the transistors at that corner, and prints that code as circuit_code beside the model's. The startup bench's code at each corner is printed as a stretch row beside both, so the three can be read together; in the whole sign-off run of commit 350788a the model, the search and the startup bench ended on the same code at each of the four corners (tt 17, ss_cold 15, ss_hot 16, ff_cold 17; extracted core and model).
 
 ### Noise plots are not always noise1
 After an operating point and several ac runs in the same deck, ngspice named the spectrum of the first noise run noise2. The model bench therefore reads each noise result with `setplot previous` right after its run. The noise bench's deck runs one ac before its noise runs and reads noise1 and noise3, which holds for that deck as written.
