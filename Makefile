@@ -65,18 +65,21 @@ crossings: deps logic layout
 	    --out build/crossings/$$corner || exit 1; \
 	done
 
-# ac and noise at the four corners with dfb_core extracted with wire resistance, beside the
-# capacitance-only extraction of the sign-off, outside CI; the comparison is build/rc/rc_table.md.
-# A missed row ends signoff sim with status 1, so the table script judges both runs, and a run
-# that crashed leaves values missing, which the script refuses
-RC_CORNERS := tt,ss_cold,ss_hot,ff_cold
+# ac and noise at the four sign-off corners and the four crossings with dfb_core extracted with wire
+# resistance, beside the capacitance-only extraction of the sign-off, outside CI; the comparison is
+# build/rc/rc_table.md. The wire-resistance copy of the crossings configuration includes the
+# wire-resistance copy of the sign-off's. A missed row ends signoff sim with status 1, so the table
+# script judges both runs, and a run that crashed leaves values missing, which the script refuses
+RC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 rc: deps logic layout
 	@mkdir -p build/rc
 	sed 's|^layout = "build/layout/dfb_core.gds"$$|&\nparasitics = "rc"|' signoff/lna.toml > build/rc/lna_rc.toml
 	grep -q '^parasitics = "rc"$$' build/rc/lna_rc.toml
+	sed 's|^include = "signoff/lna.toml"$$|include = "build/rc/lna_rc.toml"|' benches/crossings.toml > build/rc/crossings_rc.toml
+	grep -q '^include = "build/rc/lna_rc.toml"$$' build/rc/crossings_rc.toml
 	git describe --always --dirty > build/rc/commit
-	-$(SIGNOFF) sim build/rc/lna_rc.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/resistance
-	-$(SIGNOFF) sim signoff/lna.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/capacitance
+	-$(SIGNOFF) sim build/rc/crossings_rc.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/resistance
+	-$(SIGNOFF) sim benches/crossings.toml ac noise --corner $(RC_CORNERS) --samples 0 --out build/rc/capacitance
 	$(PYTHON) tools/rc_table.py build/rc/capacitance build/rc/resistance --output build/rc/rc_table.md
 
 # Verilog-A model: OpenVAF build, then the model bench at the typical corner, which compiles its own
