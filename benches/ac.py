@@ -74,10 +74,12 @@ def figures(wide, band):
     freq = band["frequency"].real
     diff = band["v(outp)"] - band["v(outn)"]
     gain_db = rf.gain_db(freq, diff / band["v(rfin)"], F_RF)
+    gain_emf = diff / band["v(src)"]
     gain_cut = (band["v(outp_cut)"] - band["v(outn_cut)"]) / band["v(rfin_cut)"]
     return {
         "gain_db": gain_db,
-        "gain_emf_db": rf.gain_db(freq, diff / band["v(src)"], F_RF),
+        "gain_emf_db": rf.gain_db(freq, gain_emf, F_RF),
+        "gain_flatness_emf_db": rf.flatness_db(freq, gain_emf, 0.4e9, 0.9e9),
         "s11_max_db": rf.worst_db(freq, rf.s11_db(band["v(in)"], band["v(src)"]), 0.4e9, 0.9e9),
         "bw_ghz": rf.bandwidth_hz(wide_freq, wide_gain, 0.1e9, 1e9) / 1e9,
         "bw_emf_ghz": rf.bandwidth_hz(wide_freq, (wide["v(outp)"] - wide["v(outn)"]) / wide["v(src)"], 0.1e9, 1e9) / 1e9,

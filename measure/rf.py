@@ -40,6 +40,15 @@ def worst_db(freq, values_db, fmin, fmax):
     return float(np.max(values_db[band]))
 
 
+def flatness_db(freq, h, fmin, fmax):
+    """Largest minus smallest 20 log10 |h| at the sweep points within [fmin, fmax]."""
+    freq = _frequency(freq)
+    magnitude_db = _decibels("h", h, 20)
+    same_length(("freq", "h"), freq, magnitude_db)
+    band = _band(freq, fmin, fmax)
+    return float(np.max(magnitude_db[band]) - np.min(magnitude_db[band]))
+
+
 def at_frequency(freq, values, f0):
     """Value at f0, interpolated linearly in log f (real and imaginary parts apart)."""
     freq = _frequency(freq)
