@@ -72,6 +72,8 @@ def test_ac_figures_of_a_known_response(tmp_path):
     assert figures["gain_emf_db"] == pytest.approx(20 * math.log10(diff), abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-9)
     assert figures["bw_ghz"] == pytest.approx(1.5, rel=0.01)
+    flatness = 10 * math.log10((1 + 0.6**2) / (1 + (0.4 / 1.5) ** 2))
+    assert figures["gain_flatness_emf_db"] == pytest.approx(flatness, abs=1e-6)
     assert figures["dfb_boost_db"] == pytest.approx(2.0, abs=1e-6)
     assert figures["imbalance_db"] == pytest.approx(1.0, abs=1e-6)
     assert figures["phase_error_deg"] == pytest.approx(5.0, abs=1e-6)

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -59,6 +60,60 @@ def test_wiring_section_names_its_run(tmp_path):
     lines = datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
     assert any(line.startswith("Run: `make rc` at commit abc1234") for line in lines)
     assert any(line.startswith("- noise_figure at ss_hot moves +0.300") for line in lines)
+
+
+def test_wiring_section_takes_the_end_of_the_later_run(tmp_path):
+    import datasheet
+    from test_rc_table import run_folder
+    for name, stamp in (("resistance", 1_800_000_000), ("capacitance", 1_800_000_600)):
+        folder = run_folder(tmp_path / name)
+        os.utime(folder / "spec" / "values.csv", (stamp, stamp))
+    (tmp_path / "commit").write_text("abc1234\n")
+    lines = datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
+    assert "Run: `make rc` at commit abc1234, finished 2027-01-15 08:10 UTC." in lines
+
+
+def test_wiring_section_has_eight_corners_and_the_emf_rows(tmp_path):
+    import datasheet
+    from test_rc_table import run_folder
+    run_folder(tmp_path / "capacitance")
+    run_folder(tmp_path / "resistance")
+    (tmp_path / "commit").write_text("abc1234\n")
+    lines = datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
+    header = next(line for line in lines if line.startswith("| Row |"))
+    corners = [cell.split()[0] for cell in header.strip("|").split("|")[1:]]
+    assert corners == ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs"]
+    rows = [line.split(" | ")[0] for line in lines if line.startswith("| ") and not line.startswith("| Row")]
+    bandwidth = rows.index("| Upper -3 dB frequency, GHz")
+    assert "source EMF" in rows[bandwidth + 1] and "flatness" in rows[bandwidth + 2]
+    assert "extracted core" in lines[0] and "capacitance only (C)" in lines[0] and "wire resistance" in lines[0]
+    assert lines[-1] == "Every figure is within its budget at every corner."
+
+
+@pytest.mark.parametrize("row, corner, value, miss", [
+    ("bandwidth", "ss_cold_high", 1.25, "- bandwidth at ss_cold_high is 1.25 with wire resistance, floor 1.26"),
+    ("dfb_boost", "ss_hot_bcs", 1.4, "- dfb_boost at ss_hot_bcs is 1.4 with wire resistance, floor 1.5"),
+])
+def test_wiring_section_lists_floor_misses(tmp_path, row, corner, value, miss):
+    import datasheet
+    from test_rc_table import run_folder
+    run_folder(tmp_path / "capacitance")
+    run_folder(tmp_path / "resistance", exact={(row, corner): value})
+    (tmp_path / "commit").write_text("abc1234\n")
+    lines = datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
+    assert "Misses:" in lines and any(line.startswith(miss) for line in lines)
+
+
+def test_wiring_section_refuses_a_run_without_a_crossing(tmp_path):
+    import datasheet
+    from test_rc_table import run_folder
+    run_folder(tmp_path / "capacitance")
+    folder = run_folder(tmp_path / "resistance")
+    lines = (folder / "spec" / "values.csv").read_text().splitlines()
+    (folder / "spec" / "values.csv").write_text("\n".join(line for line in lines if ",ff_hot_low," not in line) + "\n")
+    (tmp_path / "commit").write_text("abc1234\n")
+    with pytest.raises(datasheet.DatasheetError, match="no value at ff_hot_low"):
+        datasheet.wiring_section(tmp_path, datasheet.load_config()[1])
 
 
 # logic timing

@@ -194,6 +194,32 @@ def test_bandwidth_of_the_rc_table(cases):
     assert rf.bandwidth_hz(data["frequency"], h, 1e4, 1e5) == pytest.approx(pole, rel=0.01)
 
 
+# flatness in a band
+
+def test_flatness_of_one_pole():
+    freq = np.linspace(4e8, 9e8, 51)
+    expected = 10 * math.log10((1 + (9e8 / 1.5e9) ** 2) / (1 + (4e8 / 1.5e9) ** 2))
+    assert rf.flatness_db(freq, one_pole(freq, 1.5e9, 6.0), 4e8, 9e8) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flatness_counts_a_peak_inside_the_band():
+    freq = np.array([3e8, 4e8, 6e8, 8e8, 9e8, 1e9])
+    h = [10.0, 1.0, 2.0, 1.5, 1.0, 0.01]
+    assert rf.flatness_db(freq, h, 4e8, 9e8) == pytest.approx(20 * math.log10(2.0), abs=1e-12)
+    assert rf.flatness_db(freq, [1.0, 1.0, 1.0, 1.0, 1.0, 1.0], 4e8, 9e8) == 0.0
+
+
+@pytest.mark.parametrize("h, fmin, fmax, message", [
+    ([1.0, 0.0, 1.0], 4e8, 9e8, "zero at index 1"),
+    ([1.0, 1.0], 4e8, 9e8, "differ"),
+    ([1.0, 1.0, 1.0], 9e8, 4e8, "empty band"),
+    ([1.0, 1.0, 1.0], 4e8, 1e9, "fmax"),
+])
+def test_flatness_rejects(h, fmin, fmax, message):
+    with pytest.raises(MeasureError, match=message):
+        rf.flatness_db([4e8, 6e8, 9e8], h, fmin, fmax)
+
+
 # noise figure
 
 def test_noise_figure_of_a_known_density():

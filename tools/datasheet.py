@@ -399,16 +399,18 @@ def wiring_section(folder, rows):
     except MeasureError as error:
         raise DatasheetError(str(error)) from None
     table, misses = rc_table.compare(capacitance, resistance, bounds)
-    stamp = datetime.datetime.fromtimestamp((folder / "resistance" / "spec" / "values.csv").stat().st_mtime,
-                                            datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = ["The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four corners "
-             "with dfb_core extracted with wire resistance as well (a copy of signoff/lna.toml with parasitics = \"rc\" "
-             "on that cell), beside the same benches on the capacitance-only extraction. Each cell gives the figure "
-             "extracted with capacitance only (C) and extracted with wire resistance (RC). The wiring budget is 0.2 dB "
-             "of noise figure and 0.5 dB of gain, with every binding row met.", "",
+    # make rc runs the two extractions one after the other, so the later table is the end of the run
+    latest = max((folder / run / "spec" / "values.csv").stat().st_mtime for run in ("capacitance", "resistance"))
+    stamp = datetime.datetime.fromtimestamp(latest, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = ["The figures come from the extracted core, with dfb_core extracted with capacitance only (C) against "
+             "wire resistance as well (RC), from the ac and noise benches of `make rc` at the four sign-off corners and "
+             f"the four crossings. The wiring may cost at most {rc_table.BUDGET['noise_figure']} dB of noise figure and "
+             f"{rc_table.BUDGET['gain']} dB of gain, and every binding row must be met with wire resistance. Over the "
+             f"whole range the bandwidth must be at least {rc_table.FLOOR['bandwidth']} GHz with wire resistance and the "
+             f"boost at least {rc_table.FLOOR['dfb_boost']} dB. The two rows from the source EMF gate nothing.", "",
              f"Run: `make rc` at commit {revision}, finished {stamp}.", ""]
     lines += table
-    lines += ["", "Misses of the budget:" if misses else "Every figure is within the budget at every corner."]
+    lines += ["", "Misses:" if misses else "Every figure is within its budget at every corner."]
     lines += [f"- {miss}" for miss in misses]
     return lines
 

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Compares the ac and noise rows of dfb_core extracted with wire resistance against capacitance only.
-
-Reads spec/values.csv of two `signoff sim` runs (make rc), prints a table of both at
-every corner with the differences, and writes it as markdown for the datasheet. Exits 1 when the wiring
-costs more than the budget (NF 0.2 dB, gain 0.5 dB) or a binding row misses with wire resistance.
-"""
+"""Ac and noise rows of dfb_core extracted with wire resistance against capacitance only, at eight corners."""
 
 import argparse
 import sys
@@ -15,12 +10,22 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, spec_tables
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+SIGNOFF_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CROSSINGS = ("ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs")
+CORNERS = SIGNOFF_CORNERS + CROSSINGS
 ROWS = [("gain", "Gain at 900 MHz, dB"), ("noise_figure", "Noise figure at 900 MHz, dB"),
         ("s11", "Worst S11, 0.4 to 0.9 GHz, dB"), ("bandwidth", "Upper -3 dB frequency, GHz"),
+        ("bandwidth_emf", "Upper -3 dB frequency from the source EMF, GHz"),
+        ("gain_flatness_emf", "Gain flatness from the source EMF, 0.4 to 0.9 GHz, dB"),
         ("dfb_boost", "Gain boost of the double feedback, dB")]
 BINDING = ("gain", "noise_figure", "s11", "bandwidth")
 BUDGET = {"noise_figure": 0.2, "gain": 0.5}
+
+# floors over the whole range, above the rows' own limits
+FLOOR = {"bandwidth": 1.26, "dfb_boost": 1.5}
+
+# floors that the capacitance-only run must meet as well
+BOTH_EXTRACTIONS = ("dfb_boost",)
 
 
 def limits_of(rows, source):
@@ -39,7 +44,7 @@ def limits(config):
 
 
 def figures(run):
-    """{row: {corner: value}} of a run folder."""
+    """{row: {corner: value}} of a run folder, which must hold every row at every corner."""
     spec = Path(run) / "spec"
     found = {}
     for value in spec_tables.read_values(spec / "values.csv"):
@@ -68,6 +73,7 @@ def compare(capacitance, resistance, limits):
         for corner in CORNERS:
             c_value, rc_value = capacitance[name][corner], resistance[name][corner]
             cells.append(f"{c_value:.4g} / {rc_value:.4g}")
+
             if name in BUDGET and abs(rc_value - c_value) > BUDGET[name]:
                 misses.append(f"{name} at {corner} moves {rc_value - c_value:+.3f} with wire resistance, "
                               f"budget {BUDGET[name]}")
@@ -75,6 +81,14 @@ def compare(capacitance, resistance, limits):
                 minimum, maximum = limits[name]
                 bound = f"at least {minimum}" if minimum is not None else f"at most {maximum}"
                 misses.append(f"{name} at {corner} is {rc_value:.4g} with wire resistance, {bound}")
+
+            if name in FLOOR:
+                if rc_value < FLOOR[name]:
+                    misses.append(f"{name} at {corner} is {rc_value:.4g} with wire resistance, "
+                                  f"floor {FLOOR[name]} over the whole range")
+                if name in BOTH_EXTRACTIONS and c_value < FLOOR[name]:
+                    misses.append(f"{name} at {corner} is {c_value:.4g} with capacitance only, "
+                                  f"floor {FLOOR[name]} over the whole range")
         lines.append(f"| {about} | " + " | ".join(cells) + " |")
     return lines, misses
 
@@ -92,12 +106,13 @@ def main():
         resistance = figures(arguments.resistance)
     except (MeasureError, OSError) as error:
         sys.exit(f"rc_table: {error}")
+
     lines, misses = compare(capacitance, resistance, bounds)
     Path(arguments.output).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     for miss in misses:
         print(f"rc: {miss}")
-    print("rc: wiring within budget at every corner" if not misses else f"rc: {len(misses)} misses")
+    print("rc: budget and floors met at every corner" if not misses else f"rc: {len(misses)} misses")
     return 1 if misses else 0
 
 
