@@ -3,6 +3,19 @@
 
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
+* branch currents at tt, 598 uA from vdd with iref
+*   iref reference leg (mn0)           50 uA
+*   cs feed reference (mn1, mp0)       20 uA
+*   weak-inversion reference (mn2)     20 uA
+*   cg feed (mpcg)                     46 uA
+*   cascode gate (mpcc 5, xrv 9.5)   14.5 uA
+*   cs replica feed (mpcs)            266 uA
+*   load reference (mn3, mn6)          26 uA
+*   m3 replica (xm1l0)                 45 uA
+*   m4 replica (mn4)                   76 uA
+*   load-gate amplifiers, each         12 uA
+*   dac diode (mn5)                  10.5 uA
+
 * nmos reference: the drop on rbn holds every mirror device at the vds of mn0; 4.29u splits the
 * headroom so that mn0 to mn5 and their cascodes all keep 32 mV or more at ss_hot
 xrbn iref vng vss rppd w=0.5u l=4.29u b=0
@@ -18,7 +31,7 @@ xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps
 xmp0 bp0 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
 * weak-inversion pmos reference, 20 uA, for the cg feed and the cascode-gate feed; they keep only
-* 59 mV and 35 mV over vdsat at ss_cold, so they cannot be cascoded. At 5 uA its gate line took over
+* 59 mV and 43 mV over vdsat at ss_cold, so they cannot be cascoded. At 5 uA its gate line took over
 * 100 ns to settle after a supply step, and the feeds moved vb_cg and vb_casc with it
 xmn2 an2 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
 xmnc2 vpw iref an2 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
@@ -30,11 +43,14 @@ xm1r vb_cg vb_cg s1r vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=1.425p as=1.425p pd
 xr5ra s1r s1ra vss rppd w=0.875u l=11u b=0
 xr5rb s1ra vss vss rppd w=0.875u l=11u b=0
 
-* cascode gate: diode at 10 uA/um, under half the current density of m2c, over 26.5 kohm, d2 near
-* 0.24 V; 2 % shorter than 27 kohm so that mpcc keeps 35 mV at ss_cold while m2 keeps 53 mV at ff_cold
-xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=50u l=2u ng=10 ad=9.5p as=9.5p pd=53.8u ps=53.8u
-xmcb vb_casc vb_casc cb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-xrc cb vss vss rppd w=0.5u l=50.9u b=0
+* cascode gate: diode over an rppd drop. Two thirds of the drop current come from vdd through xrv,
+* so that share of the drop is set by the ratio xrc/xrv and not by the rppd corner. The drop rises
+* with vdd, which only the 1.32 V corners see, where mpcc has headroom to spare
+xmpcc vb_casc vpw vdd vdd sg13_lv_pmos w=25u l=2u ng=5 ad=4.75p as=4.75p pd=26.9u ps=26.9u
+* 10 uA/um as before; 0.3u long gave the best split between mpcc at ss_hot and m2 at ff_hot_low
+xmcb vb_casc vb_casc cb vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.095p as=0.095p pd=0.88u ps=0.88u
+xrv vdd cb vss rppd w=0.5u l=176u b=0
+xrc cb vss vss rppd w=0.5u l=48u b=0
 
 * cs gate: 1/20 replica of m2 with its cascode, fed 265 uA plus the trim dac; the replicas are
 * single-finger instances because the kit draws one length error for each instance
