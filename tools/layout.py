@@ -141,24 +141,29 @@ def wire(cell, metal, x1, y1, x2, y2):
     return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True, contacts=1):
+def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True, contacts=1, heights=None, pad=0.145):
     """A MOS PCell with Metal2 straps: sources over one half of the fingers and drains over the other,
-    and a poly bar contacted at every finger on one side, in one or more rows, with its own Metal2 strap."""
+    and a poly bar contacted at every finger on one side, in one or more rows, with its own Metal2 strap.
+    The straps sit at the outer ends of the fingers, (source, drain) heights high or half the finger
+    less 0.4 um each, over Metal1 pads that reach pad either side of the finger centre."""
     device = pcell(kind, w=values["w"], l=values["l"], ng=str(fingers))
     place(cell, device, x, y)
     active = shapes_of(device, "activ", x, y)[0]
     strips = shapes_of(device, "m1", x, y)
     gates = shapes_of(device, "poly", x, y)
     width = active.height()
-    low, high = (y + 0.2, y + width / 2 - 0.2), (y + width / 2 + 0.2, y + width - 0.2)
+    heights = dict(zip("SD", heights or (width / 2 - 0.4,) * 2))
     straps = {"cuts": [], "strip": min(strip.width() for strip in strips)}
     for role, first in (("S", 0), ("D", 1)):
-        band = low if (role == "S") == source_low else high
+        if (role == "S") == source_low:
+            band = (y + 0.2, y + 0.2 + heights[role])
+        else:
+            band = (y + width - 0.2 - heights[role], y + width - 0.2)
         chosen = strips[first::2]
         for strip in chosen:
             middle = strip.center().x
-            rect(cell, "m1", middle - 0.145, band[0], middle + 0.145, band[1])
-            straps["cuts"].append(fill(cell, "v1", middle - 0.145, band[0], middle + 0.145, band[1], 0.19, 0.22, 0.05))
+            rect(cell, "m1", middle - pad, band[0], middle + pad, band[1])
+            straps["cuts"].append(fill(cell, "v1", middle - pad, band[0], middle + pad, band[1], 0.19, 0.22, 0.05))
         straps[role] = wire(cell, "m2", chosen[0].center().x - 0.145, band[0], chosen[-1].center().x + 0.145, band[1])
 
     edge, sign = (y + width, 1) if gate_side == "high" else (y, -1)
@@ -197,9 +202,10 @@ def resistor(cell, x, y, values, turn=False):
 LARGEST_MIM_UM2 = 5625.0
 
 
-def capacitor_cell(name, width, length):
+def capacitor_cell(name, width, length, pads=True):
     """A cmim with both plates brought out on Metal4 below its lower edge: the bottom plate on the left half,
-    the top plate through TopMetal1 and TopVia1 on the right half."""
+    the top plate through TopMetal1 and TopVia1 on the right half. Without pads the top plate ends on its
+    TopMetal1 tab, which is then its terminal."""
     cell = layout.create_cell(name)
     device = pcell("cmim", w=f"{width:.6g}u", l=f"{length:.6g}u")
     place(cell, device, 0, 0)
@@ -208,7 +214,9 @@ def capacitor_cell(name, width, length):
     rect(cell, "m5", 0, -3.4, middle - 1.5, -0.5)
     bottom = wire(cell, "m4", 0, -3.4, middle - 1.5, -1.0)
     join(cell, "m4", bottom, pya.DBox(0, -3.4, middle - 1.5, -1.0))
-    rect(cell, "tm1", middle + 0.5, -3.6, plate.right, plate.bottom + 1.0)
+    tab = wire(cell, "tm1", middle + 0.5, -3.6, plate.right, plate.bottom + 1.0)
+    if not pads:
+        return cell, {"top": tab, "bottom": bottom}, pya.DBox(0, 0, width, length)
     pad = pya.DBox(middle + 0.9, -3.2, plate.right - 0.4, -1.6)
     rect(cell, "m5", pad.left, pad.bottom, pad.right, pad.top)
     join(cell, "m5", pad, pad)
@@ -217,7 +225,7 @@ def capacitor_cell(name, width, length):
     return cell, {"top": top, "bottom": bottom}, pya.DBox(0, 0, width, length)
 
 
-def capacitor(parent, values, x, y, turn=0, mirror=False, parts=1, apart=2.0):
+def capacitor(parent, values, x, y, turn=0, mirror=False, parts=1, apart=2.0, pads=True):
     """Places a capacitor, split into equal parallel parts where one would pass the largest MIM area (MIM.g)
     or where more parts are asked for, so that the lower left corner of its MIM lies at (x, y). The parts
     are stacked along the side that carries the terminals, apart by the given space. Returns the terminals
@@ -225,7 +233,7 @@ def capacitor(parent, values, x, y, turn=0, mirror=False, parts=1, apart=2.0):
     width, length = um(values["w"]), um(values["l"])
     parts = max(parts, math.ceil(width * length / LARGEST_MIM_UM2 - 1e-9))
     part_width = round(width / parts, 2)
-    cell, ports, mim = capacitor_cell(f"cap_{part_width:g}x{length:g}", part_width, length)
+    cell, ports, mim = capacitor_cell(f"cap_{part_width:g}x{length:g}", part_width, length, pads)
     rotation = pya.DTrans(turn, mirror, 0, 0)
     found = []
     offset = 0.0
@@ -465,10 +473,13 @@ def dfb_core(sizes):
     pieces = order.count("cg")
     assert int(cg["ng"]) % pieces == 0 == int(cs["ng"]) % pieces
     x, segments = 0.0, []
+    # the cg fingers get short source straps and the narrowest pads, because every strap over an interleaved
+    # finger couples outp to rfin; the drain straps keep their height for the cuts of the outp budget
+    cg_straps = {"heights": (1.2, 2.1), "pad": 0.105}
     for role in order:
         values, side = (cg, "high") if role == "cg" else (cs, "low")
         fingers = int(values["ng"]) // pieces
-        straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side, contacts=2)
+        straps = mos(top, "nmos", x, 0, share(values, fingers), fingers, side, contacts=2, **(cg_straps if role == "cg" else {}))
         segments.append((role, fingers, straps))
         x = straps["active"].right + 0.6
     end = x - 0.6
@@ -488,7 +499,7 @@ def dfb_core(sizes):
     g2_band = (-2.6, -0.2)
     vb_cg_band = (5.45, 7.0)
     d2_band = (7.4, 9.8)
-    outp_band = (2.5, 6.5)
+    outp_band = (2.7, 4.8)
 
     # columns: sources down to vss and rfin, drains up to d2 and outp
     columns = {"cg": [], "cs": []}
@@ -539,7 +550,9 @@ def dfb_core(sizes):
     # no further left than 42 um, so that the load group's bias lines to its left stay clear
     probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
     left = max(round((end - probe.width()) / 2, 2), 42.36)
-    straps = mos(top, "nmos", left, row, cascode, fingers, "high")
+    # straps of 1.6 um rather than 2.1 um leave 1.4 um between outn and d2; pads of 0.25 um still carry the 0.24 mA
+    # of a drain strip
+    straps = mos(top, "nmos", left, row, cascode, fingers, "high", heights=(1.6, 1.6), pad=0.125)
     rated_cuts("cascode source", "v2", join(top, "m2", straps["S"], d2_bus))
     outn_bus = wire(top, "m3", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
     rated_cuts("cascode drain", "v2", join(top, "m2", straps["D"], outn_bus))
@@ -563,8 +576,9 @@ def dfb_core(sizes):
     rise_cg = grid(feed_cg[0].right + 2.0)
 
     # cross-coupling capacitors and the outn pole capacitor above the loads
-    coupling_cs = capacitor(top, devices["xcc4"], anchor - 11.5, 34.0)[0]
-    coupling_cg = capacitor(top, devices["xcc3"], rise_cg - 8.0, 34.0)[0]
+    # a top plate on outp is reached on TopMetal1 and needs no pads under its tab
+    coupling_cs = capacitor(top, devices["xcc4"], anchor - 11.5, 34.0, pads=devices["xcc4"]["nodes"][0] != "outp")[0]
+    coupling_cg = capacitor(top, devices["xcc3"], rise_cg - 8.0, 34.0, pads=devices["xcc3"]["nodes"][0] != "outp")[0]
     pole_x = coupling_cg["bottom"].left + um(devices["xcc3"]["w"]) + 3.0
     pole = capacitor(top, devices["xcn"], pole_x, 34.0, turn=2, mirror=True)[0]
     pole_right = pole_x + um(devices["xcn"]["w"])
@@ -619,16 +633,19 @@ def dfb_core(sizes):
 
     # outp: TopMetal1 from the cg drains up to the cg load and its top plates
     rise_p = grid(well.right - 2.5)
-    outp_riser = wire(top, "tm1", rise_p, outp_band[0], rise_p + 3.0, 29.0)
-    rated("outp riser", "tm1", outp_riser.width())
     # the pad keeps the Metal3 space to the vdd bus below when the load fingers are short
     landing = pya.DBox(rise_p, max(drain_cg.bottom, supply.top + 0.25), rise_p + 3.0, drain_cg.top)
+    outp_plates = [terminal for terminal, net in plates if net == "outp"]
+    outp_riser = wire(top, "tm1", rise_p, outp_band[0], rise_p + 3.0, 30.0)
+    rated("outp riser", "tm1", outp_riser.width())
     rated_cuts("outp riser", "v2", via(top, "m2", "m5", landing.left, landing.bottom, landing.right, landing.top))
     rated_cuts("outp riser", "tv1", join(top, "m5", outp_riser, landing))
-    across_p = output_bar("outp", rise_p, rise_p + 3.0, 28.2, 29.0)
-    via(top, "m3", "m4", rise_p, across_p.bottom, rise_p + 3.0, across_p.top)
-    join(top, "m4", across_p, wire(top, "m5", rise_p, 26.0, rise_p + 3.0, 29.0))
-    join(top, "m5", outp_riser, pya.DBox(rise_p, 26.0, rise_p + 3.0, 29.0))
+    # the top plate tabs are TopMetal1 already, so outp reaches them on TopMetal1 alone. The bar stays
+    # below the bottom plate tabs and enters each top plate tab from underneath, because a bottom plate
+    # is the gate of a load and carries the other output.
+    for terminal in outp_plates:
+        wire(top, "tm1", min(terminal.left, rise_p), 28.2, max(terminal.right, rise_p + 3.0), 30.0)
+        wire(top, "tm1", terminal.left, 28.2, terminal.right, terminal.bottom + 1.0)
     label(top, "tm1", "outp", rise_p + 1.5, grid(drain_cg.center().y))
 
     # hold switches and gate bias resistors
@@ -675,12 +692,12 @@ def dfb_core(sizes):
     join(top, "m2", hold_cg["S"], line)
     label(top, "m3", "vb3", x + 0.4, 23.4)
 
-    # outputs up to the top plates
-    across = {"outp": across_p, "outn": across_n}
+    # outn up to its top plates
     for terminal, net in plates:
-        centre = grid(terminal.center().x)
-        riser = wire(top, "m4", centre - 0.5, across[net].bottom, centre + 0.5, terminal.center().y)
-        join(top, "m3", across[net], riser)
+        if net == "outn":
+            centre = grid(terminal.center().x)
+            riser = wire(top, "m4", centre - 0.5, across_n.bottom, centre + 0.5, terminal.center().y)
+            join(top, "m3", across_n, riser)
 
     # input: sink right of the row, the two halves of the input capacitor at both ends of the row,
     # gate resistor under the left half
