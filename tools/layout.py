@@ -141,11 +141,12 @@ def wire(cell, metal, x1, y1, x2, y2):
     return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True, contacts=1, heights=None, pad=0.145):
+def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True, contacts=1, heights=None, insets=(0.0, 0.0),
+        pad=0.145):
     """A MOS PCell with Metal2 straps: sources over one half of the fingers and drains over the other,
     and a poly bar contacted at every finger on one side, in one or more rows, with its own Metal2 strap.
-    The straps sit at the outer ends of the fingers, (source, drain) heights high or half the finger
-    less 0.4 um each, over Metal1 pads that reach pad either side of the finger centre."""
+    The (source, drain) straps are heights high, or half the finger less 0.4 um, and sit 0.2 um plus
+    insets from the ends of the fingers, over Metal1 pads that reach pad either side of the finger centre."""
     device = pcell(kind, w=values["w"], l=values["l"], ng=str(fingers))
     place(cell, device, x, y)
     active = shapes_of(device, "activ", x, y)[0]
@@ -153,12 +154,15 @@ def mos(cell, kind, x, y, values, fingers, gate_side, source_low=True, contacts=
     gates = shapes_of(device, "poly", x, y)
     width = active.height()
     heights = dict(zip("SD", heights or (width / 2 - 0.4,) * 2))
+    insets = dict(zip("SD", insets))
     straps = {"cuts": [], "strip": min(strip.width() for strip in strips)}
     for role, first in (("S", 0), ("D", 1)):
         if (role == "S") == source_low:
-            band = (y + 0.2, y + 0.2 + heights[role])
+            bottom = y + 0.2 + insets[role]
+            band = (bottom, bottom + heights[role])
         else:
-            band = (y + width - 0.2 - heights[role], y + width - 0.2)
+            upper = y + width - 0.2 - insets[role]
+            band = (upper - heights[role], upper)
         chosen = strips[first::2]
         for strip in chosen:
             middle = strip.center().x
@@ -498,7 +502,7 @@ def dfb_core(sizes):
     rfin_band = (-9.4, -3.4)
     g2_band = (-2.6, -0.2)
     vb_cg_band = (5.45, 7.0)
-    d2_band = (7.4, 9.8)
+    d2_band = (7.4, 9.3)
     outp_band = (2.7, 4.8)
 
     # columns: sources down to vss and rfin, drains up to d2 and outp
@@ -550,9 +554,9 @@ def dfb_core(sizes):
     # no further left than 42 um, so that the load group's bias lines to its left stay clear
     probe = shapes_of(pcell("nmos", w=cascode["w"], l=cascode["l"], ng=str(fingers)), "activ")[0]
     left = max(round((end - probe.width()) / 2, 2), 42.36)
-    # straps of 1.6 um rather than 2.1 um leave 1.4 um between outn and d2; pads of 0.25 um still carry the 0.24 mA
-    # of a drain strip
-    straps = mos(top, "nmos", left, row, cascode, fingers, "high", heights=(1.6, 1.6), pad=0.125)
+    # straps of 1.6 um rather than 2.1 um, the drain strap halfway between the d2 bus and the gate strap, keep
+    # outn off both; pads of 0.25 um still carry the 0.24 mA of a drain strip
+    straps = mos(top, "nmos", left, row, cascode, fingers, "high", heights=(1.6, 1.6), insets=(0.0, 0.25), pad=0.125)
     rated_cuts("cascode source", "v2", join(top, "m2", straps["S"], d2_bus))
     outn_bus = wire(top, "m3", straps["D"].left, straps["D"].bottom, straps["D"].right, straps["D"].top)
     rated_cuts("cascode drain", "v2", join(top, "m2", straps["D"], outn_bus))
