@@ -595,8 +595,8 @@ def dfb_core(sizes):
     def output_bar(net, left, right, bottom, upper):
         """A Metal3 bar from an output's own riser over the risers of every top plate on that output."""
         centres = [grid(terminal.center().x) for terminal, plate_net in plates if plate_net == net]
-        return wire(top, "m3", min([left] + [centre - 0.5 for centre in centres]), bottom,
-                    max([right] + [centre + 1.0 for centre in centres]), upper)
+        return wire(top, "m3", min([left] + [centre - 1.5 for centre in centres]), bottom,
+                    max([right] + [centre + 1.5 for centre in centres]), upper)
 
     # supply bus under the load sources, out to a riser right of the capacitors and up to the vdd strap
     riser_x = grid(pole_right + 2.0)
@@ -620,18 +620,20 @@ def dfb_core(sizes):
     drain_cg = wire(top, "m2", load_cg["D"].left, load_cg["D"].bottom, feed_cg[1].right, load_cg["D"].top)
     join(top, "m1", wire(top, "m1", feed_cg[1].left, feed_cg[1].bottom, feed_cg[1].right, feed_cg[1].bottom + 0.8), drain_cg)
 
-    # outn: cascode drain bus up to the cs load, and on to its top plates
+    # outn: cascode drain bus up to the cs load, and on to its top plates. The bar and risers to the
+    # plates are wide and well cut, because resistance in series with cc3 turns the phase of the cross
+    # coupling and costs more bandwidth than their capacitance does.
     trunk = wire(top, "m4", load_cs["D"].left - 1.8, outn_bus.bottom, load_cs["D"].left + 1.7, drain_cs.top)
     rated("outn trunk", "m4", trunk.width())
     pad = wire(top, "m3", trunk.left, drain_cs.bottom, trunk.right, drain_cs.top)
     rated_cuts("outn to load", "v2", join(top, "m2", drain_cs, pad))
     rated_cuts("outn to load", "v3", join(top, "m3", pad, trunk))
     step = grid(feed_cs[1].left + 4.5)
-    riser = wire(top, "m4", step, drain_cs.bottom, step + 1.0, 27.6)
-    pad = wire(top, "m3", step, drain_cs.bottom, step + 1.0, drain_cs.top)
+    riser = wire(top, "m4", step, drain_cs.bottom, step + 2.0, 28.8)
+    pad = wire(top, "m3", step, drain_cs.bottom, step + 2.0, drain_cs.top)
     join(top, "m2", drain_cs, pad)
     join(top, "m3", pad, riser)
-    across_n = output_bar("outn", step, step + 1.0, 26.8, 27.6)
+    across_n = output_bar("outn", step, step + 2.0, 26.8, 28.8)
     join(top, "m3", across_n, riser)
     label(top, "m2", "outn", (trunk.left + drain_cs.right) / 2, drain_cs.center().y)
 
@@ -700,7 +702,11 @@ def dfb_core(sizes):
     for terminal, net in plates:
         if net == "outn":
             centre = grid(terminal.center().x)
-            riser = wire(top, "m4", centre - 0.5, across_n.bottom, centre + 0.5, terminal.center().y)
+            left = centre - 1.5
+            # a riser that would end just short of the step riser runs on into it instead, to leave no notch
+            if step + 2.0 < left < step + 2.5:
+                left = step + 2.0
+            riser = wire(top, "m4", left, across_n.bottom, centre + 1.5, terminal.center().y)
             join(top, "m3", across_n, riser)
 
     # input: sink right of the row, the two halves of the input capacitor at both ends of the row,
