@@ -57,13 +57,20 @@ layout:
 flow: deps
 	$(PYTHON) benches/flow.py --out build/flow
 
-# the corners between the sign-off corners, once each, outside CI; results in build/crossings/
+# the corners between the sign-off corners, once each, outside CI; results in build/crossings/. The
+# transistor two-tone runs once at ss_cold_high and ss_hot_bcs, as the plan's linearity budget asks.
+# Every corner runs even when one misses a row (the misses stand in signoff/pending), and the target
+# ends with status 1 if any run missed a row or failed
 CROSSINGS := ss_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 crossings: deps logic layout
+	status=0; \
 	for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim benches/crossings.toml ac noise op loop bias_loop comparator --corner $$corner --samples 0 \
-	    --out build/crossings/$$corner || exit 1; \
-	done
+	    --out build/crossings/$$corner || status=1; \
+	done; \
+	$(SIGNOFF) sim benches/crossings.toml twotone --corner ss_cold_high,ss_hot_bcs --samples 0 \
+	  --out build/crossings/twotone || status=1; \
+	exit $$status
 
 # ac and noise at the four sign-off corners and the four crossings with dfb_core extracted with wire
 # resistance, beside the capacitance-only extraction of the sign-off, outside CI; the comparison is

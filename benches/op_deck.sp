@@ -184,6 +184,7 @@ let trim_range_mv = (off_lo-off_lo_n-off_hi+off_hi_n)*1000
 let reach_low_mv = offset_00000_mv
 let reach_high_mv = -offset_11111_mv
 let rfin_v = vrfin
+let load_drop_v = vdd_v-off_mid
 
 * load k: gm over the total dc conductance with the rppd, whose current is the stage current less the pmos current
 let g_rp3 = (abs(m1_ids)-abs(m3_ids))/(vdd_v-off_mid)
@@ -234,7 +235,7 @@ let a4_out_margin_v = abs(a4_out_vds)-abs(a4_out_vdss)
 let a3_out_vsd_v = abs(a3_out_vds)
 let a4_out_vsd_v = abs(a4_out_vds)
 
-print offset_00000_mv offset_10000_mv offset_11111_mv trim_range_mv reach_low_mv reach_high_mv rfin_v
+print load_drop_v offset_00000_mv offset_10000_mv offset_11111_mv trim_range_mv reach_low_mv reach_high_mv rfin_v
 print k3 k4 k3_alone k4_alone i4_over_i3 vb3_v vb4_v vb_casc_v
 print m1_margin_v m2_margin_v m2c_margin_v feed_margin_v
 print mn0_margin_v mnc0_margin_v mn1_margin_v mnc1_margin_v mn2_margin_v mnc2_margin_v mn3_margin_v mnc3_margin_v mn4_margin_v mnc4_margin_v mn5_margin_v mnc5_margin_v m2r_margin_v m2cr_margin_v m1l_margin_v mp0_margin_v mpc0_margin_v mpcs_margin_v mpccs_margin_v mpcc_margin_v a3_tail_margin_v a3_tail_casc_margin_v a3_pair_p_margin_v a3_pair_n_margin_v a4_tail_margin_v a4_tail_casc_margin_v a4_pair_p_margin_v a4_pair_n_margin_v a3_load_margin_v a3_out_margin_v a4_load_margin_v a4_out_margin_v

@@ -3,14 +3,14 @@
 
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
-* branch currents at tt, 598 uA from vdd with iref
+* branch currents at tt, 598.6 uA from vdd with iref
 *   iref reference leg (mn0)           50 uA
 *   cs feed reference (mn1, mp0)       20 uA
 *   weak-inversion reference (mn2)     20 uA
 *   cg feed (mpcg)                     46 uA
 *   cascode gate (mpcc 5, xrv 9.5)   14.5 uA
 *   cs replica feed (mpcs)            266 uA
-*   load reference (mn3, mn6)          26 uA
+*   load reference (mn3, mn6, mpv0)  26.8 uA
 *   m3 replica (xm1l0)                 45 uA
 *   m4 replica (mn4)                   76 uA
 *   load-gate amplifiers, each         12 uA
@@ -70,20 +70,32 @@ xrgr trim_in vgr vss rppd w=0.5u l=57.1u b=0
 xcgr vgr vss cap_cmim w=25.8u l=25.8u
 xrcs trim_in vb_cs vss rppd w=8u l=0.5u b=0
 
-* load reference: vdd less about 0.33 V at typical. The drop is 5 uA over rref||rdiv, which follows
-* the rppd corner, plus 0.34 of the vsg of mpref, which does not. mpref sits near its zero-tc point
-* and its share rises with the pmos threshold, so the drop is largest at ss, where the loads need
-* it for their gate level, and smallest at ff, where the boost costs bandwidth. At 0.30 V the loads
-* carried so much that vb4 sat at 0.08 V at ss_cold, where the amplifier output stage had lost its gain
-xmn3 an3 vng vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ad=0.475p as=0.475p pd=2.88u ps=2.88u
+* load reference: vdd less about 0.31 V at typical. The drop is the sink of mn3 over rref||rdiv,
+* which follows the rppd corner, plus 0.39 of the vsg of mpref, which does not, less the injection
+* of mpv1 over rref||rdiv, which rises with vdd. mpref sits near its zero-tc point and its share rises
+* with the pmos threshold, so the drop is largest at ss, where the loads need it for their gate level
+* (vb4 at 0.137 V at ss_cold, 0.116 V in the worst of 8 mismatch samples), and smallest at ff, where
+* the boost costs bandwidth. The injection takes about 19 mV more off the drop at 1.32 V than at
+* 1.08 V, where the bandwidth binds at the high-rppd corners and the gate floor at the low supply.
+* At 0.30 V at ss_cold the loads carried so much that vb4 sat at 0.08 V, where the amplifier output
+* stage had lost its gain
+* 5.7 uA sink; 2.8u rather than 2.5u holds the typical drop with the injection
+xmn3 an3 vng vss vss sg13_lv_nmos w=2.8u l=4u ng=1 ad=0.532p as=0.532p pd=3.18u ps=3.18u
 xmnc3 vref iref an3 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+* injection: 1.5 uA through a long rppd under a pmos diode, (vdd - vsg)/rt, and 2.75 uA of it into
+* vref at tt; l = 4u for a low vsg spread, w = 0.5u and 450 um of rppd to keep the leg small
+xmpv0 vpv vpv vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.095p as=0.095p pd=0.88u ps=0.88u
+xrt vpv vss vss rppd w=0.5u l=450u b=0
+xmpv1 vref vpv vdd vdd sg13_lv_pmos w=1.075u l=4u ng=1 ad=0.204p as=0.204p pd=1.455u ps=1.455u
 xrref vdd vref vss rppd w=0.5u l=53.5u b=0
-xrdiv vref dref vss rppd w=0.5u l=105u b=0
+* 85u rather than 105u: a larger share of vsg lowers the rppd share, which the 1.32 V wcs corners
+* (bandwidth) and the 1.32 V bcs corner (NF) pull apart
+xrdiv vref dref vss rppd w=0.5u l=85u b=0
 * 5u rather than 2u so that dref stays above 0.3 V at ss_hot, where the l = 4u sink needs 0.26 V;
-* about 14 uA in it at tt once the divider takes its share
+* about 13 uA in it at tt once the divider takes its share
 xmpref dref dref vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
-* 20 uA sink, not cascoded for the same headroom
-xmn6 dref vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
+* 19.5 uA sink, not cascoded for the same headroom
+xmn6 dref vng vss vss sg13_lv_nmos w=9.2u l=4u ng=4 ad=1.748p as=1.748p pd=10.72u ps=10.72u
 
 * m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
 * level of outp; the r5 copies are 2.7 % long to make up for the single 7.5u finger of the m1 copy, and
