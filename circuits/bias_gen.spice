@@ -157,6 +157,7 @@ xw14 vpw vss cparasitic c=10f
 xw15 vng vss cparasitic c=20f
 xw16 iref vss cparasitic c=20f
 xw17 dref vss cparasitic c=10f
+xw18 vpv vss cparasitic c=10f
 .ends bias_gen
 
 * load-gate amplifier: nmos pair, then a pmos common-source output over an nmos pull-down gated
