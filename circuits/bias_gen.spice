@@ -99,7 +99,9 @@ xmn6 dref vng vss vss sg13_lv_nmos w=9.2u l=4u ng=4 ad=1.748p as=1.748p pd=10.72
 
 * m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
 * level of outp; the r5 copies are 2.7 % long to make up for the single 7.5u finger of the m1 copy, and
-* the 0.26u width makes up the narrow-width gain of about 1.12 against 3.5u fingers
+* the 0.26u width makes up the narrow-width gain of about 1.12 against 3.5u fingers. The r5 copies
+* carry 0.9 % more on top, which sets outp about 2 mV low at code 10000, so the reach up from code
+* 11111 keeps 30 mV at ff_hot_low, where it is least
 xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.26u l=0.2u ng=1 ad=0.0494p as=0.0494p pd=0.64u ps=0.64u
 xrp3a vdd r3a vss rppd w=0.5u l=2.015u b=0
 xrp3b r3a r3b vss rppd w=0.5u l=2.015u b=0
@@ -110,8 +112,8 @@ xrp3f r3e r3f vss rppd w=0.5u l=2.015u b=0
 xrp3g r3f r3g vss rppd w=0.5u l=2.015u b=0
 xrp3h r3g r3 vss rppd w=0.5u l=2.015u b=0
 xm1l0 r3 vb_cg s1l vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=1.425p as=1.425p pd=7.88u ps=7.88u
-xr5la s1l s1la vss rppd w=0.852u l=11u b=0
-xr5lb s1la vss vss rppd w=0.852u l=11u b=0
+xr5la s1l s1la vss rppd w=0.852u l=11.1u b=0
+xr5lb s1la vss vss rppd w=0.852u l=11.1u b=0
 
 * m4 replica, 1/80, fed 75.4 uA: i2 at mid code over 80, without the dac, plus 0.5 % so that code
 * 10000 sits near zero offset and the reach to 00000 and to 11111 is balanced. Its threshold spread
