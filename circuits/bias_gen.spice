@@ -3,7 +3,7 @@
 
 * junction areas: ad = as = 0.19u*w, pd = ps = w + 0.38u*ng
 
-* branch currents at tt, 598.6 uA from vdd with iref
+* branch currents at tt, 598.7 uA from vdd with iref
 *   iref reference leg (mn0)           50 uA
 *   cs feed reference (mn1, mp0)       20 uA
 *   weak-inversion reference (mn2)     20 uA
@@ -16,25 +16,29 @@
 *   load-gate amplifiers, each         12 uA
 *   dac diode (mn5)                  10.5 uA
 
-* nmos reference: the drop on rbn holds every mirror device at the vds of mn0; 4.29u splits the
-* headroom so that mn0 to mn5 and their cascodes all keep 32 mV or more at ss_hot
+* nmos reference: the drop on rbn sets the cascode gate, and each cascode width then splits its own
+* leg between the mirror device, whose vds is least at ss_hot_bcs, and the cascode, whose headroom is
+* least at ss_hot. Vds(mn0) + vds(mnc0) = vgs(mn0) in this leg, less than both vdsat plus 60 mV at
+* ff_hot_low, so 130u favours mn0 there. A narrower mn0 would enlarge that sum but raise the vdsat of
+* every device on vng by about 100 mV at 2/5 width, past the headroom of mnc1, mnc5 and the tails
 xrbn iref vng vss rppd w=0.5u l=4.29u b=0
-xmnc0 vng iref an0 vss sg13_lv_nmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
+xmnc0 vng iref an0 vss sg13_lv_nmos w=130u l=0.5u ng=26 ad=24.7p as=24.7p pd=139.88u ps=139.88u
 xmn0 an0 vng vss vss sg13_lv_nmos w=25u l=4u ng=10 ad=4.75p as=4.75p pd=28.8u ps=28.8u
 
 * pmos reference for the cs feed, 20 uA
 xmn1 an1 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
-xmnc1 vpc iref an1 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
-xrbp vp vpc vss rppd w=0.5u l=13.84u b=0
-* 100u rather than 80u lowers its vsg and gives mp0 its 30 mV at ff_cold
-xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
+xmnc1 vpc iref an1 vss sg13_lv_nmos w=56u l=0.5u ng=11 ad=10.64p as=10.64p pd=60.18u ps=60.18u
+xrbp vp vpc vss rppd w=0.5u l=13.0u b=0
+* at the density of mpccs, so that mpcs sits at the vds of mp0; its low vsg gives mp0 its margin at
+* the bcs corners, where a longer rbp would take the same millivolts from mnc1 at ss_hot
+xmpc0 vp vpc bp0 vdd sg13_lv_pmos w=162.5u l=0.5u ng=32 ad=30.875p as=30.875p pd=174.66u ps=174.66u
 xmp0 bp0 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
 
 * weak-inversion pmos reference, 20 uA, for the cg feed and the cascode-gate feed; they keep only
 * 59 mV and 43 mV over vdsat at ss_cold, so they cannot be cascoded. At 5 uA its gate line took over
 * 100 ns to settle after a supply step, and the feeds moved vb_cg and vb_casc with it
 xmn2 an2 vng vss vss sg13_lv_nmos w=10u l=4u ng=4 ad=1.9p as=1.9p pd=11.52u ps=11.52u
-xmnc2 vpw iref an2 vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u
+xmnc2 vpw iref an2 vss sg13_lv_nmos w=64u l=0.5u ng=13 ad=12.16p as=12.16p pd=68.94u ps=68.94u
 xmpw0 vpw vpw vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=19p pd=107.6u ps=107.6u
 
 * cg gate: 1/24 replica of m1, one 7.5u finger, over 24 times r5
@@ -53,9 +57,10 @@ xrv vdd cb vss rppd w=0.5u l=176u b=0
 xrc cb vss vss rppd w=0.5u l=48u b=0
 
 * cs gate: 1/20 replica of m2 with its cascode, fed 265 uA plus the trim dac; the replicas are
-* single-finger instances because the kit draws one length error for each instance
-xmpcs bcs vp vdd vdd sg13_lv_pmos w=530.7u l=1u ng=108 ad=100.8p as=100.8p pd=571.7u ps=571.7u
-xmpccs trim_in vpc bcs vdd sg13_lv_pmos w=1080u l=0.5u ng=216 ad=205.2p as=205.2p pd=1162u ps=1162u
+* single-finger instances because the kit draws one length error for each instance. mpccs at twice its
+* old width gives mpcs its vds at the bcs corners, and mpcs is 0.36 % narrower to hold 265 uA there
+xmpcs bcs vp vdd vdd sg13_lv_pmos w=528.8u l=1u ng=108 ad=100.472p as=100.472p pd=569.84u ps=569.84u
+xmpccs trim_in vpc bcs vdd sg13_lv_pmos w=2160u l=0.5u ng=432 ad=410.4p as=410.4p pd=2324.16u ps=2324.16u
 xm2cr0 trim_in vb_casc d2r vss sg13_lv_nmos w=6.25u l=0.13u ng=1 ad=1.188p as=1.188p pd=6.63u ps=6.63u
 xm2cr1 trim_in vb_casc d2r vss sg13_lv_nmos w=6.25u l=0.13u ng=1 ad=1.188p as=1.188p pd=6.63u ps=6.63u
 xm2r0 d2r vgr vss vss sg13_lv_nmos w=5u l=0.15u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
@@ -79,9 +84,9 @@ xrcs trim_in vb_cs vss rppd w=8u l=0.5u b=0
 * 1.08 V, where the bandwidth binds at the high-rppd corners and the gate floor at the low supply.
 * At 0.30 V at ss_cold the loads carried so much that vb4 sat at 0.08 V, where the amplifier output
 * stage had lost its gain
-* 5.7 uA sink; 2.8u rather than 2.5u holds the typical drop with the injection
-xmn3 an3 vng vss vss sg13_lv_nmos w=2.8u l=4u ng=1 ad=0.532p as=0.532p pd=3.18u ps=3.18u
-xmnc3 vref iref an3 vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=1.9p pd=10.76u ps=10.76u
+* 5.7 uA sink; 2.79u rather than 2.5u holds the typical drop with the injection
+xmn3 an3 vng vss vss sg13_lv_nmos w=2.794u l=4u ng=1 ad=0.5309p as=0.5309p pd=3.174u ps=3.174u
+xmnc3 vref iref an3 vss sg13_lv_nmos w=16u l=0.5u ng=3 ad=3.04p as=3.04p pd=17.14u ps=17.14u
 * injection: 1.5 uA through a long rppd under a pmos diode, (vdd - vsg)/rt, and 2.75 uA of it into
 * vref at tt; l = 4u for a low vsg spread, w = 0.5u and 450 um of rppd to keep the leg small
 xmpv0 vpv vpv vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.095p as=0.095p pd=0.88u ps=0.88u
@@ -122,17 +127,17 @@ xrp4b r4a r4b vss rppd w=0.55125u l=2.02u b=0
 xrp4c r4b r4c vss rppd w=0.55125u l=2.02u b=0
 xrp4d r4c r4d vss rppd w=0.55125u l=2.02u b=0
 xrp4e r4d r4 vss rppd w=0.55125u l=2.02u b=0
-xmn4 an4 vng vss vss sg13_lv_nmos w=37.7u l=4u ng=15 ad=7.163p as=7.163p pd=43.4u ps=43.4u
-xmnc4 r4 iref an4 vss sg13_lv_nmos w=150u l=0.5u ng=30 ad=28.5p as=28.5p pd=161.4u ps=161.4u
+xmn4 an4 vng vss vss sg13_lv_nmos w=37.64u l=4u ng=15 ad=7.1516p as=7.1516p pd=43.34u ps=43.34u
+xmnc4 r4 iref an4 vss sg13_lv_nmos w=240u l=0.5u ng=48 ad=45.6p as=45.6p pd=258.24u ps=258.24u
 
 * load gate amplifiers
 xa3 vdd vss vref r3 vb3 vng iref load_amp
 xa4 vdd vss vref r4 vb4 vng iref load_amp
 
-* dac gate: five units as a diode at 10.5 uA, so a unit carries 2.1 uA; mnc5 at 0.44 uA/um, under the
-* density of mnc0, so that mn5 keeps its margin at ss_hot
+* dac gate: five units as a diode at 10.5 uA, so a unit carries 2.1 uA; mnc5 at 0.27 uA/um keeps mn5
+* clear at ss_hot_bcs and itself at ss_hot
 xmn5 an5 vng vss vss sg13_lv_nmos w=5.25u l=4u ng=2 ad=0.998p as=0.998p pd=6.01u ps=6.01u
-xmnc5 vb_dac iref an5 vss sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=4.56p pd=25.52u ps=25.52u
+xmnc5 vb_dac iref an5 vss sg13_lv_nmos w=38.4u l=0.5u ng=8 ad=7.296p as=7.296p pd=41.44u ps=41.44u
 xmdac vb_dac vb_dac vdd vdd sg13_lv_pmos w=10u l=2u ng=5 ad=1.9p as=1.9p pd=11.9u ps=11.9u
 
 * decoupling
