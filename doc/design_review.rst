@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. G1 to G4 come from the review of the planned gain steps, which are not built yet. R21 to R24 and W1 to W5 come from the review of the RF-grade core and of the plan's section on margin over the whole range, whose fixes are not built yet. Each row names the bench or run that now covers the finding and the figure that it gave.
+The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. G1 to G4 come from the review of the planned gain steps, which are not built yet. R21 to R24 and W1 to W5 come from the review of the RF-grade core and of the plan's section on margin over the whole range. Their rows name the runs of ``make rc`` and ``make crossings`` at commit 568d5fb, outside CI. Each row names the bench or run that now covers the finding and the figure that it gave.
 
 Figures come from the whole sign-off run of commit 350788a (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold), whose circuits and drawn layout are those of commit 8d87fcb. In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
 
@@ -168,54 +168,54 @@ Figures come from the whole sign-off run of commit 350788a (``make test`` in .ci
    * - R21
      - Bandwidth at the crossings with wire resistance: 1.161 GHz at ss_cold_high and 1.164 GHz at ff_cold_wcs against 1.2 GHz, 1.203 GHz at ss_cold; capacitance-only 1.212 and 1.218 GHz.
      - blocks the bandwidth row inside the specified range
-     - Not built in this revision.
-     - signoff/pending, row margin_whole_range
-     - none yet; the figures are those of the review, not rerun here
+     - Less wiring capacitance on outp and outn in the drawn core (64 and 77 fF against 76 and 87 fF), and a load drop reference that falls with the supply by an injection into vref.
+     - ``make rc`` at the eight corners; signoff/pending, rows rc_bandwidth_ss_cold and rc_bandwidth_ss_cold_high
+     - With wire resistance 1.254 GHz at ss_cold_high, 1.339 GHz at ff_cold_wcs and 1.244 GHz at ss_cold, every corner above the 1.2 GHz row; the plan's 1.26 GHz floor is missed at ss_cold and ss_cold_high.
    * - R22
      - Boost spread: 1.23 dB at ss_hot_bcs, under its 1.5 dB row, to 2.35 dB at ff_cold_wcs, because a and b grow with about the square of the sheet resistance.
      - blocks the boost row at a crossing; costs the bandwidth of R21
-     - Not built in this revision.
-     - signoff/pending, row margin_whole_range
-     - none yet; the figures are those of the review, not rerun here
+     - The drop reference now falls at 1.32 V, which lowers the boost at the wcs corners. Stronger loads were tried and not kept (NF at tt +0.46 dB).
+     - ac bench in ``make rc`` and ``make crossings``; signoff/pending, row crossing_ss_hot_bcs_boost
+     - 1.337 dB at ss_hot_bcs (capacitance only) to 2.18 dB at ff_cold_wcs; 1.5 dB or more at the other seven corners.
    * - R23
      - Self-biased cascodes of bias_gen: mnc0 30 mV and m2r 7 mV into triode at ff_hot_low; mn0, mp0 and mpcs under 30 mV there; nine devices under 30 mV at ss_hot_bcs; M2 at 9 and 13 mV against 50 mV.
      - mirror ratios and the bias currents move at the edges of the range
-     - Not built in this revision.
-     - signoff/pending, row margin_whole_range
-     - none yet; the figures are those of the review, not rerun here
+     - Each NMOS cascode sized for its own leg, wider PMOS cascodes, vb_casc fed mostly from vdd.
+     - op bench rows at the eight corners; signoff/pending, row crossing_bias_margins
+     - Misses at the crossings from 17 to 8: mnc0 -39 mV, m2r 7 mV, m2cr 23 mV and M2 25 mV at ff_hot_low; mn0 25 mV, mn1 29.8 mV and M2 38 mV at ss_hot_bcs. Every op row met at the sign-off corners.
    * - R24
      - Linearity lost unseen: the transistor IIP3 at tt fell from -3.4 to -5.6 dBm with the drop reference of the last revision, and no row held transistor linearity.
      - a regression that no check sees
-     - Not built in this revision.
-     - twotone bench at tt (its figure is printed as the stretch row twotone_iip3); signoff/pending, row transistor_iip3
-     - The twotone bench, now a CI row at tt on the slope and the model's agreement, gave -5.89 dBm at -36 dBm a tone and -5.59 dBm at -30 dBm (extracted core); no row holds it at -4 dBm yet.
+     - Project row twotone_iip3, at least -4 dBm at tt; a lower tt drop from the new reference.
+     - twotone bench at tt in CI; signoff/pending, row lna:spec:twotone_iip3
+     - -4.97 dBm at tt; -6.42 dBm at ss_cold_high and -3.98 dBm at ss_hot_bcs (``make crossings``).
    * - W1
      - The boost cannot be biased up at ss_hot_bcs: the loads already sit at the peak of a over their gate bias there, and a loop that aims past it turns its sign.
      - the first draft's fix would not reach the row and could latch the loads off
-     - Not built in this revision.
-     - signoff/pending, row margin_whole_range
-     - none yet; the figures are those of the review, not rerun here
+     - Confirmed with an ideal drop source: the peak at ss_hot_bcs is 1.36 dB near 0.31 V. No load bias was built, because the stronger loads that it would act on cost NF.
+     - ac bench with the ideal drop source at eight corners (design notes, Margin over the whole range); load_loop_started in ``make crossings``
+     - load_loop_started met at the four crossings (at most 0.76 mV, ``make crossings``).
    * - W2
      - Gain times bandwidth of about 12.4 GHz (11.8 with wire resistance) at the wcs corners leaves the 1.26 GHz budget 3 to 5 % short; the gain-step switches add up to 40 fF on outp.
      - budgets that cannot hold together as drafted
-     - Not built in this revision.
-     - signoff/pending, row margin_whole_range
-     - none yet; the figures are those of the review, not rerun here
+     - The wiring on outp and outn was cut (about 3 % of bandwidth), and the drop reference lowers the boost at 1.32 V. The gain-step switches are not built.
+     - ``make rc``
+     - See R21. The 40 fF of the switches are not in this figure.
    * - W3
      - Reaching -4 dBm of IIP3 at tt by the drop alone would take the tt boost to about 1.5 dB and leave no spread for the other corners.
      - two budgets in conflict
-     - Not built in this revision.
-     - signoff/pending, row transistor_iip3
-     - none yet; the figures are those of the review, not rerun here
+     - Confirmed: a 0.27 V tt drop gives 1.41 dB of boost and 3.62 dB of NF. The boost floor and the NF stand, and the IIP3 row keeps its best figure.
+     - signoff/pending, row lna:spec:twotone_iip3
+     - -4.97 dBm at tt.
    * - W4
      - In the reference leg the margins of mn0 and mnc0 sum to Vgs - vdss(mn0) - vdss(mnc0) whatever drives the cascode gate: -1.8 mV at ff_hot_low with mn0 at 25u/4u.
      - the first draft's fix would not work and would not fit
-     - Not built in this revision.
-     - signoff/pending, row margin_whole_range
-     - none yet; the figures are those of the review, not rerun here
+     - The higher inversion level was tried: at 2/5 width every device on vng gains about 100 mV of vdsat, and three legs (mnc1, mnc5, the load-amplifier tails) fall into triode at ss_hot. Each cascode was sized for its own leg instead.
+     - op bench at the eight corners; signoff/pending, row crossing_bias_margins
+     - See R23.
    * - W5
      - Holding b lower at ff_cold lowers outn's DC resistance from about 56 to 40 ohm, and the trim reach from 32 to about 23 mV.
      - blocks the trim reach row at the fast corners
-     - Not built in this revision.
-     - signoff/pending, row margin_whole_range
-     - none yet; the figures are those of the review, not rerun here
+     - b was not lowered, so the DAC unit stays at 2.1 uA. The reach at ff_hot_low fell to 29.4 mV with the new cascodes and was restored by setting outp 2 mV low at code 10000 (m3 replica 0.9 % weaker).
+     - op bench reach rows at the eight corners
+     - At least 31.5 mV (ff_hot_low); 33.6 mV or more at the sign-off corners.

@@ -27,7 +27,7 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 | Block | File | Contents |
 |---|---|---|
 | dfb_core | circuits/dfb_core.spice | M1 (180 um) and its 280 ohm rppd sink, M2 (600 um) with its cascode M2c, M3 with Rp3 and M4 with Rp4, Cc3 and Cc4 with their rppd gate bias and hold switches, Cin (10 pF) and Rg2 (2.6 kohm), Cn (0.4 pF), decoupling of vb_cg and vb_casc; drawn |
-| bias_gen | circuits/bias_gen.spice | cascoded mirrors from iref, a 1/24 replica of M1 over 24 times R5 for vb_cg, a 1/20 replica of M2 with its cascode for vb_cs, the cascode gate, and a replica loop for each load gate (a scaled load with its rppd, held at vdd less a drop of about 0.33 V at typical by a two-stage amplifier; the drop is an rppd current plus a divided PMOS diode voltage, so it follows the rppd corner only in part) |
+| bias_gen | circuits/bias_gen.spice | cascoded mirrors from iref, a 1/24 replica of M1 over 24 times R5 for vb_cg, a 1/20 replica of M2 with its cascode for vb_cs, the cascode gate, and a replica loop for each load gate (a scaled load with its rppd, held at vdd less a drop of about 0.31 V at typical by a two-stage amplifier; the drop is an rppd current plus a divided PMOS diode voltage less an injection that rises with vdd, so it follows the rppd corner only in part and falls at the high supply) |
 | trim_dac | circuits/trim_dac.spice | 31 unit PMOS sources of 2.1 uA and a half unit, each steered into the CS replica (trim_in) or dumped, with a ring of dummies (typed out by tools/gen_trim_dac.py); drawn |
 | balance_comparator | circuits/balance_comparator.spice | rppd and cmim low-pass on each input, StrongARM latch, SR latch, output driver |
 | lna_top | circuits/lna_top.spice | lna_analog (the four blocks), cal_logic (bridges, d_cosim and kit buffers) and the kit and2 that gates the comparator clock |
@@ -88,15 +88,17 @@ The drawn leaves pass DRC with zero errors and match LVS in their own configurat
 
 M1 and M2 share one row of twelve segments in mirrored order, so their centroids coincide (both at 46.080 um). M2's sources drop on Metal3 columns straight to a 10.6 um Metal4 vss strap along the bottom edge, and M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it. outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge, and the vb_cg and vb_casc gate buses are fed from both ends. The layout script holds the design current of every strap and via row of the CS and CG paths and the supplies, asserts each against the kit's DC current densities (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via cut, 1.4 mA a TopVia1 cut), and prints the table. The sign-off does not check current density, so this is the project's own check. The supply straps are rated for 9 mA.
 
-The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches with dfb_core extracted with wire resistance as well. In its run at commit 350788a (the same figures as its run at commit 8d87fcb) the wiring cost 0.07 dB of NF at tt and 0.08 dB at ss_hot, and at most 0.12 dB of gain (ss_cold), against a budget of 0.2 dB and 0.5 dB, with every binding row met. The tightest row with wire resistance is the bandwidth at ss_cold, 1.203 GHz against 1.2 GHz. The datasheet gives every figure of that run beside the capacitance-only one.
+The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four sign-off corners and the four crossings of benches/crossings.toml with dfb_core extracted with wire resistance as well. In its run at commit 568d5fb the wiring cost at most 0.07 dB of NF (ss_hot) and 0.08 dB of gain (ss_cold and ss_cold_high), against a budget of 0.2 dB and 0.5 dB, and every binding row is met with wire resistance at the eight corners. The plan's floors over the whole range are a bandwidth of 1.26 GHz with wire resistance, missed at ss_cold (1.244 GHz) and ss_cold_high (1.254 GHz), and a boost of 1.5 dB, missed at ss_hot_bcs (1.326 dB); signoff/pending gives the reasons. The datasheet's section Wiring resistance gives every figure of that run beside the capacitance-only one, with the bandwidth and gain flatness from the source EMF.
 
-| Row, extracted with wire resistance | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Gain at 900 MHz, dB | 18.65 | 19.79 | 18.22 | 18.96 |
-| Noise figure at 900 MHz, dB | 3.36 | 2.67 | 3.67 | 3.12 |
-| Worst S11, 0.4 to 0.9 GHz, dB | -9.57 | -9.25 | -9.04 | -10.16 |
-| Upper -3 dB frequency, GHz | 1.43 | 1.20 | 1.31 | 1.57 |
-| Gain boost of the double feedback, dB | 1.74 | 1.85 | 1.54 | 1.94 |
+| Row, extracted with wire resistance | tt | ss_cold | ss_hot | ff_cold | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 900 MHz, dB | 18.47 | 19.79 | 18.19 | 18.61 | 19.90 | 17.03 | 17.22 | 19.51 |
+| Noise figure at 900 MHz, dB | 3.42 | 2.69 | 3.70 | 3.21 | 2.78 | 4.28 | 4.02 | 2.96 |
+| Worst S11, 0.4 to 0.9 GHz, dB | -9.75 | -9.27 | -9.08 | -10.49 | -9.76 | -9.99 | -9.99 | -9.69 |
+| Upper -3 dB frequency, GHz | 1.53 | 1.24 | 1.36 | 1.73 | 1.25 | 1.81 | 1.74 | 1.34 |
+| Upper -3 dB frequency from the source EMF, GHz | 1.09 | 0.88 | 0.96 | 1.24 | 0.92 | 1.27 | 1.23 | 0.97 |
+| Gain flatness from the source EMF, 0.4 to 0.9 GHz, dB | 1.78 | 2.39 | 2.13 | 1.44 | 2.25 | 1.40 | 1.47 | 2.08 |
+| Gain boost of the double feedback, dB | 1.74 | 1.91 | 1.57 | 1.92 | 1.94 | 1.61 | 1.33 | 2.13 |
 
 ![drawn core and trim DAC](doc/layout_core.png)
 
@@ -201,8 +203,8 @@ The rows on the start-up rerun compare the model's final code with the code that
 | `make size ALPHA=1.5` | closed-form gain and input impedance from ngspice operating points, beside the simulated values |
 | `make layout` | draws dfb_core and trim_dac with the kit's PCells into build/layout/ (tools/layout.py in KLayout) |
 | `make flow` | the search through the stock OpenROAD flow and the kit's DRC deck, as the flow bench runs it, into build/flow/; prints the slacks and the violation count |
-| `make rc` | the ac and noise benches at the four corners with dfb_core extracted with wire resistance, beside the capacitance-only extraction, outside CI; writes build/rc/rc_table.md and fails when the wiring costs more than 0.2 dB of NF or 0.5 dB of gain or a binding row misses |
-| `make crossings` | the block benches once at the corners between the sign-off corners (benches/crossings.toml), outside CI; the figures are in doc/design_notes.md and the misses in signoff/pending |
+| `make rc` | the ac and noise benches at the four sign-off corners and the four crossings with dfb_core extracted with wire resistance, beside the capacitance-only extraction, outside CI; writes build/rc/rc_table.md and fails when the wiring costs more than 0.2 dB of NF or 0.5 dB of gain, a binding row misses, the bandwidth falls under 1.26 GHz with wire resistance or the boost under 1.5 dB |
+| `make crossings` | the op, ac, noise, loop, bias_loop and comparator benches once at the four corners between the sign-off corners (benches/crossings.toml), and the transistor two-tone at ss_cold_high and ss_hot_bcs, outside CI; the figures are in doc/design_notes.md and the misses in signoff/pending |
 | `make test` | the measurement tests, the logic checks, the drawn core and the whole sign-off run of the three configurations |
 | `make model` | compiles model/lna.va with OpenVAF into build/model/, then runs the model bench at tt, which prints the model's figures beside the extracted core's and those of the start-up rerun on the model |
 | `make datasheet` | doc/datasheet.md and its plots from the whole sign-off run in build/signoff (tools/datasheet.py), after making that run when there is none |

@@ -92,7 +92,7 @@ The load drop follows the rppd corner, so each rppd carries the same current, an
 3. M3 from 8 um to 7 um (replica from 0.3 to 0.26 um), drop at 0.30 V. ff_cold_wcs reached 1.223 GHz with k3 at 0.405, ss_hot_bcs came to an imbalance of 0.9995 dB and a reach of 30.4 mV, and at the sign-off corners the boost is 1.53 dB at ss_hot (the least), recovery at ss_hot 186.5 ns, and NF at tt 3.42 dB. This change is kept. It moved the outp drain strap of the drawn load nearer the vdd bus, so the layout script now keeps the Metal3 pad 0.25 um above it (DRC M3.b).
 4. Margins of M2 and the bias mirrors at the low-rppd hot corners. The cascode gate is a diode over 27 kohm of rppd, so M2's drain follows the rppd corner, and the feed of that diode keeps only 29 mV at ss_cold. Lengthening that rppd by 7.7 % raised M2's margin at ss_hot_bcs from 19 to 37 mV and at ff_hot_low from 15 to 33 mV, but left the feed 10 mV at ss_cold. A 350 um cascode (from 250 um, replica scaled) gave 52 mV at ss_hot_bcs and 48 mV at ff_hot_low on the schematic, at 1.49 against 1.51 GHz of bandwidth at ss_cold; the layout script shorted outp to vb_casc with the longer cascode row, so it was not drawn. A shorter rbn (4.13 to 3.0 um) brought mnc0 at ff_hot_low from -27 to -5 mV but left mn5 at -4.8 mV at ss_hot, a sign-off corner. None of these is kept.
 
-The load drop reference was then rebuilt so that it no longer follows the sheet resistance alone. The drop is 5 uA over the rppd pair of the reference, which follows the rppd corner, plus 0.34 of the source-gate voltage of a PMOS diode (mpref, 5 um by 2 um at about 14 uA), taken through an rppd divider, which does not. The diode sits near its zero-temperature-coefficient point, so its share follows the PMOS threshold of the loads. The drop is largest at ss, where the load gates need it, and smallest at ff, where the boost costs bandwidth. At the sign-off corners every row of the op, ac, noise, loop and bias_loop benches is met (`signoff sim signoff/lna.toml op ac noise loop bias_loop --corner CORNER`, extracted core).
+The load drop reference was then rebuilt so that it no longer follows the sheet resistance alone (commit f8e8290; the section Margin over the whole range holds its present form). The drop is 5 uA over the rppd pair of the reference, which follows the rppd corner, plus 0.34 of the source-gate voltage of a PMOS diode (mpref, 5 um by 2 um at about 14 uA), taken through an rppd divider, which does not. The diode sits near its zero-temperature-coefficient point, so its share follows the PMOS threshold of the loads. The drop is largest at ss, where the load gates need it, and smallest at ff, where the boost costs bandwidth. At the sign-off corners every row of the op, ac, noise, loop and bias_loop benches is met (`signoff sim signoff/lna.toml op ac noise loop bias_loop --corner CORNER`, extracted core).
 
 | Corner | vb3 | vb4 | Lowest bias margin | Gain | S11 | BW | Boost | NF |
 |---|---|---|---|---|---|---|---|---|
@@ -115,16 +115,16 @@ The first cut of the new reference used a 2 um by 2 um diode. It left dref at 0.
 
 The cascode gate was not rebuilt. At ss_hot the M2 margin (58.5 mV against 50 mV) and the margin of the feed mpcc (36.4 mV against 30 mV) leave vb_casc a window of only 14.9 mV, and at ss_cold vb_casc can rise by 5 mV at most. A new bias must still raise vb_casc by 37 mV at ss_hot_bcs and by 40 mV at ff_hot_low, so it must remove at least 31 mV of the 53 mV that the rppd corner now moves it between wcs and bcs, while it drifts from ss_cold to ss_hot by no more than 41 mV beyond the present bias. A triode NMOS with its gate on vb_casc, in place of all or part of the rppd under the diode, drifted 50 to 70 mV more than the rppd (exploration deck of the diode stack with an ideal feed, not kept). A divider from an NMOS diode near its zero-temperature-coefficient point would fit those limits but needs about 20 uA more, which the 600 uA budget of the bias block does not leave. The remaining misses stand in signoff/pending.
 
-The signoff sim command of `make crossings`, run with -j 4 on the circuits of commit b3098a3 (ac, noise, op, loop, bias_loop and comparator benches, extracted core), gave:
+`make crossings` on the circuits of commit 568d5fb (ac, noise, op, loop, bias_loop and comparator benches, extracted core, capacitance only) gave the figures below. The section Margin over the whole range holds the work that led to them.
 
 | Corner | Gain | NF | S11 | BW | Boost | Balance | Misses |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 20.25 dB | 2.63 dB | -9.56 dB | 1.21 GHz | 2.01 dB | -0.62 dB, -8.4 deg | none |
-| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 17.17 dB | 4.16 dB | -9.89 dB | 1.79 GHz | 1.63 dB | 0.43 dB, -5.4 deg | M2 margin 9 mV, mnc0 and m2r margins below zero, mn0, mp0 and mpcs under 30 mV |
-| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 17.08 dB | 3.96 dB | -10.04 dB | 1.78 GHz | 1.25 dB | 0.71 dB, -6.6 deg | boost, M2 margin 13 mV, mn0 to mn5, m2r, mp0 and mpcs under 30 mV |
-| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 20.23 dB | 2.77 dB | -9.26 dB | 1.22 GHz | 2.35 dB | -0.89 dB, -7.2 deg | bias current 601.8 uA against the 600 uA of the typical corner |
+| ss_cold_high (ss, 1.32 V, -20 C, wcs) | 19.98 dB | 2.71 dB | -9.76 dB | 1.30 GHz | 1.99 dB | -0.47 dB, -8.0 deg | none |
+| ff_hot_low (ff, 1.08 V, 85 C, bcs) | 17.05 dB | 4.22 dB | -10.06 dB | 1.88 GHz | 1.63 dB | 0.36 dB, -4.9 deg | M2 margin 25 mV, mnc0 margin below zero, m2r and m2cr under 30 mV |
+| ss_hot_bcs (ss, 1.08 V, 85 C, bcs) | 17.23 dB | 3.95 dB | -10.05 dB | 1.81 GHz | 1.34 dB | 0.56 dB, -6.1 deg | boost, M2 margin 38 mV, mn0 and mn1 under 30 mV |
+| ff_cold_wcs (ff, 1.32 V, -20 C, wcs) | 19.58 dB | 2.90 dB | -9.70 dB | 1.39 GHz | 2.18 dB | -0.76 dB, -6.5 deg | bias current 606.6 uA against the 600 uA of the typical corner |
 
-The stretch row noise_figure_typical belongs to the typical corner and is printed as missed at the two hot corners.
+The stretch row noise_figure_typical belongs to the typical corner and is printed as missed at the two hot corners. In that run the row load_loop_started was not judged at ss_hot_bcs, because the loop error there (0.089 mV) looked to signoff like a figure without its prefix; the bias_loop bench now lists it as printed in mV. The transistor two-tone gave an IIP3 of -6.42 dBm at ss_cold_high and -3.98 dBm at ss_hot_bcs.
 
 ### Wire resistance of the first drawn core
 The sign-off extracts capacitance only, so the first drawn core was also run with dfb_core extracted with wire resistance (a copy of signoff/lna.toml with parasitics = "rc" on dfb_core, ac and noise benches). NF came out at 4.50 dB at tt and 4.79 dB at ss_hot, the gain at tt fell from 18.1 to 16.1 dB and the boost to 1.44 dB. The vss pin was one label at the end of a 0.9 um bus, so each M2 source finger saw about 7 ohm of source degeneration, and the M1 sources saw about 9 ohm in series with rfin. The core is now drawn to a budget for each net. M2's sources rise straight down on Metal3 columns to a 10.6 um Metal4 vss strap along the bottom edge, M1's sources to a 6 um rfin strap on Metal5 and TopMetal1 just above it, outp runs on TopMetal1 over the drains, vdd is a Metal5 strap along the top edge with a second riser beside the CS load, and the vb_cg and vb_casc gate buses are fed from both ends of the row. `make rc` now gives NF 3.39 dB at tt and 3.65 dB at ss_hot against 3.32 dB and 3.57 dB with capacitance only, and a gain 0.07 to 0.11 dB lower at the four corners (figures of the run named in the datasheet's wiring section).
@@ -143,6 +143,50 @@ The DAC bench biased its units from a 56u/2u diode at 50 uA, which gave 1.79 uA 
 
 ### Start-up record on the extracted core
 The start-up deck took about 210 s a run on the extracted core against about 70 s on the schematic, because the extraction brings every finger of M1, M2, M2c and the DAC as its own device. With the sine step clamp (Benches, below) a startup run took 168 s on average and 196 s at most in the whole sign-off run of commit 8d87fcb (24 runs, clean-clone CI, wall time of each run from the times of its files, with the runs sharing 8 cores), the sim run 393 s and an overload run up to 129 s. The plan's budget of 3 minutes a run is set for the schematic, and on the extracted core a startup run comes close to it. That whole CI took 19 min 57 s on 8 cores and 124 minutes of CPU time, against 14 min 43 s and 92 minutes for the core as first drawn. Which runs grew was not measured run by run.
+
+## Margin over the whole range
+The core was taken over the four sign-off corners and the four crossings with dfb_core extracted with wire resistance (`make rc`) and through the op, ac, noise, loop, bias_loop and comparator benches at the crossings (`make crossings`). The figures below name their run. "Schematic" there means dfb_core drawn but no wire resistance where the run says so.
+
+### Load drop against the corners
+The load drop was mapped first with an ideal source in place of the reference (vref = vdd less a parameter, 0.27 to 0.37 V, ac, noise and op benches at all eight corners, wire resistance, a scratch copy of the circuits of commit 6e81e28). Each corner binds on a different side. At ss_cold the bandwidth reaches 1.26 GHz only below a drop of about 0.336 V, where vb4 is 0.122 V nominal. At ss_cold_high and ff_cold_wcs the bandwidth needs a drop under about 0.328 V and 0.31 V. At ff_cold the NF rises 4.8 mdB for each millivolt of drop lost, and at ss_hot the boost falls under 1.5 dB below about 0.325 V. At ff_hot_low the boost falls under 1.5 dB above about 0.32 V. The boost at ss_hot_bcs peaks at 1.36 dB near 0.31 V.
+
+The reference of commit f8e8290 gave nearly the same drop at 1.08 V and 1.32 V. It now has a third term: a PMOS diode over 450 um of rppd draws (vdd - vsg)/rt, and a 1.075u mirror of it injects about 2.75 uA into vref at tt. That takes about 19 mV more off the drop at 1.32 V than at 1.08 V. The divider to the diode mpref went from 105 to 62 and then 85 um, and the sinks were retuned to hold the typical drop. Four references were run (`signoff sim` of the wire-resistance copy of benches/crossings.toml, ac, noise and op at the eight corners):
+
+| Reference | BW ss_cold_high | BW ss_cold | NF ff_cold | NF tt |
+|---|---|---|---|---|
+| commit f8e8290 | 1.161 GHz | 1.203 GHz | 3.119 dB | 3.358 dB |
+| injection 1.4u, divider 62 um | 1.234 GHz | 1.236 GHz | 3.187 dB | 3.391 dB |
+| injection 1.05u, divider 85 um | 1.258 GHz | 1.247 GHz | 3.213 dB | 3.424 dB |
+| injection 1.1u, divider 85 um | 1.266 GHz | 1.249 GHz | 3.223 dB | 3.434 dB |
+| injection 1.075u, divider 85 um (kept) | 1.262 GHz | 1.248 GHz | 3.218 dB | 3.429 dB |
+
+ss_cold_high and ff_cold share supply and temperature and differ only in the MOS and rppd corners, so the drop's process and sheet-resistance spread between them decides whether both budgets hold. The kept sizing puts about 53 mV between them, against the 48 mV that both budgets need. A sweep of 300 sizings of the reference alone (scratch deck of bias_gen at the eight corners) found none that met the five drop limits at once (at least 340 mV at ss_cold, 305 mV at tt, 336 mV at ss_hot and 277.5 mV at ff_cold, at most 326 mV at ss_cold_high). The nearest needed a common scale of the drop that a longer rref did not give on the one sizing where it was tried. The kept sizing meets the bandwidth at ss_cold_high and misses the NF budget at ff_cold by a few millidecibels. After the trim reach fix below it stands at 1.254 GHz and 3.155 dB capacitance-only (`make rc` at commit 568d5fb). Both stand in signoff/pending with the ss_cold bandwidth, which the vb4 floor holds.
+
+The first run of `make crossings` with the new reference stopped in the op bench at ss_cold_high with a time step too small at 69 ns of the power-up ramp. The new diode node vpv had no wire load, unlike every other node of bias_gen, and ngspice could not follow it through the ramp. It now has the same 10 fF estimate, and the op deck runs at all eight corners.
+
+### Boost at ss_hot_bcs
+The loads sit at the peak of the boost over their drop at ss_hot_bcs, 1.36 dB with wire resistance, so a bias alone cannot reach 1.5 dB there. Three stronger loads were tried on the schematic with the ideal drop source. M4 1.25 times wider (replica scaled) cost about 6 % of the bandwidth at ss_cold at equal drop. M3 1.71 and M4 1.8 times wider with 1.2 times the rppd conductance, at a 0.25 V drop, raised NF at tt from 3.21 to 3.67 dB and at ss_hot from 3.50 to 4.12 dB, and left an imbalance of 1.035 dB at ss_hot_bcs. A lower Rp alone (1.2 times the conductance) lowered the gain at the hot corners to 16.3 to 16.7 dB and raised the imbalance. None is kept, and the load bias of the plan (a target under the weakest corner's peak) has nothing to act on while the loads keep their strength. The boost at ss_hot_bcs is 1.337 dB capacitance-only (`make rc`, commit 568d5fb).
+
+### Bias mirrors at the crossings
+Four changes were tried on the mirror margins at ff_hot_low and ss_hot_bcs (op bench at the eight corners).
+
+1. NMOS mirrors at 2/5 of their width (mn0 10u/4u), rbn 3.3 um, wider cascodes on the legs that lost headroom. Every device on vng shares one gate voltage, and its vdsat rose by about 100 mV (mn0 256 to 357 mV at ss_hot). mnc1, mnc5 and the load-amplifier tail cascodes then fell 12 to 73 mV into triode at ss_hot and ss_hot_bcs, because their drains sit at vdd less the PMOS stack, at vb_dac and at the amplifier inputs less a vgs. Not kept.
+2. PMOS legs at higher inversion (mp0 26.7u, mpcs 353.8u). mp0 and mpcs reached 40 mV at the bcs corners, but the larger vsg of mp0 pulled vpc down and left mnc1 at 17 mV at ss_hot, a sign-off corner. Not kept.
+3. Each NMOS cascode sized for its own leg (mnc0 130u, mnc1 56u, mnc2 64u, mnc3 16u, mnc4 240u, mnc5 38.4u), mpc0 162.5u and mpccs 2160u, rbp 13.0 um, with mpcs, mn3 and mn4 trimmed back to their currents. The crossing misses fell from 17 to 8 with no new ones, and every op row at the sign-off corners is met. Kept.
+
+Earlier tries were a 1/5 width (the same collapse as the first, by 125 to 183 mV), shorter mirror devices at equal W/L (26.5 mV of summed margin at ff_hot_low) and a Vgs-multiplier gate for vb_casc (130 to 170 mV of spread against a 118 mV window). In the reference leg vds(mn0) + vds(mnc0) = vgs(mn0), which at ff_hot_low is less than the two vdsat plus 60 mV, and the m2r and m2cr margins sum to about 31 mV there, so the remaining misses need a level shift of the mirror gate, whose current the 600 uA budget does not leave.
+
+### Trim reach at ff_hot_low
+With the new reference and the mirror cascodes, the reach up from code 11111 at ff_hot_low was 29.4 mV against 30 mV (op bench). The r5 copies of the m3 replica are now 0.9 % longer, which sets outp about 2 mV low at code 10000 and moves that much reach from the low side to the high side. The reach is 31.5 mV up and 40.2 mV down at ff_hot_low, and at least 33.6 mV at the sign-off corners. The same shift made on the outn side (mn4 0.8 % wider) cost 9 mV of vb4 at ss_cold and was not kept. The DAC unit was left at 2.1 uA.
+
+### Transistor IIP3 at tt
+The drop reference of commit f8e8290 raised the load gates and lowered the transistor IIP3 at tt to -5.6 dBm (at -30 dBm a tone). The kept reference sets the tt drop at 0.311 V (op bench) and gave -4.90 dBm, and -4.97 dBm with the mirror cascodes and the trim reach fix above (twotone bench at tt, commit 568d5fb). Three attempts toward -4 dBm were run. A lower tt drop helps most (schematic, ideal drop source: -6.94 dBm at 0.327 V, -5.17 dBm at 0.30 V and +0.81 dBm at 0.27 V), but at 0.27 V the boost at tt falls to 1.41 dB and NF rises to 3.62 dB with wire resistance. A stronger M4 at equal drop lowered it (-7.48 and -7.78 dBm at 1.25 and 1.5 times the width). The kept reference is the third. The row stands in signoff/pending with -4.97 dBm.
+
+### Layout of outp and outn
+The extraction of commit f8e8290 put 76 fF of wiring on outp, 32 fF of it to rfin, and 87 fF on outn, 43 fF of it to d2. The core now has short source straps on the CG row, narrow finger pads, outp on a narrower TopMetal1 strap and on TopMetal1 to the plate of its coupling capacitor, and outn reaching cc3 and cn through a 2 um bar and 3 um risers. outp carries 64.0 fF (26.5 fF to rfin) and outn 77.0 fF (34.5 fF to d2). About 18 fF of the outp to rfin coupling lies in the transistor cell's own Metal1 strips. The bandwidth with wire resistance rose by about 3 % at the four corners that were run (ss_cold_high 1.161 to 1.193 GHz, tt 1.428 to 1.470 GHz), and NF did not change. Three DRC failures of the redraw were fixed: a TopMetal1 notch at the cc4 tab (TM1.b), a TopVia1 enclosure (TV1.d) and a Metal4 notch in the fault build (M4.b). The current-density table is tighter after it: the d2 bus is rated 6.8 mA and the cascode drain strap 6.4 mA against 6.0 mA.
+
+### Cost of the changes
+The bias block draws 598.7 uA at tt (bias_loop bench) against its 600 uA row, 606.6 uA at ff_cold_wcs and 599.9 uA at ss_cold_high. The load reference now draws 26.8 uA, with the injection leg inside it. Eight mismatch samples at each sign-off corner keep vb4 at 0.116 V at least (ss_cold) and vb3 at 0.165 V (ss_hot) (op bench, commit 568d5fb).
 
 ## Budgets that the first cut moved
 The plan's budgets were checked against the circuit. Where the circuit disagrees, it is followed.
