@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading it against the specification and working concrete cases through it by hand. The findings R1 to R10 are those of that review. S1 is a later case found the same way. R11 to R15 come from the review of the revised plan, R15 from a run of the first cut under a strong input. R16 to R20 come from the review of the drawn core, which read the circuits, benches, model, logic, layout and documents and ran single benches, among them the core extracted with wire resistance. G1 to G4 come from the review of the planned gain steps, which are not built yet. R21 to R24 and W1 to W5 come from the review of the RF-grade core and of the plan's section on margin over the whole range. Their rows name the runs of ``make rc`` and ``make crossings`` at commit 568d5fb, outside CI. Each row names the bench or run that now covers the finding and the figure that it gave.
 
-Figures come from the whole sign-off run of commit 350788a (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold), whose circuits and drawn layout are those of commit 8d87fcb. In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so.
+Figures of the rows R1 to G4 come from the whole sign-off run of commit 350788a (``make test`` in .ci/run on a clean clone, ``signoff run signoff/lna.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold), whose circuits and drawn layout are those of commit 8d87fcb. In that run dfb_core and trim_dac are simulated from the netlists extracted from their drawn layouts, with wiring capacitance only, and bias_gen, balance_comparator and the kit cells from their schematics. A row that names another run says so. The circuits and the drawn wiring of outp and outn have changed since that run (the load drop reference, the mirror cascodes of bias_gen), and the whole sign-off run of commit ccff160 gives the present figures in the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ Figures come from the whole sign-off run of commit 350788a (``make test`` in .ci
      - the first draft's fix would not reach the row and could latch the loads off
      - Confirmed with an ideal drop source: the peak at ss_hot_bcs is 1.36 dB near 0.31 V. No load bias was built, because the stronger loads that it would act on cost NF.
      - ac bench with the ideal drop source at eight corners (design notes, Margin over the whole range); load_loop_started in ``make crossings``
-     - load_loop_started met at the four crossings (at most 0.76 mV, ``make crossings``).
+     - load_loop_started met at the eight corners (at most 0.76 mV; the whole sign-off run of commit ccff160 and ``make crossings``).
    * - W2
      - Gain times bandwidth of about 12.4 GHz (11.8 with wire resistance) at the wcs corners leaves the 1.26 GHz budget 3 to 5 % short; the gain-step switches add up to 40 fF on outp.
      - budgets that cannot hold together as drafted

@@ -35,52 +35,52 @@ The circuit is transistor level throughout: four analog blocks as hand-written S
 
 ## Results
 
-The figures come from the whole sign-off run of commit 350788a at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for all three configurations (`signoff run signoff/trim_dac.toml`, `signoff/dfb_core.toml` and `signoff/lna.toml`). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on commit 8d87fcb, in which the drawn leaves carry no wiring; circuits/ is the same at both commits, and the extracted figures of the two whole runs agree to the last printed digit. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds the rows that miss at three crossings of the corners outside CI, one written exception (the rule scripts) and the parts of the plan that are not built yet (the margin over the whole range, the transistor IIP3 row of at least -4 dBm, the gain steps); `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
+The figures come from the whole sign-off run of commit ccff160 at the four corners of the specification: `make test` in .ci/run on a clean clone with an empty HOME (20 min 19 s on 8 cores, 125 minutes of CPU time). trim_dac and dfb_core ended in SIGNOFF PASS, and lna in SIGNOFF OPEN, whose one open item is the project's IIP3 row at tt (-4.97 dBm against -4 dBm, listed in signoff/pending). The extracted columns simulate dfb_core and trim_dac from the netlists that signoff extracts from their drawn layouts, which hold wiring capacitance only, with bias_gen, the comparator and the logic as schematic. The schematic columns come from `signoff sim signoff/lna.toml ac noise --schematic` on the same circuits, in which the drawn leaves carry no wiring. The figures with wire resistance are under Wiring of the core, below. signoff/pending holds that IIP3 row, the misses of the margin over the whole range outside CI (the plan's 1.26 GHz bandwidth floor with wire resistance at ss_cold and ss_cold_high, the boost and bias margins at two crossings, the NF budget at ff_cold), one written exception (the rule scripts) and the gain steps, which are not built yet; `make test` prints it first. doc/datasheet.md, written by `make datasheet` from the same run, gives every row at each corner with its label (model, schematic, extracted core, RTL or routed logic), together with the plots and the open items.
 
 | Row | Limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_cold sch / ext |
 |---|---|---|---|---|---|
-| Gain at 900 MHz, dB (ac) | at least 16 | 19.32 / 18.72 | 20.59 / 19.91 | 18.93 / 18.30 | 19.60 / 19.02 |
-| Noise figure at 900 MHz, dB (noise) | at most 4.5 | 3.21 / 3.29 | 2.53 / 2.59 | 3.50 / 3.59 | 2.98 / 3.05 |
-| Worst S11, 0.4 to 0.9 GHz, dB (ac) | at most -8 | -10.62 / -9.60 | -10.16 / -9.25 | -10.00 / -9.06 | -11.23 / -10.19 |
-| Upper -3 dB frequency, GHz (ac) | at least 1.2 | 1.78 / 1.50 | 1.48 / 1.26 | 1.62 / 1.37 | 1.98 / 1.65 |
-| Upper -3 dB frequency of the gain from the source EMF, GHz (ac, stretch) | none | 1.25 / 1.06 | 1.03 / 0.89 | 1.13 / 0.97 | 1.39 / 1.18 |
-| Gain boost of the double feedback, dB (ac) | at least 1.5 | 1.96 / 1.79 | 2.12 / 1.91 | 1.75 / 1.58 | 2.16 / 1.99 |
-| outp against outn, dB (ac) | within 1 | -0.08 / -0.26 | -0.52 / -0.76 | -0.28 / -0.48 | 0.26 / 0.09 |
-| Phase from antiphase, degrees (ac) | within 10 | -4.9 / -6.9 | -5.8 / -7.9 | -4.5 / -6.4 | -5.0 / -7.0 |
+| Gain at 900 MHz, dB (ac) | at least 16 | 19.04 / 18.51 | 20.49 / 19.87 | 18.81 / 18.25 | 19.11 / 18.63 |
+| Noise figure at 900 MHz, dB (noise) | at most 4.5 | 3.27 / 3.36 | 2.56 / 2.63 | 3.54 / 3.63 | 3.08 / 3.16 |
+| Worst S11, 0.4 to 0.9 GHz, dB (ac) | at most -8 | -10.88 / -9.79 | -10.21 / -9.27 | -10.08 / -9.10 | -11.68 / -10.53 |
+| Upper -3 dB frequency, GHz (ac) | at least 1.2 | 1.85 / 1.58 | 1.49 / 1.29 | 1.64 / 1.41 | 2.12 / 1.80 |
+| Upper -3 dB frequency of the gain from the source EMF, GHz (ac, stretch) | none | 1.30 / 1.12 | 1.04 / 0.91 | 1.15 / 0.99 | 1.50 / 1.29 |
+| Gain boost of the double feedback, dB (ac) | at least 1.5 | 1.91 / 1.77 | 2.14 / 1.95 | 1.74 / 1.60 | 2.08 / 1.95 |
+| outp against outn, dB (ac) | within 1 | -0.08 / -0.21 | -0.40 / -0.59 | -0.18 / -0.34 | 0.03 / -0.07 |
+| Phase from antiphase, degrees (ac) | within 10 | -4.9 / -6.4 | -6.0 / -7.6 | -4.6 / -6.1 | -4.7 / -6.1 |
 
 The bandwidth row takes the gain from v(rfin), as the gain row does. The gain from the source EMF is 6 dB lower at match and falls earlier, because the input's own pole sits in it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.073 | 0.097 | 0.067 | 0.078 |
-| Least input conductance, mS (loop) | at least 0 | 14.3 | 13.7 | 12.6 | 16.2 |
-| Recovery after bursts up to 0 dBm and 5 % supply steps, ns (overload) | at most 200 | 146 | 160 | 152 | 132 |
+| Loop gain of the cross-coupled loads (loop) | at most 1 | 0.068 | 0.097 | 0.066 | 0.069 |
+| Least input conductance, mS (loop) | at least 0 | 14.7 | 13.8 | 12.8 | 16.9 |
+| Recovery after bursts up to 0 dBm and 5 % supply steps, ns (overload) | at most 200 | 144 | 159 | 156 | 131 |
 | Limit cycle after the overload record (overload) | none | none | none | none | none |
 | Bias settling after the ramp, ns (startup) | at most 1000 | 451 | 451 | 451 | 451 |
 | Calibration cycles from reset release (startup) | at most 48 | 46 | 46 | 46 | 46 |
-| Offset before calibration, code 10000, mV (startup, stretch) | none | 3.20 | -0.92 | 2.28 | 3.77 |
-| Offset after calibration, mV (startup) | at most 12 | -0.73 | 0.40 | 0.88 | 0.06 |
-| Tone gain after calibration, dB (startup) | at least 16 | 18.69 | 19.92 | 18.29 | 18.99 |
-| Offset after calibration, 20 mismatch samples at tt, mV | at most 12 | 3.18 worst | | | |
-| Tone gain, full record, dB (sim) | at least 16 | 18.69 | | | |
-| Supply power, reference included, mW (sim) | at most 12 | 9.30 | | | |
+| Offset before calibration, code 10000, mV (startup, stretch) | none | 1.28 | 2.74 | 0.69 | 1.38 |
+| Offset after calibration, mV (startup) | at most 12 | 0.005 | 1.24 | 0.68 | 0.21 |
+| Tone gain after calibration, dB (startup) | at least 16 | 18.51 | 19.92 | 18.24 | 18.63 |
+| Offset after calibration, 20 mismatch samples at tt, mV | at most 12 | 3.45 worst | | | |
+| Tone gain, full record, dB (sim) | at least 16 | 18.51 | | | |
+| Supply power, reference included, mW (sim) | at most 12 | 9.37 | | | |
 | Comparator offset sigma, 30 samples at tt, mV | at most 3 | 1.50 | | | |
-| Noise figure at tt, dB (stretch) | at most 3.5 | 3.29 extracted | | | |
-| Model gain against the extracted core at 900 MHz, dB (model) | at most 1 | 0.011 | 0.005 | 0.012 | 0.007 |
-| IIP3 at 900 MHz, dBm (model, stretch) | at least -14 | -5.29 | | | |
-| IIP3 at 900 MHz, -36 dBm a tone, dBm (twotone, extracted core, stretch) | none | -5.89 | | | |
+| Noise figure at tt, dB (stretch) | at most 3.5 | 3.36 extracted | | | |
+| Model gain against the extracted core at 900 MHz, dB (model) | at most 1 | 0.015 | 0.012 | 0.018 | 0.008 |
+| IIP3 at 900 MHz, dBm (model, stretch) | at least -14 | -4.33 | | | |
+| IIP3 at 900 MHz, -36 dBm a tone, dBm (twotone, extracted core) | at least -4 (project row, pending) | -4.97 | | | |
 | Slope of the third-order products, -36 to -30 dBm, dB/dB (twotone) | 2.7 to 3.3 | 2.89 | | | |
-| Model IIP3 against the extracted core, larger of the two levels, dB (twotone) | at most 2 | 0.59 | | | |
-| Largest trim step error of the model's curve, LSB (model) | at most 0.5 | 0.021 | 0.021 | 0.022 | 0.019 |
+| Model IIP3 against the extracted core, larger of the two levels, dB (twotone) | at most 2 | 0.65 | | | |
+| Largest trim step error of the model's curve, LSB (model) | at most 0.5 | 0.028 | 0.025 | 0.025 | 0.030 |
 | Model's final code against the search on the extracted core's trim curve, codes (model) | at most 1 | 0 | 0 | 0 | 0 |
-| Model's offset after its start-up rerun, LSB (model) | at most 1 | 0.27 | 0.17 | 0.31 | 0.03 |
+| Model's offset after its start-up rerun, LSB (model) | at most 1 | 0.007 | 0.46 | 0.27 | 0.09 |
 | Failed checks of the logic bench, of 3071 (logic) | at most 0 | 0 | | | |
 | Unknown outputs in the reset test, of 8013 samples (logic) | at most 0 | 0 | | | |
 | Setup slack at the slow corner, hold slack at the fast corner, ns (flow) | at least 0 | 9.626, 0.117 | | | |
 | Setup slack at the fast corner, hold slack at the slow corner, ns (flow) | at least 0 | 9.850, 0.359 | | | |
 | Routing and DRC violations of the search (flow) | at most 0 | 0 | | | |
 
-Over the 20 mismatch samples the offset before calibration ran from -30.7 to +23.6 mV and the codes from 3 to 24. The project's own rows are met at every corner: operating-point margins of at least 30 mV for every mirror, cascode and loop device (the least is 32.6 mV, mn1 at ss_hot), load-gate biases vb3 and vb4 of at least 0.1 V (the least is 0.166 V, vb4 at ss_cold, and 0.131 V over 8 mismatch samples of the op bench there), the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way, bias-loop phase margin and gain, bit settling, bias start-up and current, and the DAC's full scale at its real unit (64.2 to 65.7 uA over the four corners). signoff/lna.toml lists them.
+Over the 20 mismatch samples the offset before calibration ran from -17.7 to +14.7 mV and the codes from 9 to 21, against -30.7 to +23.6 mV and 3 to 24 in the run of commit 350788a, with the same seeds. Between the two runs the bias mirrors' cascodes grew and the load drop reference changed; which change narrowed the spread was not isolated. The project's own rows are met at every corner: operating-point margins of at least 30 mV for every mirror, cascode and loop device (the least is 31.5 mV, mnc1 at ss_hot), load-gate biases vb3 and vb4 of at least 0.1 V (the least is 0.137 V, vb4 at ss_cold, and 0.116 V over 8 mismatch samples of the op bench there), the loads' gm over their whole conductance at most 0.45, trim reach at least 30 mV either way (the least is 33.6 mV, ff_cold), bias-loop phase margin and gain, bit settling, bias start-up and current (598.4 uA at tt), and the DAC's full scale at its real unit (64.2 to 65.7 uA over the four corners). signoff/lna.toml lists them.
 
 The drawn leaves pass DRC with zero errors and match LVS in their own configurations (`signoff run signoff/dfb_core.toml`, `signoff run signoff/trim_dac.toml`). Their areas, as signoff prints them, are 35239 um2 for dfb_core and 6404 um2 for trim_dac (41643 um2 in all). doc/layout_core.png shows both cells, drawn by tools/plot_layout.py from build/layout/.
 
@@ -172,28 +172,28 @@ The model bench (`signoff sim signoff/lna.toml model`, command benches/model.py)
 
 The model is then run in the same ports and loads as the ac and noise benches, in the two-tone transient of the twotone bench (895 and 905 MHz at -36 and -30 dBm a tone, IIP3 from each level by measure.linearity.two_level_iip3), in a sweep of every code, and in a start-up rerun. In the rerun the search runs in Icarus through d_cosim. The sign of outp - outn is latched by an XSPICE flip-flop on the rising edge of clk AND strobe and read by the search at the next rising clock edge, and the trim outputs drive the code inputs through dac bridges with 100 ps edges.
 
-The figures below come from the model bench in the whole sign-off run of commit 350788a, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
+The figures below come from the model bench in the whole sign-off run of commit ccff160, one run a corner, with dfb_core and trim_dac extracted. The model's offsets are those of its start-up rerun, before calibration as a magnitude and after it signed as V(outp) - V(outn).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain at 900 MHz, model / extracted core, dB | 18.73 / 18.72 | 19.91 / 19.91 | 18.31 / 18.30 | 19.02 / 19.02 |
-| Noise figure at 900 MHz, model / extracted core, dB | 3.25 / 3.29 | 2.57 / 2.59 | 3.55 / 3.59 | 3.01 / 3.05 |
-| Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -9.42 / -9.60 | -9.04 / -9.25 | -8.90 / -9.06 | -9.98 / -10.19 |
-| Upper -3 dB frequency, model / extracted core, GHz | 1.482 / 1.497 | 1.247 / 1.255 | 1.355 / 1.369 | 1.630 / 1.645 |
-| IIP3 at 900 MHz, model, -36 / -30 dBm a tone, dBm | -5.29 / -5.18 | -6.28 / -6.17 | -3.96 / -3.90 | -6.17 / -6.03 |
-| Slope of the model's third-order products, dB/dB | 2.95 | 2.95 | 2.97 | 2.94 |
-| LSB of the trim, model, mV | 2.60 | 2.72 | 2.75 | 2.46 |
-| Largest trim step error, model / extracted core, LSB | 0.021 / 0.010 | 0.021 / 0.011 | 0.022 / 0.009 | 0.019 / 0.011 |
+| Gain at 900 MHz, model / extracted core, dB | 18.53 / 18.51 | 19.89 / 19.87 | 18.27 / 18.25 | 18.64 / 18.63 |
+| Noise figure at 900 MHz, model / extracted core, dB | 3.33 / 3.36 | 2.61 / 2.63 | 3.61 / 3.63 | 3.13 / 3.16 |
+| Worst S11, 0.4 to 0.9 GHz, model / extracted core, dB | -9.60 / -9.79 | -9.06 / -9.27 | -8.94 / -9.10 | -10.31 / -10.53 |
+| Upper -3 dB frequency, model / extracted core, GHz | 1.575 / 1.582 | 1.281 / 1.284 | 1.398 / 1.405 | 1.792 / 1.799 |
+| IIP3 at 900 MHz, model, -36 / -30 dBm a tone, dBm | -4.33 / -4.26 | -6.49 / -6.38 | -3.85 / -3.80 | -4.18 / -4.13 |
+| Slope of the model's third-order products, dB/dB | 2.97 | 2.95 | 2.98 | 2.97 |
+| LSB of the trim, model, mV | 2.49 | 2.67 | 2.70 | 2.28 |
+| Largest trim step error, model / extracted core, LSB | 0.028 / 0.018 | 0.025 / 0.015 | 0.025 / 0.013 | 0.030 / 0.022 |
 | Calibration cycles, model | 46 | 46 | 46 | 46 |
-| Final code, model / search on the extracted core's trim curve / extracted core (startup bench) | 17 / 17 / 17 | 15 / 15 / 15 | 16 / 16 / 16 | 17 / 17 / 17 |
-| Offset after calibration, model, LSB | 0.27 | 0.17 | 0.31 | 0.03 |
-| Offset before / after calibration, model, mV | 3.20 / -0.71 | 0.93 / 0.45 | 2.28 / 0.84 | 3.77 / 0.07 |
+| Final code, model / search on the extracted core's trim curve / extracted core (startup bench) | 16 / 16 / 16 | 14 / 14 / 14 | 16 / 16 / 16 | 16 / 16 / 16 |
+| Offset after calibration, model, LSB | 0.007 | 0.46 | 0.27 | 0.09 |
+| Offset before / after calibration, model, mV | 1.28 / -0.02 | 2.74 / 1.23 | 0.69 / -0.72 | 1.38 / 0.20 |
 
 The model leaves out the noise of bias_gen and the comparator (about 3 % of F - 1 at tt), the load of the comparator's input filters, the hold switches, the drain terms of M2, and the nonlinearity of the capacitances and of the rppd.
 
-The twotone bench (`signoff sim signoff/lna.toml twotone --corner tt`, command benches/twotone.py) drives lna_analog at code 10000 with 895 and 905 MHz from 50 ohm at -36 and -30 dBm a tone on the extracted core, and reads the tones and the third-order products over 200 ns after 100 ns of settling. In the run of commit 350788a it gave IIP3 of -5.89 dBm at -36 dBm and -5.59 dBm at -30 dBm, with a slope of 2.89 dB/dB and a tone gain of 18.68 dB. The same bench runs the model, with its parameters measured at tt in the same run, at the same two levels: -5.29 and -5.18 dBm, 0.59 dB above the transistors at the lower level (row model_iip3_agreement, at most 2 dB). The transistor run takes about four minutes of CPU, so it is a row at tt only, where the specification places its IIP3 row. The levels sit where the third-order products rule: at -30 and -24 dBm the slope fell to 2.65, because fifth-order products came within 24 dB of them (doc/design_notes.md, Model).
+The twotone bench (`signoff sim signoff/lna.toml twotone --corner tt`, command benches/twotone.py) drives lna_analog at code 10000 with 895 and 905 MHz from 50 ohm at -36 and -30 dBm a tone on the extracted core, and reads the tones and the third-order products over 200 ns after 100 ns of settling. In the run of commit ccff160 it gave IIP3 of -4.97 dBm at -36 dBm and -4.68 dBm at -30 dBm, with a slope of 2.89 dB/dB and a tone gain of 18.49 dB. The project's row asks for at least -4 dBm at tt and stands in signoff/pending with that figure. The same bench runs the model, with its parameters measured at tt in the same run, at the same two levels: -4.33 and -4.26 dBm, 0.65 dB above the transistors at the lower level (row model_iip3_agreement, at most 2 dB). The transistor run takes about four minutes of CPU, so it is a row at tt only, where the specification places its IIP3 row. The levels sit where the third-order products rule: at -30 and -24 dBm the slope fell to 2.65, because fifth-order products came within 24 dB of them (doc/design_notes.md, Model).
 
-The rows on the start-up rerun compare the model's final code with the code that the search reaches on the trim curve that the bench measures on the extracted core at the same corner (measure.trim.search), because the startup bench runs in a process of its own and its code is not at hand to the model bench. The startup bench's code is printed beside both as a stretch row; the three agree at all four corners of the run above. With the model's balance output reversed in a copy, outside CI, the rerun ended on code 0 against 17 at tt, 16.9 LSB from balance, and both rows failed.
+The rows on the start-up rerun compare the model's final code with the code that the search reaches on the trim curve that the bench measures on the extracted core at the same corner (measure.trim.search), because the startup bench runs in a process of its own and its code is not at hand to the model bench. The startup bench's code is printed beside both as a stretch row; the three agree at all four corners of the run above. With the model's balance output reversed in a copy, outside CI, the rerun ended on code 0 against 17 at tt, 16.9 LSB from balance, and both rows failed (circuits of commit 350788a).
 
 ## Use
 
@@ -216,7 +216,7 @@ make sim
 make test
 ```
 
-CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit 350788a, it took 13 min 43 s on 8 cores and 84 minutes of CPU time (4971 s user, 56 s system), of which the spec check of signoff/lna.toml took 655 s and its three planted faults 66 s. The run of commit 8d87fcb, before the twotone bench and the model's drain terms, took 19 min 57 s and 124 minutes of CPU time; the later run holds more benches and took less CPU time, and the cause of that difference was not looked into. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 42 minutes.
+CI (.ci/run) installs make, patch and python3-venv from Debian, then runs `make deps`, which puts the Python packages from PyPI into a virtual environment under build/venv, and `make test`. On a clean clone with an empty HOME, at commit ccff160, it took 20 min 19 s on 8 cores and 125 minutes of CPU time (7442 s user, 69 s system), of which the spec check of signoff/lna.toml took 960 s and its three planted faults 104 s. The run of commit 350788a took 13 min 43 s and 84 minutes of CPU time; the runs between them were not timed bench by bench, so which benches grew was not measured. The start-up record on the extracted core is run 24 times (four corners and 20 mismatch samples), the comparator bench 30 times, and the sim record is the longest single run. On 2 cores the CPU time alone would take about 63 minutes.
 
 ## Tools
 

@@ -20,13 +20,13 @@ sensorpatch_lna is a self-calibrating, inductorless balun low-noise amplifier fo
 
 ## Run
 
-The datasheet was generated at commit 350788a. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
+The datasheet was generated at commit ccff160. Its figures come from the whole sign-off run below. The reports hold no date, so the time given is that of each report.json.
 
 | Command | Verdict | Finished |
 |---|---|---|
-| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-24 23:37 UTC |
-| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-24 23:38 UTC |
-| `signoff run signoff/lna.toml` | PASS | 2026-12-24 23:50 UTC |
+| `signoff run signoff/trim_dac.toml` | PASS | 2026-12-25 03:37 UTC |
+| `signoff run signoff/dfb_core.toml` | PASS | 2026-12-25 03:37 UTC |
+| `signoff run signoff/lna.toml` | OPEN | 2026-12-25 03:55 UTC |
 
 The lna run recorded the hashes of 21 input files (decks, circuits, drawn layouts, logic build). Every one of them that is in this checkout matches it.
 
@@ -50,24 +50,24 @@ Each corner column gives the figure at that corner, and Worst and Where give the
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Label | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Differential voltage gain at 900 MHz | at least 16 | dB | 18.72 | 19.91 | 18.3 | 19.02 | 18.3 | ss_hot | extracted core | met |
-| Noise figure at 900 MHz | at most 4.5 | dB | 3.286 | 2.594 | 3.589 | 3.052 | 3.589 | ss_hot | extracted core | met |
-| Worst S11 from 0.4 to 0.9 GHz | at most -8 | dB | -9.599 | -9.246 | -9.056 | -10.19 | -9.056 | ss_hot | extracted core | met |
-| Upper -3 dB frequency with 200 fF loads | at least 1.2 | GHz | 1.497 | 1.255 | 1.369 | 1.646 | 1.255 | ss_cold | extracted core | met |
-| Peak magnitude of the cross-coupled load loop gain | at most 1 |  | 0.07326 | 0.09653 | 0.06743 | 0.07844 | 0.09653 | ss_cold | extracted core | met |
-| Least real part of the input admittance, 1 MHz to 10 GHz | at least 0 | mS | 14.26 | 13.69 | 12.62 | 16.17 | 12.62 | ss_hot | extracted core | met |
-| Bias settling after the supply ramp | at most 1000 | ns | 451.1 | 451.3 | 451.3 | 451.4 | 451.4 | ff_cold | extracted core | met |
+| Differential voltage gain at 900 MHz | at least 16 | dB | 18.51 | 19.87 | 18.25 | 18.63 | 18.25 | ss_hot | extracted core | met |
+| Noise figure at 900 MHz | at most 4.5 | dB | 3.357 | 2.626 | 3.628 | 3.155 | 3.628 | ss_hot | extracted core | met |
+| Worst S11 from 0.4 to 0.9 GHz | at most -8 | dB | -9.788 | -9.272 | -9.104 | -10.53 | -9.104 | ss_hot | extracted core | met |
+| Upper -3 dB frequency with 200 fF loads | at least 1.2 | GHz | 1.582 | 1.285 | 1.406 | 1.799 | 1.285 | ss_cold | extracted core | met |
+| Peak magnitude of the cross-coupled load loop gain | at most 1 |  | 0.06772 | 0.09691 | 0.06635 | 0.06888 | 0.09691 | ss_cold | extracted core | met |
+| Least real part of the input admittance, 1 MHz to 10 GHz | at least 0 | mS | 14.7 | 13.83 | 12.78 | 16.9 | 12.78 | ss_hot | extracted core | met |
+| Bias settling after the supply ramp | at most 1000 | ns | 451.1 | 451.3 | 451.3 | 451 | 451.3 | ss_cold | extracted core | met |
 | Calibration time from reset release | at most 48 | cycles | 46 | 46 | 46 | 46 | 46 | tt | extracted core | met |
-| Differential output offset after calibration | at most 12 | mV | 0.7339 | 0.4008 | 0.8829 | 0.06094 | 0.8829 | ss_hot | extracted core | met |
-| Differential output offset after calibration, mismatch run | at most 12 | mV | 3.18 (worst of 20) | n/a | n/a | n/a | 3.18 | tt sample 10 | extracted core | met |
-| Differential output offset at mid code, before calibration | no limit | mV | 3.197 | 0.9242 | 2.282 | 3.774 | 3.197 | tt | extracted core | measured (stretch) |
-| Gain of a 900 MHz tone after calibration, whole circuit | at least 16 | dB | 18.69 | 19.92 | 18.29 | 18.99 | 18.29 | ss_hot | extracted core | met |
-| Gain of the -40 dBm 900 MHz tone, full record | at least 16 | dB | 18.69 | n/a | n/a | n/a | 18.69 | tt | extracted core | met |
-| Supply power, reference current included | at most 12 | mW | 9.298 | n/a | n/a | n/a | 9.298 | tt | extracted core | met |
+| Differential output offset after calibration | at most 12 | mV | 0.004961 | 1.239 | 0.6821 | 0.2091 | 1.239 | ss_cold | extracted core | met |
+| Differential output offset after calibration, mismatch run | at most 12 | mV | 3.446 (worst of 20) | n/a | n/a | n/a | 3.446 | tt sample 3 | extracted core | met |
+| Differential output offset at mid code, before calibration | no limit | mV | 1.275 | 2.736 | 0.6922 | 1.376 | 1.275 | tt | extracted core | measured (stretch) |
+| Gain of a 900 MHz tone after calibration, whole circuit | at least 16 | dB | 18.51 | 19.92 | 18.24 | 18.63 | 18.24 | ss_hot | extracted core | met |
+| Gain of the -40 dBm 900 MHz tone, full record | at least 16 | dB | 18.51 | n/a | n/a | n/a | 18.51 | tt | extracted core | met |
+| Supply power, reference current included | at most 12 | mW | 9.368 | n/a | n/a | n/a | 9.368 | tt | extracted core | met |
 | Balance comparator input offset, sigma | at most 3 | mV | 1.503 (sigma of 30 samples) | n/a | n/a | n/a | 1.503 | tt, sigma of 30 samples | schematic | met |
-| Model gain against the transistor core at 900 MHz | at most 1 | dB | 0.01106 | 0.004813 | 0.01229 | 0.006608 | 0.01229 | ss_hot | model against extracted core | met |
-| IIP3 at 900 MHz, model | at least -14 | dBm | -5.291 | n/a | n/a | n/a | -5.291 | tt | model | met (stretch) |
-| Noise figure at 900 MHz, typical | at most 3.5 | dB | 3.286 | n/a | n/a | n/a | 3.286 | tt | extracted core | met (stretch) |
+| Model gain against the transistor core at 900 MHz | at most 1 | dB | 0.01509 | 0.01154 | 0.01817 | 0.00805 | 0.01817 | ss_hot | model against extracted core | met |
+| IIP3 at 900 MHz, model | at least -14 | dBm | -4.325 | n/a | n/a | n/a | -4.325 | tt | model | met (stretch) |
+| Noise figure at 900 MHz, typical | at most 3.5 | dB | 3.357 | n/a | n/a | n/a | 3.357 | tt | extracted core | met (stretch) |
 | Self-checking logic bench failures | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
 | Unknown outputs after reset | at most 0 |  | 0 | n/a | n/a | n/a | 0 | tt | RTL | met |
 | Setup slack, slow corner | at least 0 | ns | 9.626 | n/a | n/a | n/a | 9.626 | tt | routed logic | met |
@@ -96,76 +96,77 @@ These rows are the project's own, on operating-point margins, the bias loops, th
 |---|---|---|---|---|---|---|---|---|---|---|
 | Setup slack, fast corner | at least 0 | ns | 9.85 | n/a | n/a | n/a | 9.85 | tt | routed logic | met |
 | Hold slack, slow corner | at least 0 | ns | 0.359 | n/a | n/a | n/a | 0.359 | tt | routed logic | met |
-| Vds - Vdsat of the common-gate device at mid code | at least 0 | V | 0.4269 | 0.3056 | 0.2586 | 0.5995 | 0.2586 | ss_hot | extracted core | met |
-| Vsd - Vsdsat of mpcg, the long pmos that feeds the common-gate gate, not cascoded | at least 0.03 | V | 0.253 | 0.05867 | 0.06413 | 0.4436 | 0.05867 | ss_cold | extracted core | met |
-| gm of M3 over gds of M3 plus the conductance of Rp3 | at most 0.45 |  | 0.3168 | 0.3622 | 0.3045 | 0.3288 | 0.3622 | ss_cold | extracted core | met |
-| gm of M4 over gds of M4 plus the conductance of Rp4 | at most 0.45 |  | 0.3012 | 0.3446 | 0.2919 | 0.3082 | 0.3446 | ss_cold | extracted core | met |
-| Gate bias of M3 at mid code, so that the pull-down of the vb3 amplifier keeps its gain | at least 0.1 | V | 0.3537 | 0.2356 | 0.2239 | 0.5044 | 0.2239 | ss_hot | extracted core | met |
-| Gate bias of M4 at mid code, so that the pull-down of the vb4 amplifier keeps its gain | at least 0.1 | V | 0.3891 | 0.1658 | 0.1922 | 0.5855 | 0.1658 | ss_cold | extracted core | met |
-| Gate bias of M3 at mid code, every mismatch sample | at least 0.1 | V | n/a | 0.1936 (worst of 8) | n/a | n/a | 0.1936 | ss_cold sample 1 | extracted core | met |
-| Gate bias of M4 at mid code, every mismatch sample | at least 0.1 | V | n/a | 0.1309 (worst of 8) | n/a | n/a | 0.1309 | ss_cold sample 5 | extracted core | met |
-| Offset at code 00000, the most positive offset that the search can cancel | at least 30 | mV | 43.7 | 41.45 | 44.99 | 42.02 | 41.45 | ss_cold | extracted core | met |
-| Offset at code 11111 with its sign turned, the most negative offset that the search can cancel | at least 30 | mV | 36.99 | 42.95 | 40.15 | 34.15 | 34.15 | ff_cold | extracted core | met |
-| Systematic offset at code 10000 | at least -15, at most 15 | mV | 1.867 | -2.325 | 0.8805 | 2.516 | 2.516 | ff_cold | extracted core | met |
-| Vds - Vdsat of M2 | at least 0.05 | V | 0.05771 | 0.0846 | 0.05846 | 0.05256 | 0.05256 | ff_cold | extracted core | met |
-| Vds - Vdsat of the cascode M2c | at least 0.05 | V | 0.4565 | 0.3296 | 0.2918 | 0.6249 | 0.2918 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn0, nmos reference mirror device | at least 0.03 | V | 0.03541 | 0.03928 | 0.03328 | 0.03564 | 0.03328 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc0, nmos reference cascode | at least 0.03 | V | 0.06326 | 0.148 | 0.04378 | 0.07322 | 0.04378 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn1, mirror device of the pmos reference sink | at least 0.03 | V | 0.0441 | 0.03641 | 0.03259 | 0.04992 | 0.03259 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc1, cascode of the pmos reference sink | at least 0.03 | V | 0.235 | 0.0881 | 0.0334 | 0.4406 | 0.0334 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn2, mirror device of the weak-inversion pmos reference sink | at least 0.03 | V | 0.05074 | 0.04417 | 0.04306 | 0.054 | 0.04306 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc2, cascode of the weak-inversion pmos reference sink | at least 0.03 | V | 0.3965 | 0.2601 | 0.2083 | 0.5888 | 0.2083 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn3, mirror device of the load reference sink | at least 0.03 | V | 0.05376 | 0.04906 | 0.04704 | 0.05602 | 0.04704 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc3, cascode of the load reference sink | at least 0.03 | V | 0.4835 | 0.3915 | 0.2859 | 0.674 | 0.2859 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn4, mirror device of the M4 replica sink | at least 0.03 | V | 0.05354 | 0.04884 | 0.04675 | 0.05583 | 0.04675 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc4, cascode of the M4 replica sink | at least 0.03 | V | 0.4842 | 0.3919 | 0.2861 | 0.6747 | 0.2861 | ss_hot | extracted core | met |
-| Vds - Vdsat of mn5, mirror device of the DAC gate sink | at least 0.03 | V | 0.05281 | 0.04579 | 0.04255 | 0.05743 | 0.04255 | ss_hot | extracted core | met |
-| Vds - Vdsat of mnc5, cascode of the DAC gate sink | at least 0.03 | V | 0.256 | 0.1319 | 0.0506 | 0.4633 | 0.0506 | ss_hot | extracted core | met |
-| Vds - Vdsat of mp0, pmos reference mirror device | at least 0.03 | V | 0.04167 | 0.06273 | 0.04238 | 0.03854 | 0.03854 | ff_cold | extracted core | met |
-| Vds - Vdsat of mpc0, pmos reference cascode | at least 0.03 | V | 0.1427 | 0.2206 | 0.1188 | 0.1487 | 0.1188 | ss_hot | extracted core | met |
-| Vds - Vdsat of mpcs, mirror device of the CS replica feed | at least 0.03 | V | 0.03558 | 0.05576 | 0.03419 | 0.03429 | 0.03419 | ss_hot | extracted core | met |
-| Vds - Vdsat of mpccs, cascode of the CS replica feed | at least 0.03 | V | 0.3814 | 0.1995 | 0.1988 | 0.5647 | 0.1988 | ss_hot | extracted core | met |
-| Vds - Vdsat of mpcc, feed of the cascode gate, not cascoded | at least 0.03 | V | 0.2268 | 0.0351 | 0.03637 | 0.42 | 0.0351 | ss_cold | extracted core | met |
-| Vds - Vdsat of m2r, M2 replica | at least 0.03 | V | 0.04453 | 0.08299 | 0.05241 | 0.03435 | 0.03435 | ff_cold | extracted core | met |
-| Vds - Vdsat of m2cr, M2c replica | at least 0.03 | V | 0.1118 | 0.1858 | 0.1082 | 0.1116 | 0.1082 | ss_hot | extracted core | met |
-| Vds - Vdsat of m1l, M1 copy under the M3 replica | at least 0.03 | V | 0.4168 | 0.2901 | 0.2452 | 0.5939 | 0.2452 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_tail, tail mirror device of the vb3 amplifier | at least 0.03 | V | 0.06332 | 0.05477 | 0.05645 | 0.06555 | 0.05477 | ss_cold | extracted core | met |
-| Vds - Vdsat of a3_tail_casc, tail cascode of the vb3 amplifier | at least 0.03 | V | 0.2206 | 0.07581 | 0.04365 | 0.4016 | 0.04365 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_pair_p, vb3 amplifier input, reference side | at least 0.03 | V | 0.1286 | 0.1456 | 0.1127 | 0.1439 | 0.1127 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_pair_n, vb3 amplifier input, replica side | at least 0.03 | V | 0.1178 | 0.1346 | 0.1093 | 0.1309 | 0.1093 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_load, vb3 amplifier mirror load | at least 0.03 | V | 0.2469 | 0.341 | 0.222 | 0.2478 | 0.222 | ss_hot | extracted core | met |
-| Vds - Vdsat of a3_out, vb3 amplifier pmos output | at least 0.03 | V | 0.7322 | 0.7468 | 0.7248 | 0.716 | 0.716 | ff_cold | extracted core | met |
-| Vds - Vdsat of a4_tail, tail mirror device of the vb4 amplifier | at least 0.03 | V | 0.06332 | 0.05477 | 0.05645 | 0.06555 | 0.05477 | ss_cold | extracted core | met |
-| Vds - Vdsat of a4_tail_casc, tail cascode of the vb4 amplifier | at least 0.03 | V | 0.2206 | 0.0758 | 0.04364 | 0.4016 | 0.04364 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_pair_p, vb4 amplifier input, reference side | at least 0.03 | V | 0.1286 | 0.1456 | 0.1127 | 0.1439 | 0.1127 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_pair_n, vb4 amplifier input, replica side | at least 0.03 | V | 0.1174 | 0.1387 | 0.1128 | 0.13 | 0.1128 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_load, vb4 amplifier mirror load | at least 0.03 | V | 0.2474 | 0.3369 | 0.2185 | 0.2487 | 0.2185 | ss_hot | extracted core | met |
-| Vds - Vdsat of a4_out, vb4 amplifier pmos output | at least 0.03 | V | 0.6967 | 0.8175 | 0.757 | 0.6347 | 0.6347 | ff_cold | extracted core | met |
-| Phase margin of the vb3 loop with the core load, hold switches closed and open | at least 45 | deg | 65.47 | 67.67 | 70.59 | 61.87 | 61.87 | ff_cold | extracted core | met |
-| Phase margin of the vb4 loop with the core load, hold switches closed and open | at least 45 | deg | 64.29 | 67.07 | 68.79 | 62.1 | 62.1 | ff_cold | extracted core | met |
-| DC loop gain of the vb3 loop; the pull-down NMOS of its amplifier sits in triode by design and has no margin row | at least 20 | dB | 53.81 | 49.4 | 35.86 | 57.33 | 35.86 | ss_hot | extracted core | met |
-| DC loop gain of the vb4 loop; the pull-down NMOS of its amplifier sits in triode by design and has no margin row | at least 20 | dB | 54.56 | 39.51 | 33.6 | 57.23 | 33.6 | ss_hot | extracted core | met |
-| vb_cs and g2 within a quarter unit of their final level after a 16-unit step | at most 150 | ns | 90.22 | 78.74 | 91.03 | 88.82 | 91.03 | ss_hot | extracted core | met |
-| Bias outputs within 1 mV of their final level after a 500 ns supply ramp | at most 600 | ns | 201.2 | 293.9 | 351.3 | 169.6 | 351.3 | ss_hot | extracted core | met |
-| Supply current of bias_gen after the supply ramp; the reference is the bench's current source, so this row shows that the mirrors carry their share, not that a reference starts | at least 400 | uA | 593.8 | 586 | 584.7 | 600.8 | 584.7 | ss_hot | extracted core | met |
-| Worst distance of the two load replica drains from the drop reference after the supply ramp, so both load-gate amplifiers regulate rather than rest at a rail | at most 3 | mV | 0.529 | 0.45 | 0.1781 | 0.5945 | 0.5945 | ff_cold | extracted core | met |
-| Supply current of bias_gen with the reference | at most 600 | uA | 593.8 | n/a | n/a | n/a | 593.8 | tt | extracted core | met |
-| First comparator strobe after the end of the supply ramp, with rst_n released at 1.08 V | at least 1000 | ns | 1400 | 1401 | 1401 | 1401 | 1400 | tt | extracted core | met |
-| Upper -3 dB frequency of the gain from the source EMF, 200 fF loads; the bandwidth row takes the gain from v(rfin) | no limit | GHz | 1.063 | 0.8886 | 0.9658 | 1.179 | 1.063 | tt | extracted core | measured (stretch) |
-| Gain at 900 MHz over that of the same core with its cross coupling cut and its loading kept | at least 1.5 | dB | 1.785 | 1.912 | 1.583 | 1.988 | 1.583 | ss_hot | extracted core | met |
-| 20 log \|v(outp)\| / \|v(outn)\| at 900 MHz | at least -1, at most 1 | dB | -0.264 | -0.7555 | -0.4837 | 0.09289 | -0.7555 | ss_cold | extracted core | met |
-| Phase of v(outp) against -v(outn) at 900 MHz | at least -10, at most 10 | deg | -6.914 | -7.926 | -6.381 | -7.018 | -7.926 | ss_cold | extracted core | met |
-| Worst time for both outputs to return within 2 mV and their difference within 1 mV of their level before a 20 ns burst of up to 0 dBm or a 5 % supply step | at most 200 | ns | 146.3 | 159.8 | 152.4 | 131.9 | 159.8 | ss_cold | extracted core | met |
+| Vds - Vdsat of the common-gate device at mid code | at least 0 | V | 0.4444 | 0.3128 | 0.2655 | 0.6259 | 0.2655 | ss_hot | extracted core | met |
+| Vsd - Vsdsat of mpcg, the long pmos that feeds the common-gate gate, not cascoded | at least 0.03 | V | 0.2524 | 0.05799 | 0.06338 | 0.443 | 0.05799 | ss_cold | extracted core | met |
+| gm of M3 over gds of M3 plus the conductance of Rp3 | at most 0.45 |  | 0.2976 | 0.3662 | 0.303 | 0.2867 | 0.3662 | ss_cold | extracted core | met |
+| gm of M4 over gds of M4 plus the conductance of Rp4 | at most 0.45 |  | 0.2939 | 0.3408 | 0.2879 | 0.3072 | 0.3408 | ss_cold | extracted core | met |
+| Gate bias of M3 at mid code, so that the pull-down of the vb3 amplifier keeps its gain | at least 0.1 | V | 0.2877 | 0.2107 | 0.1941 | 0.4096 | 0.1941 | ss_hot | extracted core | met |
+| Gate bias of M4 at mid code, so that the pull-down of the vb4 amplifier keeps its gain | at least 0.1 | V | 0.3194 | 0.1367 | 0.1584 | 0.4896 | 0.1367 | ss_cold | extracted core | met |
+| Gate bias of M3 at mid code, every mismatch sample | at least 0.1 | V | n/a | 0.1868 (worst of 8) | n/a | n/a | 0.1868 | ss_cold sample 4 | extracted core | met |
+| Gate bias of M4 at mid code, every mismatch sample | at least 0.1 | V | n/a | 0.1163 (worst of 8) | n/a | n/a | 0.1163 | ss_cold sample 2 | extracted core | met |
+| Offset at code 00000, the most positive offset that the search can cancel | at least 30 | mV | 40.11 | 38.9 | 42.7 | 37.04 | 37.04 | ff_cold | extracted core | met |
+| Offset at code 11111 with its sign turned, the most negative offset that the search can cancel | at least 30 | mV | 36.94 | 43.88 | 40.9 | 33.58 | 33.58 | ff_cold | extracted core | met |
+| Systematic offset at code 10000 | at least -15, at most 15 | mV | 0.0059 | -4.11 | -0.6836 | 0.21 | -4.11 | ss_cold | extracted core | met |
+| Vds - Vdsat of M2 | at least 0.05 | V | 0.08215 | 0.07776 | 0.05436 | 0.1087 | 0.05436 | ss_hot | extracted core | met |
+| Vds - Vdsat of the cascode M2c | at least 0.05 | V | 0.4533 | 0.3464 | 0.3055 | 0.6001 | 0.3055 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn0, nmos reference mirror device | at least 0.03 | V | 0.04418 | 0.0469 | 0.04336 | 0.04332 | 0.04332 | ff_cold | extracted core | met |
+| Vds - Vdsat of mnc0, nmos reference cascode | at least 0.03 | V | 0.05586 | 0.1417 | 0.03524 | 0.06684 | 0.03524 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn1, mirror device of the pmos reference sink | at least 0.03 | V | 0.05608 | 0.04692 | 0.04643 | 0.06022 | 0.04643 | ss_hot | extracted core | met |
+| Vds - Vdsat of mnc1, cascode of the pmos reference sink | at least 0.03 | V | 0.2334 | 0.0889 | 0.03154 | 0.4395 | 0.03154 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn2, mirror device of the weak-inversion pmos reference sink | at least 0.03 | V | 0.06603 | 0.0573 | 0.06075 | 0.06718 | 0.0573 | ss_cold | extracted core | met |
+| Vds - Vdsat of mnc2, cascode of the weak-inversion pmos reference sink | at least 0.03 | V | 0.383 | 0.249 | 0.193 | 0.5771 | 0.193 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn3, mirror device of the load reference sink | at least 0.03 | V | 0.06635 | 0.05945 | 0.0612 | 0.06708 | 0.05945 | ss_cold | extracted core | met |
+| Vds - Vdsat of mnc3, cascode of the load reference sink | at least 0.03 | V | 0.4949 | 0.3931 | 0.2841 | 0.6961 | 0.2841 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn4, mirror device of the M4 replica sink | at least 0.03 | V | 0.06989 | 0.0627 | 0.06542 | 0.06998 | 0.0627 | ss_cold | extracted core | met |
+| Vds - Vdsat of mnc4, cascode of the M4 replica sink | at least 0.03 | V | 0.493 | 0.3914 | 0.2811 | 0.6947 | 0.2811 | ss_hot | extracted core | met |
+| Vds - Vdsat of mn5, mirror device of the DAC gate sink | at least 0.03 | V | 0.06388 | 0.0544 | 0.0554 | 0.06687 | 0.0544 | ss_cold | extracted core | met |
+| Vds - Vdsat of mnc5, cascode of the DAC gate sink | at least 0.03 | V | 0.2469 | 0.1256 | 0.04046 | 0.4554 | 0.04046 | ss_hot | extracted core | met |
+| Vds - Vdsat of mp0, pmos reference mirror device | at least 0.03 | V | 0.05144 | 0.06964 | 0.05402 | 0.04693 | 0.04693 | ff_cold | extracted core | met |
+| Vds - Vdsat of mpc0, pmos reference cascode | at least 0.03 | V | 0.137 | 0.2177 | 0.1114 | 0.1442 | 0.1114 | ss_hot | extracted core | met |
+| Vds - Vdsat of mpcs, mirror device of the CS replica feed | at least 0.03 | V | 0.05283 | 0.06961 | 0.0547 | 0.049 | 0.049 | ff_cold | extracted core | met |
+| Vds - Vdsat of mpccs, cascode of the CS replica feed | at least 0.03 | V | 0.3725 | 0.1915 | 0.1846 | 0.5601 | 0.1846 | ss_hot | extracted core | met |
+| Vds - Vdsat of mpcc, feed of the cascode gate, not cascoded | at least 0.03 | V | 0.2005 | 0.04307 | 0.0414 | 0.3593 | 0.0414 | ss_hot | extracted core | met |
+| Vds - Vdsat of m2r, M2 replica | at least 0.03 | V | 0.06724 | 0.07583 | 0.04794 | 0.08691 | 0.04794 | ss_hot | extracted core | met |
+| Vds - Vdsat of m2cr, M2c replica | at least 0.03 | V | 0.08674 | 0.1935 | 0.1131 | 0.05394 | 0.05394 | ff_cold | extracted core | met |
+| Vds - Vdsat of m1l, M1 copy under the M3 replica | at least 0.03 | V | 0.4386 | 0.3005 | 0.2551 | 0.6249 | 0.2551 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_tail, tail mirror device of the vb3 amplifier | at least 0.03 | V | 0.06423 | 0.05526 | 0.05709 | 0.06641 | 0.05526 | ss_cold | extracted core | met |
+| Vds - Vdsat of a3_tail_casc, tail cascode of the vb3 amplifier | at least 0.03 | V | 0.2406 | 0.08573 | 0.05334 | 0.43 | 0.05334 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_pair_p, vb3 amplifier input, reference side | at least 0.03 | V | 0.1081 | 0.1355 | 0.1028 | 0.1149 | 0.1028 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_pair_n, vb3 amplifier input, replica side | at least 0.03 | V | 0.09844 | 0.1254 | 0.1027 | 0.1029 | 0.09844 | tt | extracted core | met |
+| Vds - Vdsat of a3_load, vb3 amplifier mirror load | at least 0.03 | V | 0.2458 | 0.3401 | 0.2187 | 0.2467 | 0.2187 | ss_hot | extracted core | met |
+| Vds - Vdsat of a3_out, vb3 amplifier pmos output | at least 0.03 | V | 0.7985 | 0.7719 | 0.755 | 0.811 | 0.755 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_tail, tail mirror device of the vb4 amplifier | at least 0.03 | V | 0.06423 | 0.05526 | 0.05709 | 0.06641 | 0.05526 | ss_cold | extracted core | met |
+| Vds - Vdsat of a4_tail_casc, tail cascode of the vb4 amplifier | at least 0.03 | V | 0.2406 | 0.08572 | 0.05332 | 0.43 | 0.05332 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_pair_p, vb4 amplifier input, reference side | at least 0.03 | V | 0.1081 | 0.1355 | 0.1028 | 0.1149 | 0.1028 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_pair_n, vb4 amplifier input, replica side | at least 0.03 | V | 0.09786 | 0.1322 | 0.1082 | 0.102 | 0.09786 | tt | extracted core | met |
+| Vds - Vdsat of a4_load, vb4 amplifier mirror load | at least 0.03 | V | 0.2464 | 0.3333 | 0.2132 | 0.2476 | 0.2132 | ss_hot | extracted core | met |
+| Vds - Vdsat of a4_out, vb4 amplifier pmos output | at least 0.03 | V | 0.7667 | 0.8474 | 0.7915 | 0.7308 | 0.7308 | ff_cold | extracted core | met |
+| Phase margin of the vb3 loop with the core load, hold switches closed and open | at least 45 | deg | 66.82 | 67.89 | 71.34 | 65.32 | 65.32 | ff_cold | extracted core | met |
+| Phase margin of the vb4 loop with the core load, hold switches closed and open | at least 45 | deg | 63.77 | 66.93 | 69.06 | 61.27 | 61.27 | ff_cold | extracted core | met |
+| DC loop gain of the vb3 loop; the pull-down NMOS of its amplifier sits in triode by design and has no margin row | at least 20 | dB | 49.7 | 45.58 | 32.97 | 55.36 | 32.97 | ss_hot | extracted core | met |
+| DC loop gain of the vb4 loop; the pull-down NMOS of its amplifier sits in triode by design and has no margin row | at least 20 | dB | 52.6 | 36.16 | 30.61 | 56.99 | 30.61 | ss_hot | extracted core | met |
+| vb_cs and g2 within a quarter unit of their final level after a 16-unit step | at most 150 | ns | 91.09 | 80.39 | 95.15 | 86.66 | 95.15 | ss_hot | extracted core | met |
+| Bias outputs within 1 mV of their final level after a 500 ns supply ramp | at most 600 | ns | 222.5 | 349 | 372.4 | 151.1 | 372.4 | ss_hot | extracted core | met |
+| Supply current of bias_gen after the supply ramp; the reference is the bench's current source, so this row shows that the mirrors carry their share, not that a reference starts | at least 400 | uA | 598.4 | 588 | 586.4 | 608.3 | 586.4 | ss_hot | extracted core | met |
+| Worst distance of the two load replica drains from the drop reference after the supply ramp, so both load-gate amplifiers regulate rather than rest at a rail | at most 3 | mV | 0.4937 | 0.417 | 0.2836 | 0.567 | 0.567 | ff_cold | extracted core | met |
+| Supply current of bias_gen with the reference | at most 600 | uA | 598.4 | n/a | n/a | n/a | 598.4 | tt | extracted core | met |
+| First comparator strobe after the end of the supply ramp, with rst_n released at 1.08 V | at least 1000 | ns | 1400 | 1401 | 1401 | 1400 | 1400 | tt | extracted core | met |
+| Upper -3 dB frequency of the gain from the source EMF, 200 fF loads; the bandwidth row takes the gain from v(rfin) | no limit | GHz | 1.122 | 0.9067 | 0.9888 | 1.286 | 1.122 | tt | extracted core | measured (stretch) |
+| Largest minus smallest gain from the source EMF over 0.4 to 0.9 GHz, 200 fF loads | no limit | dB | 1.7 | 2.302 | 2.045 | 1.37 | 1.7 | tt | extracted core | measured (stretch) |
+| Gain at 900 MHz over that of the same core with its cross coupling cut and its loading kept | at least 1.5 | dB | 1.767 | 1.946 | 1.597 | 1.946 | 1.597 | ss_hot | extracted core | met |
+| 20 log \|v(outp)\| / \|v(outn)\| at 900 MHz | at least -1, at most 1 | dB | -0.209 | -0.5869 | -0.3415 | -0.06677 | -0.5869 | ss_cold | extracted core | met |
+| Phase of v(outp) against -v(outn) at 900 MHz | at least -10, at most 10 | deg | -6.429 | -7.628 | -6.067 | -6.095 | -7.628 | ss_cold | extracted core | met |
+| Worst time for both outputs to return within 2 mV and their difference within 1 mV of their level before a 20 ns burst of up to 0 dBm or a 5 % supply step | at most 200 | ns | 143.9 | 158.6 | 156.4 | 130.8 | 158.6 | ss_cold | extracted core | met |
 | 1 where either output still swings over 20 mV peak to peak in the last 100 ns of the overload record | at most 0 |  | 0 | 0 | 0 | 0 | 0 | tt | extracted core | met |
-| Final code of the calibration, whole circuit on transistors | no limit |  | 17 | 15 | 16 | 17 | 17 | tt | extracted core | measured (stretch) |
-| Final code of the start-up rerun on the model | no limit |  | 17 | 15 | 16 | 17 | 17 | tt | model | measured (stretch) |
-| Code that the search reaches on the transistors' trim curve at the same corner, half unit in | no limit |  | 17 | 15 | 16 | 17 | 17 | tt | extracted core | measured (stretch) |
-| Slope of the third-order products between the two levels of the transistor two-tone run, dB per dB, the side farther from 3 | at least 2.7, at most 3.3 |  | 2.89 | n/a | n/a | n/a | 2.89 | tt | extracted core | met |
-| IIP3 at 900 MHz, transistors, at the lower level | no limit | dBm | -5.885 | n/a | n/a | n/a | -5.885 | tt | extracted core | measured (stretch) |
-| Model IIP3 against the transistors at each of the two levels, the larger difference | at most 2 | dB | 0.5945 | n/a | n/a | n/a | 0.5945 | tt | model against extracted core | met |
-| Largest step of the model's trim curve over its mean step, less one, from the DAC's extracted layout | at most 0.5 | LSB | 0.02103 | 0.0212 | 0.02186 | 0.01926 | 0.02186 | ss_hot | model | met |
+| Final code of the calibration, whole circuit on transistors | no limit |  | 16 | 14 | 16 | 16 | 16 | tt | extracted core | measured (stretch) |
+| Final code of the start-up rerun on the model | no limit |  | 16 | 14 | 16 | 16 | 16 | tt | model | measured (stretch) |
+| Code that the search reaches on the transistors' trim curve at the same corner, half unit in | no limit |  | 16 | 14 | 16 | 16 | 16 | tt | extracted core | measured (stretch) |
+| Slope of the third-order products between the two levels of the transistor two-tone run, dB per dB, the side farther from 3 | at least 2.7, at most 3.3 |  | 2.891 | n/a | n/a | n/a | 2.891 | tt | extracted core | met |
+| IIP3 at 900 MHz, transistors, at the lower level | at least -4 | dBm | -4.973 | n/a | n/a | n/a | -4.973 | tt | extracted core | missed |
+| Model IIP3 against the transistors at each of the two levels, the larger difference | at most 2 | dB | 0.6483 | n/a | n/a | n/a | 0.6483 | tt | model against extracted core | met |
+| Largest step of the model's trim curve over its mean step, less one, from the DAC's extracted layout | at most 0.5 | LSB | 0.02801 | 0.02497 | 0.02527 | 0.02987 | 0.02987 | ff_cold | model | met |
 | Final code of the search on the model, against the code that the search reaches on the transistors' trim curve with the half unit in, at the same corner | at most 1 | codes | 0 | 0 | 0 | 0 | 0 | tt | model against extracted core | met |
-| Offset of the model after its start-up rerun, in units of the transistors' LSB | at most 1 | LSB | 0.2725 | 0.1663 | 0.3062 | 0.03057 | 0.3062 | ss_hot | model | met |
+| Offset of the model after its start-up rerun, in units of the transistors' LSB | at most 1 | LSB | 0.007261 | 0.4587 | 0.2687 | 0.08675 | 0.4587 | ss_cold | model | met |
 
 Rows marked n/a at a corner are run at fewer corners:
 
@@ -191,26 +192,32 @@ The flow bench times the routed search at the slow and fast Liberty corners of t
 
 | Row | Samples at tt | Figure | Value | Limit | Label | Status |
 |---|---|---|---|---|---|---|
-| Differential output offset after calibration, mismatch run | 20 | worst sample (tt sample 10), least 0.1072 mV | 3.18 mV | at most 12 | extracted core | met |
+| Differential output offset after calibration, mismatch run | 20 | worst sample (tt sample 3), least 0.03327 mV | 3.446 mV | at most 12 | extracted core | met |
 | Balance comparator input offset, sigma | 30 | sigma | 1.503 mV | at most 3 | schematic | met |
-| Gate bias of M3 at mid code, every mismatch sample | 8 | worst sample (ss_cold sample 1), least 0.1936 V | 0.1936 V | at least 0.1 | extracted core | met |
-| Gate bias of M4 at mid code, every mismatch sample | 8 | worst sample (ss_cold sample 5), least 0.1309 V | 0.1309 V | at least 0.1 | extracted core | met |
+| Gate bias of M3 at mid code, every mismatch sample | 8 | worst sample (ss_cold sample 4), least 0.1868 V | 0.1868 V | at least 0.1 | extracted core | met |
+| Gate bias of M4 at mid code, every mismatch sample | 8 | worst sample (ss_cold sample 2), least 0.1163 V | 0.1163 V | at least 0.1 | extracted core | met |
 
 ## Wiring resistance
 
-The sign-off extracts capacitance only. `make rc` reruns the ac and noise benches at the four corners with dfb_core extracted with wire resistance as well (a copy of signoff/lna.toml with parasitics = "rc" on that cell), beside the same benches on the capacitance-only extraction. Each cell gives the figure extracted with capacitance only (C) and extracted with wire resistance (RC). The wiring budget is 0.2 dB of noise figure and 0.5 dB of gain, with every binding row met.
+The figures come from the extracted core, with dfb_core extracted with capacitance only (C) against wire resistance as well (RC), from the ac and noise benches of `make rc` at the four sign-off corners and the four crossings. The wiring may cost at most 0.2 dB of noise figure and 0.5 dB of gain, and every binding row must be met with wire resistance. Over the whole range the bandwidth must be at least 1.26 GHz with wire resistance and the boost at least 1.5 dB. The two rows from the source EMF gate nothing.
 
-Run: `make rc` at commit 350788a, finished 2026-12-24 23:55 UTC.
+Run: `make rc` at commit 568d5fb, finished 2026-12-25 03:21 UTC.
 
-| Row | tt C / RC | ss_cold C / RC | ss_hot C / RC | ff_cold C / RC |
-|---|---|---|---|---|
-| Gain at 900 MHz, dB | 18.72 / 18.65 | 19.91 / 19.79 | 18.3 / 18.22 | 19.02 / 18.96 |
-| Noise figure at 900 MHz, dB | 3.286 / 3.358 | 2.594 / 2.665 | 3.589 / 3.666 | 3.052 / 3.119 |
-| Worst S11, 0.4 to 0.9 GHz, dB | -9.599 / -9.574 | -9.246 / -9.254 | -9.056 / -9.038 | -10.19 / -10.16 |
-| Upper -3 dB frequency, GHz | 1.497 / 1.428 | 1.255 / 1.203 | 1.369 / 1.31 | 1.646 / 1.566 |
-| Gain boost of the double feedback, dB | 1.785 / 1.741 | 1.912 / 1.851 | 1.583 / 1.543 | 1.988 / 1.941 |
+| Row | tt C / RC | ss_cold C / RC | ss_hot C / RC | ff_cold C / RC | ss_cold_high C / RC | ff_hot_low C / RC | ss_hot_bcs C / RC | ff_cold_wcs C / RC |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 900 MHz, dB | 18.51 / 18.47 | 19.87 / 19.79 | 18.25 / 18.19 | 18.63 / 18.61 | 19.98 / 19.9 | 17.05 / 17.03 | 17.23 / 17.22 | 19.58 / 19.51 |
+| Noise figure at 900 MHz, dB | 3.357 / 3.422 | 2.626 / 2.694 | 3.628 / 3.701 | 3.155 / 3.212 | 2.709 / 2.775 | 4.216 / 4.277 | 3.95 / 4.016 | 2.902 / 2.961 |
+| Worst S11, 0.4 to 0.9 GHz, dB | -9.788 / -9.752 | -9.272 / -9.27 | -9.104 / -9.076 | -10.53 / -10.49 | -9.764 / -9.758 | -10.06 / -9.993 | -10.05 / -9.986 | -9.703 / -9.692 |
+| Upper -3 dB frequency, GHz | 1.582 / 1.525 | 1.285 / 1.244 | 1.406 / 1.359 | 1.799 / 1.729 | 1.298 / 1.254 | 1.881 / 1.809 | 1.806 / 1.74 | 1.387 / 1.339 |
+| Upper -3 dB frequency from the source EMF, GHz | 1.122 / 1.088 | 0.9067 / 0.8829 | 0.9888 / 0.9617 | 1.286 / 1.244 | 0.9465 / 0.9196 | 1.311 / 1.269 | 1.269 / 1.23 | 1.003 / 0.9737 |
+| Gain flatness from the source EMF, 0.4 to 0.9 GHz, dB | 1.7 / 1.779 | 2.302 / 2.385 | 2.045 / 2.126 | 1.37 / 1.444 | 2.166 / 2.253 | 1.327 / 1.399 | 1.404 / 1.474 | 1.997 / 2.082 |
+| Gain boost of the double feedback, dB | 1.767 / 1.74 | 1.946 / 1.905 | 1.597 / 1.572 | 1.946 / 1.916 | 1.985 / 1.944 | 1.627 / 1.61 | 1.337 / 1.326 | 2.181 / 2.127 |
 
-Every figure is within the budget at every corner.
+Misses:
+- bandwidth at ss_cold is 1.244 with wire resistance, floor 1.26 over the whole range
+- bandwidth at ss_cold_high is 1.254 with wire resistance, floor 1.26 over the whole range
+- dfb_boost at ss_hot_bcs is 1.326 with wire resistance, floor 1.5 over the whole range
+- dfb_boost at ss_hot_bcs is 1.337 with capacitance only, floor 1.5 over the whole range
 
 ## Area
 
@@ -254,18 +261,25 @@ Exception:
 |---|---|
 | rule_scripts | exception, not to be built: the specification asks for a script of the project's own that measures LU.b (N+ within 20 um of a substrate tie) and the wide-metal spacing rules. The kit's KLayout DRC deck that signoff runs on every drawn leaf checks both rules (the planted layout fault core_ties_short is caught there as LU.b), and the project writes no check that the sign-off makes, so no such script is written |
 
-Crossings outside CI (ac, noise, op, loop and bias_loop benches through benches/crossings.toml, extracted core, one run each; the design notes, section Crossings, hold the three attempts):
+The transistor two-tone row at tt (CI):
 
 | Item | Reason |
 |---|---|
-| crossing_ss_hot_bcs_boost | ss MOS with bcs passives at 1.08 V and 85 C: dfb_boost 1.254 dB against at least 1.5 dB (best of the attempts 1.335 dB, with the load drop following the rppd corner alone), op_cs_margin 0.0125 V against at least 0.05 V (best 0.052 V on the schematic with a 350 um cascode, not drawn), and the bias margins against at least 0.03 V: mn0 0.015 V, mn1 0.016 V, mn2 0.025 V, mn3 0.0295 V, mn4 0.0292 V, mn5 0.024 V, m2r 0.006 V, mp0 0.019 V, mpcs 0.011 V, because the drops on rbn, rbp and rc follow the sheet resistance. The load loops (44.6 and 44.5 dB), gain 17.08 dB, NF 3.96 dB, S11, bandwidth, imbalance (0.71 dB) and trim reach (35.9 mV) are met. The boost there is near its peak over the load drop, so no drop reaches 1.5 dB, and a cascode gate that does not follow the rppd corner did not fit the bias budget. The attempts are in the design notes, section Crossings. noise_figure_typical, a row of the typical corner, is printed as missed here (3.96 dB) |
-| crossing_ff_hot_low_low_margins | ff MOS at 1.08 V and 85 C with bcs passives: op_cs_margin 0.0092 V against at least 0.05 V (best 0.048 V on the schematic with a 350 um cascode, not drawn), op_bias_mnc0_margin -0.030 V against at least 0.03 V (best -0.005 V with rbn at 3.0 um, which took mn5 at ss_hot to -0.005 V), op_bias_m2r_margin -0.007 V, mn0 0.029 V, mp0 0.018 V and mpcs 0.012 V against at least 0.03 V. Gain 17.17 dB, NF 4.16 dB, S11, bandwidth, boost (1.63 dB) and trim reach (31.3 mV) are met. The attempts are in the design notes, section Crossings. noise_figure_typical, a row of the typical corner, is printed as missed here (4.16 dB) |
-| crossing_ff_cold_wcs_bias_current | ff MOS at 1.32 V and -20 C with wcs passives: bias_current 601.8 uA against at most 600 uA, the current budget of the bias block, which is set at the typical corner (593.8 uA at tt); the sink of the load drop reference draws about 20 uA there. Every other row is met, the bandwidth at 1.218 GHz |
+| lna:spec:twotone_iip3 | IIP3 at 900 MHz at tt on the transistors is -4.97 dBm against at least -4 dBm (twotone bench, circuits of commit 568d5fb, extracted core; -5.89 dBm in the whole sign-off run of commit 350788a). The IIP3 rises as the load drop at tt falls, but the drop also sets the NF and the boost there: with an ideal drop source at 0.27 V the tt boost falls to 1.41 dB against its 1.5 dB row and NF rises to 3.62 dB with wire resistance, and M4 1.25 and 1.5 times wider lowered the IIP3 at equal drop (-7.48 and -7.78 dBm against -6.94 dBm, schematic, drop 0.327 V). The three attempts are in the design notes, section Margin over the whole range. At the crossings it is -6.42 dBm at ss_cold_high and -3.98 dBm at ss_hot_bcs (make crossings), printed as missed there because the row's corner is tt |
+
+Margin over the whole range, outside CI (make rc and make crossings at circuits of commit 568d5fb; three attempts each in the design notes, section Margin over the whole range):
+
+| Item | Reason |
+|---|---|
+| rc_bandwidth_ss_cold | the plan's bandwidth floor of 1.26 GHz with wire resistance over the eight corners: 1.244 GHz at ss_cold (1.285 GHz capacitance-only, above the 1.2 GHz row). At ss_cold the load drop is held by the floor of vb4, which is 0.137 V nominal and 0.116 V in the worst of 8 mismatch samples. With an ideal drop source 1.26 GHz needs a drop at which vb4 is 0.122 V nominal, about 0.10 V in that sample. Stronger loads raise the boost at the floor-limited drop and cost bandwidth (M4 1.25 times wider, about 6 % less; M3 1.25 times wider, 1.443 against 1.497 GHz on the schematic) |
+| rc_bandwidth_ss_cold_high | the same floor of 1.26 GHz: 1.254 GHz at ss_cold_high with wire resistance (1.298 GHz capacitance-only). ss_cold_high and ff_cold share supply and temperature and differ in MOS and rppd corners, and the drop reference's process and rppd spread between them (about 53 mV) is too large for both the bandwidth there and the NF budget at ff_cold: the drop references tried gave 1.234, 1.258, 1.262 and 1.266 GHz at NF of 3.187, 3.213, 3.218 and 3.223 dB at ff_cold with wire resistance |
+| nf_budget_ff_cold | the NF budget of this work, at most 0.1 dB over the figure before it at each sign-off corner: ff_cold is 3.155 dB capacitance-only against 3.052 dB at commit f8e8290 (3.212 dB with wire resistance). tt, ss_cold and ss_hot are within it (3.357, 2.626 and 3.628 dB against 3.286, 2.594 and 3.589 dB). The trade against the bandwidth at ss_cold_high is in the row above |
+| crossing_ss_hot_bcs_boost | ss MOS with bcs passives at 1.08 V and 85 C: dfb_boost 1.337 dB capacitance-only and 1.326 dB with wire resistance against at least 1.5 dB. The boost there peaks over the load drop at 1.36 dB (ideal drop source, wire resistance, drop 0.31 V), so no drop reaches the row. Stronger loads that reach it (M3 1.7 and M4 1.8 times wider, rppd conductance 1.2 times) raised NF at tt by 0.46 dB (schematic), M4 alone 1.25 times wider cost about 6 % of the bandwidth at ss_cold at equal drop, and a lower Rp alone (1.2 times the conductance) lowered the gain at the hot corners to 16.3 to 16.7 dB on the schematic and raised the imbalance. Every other ac and noise row is met there. noise_figure_typical, a row of the typical corner, is printed as missed at the two hot crossings |
+| crossing_bias_margins | bias devices under 0.03 V over vdsat at the crossings (op bench): mnc0 -0.039 V, m2r 0.007 V and m2cr 0.023 V at ff_hot_low; mn0 0.025 V and mn1 0.0298 V at ss_hot_bcs; op_cs_margin (M2) 0.025 V at ff_hot_low and 0.038 V at ss_hot_bcs against at least 0.05 V. Every op row is met at the four sign-off corners. In the reference leg vds(mn0) + vds(mnc0) = vgs(mn0), which at ff_hot_low is less than both vdsat plus 60 mV. A narrower mn0 (2/5 width) raises the vdsat of every device on vng by about 100 mV and took mnc1, mnc5 and the load-amplifier tail cascodes 12 to 73 mV into triode at ss_hot; a PMOS leg at higher inversion took mnc1 to 17 mV at ss_hot; shorter mirror devices at equal W/L and a Vgs-multiplier cascode gate were tried before. The m2r and m2cr margins sum to about 31 mV at ff_hot_low, a limit of the same kind |
+| crossing_bias_current | bias_current 606.6 uA at ff_cold_wcs and 599.9 uA at ss_cold_high against at most 600 uA, a row set at the typical corner (598.7 uA at tt), printed at the crossings by make crossings |
 
 Parts of the plan not built yet:
 
 | Item | Reason |
 |---|---|
 | gain_steps | the digitally stepped gain settings (0, -6 and -12 dB, gain[1:0] and step_ready) are not built |
-| margin_whole_range | the plan's section Margin over the whole range is not built: the bandwidth of at least 1.26 GHz with wire resistance at all eight corners (review R21 and W2: 1.161 GHz at ss_cold_high and 1.164 GHz at ff_cold_wcs in the review's run, not rerun here), the boost of at least 1.5 dB at all eight with stronger loads and a load bias (R22, W1), bias devices at a higher inversion level (R23, W4), the trim reach with a scaled DAC unit (W5), and make crossings and make rc at all eight corners with wire resistance |
-| transistor_iip3 | the plan's linearity budget, IIP3 of at least -4 dBm at tt on the transistor two-tone and printed at the edge corners (review R24 and W3), has no row yet; the twotone bench gave -5.89 dBm at -36 dBm a tone and -5.59 dBm at -30 dBm (whole sign-off run of 350788a, extracted core) |
