@@ -104,9 +104,9 @@ xmn6 dref vng vss vss sg13_lv_nmos w=9.2u l=4u ng=4 ad=1.748p as=1.748p pd=10.72
 
 * m3 replica, 1/24, fed by copies of m1 and r5 on vb_cg, so it carries i1/24 with its drain at the
 * level of outp; the r5 copies are 2.7 % long to make up for the single 7.5u finger of the m1 copy, and
-* the 0.26u width makes up the narrow-width gain of about 1.12 against 3.5u fingers. The r5 copies
-* carry 0.9 % more on top, which sets outp about 2 mV low at code 10000, so the reach up from code
-* 11111 keeps 30 mV at ff_hot_low, where it is least
+* the 0.26u width makes up the narrow-width gain of about 1.12 against 3.5u fingers. They are 0.9 %
+* longer still, so the replica carries a little less and outp sits about 2 mV low at code 10000;
+* the reach up from code 11111 then keeps 30 mV at ff_hot_low, where it is least
 xm3r r3 vb3 vdd vdd sg13_lv_pmos w=0.26u l=0.2u ng=1 ad=0.0494p as=0.0494p pd=0.64u ps=0.64u
 xrp3a vdd r3a vss rppd w=0.5u l=2.015u b=0
 xrp3b r3a r3b vss rppd w=0.5u l=2.015u b=0
