@@ -30,9 +30,10 @@ asearch [rst_d cmp_d clk_d] [hold_d strobe_d done_d trim4_d trim3_d trim2_d trim
 adac [hold_d strobe_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d] [hold_a strobe_a done_a trim4_a trim3_a trim2_a trim1_a trim0_a] cal_logic_dac
 
 * the dac bridge outputs are ideal sources, so each drives one kit cell input and nothing else.
-* the search needs build/logic/sar_cosim.vvp (make logic); without it Icarus only logs that it
-* cannot open the file and the outputs stay low. Icarus runs once per ngspice process, so a deck
-* runs one transient with the logic.
+* sim_args names the logic (build/logic/sar_cosim.vvp, made by make logic) under $ROOT, the
+* project's root, which signoff fills in and ngspice does not, so a deck of one's own gives the
+* path itself; without the file Icarus only logs that it cannot open it and the outputs stay low.
+* Icarus runs once per ngspice process, so a deck runs one transient with the logic.
 .model cal_logic_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model cal_logic_search d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/logic/sar_cosim.vvp"]
 .model cal_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p

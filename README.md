@@ -120,6 +120,8 @@ The closed-form check of the source paper's equations is `make size`. At tt on c
 | cal_done | output | high once the code is final, 46 clock cycles after the release |
 | trim[4:0] | output | the calibrated code |
 
+Outside signoff, `$ROOT` in the d_cosim path of cal_logic must be replaced with the project's root, because ngspice does not expand it.
+
 The differential gain is (v(outp) - v(outn)) / v(rfin), with v(rfin) the input pin voltage. The benches also print the gain from the source EMF, which is 6 dB lower at match.
 
 ## Calibration
